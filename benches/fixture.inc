@@ -1,0 +1,31 @@
+* parts around simmer_wake that the chip and board provide
+* coils are lumped with Q = 10 at 2.44 GHz, so each has a series resistance of 2 pi f0 L / 10
+.param f0=2.44g coil_q=10
+.param lg=11.2n ls=0.3n ld=14n
+.param iref_value=100u
+
+.subckt board port1 rfin src rfout vdd
+* supply through 1 Ohm
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* coils outside the core
+lgate port1 lg_loss {lg}
+rgate lg_loss rfin {6.2832*f0*lg/coil_q}
+lsource src ls_loss {ls}
+rsource ls_loss 0 {6.2832*f0*ls/coil_q}
+ldrain vdd ld_loss {ld}
+rdrain ld_loss rfout {6.2832*f0*ld/coil_q}
+
+* estimated bond pad and ESD at rfin
+cpad rfin 0 80f
+
+* mixer input
+cmixer rfout 0 150f
+.ends board
+
+* reference current through a kit PMOS mirror, so its compliance is the supply's
+.subckt reference_mirror reference iref vdd
+xdiode reference reference vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xout iref reference vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+.ends reference_mirror

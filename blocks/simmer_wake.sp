@@ -1,0 +1,21 @@
+* simmer_wake
+
+.include lna_core.sp
+.include lna_cascbias.sp
+.include lna_pdswitch.sp
+
+.subckt simmer_wake rfin src rfout iref bias_en_logic fc_logic vdd vss
+xcore rfin src rfout gate diode casc_bias casc fc fc_b vdd vss lna_core
+xcascbias iref diode mirror_gate casc_bias casc fc fc_b bias_en bias_en_b vdd vss lna_cascbias
+xpdswitch gate diode casc_bias casc mirror_gate bias_en bias_en_b vdd vss lna_pdswitch
+
+* kit cells between the sequencer and the switch gates
+* each complement comes from the buffered signal, so the two gates of a switch cross within one inverter delay
+xbuffer_bias_en bias_en bias_en_logic vdd vss sg13g2_buf_1
+xinvert_bias_en bias_en_b bias_en vdd vss sg13g2_inv_1
+xbuffer_fc fc fc_logic vdd vss sg13g2_buf_1
+xinvert_fc fc_b fc vdd vss sg13g2_inv_1
+
+* load resistor across Ld, 750 Ohm of rppd, sets the voltage gain into the mixer
+xrload rfout vdd vss rppd w=2u l=5.8u
+.ends simmer_wake

@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it. Rows marked pending are covered by parts that are not built yet, and stand in the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4's gate is casc, so the replica sinks no Iref until casc has risen. With a slow casc at ss_cold, Iref drives the gate node high and the excess decays through Rb, for a wake-up of 1.1 to 2.9 us.
+     - high
+     - During fc the cascode bias switches in four more copies of its whole leg and S2 shorts Rf, so casc leads. fc_cycles defaults to 8. Iref enters the benches through a kit PMOS mirror.
+     - Rows wake at every corner. The wake bench prints gate_error_mv and casc_error_mv at the fall of fc (ss_cold run in doc/wake_ss_cold.md).
+   * - With the clock running in power-down, two synchroniser flip-flops and a clock gate draw about 1.7 uA at ff, 85 C, 1.32 V, and a d_cosim sequencer draws none, so the supply bench would pass falsely.
+     - high
+     - Every flip-flop is clocked through an sg13g2_and2_1 of clk and the raw en. The supply bench runs the sequencer as its Yosys netlist on the kit's cell SPICE.
+     - Row idd_off at every corner at 85 C.
+   * - A held-high reference run that is compared period by period shares the measured run's slow tail, so a 2.9 us wake-up can read 0.94 us.
+     - high
+     - The reference is one number, the held-high run's mean envelope over its last 50 periods, with its drift under 0.1 dB over its last 0.5 us. The measured run lasts 1.6 us past en and must sit in the window over its last 100 ns.
+     - pytest cases of a slow tail common to both runs and of an envelope that leaves the window at the end.
+   * - fc_cycles = 15 plus four settle cycles wraps a 4-bit counter and raises ready inside fc. fc_cycles = 0 raises ready at 0.22 us, long before the gate has settled through Rb.
+     - medium
+     - Separate fast-charge and settle counters. With fc_cycles = 0, ready waits 256 cycles.
+     - pending: the sequencer's self-checking bench (cases 0, 1 and 15, en falling during fc and during settle).
+   * - Cc of 2 pF in series with Cgs + Cex leaves 0.33 pF, so Lg must be near 12.5 nH, not 10 nH, or S11 misses -8 dB at 2.400 GHz.
+     - low
+     - Lg was set from the S-parameter bench. The schematic's resonance needed 11.2 nH with the 80 fF pad and the estimated wire loads.
+     - Rows s11 and nf at every corner.
+   * - The CPU total left out the fault that must move a model figure, which reruns a long bench at five corners.
+     - medium
+     - Budget restated at about 110 CPU minutes. The circuit fault targets the S-parameter bench.
+     - CI's wall time, recorded in the README.
+   * - NF, S11, k and delta are held to their limits only on the schematic, while the specification sets them on the extracted core. Layout capacitance at the gate can move S11 from -12 dB to about -7.4 dB while the core's S21 row still passes.
+     - high
+     - The core configuration must print nf_db, s11_max_db, k_min and delta_max from the extracted netlist at every corner, with the specification's limits.
+     - pending: the drawn core and its configuration.
+   * - ready rises four cycles after fc for any nonzero fc_cycles. With fc_cycles = 1 the gate still settles through Rb for up to 0.8 us after ready.
+     - medium
+     - For fc_cycles below the default of 8, ready waits the 256 cycles used without fast charge. The wake bench gives no figure unless ready rises after the envelope's last entry into the window.
+     - Row wake (the bench refuses a run where ready is early). pytest case of ready rising before the last entry.
+   * - gain_db into the mixer load has about 26 dB of slack, so a circuit that settles with M1 at a twentieth of its current still passes both whole-circuit rows.
+     - medium
+     - The wake bench gives no gain_db unless it lies within 1 dB of the small-signal gain of the same circuit, biased as in the S-parameter bench, from its own .ac run.
+     - Rows function and function_typical.

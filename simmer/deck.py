@@ -1,0 +1,73 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import MeasurementError
+
+KIT_LINE = re.compile(r"(?i)^\s*(\.lib\s|\.include\s+\S*\$PDK_ROOT)")
+VDD_LINE = re.compile(r"(?i)^\s*\.param\s+vdd\s*=")
+INCLUDE = re.compile(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""")
+SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
+FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|mismatched|"
+                     r"can not be reused|could not find|unable to open|undefined parameter).*$")
+
+
+def _lines(path, root, folder, seen):
+    """The project's lines of a deck, its own includes read in and the kit's models left out."""
+    if path in seen:
+        return
+    seen.add(path)
+    for line in path.read_text().splitlines():
+        if KIT_LINE.match(line) or VDD_LINE.match(line):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            yield from _lines((path.parent / match[1]).resolve(), root, folder, seen)
+            continue
+        yield SIM_ARGS.sub(lambda found: found[1] + _link(root / found[2], folder) + found[3], line)
+
+
+def _link(target, folder):
+    # ngspice lowers the case of sim_args, so the image is reached through a lower-case link here.
+    if not target.exists():
+        raise MeasurementError(f"{target} is missing; build it first")
+    place = folder / target.name.lower()
+    place.unlink(missing_ok=True)
+    place.symlink_to(target)
+    return f"./{place.name}"
+
+
+def compose(deck, header, netlist, folder, root):
+    """One deck for a signoff command bench: the corner's header, then the cells, then the bench.
+
+    The cells come before the bench's own copies, since ngspice keeps a subcircuit's first definition.
+    """
+    deck, header, netlist, folder, root = map(Path, (deck, header, netlist, folder, root))
+    for needed in (deck, header, netlist):
+        if not needed.is_file():
+            raise MeasurementError(f"{needed} is missing")
+    title, *body = _lines(deck.resolve(), root.resolve(), folder, set())
+    body = [line for line in body if line.strip().lower() != ".end"]
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]) + "\n"
+
+
+def run(text, folder, name, minutes=30):
+    """Run a composed deck in folder; any error in its log fails the run."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice ran past {minutes} minutes on {path}") from None
+    except OSError as error:
+        raise MeasurementError(f"ngspice can't run: {error}") from None
+    found = FAILURE.search(log.read_text(errors="replace"))
+    if done.returncode or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise MeasurementError(f"ngspice failed on {path}: {reason}")
+    return log

@@ -1,0 +1,97 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import MeasurementError, deck, raw
+from .wake import FREQUENCY, VectorNames, measure
+
+AGREEMENT_DB = 1.0
+
+MEASURED = {
+    "time": "time",
+    "output": "v(rfout)",
+    "enable": "v(en)",
+    "ready": "v(ready)",
+    "fast_charge": "v(fc)",
+    "gate": "v(xmeasured.gate)",
+    "cascode": "v(xmeasured.casc)",
+}
+HELD = {
+    "time": "time",
+    "output": "v(rfout_held)",
+    "enable": "v(logic_high)",
+    "ready": "v(ready_held)",
+    "fast_charge": "v(fc_held)",
+    "gate": "v(xheld.gate)",
+    "cascode": "v(xheld.casc)",
+}
+
+
+def small_signal_gain_db(path):
+    gain = raw.load(path, ["small_signal_gain"])["small_signal_gain"]
+    if gain.size != 1:
+        raise MeasurementError(f"{path} holds {gain.size} points of small_signal_gain, not one")
+    return float(20 * np.log10(abs(gain[0])))
+
+
+def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY):
+    """Wake-up figures of the two copies in wake.raw, and the small-signal gain that gain_db must agree with."""
+    vectors = raw.load(os.path.join(folder, "wake.raw"), [*MEASURED.values(), *HELD.values()])
+    names = VectorNames()
+    measured = {getattr(names, field): vectors[name] for field, name in MEASURED.items()}
+    held = {getattr(names, field): vectors[name] for field, name in HELD.items()}
+    result = measure(measured, held, vdd, incident_amplitude, frequency, names)
+
+    # A nearly unbiased amplifier settles to a steady envelope too, so the settled
+    # gain must match the small-signal gain of the S-parameter bench's bias.
+    expected = small_signal_gain_db(os.path.join(folder, "small_signal.raw"))
+    if abs(result.gain_db - expected) > AGREEMENT_DB:
+        raise MeasurementError(
+            f"the settled gain {result.gain_db:.2f} dB lies {result.gain_db - expected:+.2f} dB from the "
+            f"small-signal gain {expected:.2f} dB, beyond {AGREEMENT_DB:g} dB"
+        )
+    return result.figures() | {"small_signal_gain_db": expected}
+
+
+def simulate(root, folder, header, netlist):
+    """The wake transient and the small-signal run, each a deck of its own.
+
+    d_cosim can't restart its Icarus image for a second analysis, so the .ac runs in another ngspice.
+    """
+    for name in ("wake_small_signal", "wake"):
+        text = deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
+        deck.run(text, folder, name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m simmer.wake_bench",
+                                     description="Runs the wake bench at a signoff corner, or measures a run folder.")
+    parser.add_argument("action", choices=["run", "measure"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=None, help="supply voltage, V (default $SIGNOFF_VDD)")
+    parser.add_argument("--incident-amplitude", type=float, required=True, help="incident wave amplitude, V")
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.folder:
+            raise MeasurementError("give a run folder or set SIGNOFF_DIR")
+        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise MeasurementError("give --vdd or set SIGNOFF_VDD")
+        if arguments.action == "run":
+            header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+            if not header or not netlist:
+                raise MeasurementError("run needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
+            simulate(os.getcwd(), arguments.folder, header, netlist)
+        figures = evaluate(arguments.folder, vdd, arguments.incident_amplitude)
+    except (MeasurementError, OSError) as error:
+        print(f"simmer.wake_bench: no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from simmer import MeasurementError, deck, wake_bench
+from support import ROOT, write_raw
+from test_wake import DIP, DIP_WAKE_US, GAIN_DB, INCIDENT_AMPLITUDE, US, VDD, make_run, reference_run, settling
+
+
+def write_folder(folder, small_signal_db, with_small_signal=True):
+    measured = make_run(1.8 * US, settling(DIP))
+    held = reference_run(duration=1.8 * US)
+    vectors = {"time": measured["time"]}
+    for names, run in ((wake_bench.MEASURED, measured), (wake_bench.HELD, held)):
+        for field, name in names.items():
+            if field != "time":
+                vectors[name] = run[{"output": "v(rfout)", "enable": "v(en)", "ready": "v(ready)", "fast_charge": "v(fc)",
+                                     "gate": "v(gate)", "cascode": "v(casc)"}[field]]
+    write_raw(folder / "wake.raw", [("Transient Analysis", vectors)])
+    if with_small_signal:
+        gain = 10 ** (small_signal_db / 20) * np.exp(0.7j)
+        write_raw(folder / "small_signal.raw", [("AC Analysis", {"frequency": np.array([2.44e9 + 0j]),
+                                                                  "small_signal_gain": np.array([gain])})])
+
+
+def test_gain_within_a_decibel_of_the_small_signal_gain(tmp_path):
+    write_folder(tmp_path, GAIN_DB + 0.6)
+    figures = wake_bench.evaluate(tmp_path, VDD, INCIDENT_AMPLITUDE)
+    assert figures["wake_us"] == pytest.approx(DIP_WAKE_US, abs=2e-3)
+    assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.05)
+    assert figures["small_signal_gain_db"] == pytest.approx(GAIN_DB + 0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset_db", [1.5, -1.5])
+def test_gain_far_from_the_small_signal_gain_fails(tmp_path, offset_db):
+    write_folder(tmp_path, GAIN_DB + offset_db)
+    with pytest.raises(MeasurementError, match="small-signal gain"):
+        wake_bench.evaluate(tmp_path, VDD, INCIDENT_AMPLITUDE)
+
+
+def test_missing_small_signal_run_fails(tmp_path):
+    write_folder(tmp_path, GAIN_DB, with_small_signal=False)
+    with pytest.raises((MeasurementError, OSError)):
+        wake_bench.evaluate(tmp_path, VDD, INCIDENT_AMPLITUDE)
+
+
+def test_command_line_without_a_signoff_header_fails(tmp_path):
+    write_folder(tmp_path, GAIN_DB)
+    assert wake_bench.main(["run", str(tmp_path), "--vdd", "1.2", "--incident-amplitude", "3.162e-3"]) == 1
+
+
+def test_composed_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.08\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    bench = tmp_path / "bench.sp"
+    (tmp_path / "part.inc").write_text('.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/Image.vvp"]\n')
+    bench.write_text("bench title\n.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+                     ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+                     ".include part.inc\n.param vdd=1.2\nr1 a 0 1k\n.end\n")
+    (tmp_path / "Image.vvp").write_text("")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lines = deck.compose(bench, header, netlist, folder, tmp_path).splitlines()
+    assert lines[:3] == ["bench title", f'.include "{header}"', f'.include "{netlist}"']
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+    assert not any(line.startswith(".lib") or "PDK_ROOT" in line or "vdd=1.2" in line for line in lines)
+    assert 'sim_args=["./image.vvp"]' in "\n".join(lines)
+    assert (folder / "image.vvp").resolve() == (tmp_path / "Image.vvp").resolve()
+
+
+def test_composed_deck_needs_its_header(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        deck.compose(ROOT / "benches" / "wake.sp", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, ROOT)
+
+
+@pytest.mark.ngspice
+def test_run_passes_a_good_deck_and_fails_a_broken_one(tmp_path):
+    deck.run("good deck\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", tmp_path, "good")
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        deck.run("broken deck\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n", tmp_path, "broken")

@@ -1,0 +1,70 @@
+# simmer
+
+simmer is the measurement code of the simmer-wake benches. It reads the raw files that ngspice writes and reduces them to the figures that are held against the specification. It needs Python 3.11 and numpy at run time. The tests in tests/ also use pytest, scikit-rf and ngspice.
+
+## Commands
+
+Each command prints its figures as lines of the form `name = value`. When a figure cannot be made, the command prints the reason on stderr, prints no figure at all and exits with status 1.
+
+| Command | Reads | Prints |
+|---|---|---|
+| `python3 -m simmer.sparam FOLDER [--source-amplitude V]` | FOLDER/port1.raw and FOLDER/port2.raw, vectors frequency, v(port1), v(port2) | s21_min_db, s11_max_db, k_min, delta_max, and writes FOLDER/simmer_wake.s2p |
+| `python3 -m simmer.noise FOLDER` | FOLDER/noise.raw, vectors frequency, inoise_spectrum | nf_db |
+| `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us |
+
+The wake command takes `--frequency` (default 2.44e9) and renames any vector with `--time-vector`, `--output-vector`, `--enable-vector`, `--ready-vector`, `--fast-charge-vector`, `--gate-vector` and `--cascode-vector`.
+
+## Raw files
+
+`simmer.raw` reads binary and ascii raw files, real and complex, with any number of plots in one file. Vector names are matched without regard to case. `raw.load(path, names)` returns the named vectors from the one plot that holds them all, and fails when no plot or more than one plot does.
+
+The reader never returns partial data. A file fails when it is truncated, when a header line is unknown or garbled, when the values do not fill exactly the declared number of points, when a vector is shorter than its plot or when any value is NaN or infinite. Files written with the `unpadded` flag are refused, because their short vectors cannot be told apart from missing data. The imaginary part of the scale in a complex plot is dropped, since ngspice leaves it uninitialised.
+
+## S-parameters
+
+The bench runs .ac twice. In run j, port j is driven through 50 ohm by an ac source of amplitude vs and the other port is terminated in 50 ohm. From the port node voltages of each run,
+
+| Entry | Value |
+|---|---|
+| S_ij, i ≠ j | 2 V_i / vs |
+| S_jj | 2 V_j / vs − 1 |
+| Rollett k | (1 − \|S11\|² − \|S22\|² + \|Δ\|²) / (2 \|S12 S21\|), with Δ = S11 S22 − S12 S21 |
+
+s21_min_db and s11_max_db are taken over 2.400 to 2.4835 GHz, and k_min and delta_max over 0.1 to 10 GHz. Each uses every point inside its span and the values interpolated linearly at both edges (in dB for S21 and S11). The sweep must reach both edges of each span. The Touchstone file holds S11, S21, S12 and S22 in real and imaginary parts against 50 ohm.
+
+## Noise figure
+
+The noise figure is F = inoise² / (4 k · 290 K · 50 ohm) at the point closest to 2.44 GHz, which must lie within 1 MHz. inoise is the input-referred density that ngspice reports, so the source resistor must be noisy and held at 290 K. A factor below 1 is refused.
+
+Note that ngspice-45 adds tnom to an instance `temp=` when it computes a resistor's thermal noise. A source resistor given `temp=16.85` therefore makes noise at 317 K, which reads about 0.2 dB high at an NF of 3 dB. The test pad deck holds its resistors at 16.85 C through `.temp` instead.
+
+## Wake-up
+
+The envelope is the amplitude of v(rfout) in each whole period of the tone, counted from the start of the run. Each period is resampled onto 64 uniform points, and its amplitude is half its peak-to-peak value. Levels of en, ready and fc are read at vdd/2.
+
+| Rule | Value |
+|---|---|
+| Reference number | mean envelope of the reference run over its last 50 periods |
+| Reference drift | largest departure of the 50-period running mean from the reference number over the last 0.5 us, below 0.1 dB |
+| Reference en | high over the span used |
+| Window | ±1 dB around the reference number |
+| Measured run | en low at the start, rising once, at least 1.6 us of run after en rises |
+| End of run | every period within the last 100 ns inside the window |
+| wake_us | from en rising to the last entry of the envelope into the window, interpolated between periods |
+| ready | low when en rises, rising once, at or after the last entry |
+| ready_after_us | from en rising to ready rising |
+| gain_db | 20 log10 (reference number / incident amplitude) |
+| gate_error_mv, casc_error_mv | node voltage at the fall of fc minus its value at the end of the reference run |
+
+Because gate and casc carry the RF tone, each of their values is the mean over one period of it, centred on the fall of fc or ending at the end of the reference run. A run that breaks any rule gives no figure. A slow settling tail common to both runs is caught by the drift rule when the reference run is short, and by the end-of-run rule when it is long.
+
+## Tests
+
+`python3 -m pytest -q tests` runs the cases. The tests marked `ngspice` run `ngspice -b` on the decks in tests/cases/ and fail when ngspice is missing.
+
+| Case | File |
+|---|---|
+| Binary and ascii files from ngspice against the circuit, truncated and garbled files, NaN values, point counts that do not match | test_raw.py |
+| Resistive tee of hand-computed k in both port orders through ngspice, a transistor model against scikit-rf, Touchstone read by scikit-rf, worst values at either end of each span | test_sparam.py |
+| Pi pads of known loss by nodal analysis, the 6 dB pad deck in ngspice within 0.05 dB, the closest-point rule | test_noise.py |
+| Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready rising too early, bias errors of both signs | test_wake.py |
