@@ -1,0 +1,35 @@
+simmer_wake input third-order intercept, two tones at 2.44 and 2.45 GHz
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../blocks/simmer_wake.sp
+.include fixture.inc
+.param vdd=1.2
+.param tone_dbm=-30
+* open-circuit amplitude of one tone of this available power from 50 Ohm
+.param tone_amplitude={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
+
+xdut rfin src rfout iref bias_en 0 vdd 0 simmer_wake
+xboard port1 rfin src rfout vdd board
+xreference reference iref vdd reference_mirror
+venable bias_en 0 {vdd}
+ireference reference 0 {iref_value}
+
+* two tones in series behind 50 Ohm
+vtone_lower source tone_middle sin(0 {tone_amplitude} 2.44g)
+vtone_upper tone_middle 0 sin(0 {tone_amplitude} 2.45g)
+rport1 source port1 50
+
+* port 2 beside the mixer load, through a DC block
+cblock rfout port2 10n
+rport2 port2 0 50
+
+* 20 ns for the tones to settle and two beat periods of 100 ns, in steps of
+* 4 ps, about 100 a period; 2 ps moves the figure by less than 0.01 dB
+.control
+save v(source) v(port2)
+tran 4p 220n 0 4p
+write iip3.raw v(source) v(port2)
+.endc
+.end

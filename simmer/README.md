@@ -11,6 +11,9 @@ Each command prints its figures as lines of the form `name = value`. When a figu
 | `python3 -m simmer.sparam FOLDER [--source-amplitude V]` | FOLDER/port1.raw and FOLDER/port2.raw, vectors frequency, v(port1), v(port2) | s21_min_db, s11_max_db, k_min, delta_max, and writes FOLDER/simmer_wake.s2p |
 | `python3 -m simmer.noise FOLDER` | FOLDER/noise.raw, vectors frequency, inoise_spectrum | nf_db |
 | `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us |
+| `python3 -m simmer.iip3 FOLDER [--tone-dbm P]` | FOLDER/iip3.raw, vectors time, v(source), v(port2) | iip3_dbm (the worse side), iip3_lower_dbm, iip3_upper_dbm, the output powers of both tones and both third-order products, floor_dbm |
+| `python3 -m simmer.wake_bench run --incident-amplitude A` | runs benches/wake_small_signal.sp and benches/wake.sp at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), then measures | the wake figures and small_signal_gain_db |
+| `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (both copies of the circuit) and FOLDER/small_signal.raw | the same |
 
 The wake command takes `--frequency` (default 2.44e9) and renames any vector with `--time-vector`, `--output-vector`, `--enable-vector`, `--ready-vector`, `--fast-charge-vector`, `--gate-vector` and `--cascode-vector`.
 
@@ -36,7 +39,7 @@ s21_min_db and s11_max_db are taken over 2.400 to 2.4835 GHz, and k_min and delt
 
 The noise figure is F = inoise² / (4 k · 290 K · 50 ohm) at the point closest to 2.44 GHz, which must lie within 1 MHz. inoise is the input-referred density that ngspice reports, so the source resistor must be noisy and held at 290 K. A factor below 1 is refused.
 
-Note that ngspice-45 adds tnom to an instance `temp=` when it computes a resistor's thermal noise. A source resistor given `temp=16.85` therefore makes noise at 317 K, which reads about 0.2 dB high at an NF of 3 dB. The test pad deck holds its resistors at 16.85 C through `.temp` instead.
+Note that ngspice-45 adds tnom to an instance `temp=` when it computes a resistor's thermal noise. A source resistor given `temp=16.85` therefore makes noise at 317 K, which reads about 0.2 dB high at an NF of 3 dB. The noise bench gives its source resistor `temp=-10.15`, and the test deck tests/cases/pad_noise_hot.cir holds that form to 290 K in an 85 C circuit.
 
 ## Wake-up
 
@@ -68,3 +71,13 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 | Resistive tee of hand-computed k in both port orders through ngspice, a transistor model against scikit-rf, Touchstone read by scikit-rf, worst values at either end of each span | test_sparam.py |
 | Pi pads of known loss by nodal analysis, the 6 dB pad deck in ngspice within 0.05 dB, the closest-point rule | test_noise.py |
 | Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready rising too early, bias errors of both signs | test_wake.py |
+
+## Wake bench
+
+The wake bench holds two copies of the circuit in one transient: one woken at 100 ns and one with en held high, both driven by one Icarus image of two sequencers. The held copy is the reference run of the rules above. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
+
+`simmer.deck` builds each deck from the corner's header, the cells that signoff gives and the bench's own lines, with the kit's model lines and the bench's own `.param vdd` left out. It links the Icarus image into the run folder and fails on any error, time-out or non-zero exit of ngspice.
+
+## Third-order intercept
+
+The iip3 bench drives two tones at 2.44 and 2.45 GHz, each of the given available power, and writes the source and output port voltages. The record is resampled by cubic interpolation, and the last whole periods of the 10 MHz beat after 20 ns, at least two of them, are taken through a DFT with a Hann taper, so every tone falls on a bin. The source must offer the given power within 0.05 dB. Each third-order product (2.43 and 2.46 GHz) must lie 30 dB above the numerical floor, taken from the bins of products of 11th order or higher. IIP3 on each side is P_in + (P_fund - P_im3)/2, and iip3_dbm is the worse side.
