@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simmer import MeasurementError, raw
+from simmer import MeasurementError, raw, report
 
 TONES = (2.44e9, 2.45e9)
 TONE_DBM = -30.0
@@ -182,14 +182,7 @@ def main(argv=None):
     )
     arguments = parser.parse_args(argv)
 
-    try:
-        figures = measure(arguments.folder, arguments.tone_dbm)
-    except (MeasurementError, OSError) as error:
-        print(f"simmer.iip3: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("simmer.iip3", lambda: measure(arguments.folder, arguments.tone_dbm))
 
 
 if __name__ == "__main__":

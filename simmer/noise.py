@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simmer import MeasurementError, raw
+from simmer import MeasurementError, raw, report
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -56,14 +56,7 @@ def main(argv=None):
     parser.add_argument("folder", help="folder holding noise.raw")
     arguments = parser.parse_args(argv)
 
-    try:
-        figures = measure(arguments.folder)
-    except (MeasurementError, OSError) as error:
-        print(f"simmer.noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("simmer.noise", lambda: measure(arguments.folder))
 
 
 if __name__ == "__main__":

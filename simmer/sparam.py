@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simmer import MeasurementError, raw
+from simmer import MeasurementError, raw, report
 
 BAND = (2.400e9, 2.4835e9)
 STABILITY_SPAN = (0.1e9, 10e9)
@@ -129,14 +129,7 @@ def main(argv=None):
     )
     arguments = parser.parse_args(argv)
 
-    try:
-        figures = measure(arguments.folder, arguments.source_amplitude)
-    except (MeasurementError, OSError) as error:
-        print(f"simmer.sparam: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("simmer.sparam", lambda: measure(arguments.folder, arguments.source_amplitude))
 
 
 if __name__ == "__main__":

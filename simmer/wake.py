@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from simmer import MeasurementError, raw
+from simmer import MeasurementError, raw, report
 
 FREQUENCY = 2.44e9
 POINTS_PER_PERIOD = 64
@@ -298,21 +298,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     names = VectorNames(**{field: getattr(arguments, field) for field in options})
 
-    try:
-        result = measure_files(
-            arguments.measured,
-            arguments.reference,
-            arguments.vdd,
-            arguments.incident_amplitude,
-            arguments.frequency,
-            names,
-        )
-    except (MeasurementError, OSError) as error:
-        print(f"simmer.wake: no figure: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.figures().items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("simmer.wake", lambda: measure_files(
+        arguments.measured, arguments.reference, arguments.vdd, arguments.incident_amplitude, arguments.frequency, names
+    ).figures())
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, deck, raw
+from . import MeasurementError, deck, raw, report
 from .wake import FREQUENCY, VectorNames, measure
 
 AGREEMENT_DB = 1.0
@@ -73,7 +73,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="supply voltage, V (default $SIGNOFF_VDD)")
     parser.add_argument("--incident-amplitude", type=float, required=True, help="incident wave amplitude, V")
     arguments = parser.parse_args(argv)
-    try:
+
+    def figures():
         if not arguments.folder:
             raise MeasurementError("give a run folder or set SIGNOFF_DIR")
         vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -84,14 +85,9 @@ def main(argv=None):
             if not header or not netlist:
                 raise MeasurementError("run needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
             simulate(os.getcwd(), arguments.folder, header, netlist)
-        figures = evaluate(arguments.folder, vdd, arguments.incident_amplitude)
-    except (MeasurementError, OSError) as error:
-        print(f"simmer.wake_bench: no figure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return evaluate(arguments.folder, vdd, arguments.incident_amplitude)
 
+    return report("simmer.wake_bench", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

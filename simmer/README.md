@@ -4,7 +4,7 @@ simmer is the measurement code of the simmer-wake benches. It reads the raw file
 
 ## Commands
 
-Each command prints its figures as lines of the form `name = value`. When a figure cannot be made, the command prints the reason on stderr, prints no figure at all and exits with status 1.
+Each command prints its figures as lines of the form `name = value`. When a figure cannot be made, the command prints the reason on stderr after its own name, prints no figure at all and exits with status 1.
 
 | Command | Reads | Prints |
 |---|---|---|
