@@ -14,11 +14,9 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# typical benches, one corner each
+# every bench at the typical corner
 typical: all
-	for bench in sparam noise supply wake iip3; do \
-		signoff sim signoff/simmer_wake.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/simmer_wake.toml sparam noise supply wake iip3 --corner tt
 
 # tests of the measurement code, then the whole sign-off
 test: all

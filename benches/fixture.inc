@@ -1,4 +1,3 @@
-* parts around simmer_wake that the chip and board provide
 * coils are lumped with Q = 10 at 2.44 GHz, so each has a series resistance of 2 pi f0 L / 10
 .param f0=2.44g coil_q=10
 .param lg=11.2n ls=0.3n ld=14n

@@ -1,5 +1,3 @@
-* lna_cascbias
-
 .subckt lna_cascbias iref replica_feed mirror_gate casc_bias casc fc fc_b bias_en bias_en_b vdd vss
 * reference input and its copy into the PMOS mirror, 100 uA, long for matching
 xmref iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -10,8 +8,8 @@ xmpdiode mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p a
 xmpfeed replica_feed mirror_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * main cascode bias leg, 20 uA
-* the top diode runs at M2's current density, so casc sits near Vgs2 plus the bottom device's drop
-* the bottom device at a quarter of the top's W/L works in triode and sets M1's headroom
+* the top diode runs close to M2's current density, so casc sits near Vgs2 plus the bottom device's drop
+* the bottom device, at a fifteenth of the top's W/L, works in triode and leaves 0.24 V across M1
 xmsource0 source0 mirror_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmswitch0 casc_bias bias_en_b source0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmtop0 casc_bias casc_bias stack0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,5 +1,3 @@
-* lna_core
-
 .include lna_stage.sp
 .include lna_mirror.sp
 .include lna_fastcharge.sp

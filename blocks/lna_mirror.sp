@@ -1,5 +1,3 @@
-* lna_mirror
-
 .subckt lna_mirror diode casc vss
 * replicas at 1/40 of M1 and M2, one 4 um finger each, same length
 * wide-swing connection, so the diode node sinks current only once casc is up

@@ -1,5 +1,3 @@
-* lna_pdswitch
-
 .subckt lna_pdswitch gate diode casc_bias casc mirror_gate bias_en bias_en_b vdd vss
 * pull-downs hold M1, M2 and the replica off in power-down
 * the smallest device on the gate, whose junction loads the input

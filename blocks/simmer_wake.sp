@@ -1,5 +1,3 @@
-* simmer_wake
-
 .include lna_core.sp
 .include lna_cascbias.sp
 .include lna_pdswitch.sp

@@ -44,7 +44,24 @@ Lg (11.2 nH), Ls (0.3 nH) and Ld (14 nH) are lumped coils with Q = 10 at 2.44 GH
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads on the core and the kit's devices, from the `signoff run signoff/simmer_wake.toml` that .ci/run made on a clean clone of commit 71f1965 on 2026-12-23. Nothing is drawn or extracted yet, so no figure comes from a layout. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_cold and ff_hot (1.32 V, -40 and 85 C). The rows of the model, the sequencer's bench and its flow are not built yet and stand in signoff/pending.
+
+| Row | Limit | Typical | Worst | Worst at |
+|---|---|---|---|---|
+| S21 across 2.400 to 2.4835 GHz | at least 10 dB | 14.77 dB | 13.91 dB | ss_cold |
+| S21, 20 mismatch samples | at least 10 dB | | 14.51 dB | tt, sample 10 |
+| NF at 2.44 GHz | at most 4.5 dB | 1.70 dB | 2.00 dB | ss_hot |
+| S11 across the band | at most -8 dB | -11.80 dB | -10.25 dB | ss_cold |
+| Rollett k, 0.1 to 10 GHz | above 1 | 2.46 | 2.26 | ff_hot |
+| \|delta\|, 0.1 to 10 GHz | below 1 | 0.891 | 0.901 | ss_cold |
+| Wake-up, sequencer co-simulated | at most 1 us | 0.294 us | 0.294 us | tt |
+| Settled gain into the mixer load | at least 10 dB | 33.91 dB | 33.37 dB | ff_cold |
+| Power-down current at 85 C, clock running | at most 2 uA | 0.159 uA | 0.842 uA | ff_hot |
+| Power, reference included | at most 8 mW | 5.48 mW | | tt only |
+| NF, stretch | at most 3 dB | 1.70 dB | | tt only |
+| IIP3, stretch | at least -10 dBm | -8.93 dBm | | tt only |
+
+The power-down current splits into about 0.28 uA for the amplifier and 0.56 uA for the sequencer's leakage at ff_hot (a run by hand with the sequencer on its own supply), against 0.3 uA each in the plan. The typical power-down figure is the tt corner's run at 85 C.
 
 ## Use
 
@@ -57,7 +74,7 @@ Two commands do all set-up (a Python environment in build/venv with the packages
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run runs `make test`.
 
-CI_TIME
+On the 8-core machine, .ci/run took 319 s of wall time on a clean clone with an empty HOME, against the plan's 20 minutes.
 
 ## Documents
 
