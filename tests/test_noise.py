@@ -118,16 +118,10 @@ def test_missing_noise_file_fails(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_pad_deck_in_ngspice(ngspice, tmp_path):
-    ngspice(CASES / "pad_noise.cir", tmp_path, tmp_path / "noise.raw")
-    result = run_module("simmer.noise", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert parse_figures(result.stdout)["nf_db"] == pytest.approx(6.0, abs=0.05)
-
-
-@pytest.mark.ngspice
-def test_source_held_at_290_kelvin_in_a_hot_circuit(ngspice, tmp_path):
-    ngspice(CASES / "pad_noise_hot.cir", tmp_path, tmp_path / "noise.raw")
+@pytest.mark.parametrize("case", ["pad_noise.cir", "pad_noise_hot.cir"])
+def test_pad_deck_in_ngspice(ngspice, tmp_path, case):
+    # pad_noise_hot.cir holds its resistors at 290 K in an 85 C circuit, as the noise bench does
+    ngspice(CASES / case, tmp_path, tmp_path / "noise.raw")
     result = run_module("simmer.noise", tmp_path)
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["nf_db"] == pytest.approx(6.0, abs=0.05)
