@@ -89,5 +89,6 @@ def main(argv=None):
 
     return report("simmer.wake_bench", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,4 +4,4 @@ With the planned Lg of 12.5 nH and Ld of 17 nH, the schematic's input matched be
 
 Cause: the 80 fF pad, the estimated wire loads, M2's drain junction and the mixer's 150 fF add to the capacitances that the plan's coil values assumed.
 
-Fix: Lg is 11.2 nH and Ld 14 nH. The S-parameter bench at tt then gives S11 of -11.9 dB and S21 of 14.8 dB across the band.
+Fix: Lg is 11.2 nH and Ld 14 nH. The S-parameter bench at tt, run by hand on the schematic, then gives S11 of -11.9 dB and S21 of 14.8 dB across the band.

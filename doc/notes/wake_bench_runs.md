@@ -6,4 +6,4 @@ A second d_cosim instance in the same ngspice process stops the run ("This VVP s
 
 An .ac analysis ahead of the transient used up the Icarus image, and the transient then ran with a sequencer of no inputs and no outputs. The small-signal gain that gain_db is held against now comes from its own deck, benches/wake_small_signal.sp, in a second ngspice process, so the wake bench is a command bench.
 
-With gear integration at a 20 ps step, the settled gain read 0.8 dB below the small-signal gain at every corner tried, because gear damps the 2.44 GHz tanks. The transient now uses trapezoidal integration.
+With gear integration at a 20 ps step, the settled gain read 0.8 dB below the small-signal gain at tt and ss_cold (`signoff sim signoff/simmer_wake.toml wake`, schematic), because gear damps the 2.44 GHz tanks. The transient now uses trapezoidal integration.
