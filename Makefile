@@ -4,9 +4,11 @@ export PDK_ROOT
 export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all typical test clean
-all: $(VENV)/ready logic
+all: $(VENV)/ready logic layout
 
 include rtl/logic.mk
+include layout/layout.mk
+include sizing/sizing.mk
 
 # python packages of the measurement code and its tests
 $(VENV)/ready: requirements.txt
@@ -16,12 +18,25 @@ $(VENV)/ready: requirements.txt
 
 # every bench at the typical corner
 typical: all
-	signoff sim signoff/simmer_wake.toml sparam noise supply wake iip3 --corner tt
+	signoff sim signoff/simmer_wake.toml sparam noise bias headroom supply wake iip3 --corner tt
 
-# tests of the measurement code, then the whole sign-off
+# tests of the measurement code, then the whole sign-off of both configurations
+# the second runs even when the first fails, so that one CI run shows both verdicts
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/simmer_wake.toml
+	signoff run signoff/lna_core.toml; core=$$?; \
+	signoff run signoff/simmer_wake.toml; whole=$$?; \
+	exit $$(( core | whole ))
 
 clean:
 	rm -rf build
+
+# longer runs outside CI: the wake bench with fast charge on and off at tt and
+# ss_cold, and each block's shortest bench at the crossings of the ranges
+.PHONY: wake-compare crossings
+wake-compare: all
+	signoff sim benches/crossings.toml wake wake_off --corner tt,ss_cold -j 4 --out build/runs/wake_compare
+
+crossings: all
+	signoff sim benches/crossings.toml sparam noise bias headroom --samples 0 \
+		--corner ss_cold,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold,sf_hot -j 4 --out build/runs/crossings

@@ -56,6 +56,18 @@ meas tran supply_off avg i(v.xboard.vsupply) from=101.5625n to=226.5625n
 meas tran supply_on avg i(v.xboard.vsupply) from=789.0625n to=914.0625n
 meas tran bias_en_off max v(bias_en) from=101.5625n to=226.5625n
 meas tran ready_at when v(ready)=$&half_supply rise=1
+
+* greatest one-period average from the period holding en's rise to the settled window
+let window_start = 226.5625e-9
+let peak_supply = 0
+while window_start < 789e-9
+  let window_end = window_start + 31.25e-9
+  meas tran window_supply avg i(v.xboard.vsupply) from=$&window_start to=$&window_end
+  if -window_supply > peak_supply
+    let peak_supply = -window_supply
+  end
+  let window_start = window_end
+end
 * a figure only where the sequencer is in the state its window assumes
 if bias_en_off < half_supply
   let idd_off_ua = -supply_off*1e6
@@ -65,7 +77,8 @@ else
 end
 if ready_at < 689.0625e-9
   let power_mw = -supply_on*supply_volts*1e3
-  print power_mw
+  let peak_supply_ma = peak_supply*1e3
+  print power_mw peak_supply_ma
 else
   echo ready rises less than 100 ns before the settled window
 end

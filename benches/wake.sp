@@ -7,7 +7,11 @@ simmer_wake wake-up from power-down, sequencer co-simulated
 .include fixture.inc
 .include wake_seq_pair_cosim.inc
 .param vdd=1.2
-.param enable_time=100n tone_amplitude=6.3246m fc_default=8
+.param enable_time=100n tone_amplitude=6.3246m
+* the default fast-charge count and run length; a longer run with fast charge off
+* sets fc_cycles=0 and stop_time past ready's 256 cycles
+.param fc_cycles=8
+.csparam stop_time=1.75u
 
 * Two copies of the circuit run side by side, one woken at enable_time and one
 * with en held high from the start. One Icarus image serves both, since ngspice
@@ -23,11 +27,18 @@ vhigh high_source 0 {vdd}
 xbuffer_clock clk clock_source logic_supply 0 sg13g2_buf_1
 xbuffer_reset rst_n reset_source logic_supply 0 sg13g2_buf_1
 xbuffer_enable en enable_source logic_supply 0 sg13g2_buf_1
-* one buffer serves every static input that is high, and one every input that is low
-* fc_cycles = 8, the default
 xbuffer_high logic_high high_source logic_supply 0 sg13g2_buf_1
-xbuffer_low logic_low 0 logic_supply 0 sg13g2_buf_1
-xsequencer clk en logic_high rst_n logic_high logic_low logic_low logic_low
+
+* fast-charge count, a bit each
+vcount3 count3_source 0 {vdd*floor(fc_cycles/8)}
+vcount2 count2_source 0 {vdd*(floor(fc_cycles/4) - 2*floor(fc_cycles/8))}
+vcount1 count1_source 0 {vdd*(floor(fc_cycles/2) - 2*floor(fc_cycles/4))}
+vcount0 count0_source 0 {vdd*(fc_cycles - 2*floor(fc_cycles/2))}
+xbuffer_count3 fc_cycles3 count3_source logic_supply 0 sg13g2_buf_1
+xbuffer_count2 fc_cycles2 count2_source logic_supply 0 sg13g2_buf_1
+xbuffer_count1 fc_cycles1 count1_source logic_supply 0 sg13g2_buf_1
+xbuffer_count0 fc_cycles0 count0_source logic_supply 0 sg13g2_buf_1
+xsequencer clk en logic_high rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0
 + bias_en fc ready bias_en_held fc_held ready_held logic_supply 0 wake_seq_pair_cosim
 
 * -40 dBm at 2.44 GHz through 50 Ohm into each copy
@@ -55,7 +66,7 @@ ireference_held reference_h 0 {iref_value}
 
 .control
 save v(rfout) v(rfout_held) v(en) v(logic_high) v(fc) v(fc_held) v(ready) v(ready_held) v(xmeasured.gate) v(xmeasured.casc) v(xheld.gate) v(xheld.casc)
-tran 20p 1.75u 0 20p
+tran 20p $&stop_time 0 20p
 write wake.raw v(rfout) v(rfout_held) v(en) v(logic_high) v(fc) v(fc_held) v(ready) v(ready_held) v(xmeasured.gate) v(xmeasured.casc) v(xheld.gate) v(xheld.casc)
 .endc
 .end

@@ -1,45 +1,53 @@
 .subckt lna_cascbias iref replica_feed mirror_gate casc_bias casc fc fc_b bias_en bias_en_b vdd vss
-* reference input and its copy into the PMOS mirror, 100 uA, long for matching
+* reference input and its copy into the PMOS mirror, long for matching
 xmref iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmcopy mirror_gate iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmpdiode mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* 100 uA into the replica's diode node
-xmpfeed replica_feed mirror_gate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* PMOS mirror near weak inversion
+* W/L of 640 gives the copies a Vdsat of 0.10 to 0.14 V, since at 1.08 V they keep
+* only 0.2 V between vdd and casc_bias
+xmpdiode mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
-* main cascode bias leg, 20 uA
-* the top diode runs close to M2's current density, so casc sits near Vgs2 plus the bottom device's drop
-* the bottom device, at a fifteenth of the top's W/L, works in triode and leaves 0.24 V across M1
-xmsource0 source0 mirror_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmswitch0 casc_bias bias_en_b source0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtop0 casc_bias casc_bias stack0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbottom0 stack0 casc_bias foot0 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Iref into the replica's diode node
+xmpfeed replica_feed mirror_gate vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
+
+* main cascode bias leg, Iref/10
+* no series switch, since the mirror gate pull-up and the foot already cut it
+* the top diode runs at M2's current density, so casc sits at Vgs2 plus the resistor's drop
+* the resistor drops about 0.26 V at any temperature and process, where a triode
+* device's drop shrank in the cold while M1's Vdsat did not
+xmsource0 casc_bias mirror_gate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xmtop0 casc_bias casc_bias stack0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xrbottom0 stack0 foot0 vss rppd w=0.5u l=32u
 xmfoot0 foot0 bias_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* four copies of the whole leg, switched in by fc
-* equal sources, diodes and switches keep casc at its settled value with five times the current
-xmsource1 source1 mirror_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmswitch1 casc_bias fc_b source1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtop1 casc_bias casc_bias stack1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbottom1 stack1 casc_bias foot1 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* four copies of the whole leg at twice its scale, switched in by fc
+* each doubles the source and the diode and halves the resistor, so casc keeps its
+* settled value with nine times the current
+* the series switches are wide, because their drop shortens the copies' Vsd and
+* their current, which would move casc at the release
+xmsource1 source1 mirror_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmswitch1 casc_bias fc_b source1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtop1 casc_bias casc_bias stack1 vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xrbottom1 stack1 foot1 vss rppd w=0.5u l=16u
 xmfoot1 foot1 fc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xmsource2 source2 mirror_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmswitch2 casc_bias fc_b source2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtop2 casc_bias casc_bias stack2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbottom2 stack2 casc_bias foot2 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsource2 source2 mirror_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmswitch2 casc_bias fc_b source2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtop2 casc_bias casc_bias stack2 vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xrbottom2 stack2 foot2 vss rppd w=0.5u l=16u
 xmfoot2 foot2 fc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xmsource3 source3 mirror_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmswitch3 casc_bias fc_b source3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtop3 casc_bias casc_bias stack3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbottom3 stack3 casc_bias foot3 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsource3 source3 mirror_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmswitch3 casc_bias fc_b source3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtop3 casc_bias casc_bias stack3 vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xrbottom3 stack3 foot3 vss rppd w=0.5u l=16u
 xmfoot3 foot3 fc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xmsource4 source4 mirror_gate vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmswitch4 casc_bias fc_b source4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtop4 casc_bias casc_bias stack4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbottom4 stack4 casc_bias foot4 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsource4 source4 mirror_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xmswitch4 casc_bias fc_b source4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtop4 casc_bias casc_bias stack4 vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p ad=0.304p ps=4.56u pd=2.36u
+xrbottom4 stack4 foot4 vss rppd w=0.5u l=16u
 xmfoot4 foot4 fc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * filter and bypass on casc, 20 kOhm with 2.5 pF

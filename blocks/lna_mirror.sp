@@ -1,9 +1,8 @@
 .subckt lna_mirror diode casc vss
-* replicas at 1/40 of M1 and M2, one 4 um finger each, same length
+* replicas at 1/20 of M1, two fingers each, same length
 * wide-swing connection, so the diode node sinks current only once casc is up
-xm4 diode casc replica vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm3 replica diode vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* estimated wire load, until the core is drawn
-xwire_replica replica vss cparasitic c=5f
+* M4's fingers are 6 um, not 4, because M2's drain sits near vdd and its DIBL lowers
+* its Vgs by about 35 mV against M4's, which would leave M3 with less Vds than M1
+xm4 diode casc replica vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xm3 replica diode vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends lna_mirror

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it. Rows marked pending are covered by parts that are not built yet, and stand in the pending list of the sign-off.
+The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms, which gave the last five rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it. Rows marked pending are covered by parts that are not built yet, and stand in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
    * - NF, S11, k and delta are held to their limits only on the schematic, while the specification sets them on the extracted core. Layout capacitance at the gate can move S11 from -12 dB to about -7.4 dB while the core's S21 row still passes.
      - high
      - The core configuration must print nf_db, s11_max_db, k_min and delta_max from the extracted netlist at every corner, with the specification's limits.
-     - pending: the drawn core and its configuration.
+     - Every row of signoff/simmer_wake.toml reads the extracted core, and signoff/lna_core.toml holds the row core_s21 on it.
    * - ready rises four cycles after fc for any nonzero fc_cycles. With fc_cycles = 1 the gate still settles through Rb for up to 0.8 us after ready.
      - medium
      - For fc_cycles below the default of 8, ready waits the 256 cycles used without fast charge. The wake bench gives no figure unless ready rises after the envelope's last entry into the window.
@@ -47,3 +47,24 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - medium
      - The wake bench gives no gain_db unless it lies within 1 dB of the small-signal gain of the same circuit, biased as in the S-parameter bench, from its own .ac run.
      - Rows function and function_typical.
+   * - While fc is high, S1 ties the RF gate to the diode node, whose impedance is about 1/gm of the replica, so the envelope sat 0.4 dB low at tt and 1.2 dB low at ff_hot. The fall of fc then knocked it out of the 1 dB window, and the wake-up at tt and ff_hot was the release time, 0.29 us.
+     - medium
+     - S1 reaches the gate through 5 kOhm of rppd (xrcharge), so the RF stays off the diode node while the RC stays far inside fc. Half-width dummies driven in antiphase take up S1's channel charge at release.
+     - Row wake at every corner on the extracted core, with the figures per corner in the README.
+   * - Wake-up inrush: with fc high and casc still rising, the diode node and the gate overshoot, and the supply averages about 1.5 times its settled current for some 50 ns at ss_cold.
+     - low
+     - The supply bench prints peak_supply_ma, the greatest supply current averaged over one clock period from en to the settled window, at every corner. It is a figure for the supply, with no limit.
+     - Bench supply at every corner.
+   * - At ss_cold M1 ran with Vds 0.160 V against a Vdsat of 0.187 V, because casc was a diode Vgs plus a triode drop that shrinks in the cold.
+     - medium-high
+     - The bottom of each cascode bias leg is a rppd resistor, whose drop hardly moves with process or temperature, below a diode at M2's current density. M1 and M2 run at 2.7 mA in 40 fingers, for a lower Vgs2 and Vdsat. M4 is 1.5 times wider a finger than M3, to offset M2's drain-induced drop in Vgs.
+     - Bench headroom, with rows of at least 50 mV on M1, M2, M3, M4 and both PMOS copies at every corner. The swarm's cost holds the same margins at tt and ss_cold.
+   * - The PMOS copies feeding the cascode bias legs (8 um by 1 um behind a switch) were in triode at 1.08 V and 85 C at every process.
+     - high
+     - The PMOS mirror runs near weak inversion at W/L of 640 (L of 0.5 um), for a Vdsat of 0.10 to 0.14 V. The always-on leg has no series switch.
+     - Rows headroom_copy and headroom_feed at every corner.
+   * - Fast charge off, the usual design on the same transistors, woke in 0.375 us at tt against 0.294 us with it on, a gain of only 1.3 times.
+     - medium
+     - The repair of the first row above. Fast charge on and off are run side by side outside CI by make wake-compare.
+     - doc/crossings.md, from make wake-compare.
+

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -55,14 +56,26 @@ def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY):
     return result.figures() | {"small_signal_gain_db": expected}
 
 
-def simulate(root, folder, header, netlist):
+def override(text, settings):
+    """The deck with each named .param or .csparam set anew; a name that is not set exactly once fails."""
+    for name, value in settings.items():
+        pattern = re.compile(rf"(?im)^(\s*\.(?:cs)?param\s+{re.escape(name)}\s*=\s*)\S+\s*$")
+        text, count = pattern.subn(lambda found: found[1] + value, text)
+        if count != 1:
+            raise MeasurementError(f"the wake deck sets {name} {count} times, not once")
+    return text
+
+
+def simulate(root, folder, header, netlist, settings=None):
     """The wake transient and the small-signal run, each a deck of its own.
 
     d_cosim can't restart its Icarus image for a second analysis, so the .ac runs in another ngspice.
     """
     for name in ("wake_small_signal", "wake"):
         text = deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
-        deck.run(text, folder, name)
+        if name == "wake" and settings:
+            text = override(text, settings)
+        deck.run(text, folder, name, minutes=60)
 
 
 def main(argv=None):
@@ -72,6 +85,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None, help="supply voltage, V (default $SIGNOFF_VDD)")
     parser.add_argument("--incident-amplitude", type=float, required=True, help="incident wave amplitude, V")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="a .param or .csparam of the wake deck, such as fc_cycles=0 or stop_time=9u")
     arguments = parser.parse_args(argv)
 
     def figures():
@@ -84,7 +99,10 @@ def main(argv=None):
             header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
             if not header or not netlist:
                 raise MeasurementError("run needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
-            simulate(os.getcwd(), arguments.folder, header, netlist)
+            if any("=" not in setting for setting in arguments.set):
+                raise MeasurementError("each --set takes NAME=VALUE")
+            settings = dict(setting.split("=", 1) for setting in arguments.set)
+            simulate(os.getcwd(), arguments.folder, header, netlist, settings)
         return evaluate(arguments.folder, vdd, arguments.incident_amplitude)
 
     return report("simmer.wake_bench", figures)

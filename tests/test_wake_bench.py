@@ -79,3 +79,13 @@ def test_run_passes_a_good_deck_and_fails_a_broken_one(tmp_path):
     deck.run("good deck\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", tmp_path, "good")
     with pytest.raises(MeasurementError, match="ngspice failed"):
         deck.run("broken deck\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n", tmp_path, "broken")
+
+
+def test_override_sets_each_name_once():
+    text = ".param enable_time=100n\n.param fc_cycles=8\n.csparam stop_time=1.75u\ntran 20p $&stop_time\n"
+    changed = wake_bench.override(text, {"fc_cycles": "0", "stop_time": "9u"})
+    assert changed == ".param enable_time=100n\n.param fc_cycles=0\n.csparam stop_time=9u\ntran 20p $&stop_time\n"
+    with pytest.raises(MeasurementError, match="sets fc_default 0 times"):
+        wake_bench.override(text, {"fc_default": "0"})
+    with pytest.raises(MeasurementError, match="sets fc_cycles 2 times"):
+        wake_bench.override(text + ".param fc_cycles=4\n", {"fc_cycles": "0"})
