@@ -1,6 +1,6 @@
 * coils are lumped with Q = 10 at 2.44 GHz, so each has a series resistance of 2 pi f0 L / 10
 .param f0=2.44g coil_q=10
-.param lg=11.2n ls=0.3n ld=14n
+.param lg=12.5n ls=0.34n ld=15.3n
 .param iref_value=125u
 
 .subckt board port1 rfin src rfout vdd

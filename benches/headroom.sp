@@ -17,29 +17,30 @@ rport1 port1 0 50
 * Device probes don't survive extraction, so each core device's Vdsat is read
 * from a one-finger copy in the bench whose terminals follow the core's nodes.
 * Vdsat depends on the terminal voltages and the finger, not on the finger count.
+* mid and replica are nets of lna_core itself, so they keep their names in the extracted netlist.
 ecopy_gate copy_gate 0 xdut.gate 0 1
 ecopy_src copy_src 0 src 0 1
-ecopy_mid copy_mid 0 xdut.xcore.xstage.mid 0 1
+ecopy_mid copy_mid 0 xdut.xcore.mid 0 1
 ecopy_rfout copy_rfout 0 rfout 0 1
 ecopy_casc copy_casc 0 xdut.casc 0 1
 ecopy_diode copy_diode 0 xdut.diode 0 1
-ecopy_replica copy_replica 0 xdut.xcore.xmirror.replica 0 1
+ecopy_replica copy_replica 0 xdut.xcore.replica 0 1
 xprobe1 copy_mid copy_gate copy_src 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xprobe2 copy_rfout copy_casc copy_mid 0 sg13_lv_nmos w=4u l=0.13u ng=1
 xprobe3 copy_replica copy_diode 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe4 copy_diode copy_casc copy_replica 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xprobe4 copy_diode copy_casc copy_replica 0 sg13_lv_nmos w=6u l=0.13u ng=1
 
 .control
 op
-let margin_m1_mv = 1e3*(v(xdut.xcore.xstage.mid) - v(src) - @n.xprobe1.nsg13_lv_nmos[vdss])
-let margin_m2_mv = 1e3*(v(rfout) - v(xdut.xcore.xstage.mid) - @n.xprobe2.nsg13_lv_nmos[vdss])
-let margin_m3_mv = 1e3*(v(xdut.xcore.xmirror.replica) - @n.xprobe3.nsg13_lv_nmos[vdss])
-let margin_m4_mv = 1e3*(v(xdut.diode) - v(xdut.xcore.xmirror.replica) - @n.xprobe4.nsg13_lv_nmos[vdss])
+let margin_m1_mv = 1e3*(v(xdut.xcore.mid) - v(src) - @n.xprobe1.nsg13_lv_nmos[vdss])
+let margin_m2_mv = 1e3*(v(rfout) - v(xdut.xcore.mid) - @n.xprobe2.nsg13_lv_nmos[vdss])
+let margin_m3_mv = 1e3*(v(xdut.xcore.replica) - @n.xprobe3.nsg13_lv_nmos[vdss])
+let margin_m4_mv = 1e3*(v(xdut.diode) - v(xdut.xcore.replica) - @n.xprobe4.nsg13_lv_nmos[vdss])
 * the PMOS copies feeding the cascode leg and the replica
 let margin_copy_mv = 1e3*(@n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vds] - @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vdss])
 let margin_feed_mv = 1e3*(@n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[vds] - @n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[vdss])
 print margin_m1_mv margin_m2_mv margin_m3_mv margin_m4_mv margin_copy_mv margin_feed_mv
-print v(xdut.gate) v(src) v(xdut.xcore.xstage.mid) v(xdut.casc) v(xdut.diode) v(xdut.xcore.xmirror.replica) v(xdut.casc_bias)
+print v(xdut.gate) v(src) v(xdut.xcore.mid) v(xdut.casc) v(xdut.diode) v(xdut.xcore.replica) v(xdut.casc_bias)
 print @n.xprobe1.nsg13_lv_nmos[vdss] @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vds] @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vdss]
 .endc
 .end

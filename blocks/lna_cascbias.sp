@@ -50,7 +50,7 @@ xmtop4 casc_bias casc_bias stack4 vss sg13_lv_nmos w=1.6u l=0.13u ng=2 as=0.544p
 xrbottom4 stack4 foot4 vss rppd w=0.5u l=16u
 xmfoot4 foot4 fc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* filter and bypass on casc, 20 kOhm with 2.5 pF
+* filter and bypass on casc, 20 kOhm with 2.4 pF
 xrf casc_bias casc vss rppd w=0.5u l=38u
-xcbyp casc vss cap_cmim w=40.8u l=40.8u
+xcbyp casc vss cap_cmim w=40u l=40u
 .ends lna_cascbias

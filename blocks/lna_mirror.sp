@@ -1,4 +1,4 @@
-.subckt lna_mirror diode casc vss
+.subckt lna_mirror diode casc replica vss
 * replicas at 1/20 of M1, two fingers each, same length
 * wide-swing connection, so the diode node sinks current only once casc is up
 * M4's fingers are 6 um, not 4, because M2's drain sits near vdd and its DIBL lowers

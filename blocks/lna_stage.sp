@@ -1,10 +1,10 @@
-.subckt lna_stage rfin gate diode src casc rfout vss
+.subckt lna_stage rfin gate diode src casc rfout mid vss
 * input coupling, top plate at the gate
-* 2.0 pF in series with Cgs leaves Lg near 11 nH (36.5 um square at 1.5 fF/um2)
+* 2.0 pF in series with Cgs leaves Lg near 12.5 nH (36.5 um square at 1.5 fF/um2)
 xcc gate rfin cap_cmim w=36.5u l=36.5u
 
-* gate bias resistor, 100 kOhm of rppd, so its noise current is 0.4 pA/rtHz
-xrb diode gate vss rppd w=0.5u l=192u
+* gate bias resistor, 130 kOhm of rppd, so its noise current is 0.36 pA/rtHz
+xrb diode gate vss rppd w=0.5u l=250u
 
 * input device, 40 fingers of 4 um, 2.7 mA at 0.59 V at typical
 * the low current density keeps Vgs2 and M1's Vdsat small enough for the cascode bias at 1.08 V
