@@ -11,19 +11,21 @@ xmpdiode mirror_gate mirror_gate vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=63.
 * Iref into the replica's diode node
 xmpfeed replica_feed mirror_gate vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
 
-* main cascode bias leg, Iref/10
+* main cascode bias leg, Iref/2.5
 * no series switch, since the mirror gate pull-up and the foot already cut it
 * the top diode runs at M2's current density, so casc sits at Vgs2 plus the resistor's drop
-* the resistor drops about 0.26 V at any temperature and process, where a triode
+* the resistor drops about 0.21 V at any temperature and process, where a triode
 * device's drop shrank in the cold while M1's Vdsat did not
-xmsource0 casc_bias mirror_gate vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-xmtop0 casc_bias casc_bias stack0 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xrbottom0 stack0 foot0 vss rppd w=0.5u l=32u
-xmfoot0 foot0 bias_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the leg runs at 50 uA in four fingers, since casc's offset between fc and settled
+* is the top diodes' mismatch, which moved the gate by 2 mV at a single 0.8 um finger
+xmsource0 casc_bias mirror_gate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+xmtop0 casc_bias casc_bias stack0 vss sg13_lv_nmos w=3.2u l=0.13u ng=4 as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xrbottom0 stack0 foot0 vss rppd w=0.5u l=7.8u
+xmfoot0 foot0 bias_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* four copies of the whole leg at twice its scale, switched in by fc
-* each doubles the source and the diode and halves the resistor, so casc keeps its
-* settled value with nine times the current
+* four copies of the whole leg at half its scale, switched in by fc
+* each halves the source, the diode and the foot and doubles the resistor, so casc
+* keeps its settled value with three times the current
 * the series switches are wide, because their drop shortens the copies' Vsd and
 * their current, which would move casc at the release
 xmsource1 source1 mirror_gate vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u

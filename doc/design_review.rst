@@ -14,7 +14,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
    * - M4's gate is casc, so the replica sinks no Iref until casc has risen. With a slow casc at ss_cold, Iref drives the gate node high and the excess decays through Rb, for a wake-up of 1.1 to 2.9 us.
      - high
      - During fc the cascode bias switches in four more copies of its whole leg and S2 shorts Rf, so casc leads. fc_cycles defaults to 8. Iref enters the benches through a kit PMOS mirror.
-     - Rows wake at every corner. The wake bench prints gate_error_mv and casc_error_mv at the fall of fc (ss_cold run in doc/wake_ss_cold.md).
+     - Rows wake at every corner. The wake bench prints gate_error_mv and casc_error_mv at the fall of fc, at every corner in the README.
    * - With the clock running in power-down, two synchroniser flip-flops and a clock gate draw about 1.7 uA at ff, 85 C, 1.32 V, and a d_cosim sequencer draws none, so the supply bench would pass falsely.
      - high
      - Every flip-flop is clocked through an sg13g2_and2_1 of clk and the raw en. The supply bench runs the sequencer as its Yosys netlist on the kit's cell SPICE.

@@ -1,14 +1,14 @@
 # simmer-wake
 
-simmer-wake is a 2.4 GHz low-noise amplifier IP in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It is an inductively degenerated cascode whose input gate is biased through a 100 kOhm rppd resistor behind the coupling capacitor, so the resistor adds almost no noise. It wakes from power-down to within 1 dB of its gain in well under 1 us. For a counted number of 32 MHz cycles after enable, a fast-charge transmission gate ties the input gate to the replica's diode node and a second one shorts the cascode bias filter, while four more copies of the cascode bias leg run, so casc leads and both nodes settle in tens of nanoseconds. Both switches then open, and the settled nodes need no current through the resistor or the filter.
+simmer-wake is a 2.4 GHz low-noise amplifier IP in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It is an inductively degenerated cascode whose input gate is biased through a 130 kOhm rppd resistor behind the coupling capacitor, so the resistor adds almost no noise. It wakes from power-down to within 1 dB of its gain in well under 1 us. For a counted number of 32 MHz cycles after enable, a fast-charge transmission gate ties the input gate to the replica's diode node through 5 kOhm, and a second one shorts the cascode bias filter, while four more copies of the cascode bias leg at half its scale run, so casc leads and both nodes settle within the fast-charge interval. Both switches then open, and the settled nodes need no current through the resistor or the filter. The series resistor keeps the RF on the gate off the diode node while the first switch is closed.
 
 ```
  50 ohm ─ Lg ─ pad ─ rfin ─ Cc ─ gate ─ M1 ─ src ─ Ls ─ vss
                                   │      │
                    diode ── Rb ───┤      M2 (gate: casc) ─ rfout ─┬─ Ld ∥ Rload ─ vdd
-                   diode ── S1 ───┘                                └─ 150 fF mixer
- iref ─ NMOS diode ─ PMOS mirror ─┬─ 100 uA ─ M3, M4 replica ─ diode
-                                  └─ 20 uA (x5 during fc) ─ cascode bias leg ─ Rf ─ casc ─ Cbyp
+        diode ── S1 ── 5 kOhm ────┘                                └─ 150 fF mixer
+ iref ─ NMOS diode ─ PMOS mirror ─┬─ Iref ─ M3, M4 replica ─ diode
+                                  └─ Iref/2.5 (x3 during fc) ─ cascode bias leg ─ Rf ─ casc ─ Cbyp
                                                                    S2 shorts Rf during fc
  clk, en, rst_n, fc_cycles[3:0] ─ wake_seq ─ bias_en, fc ─ kit buffers ─ switches; ready
 ```
@@ -19,16 +19,16 @@ Iref enters an NMOS diode and is copied by a PMOS mirror into the replica's diod
 
 | Block | File | Contents |
 |---|---|---|
-| lna_stage | blocks/lna_stage.sp | M1 and M2, 160 um at 0.13 um in 40 fingers, Cc 2 pF cap_cmim, Rb 100 kOhm rppd |
-| lna_mirror | blocks/lna_mirror.sp | M3 and M4, one 4 um finger each (1/40), wide-swing |
-| lna_fastcharge | blocks/lna_fastcharge.sp | S1 and S2, transmission gates of 2 um devices |
-| lna_core | blocks/lna_core.sp | the three above, with estimated wire loads |
-| lna_cascbias | blocks/lna_cascbias.sp | Iref input and PMOS mirror, five cascode bias legs (four switched by fc), Rf 20 kOhm, Cbyp 2.5 pF |
+| lna_stage | blocks/lna_stage.sp | M1 and M2, 160 um at 0.13 um in 40 fingers at 2.7 mA, Cc 2 pF cap_cmim, Rb 130 kOhm rppd |
+| lna_mirror | blocks/lna_mirror.sp | M3 (two 4 um fingers, 1/20 of M1) and M4 (two 6 um fingers), wide-swing |
+| lna_fastcharge | blocks/lna_fastcharge.sp | S1 and S2, transmission gates of 2 um devices, 5 kOhm rppd between S1 and the gate, half-width dummies on S1 |
+| lna_core | blocks/lna_core.sp | the three above, drawn by layout/lna_core.py and extracted in every bench |
+| lna_cascbias | blocks/lna_cascbias.sp | Iref input and a PMOS mirror near weak inversion, a cascode bias leg (diode at M2's density over rppd) and four at half its scale switched by fc, Rf 20 kOhm, Cbyp 2.4 pF |
 | lna_pdswitch | blocks/lna_pdswitch.sp | pull-downs on gate, diode and casc, pull-up of the PMOS mirror gate |
 | simmer_wake | blocks/simmer_wake.sp | the top, with kit buffers and inverters to the switch gates and Rload of 750 Ohm |
 | wake_seq | rtl/wake_seq.sv | the sequencer |
 
-Lg (11.2 nH), Ls (0.3 nH) and Ld (14 nH) are lumped coils with Q = 10 at 2.44 GHz in the benches (benches/fixture.inc), outside the IP.
+Lg (12.5 nH), Ls (0.34 nH) and Ld (15.3 nH) are lumped coils with Q = 10 at 2.44 GHz in the benches (benches/fixture.inc), outside the IP. Iref is 125 uA. The sizes are the particle swarm's point (sizing/README.md), rounded to drawable sizes. lna_cascbias and lna_pdswitch stay schematic and are simulated without wire loads, since the nets that matter there (mirror_gate, casc_bias) carry far larger device capacitance.
 
 ## Ports
 
@@ -37,7 +37,7 @@ Lg (11.2 nH), Ls (0.3 nH) and Ld (14 nH) are lumped coils with Q = 10 at 2.44 GH
 | rfin | in | RF input after Lg and the pad |
 | src | inout | M1 source, to Ls |
 | rfout | out | cascode drain, to Ld, Rload and the mixer |
-| iref | in | 100 uA reference, off in power-down |
+| iref | in | 125 uA reference, off in power-down |
 | bias_en_logic, fc_logic | in | the sequencer's bias_en and fc, through kit buffers inside simmer_wake |
 | en, rst_n, clk, fc_cycles[3:0], ready | in, out | the sequencer's ports (rtl/wake_seq.sv) |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -65,22 +65,32 @@ The power-down current splits into about 0.28 uA for the amplifier and 0.56 uA f
 
 ## Use
 
-Two commands do all set-up (a Python environment in build/venv with the packages in requirements.txt, the Icarus image and the gate netlist of the sequencer):
+Two commands do all set-up (a Python environment in build/venv with the packages in requirements.txt, the Icarus image and the gate netlist of the sequencer, and the core's GDS in build/layout):
 
 | Command | What it does |
 |---|---|
 | `make typical` | runs every bench at the typical corner and prints its figures |
-| `make test` | runs the tests of the measurement code, then `signoff run signoff/simmer_wake.toml` whole |
+| `make test` | runs the tests of the measurement code and the layout rule script, then `signoff run` whole on signoff/lna_core.toml and on signoff/simmer_wake.toml |
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run runs `make test`.
+Longer runs stay outside CI, and their results are recorded in the documents below:
 
-On the 8-core machine, .ci/run took 319 s of wall time on a clean clone with an empty HOME, against the plan's 20 minutes.
+| Command | What it does |
+|---|---|
+| `make size` | the particle swarm, 16 particles by 12 iterations, into sizing/record.json |
+| `make wake-compare` | the wake bench with fast charge on and off, at tt and ss_cold |
+| `make crossings` | each block's shortest benches at the crossings of the specification's ranges |
+| `make layout-png` | the picture of the drawn core in doc/lna_core_layout.png |
+
+The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, and the IHP SG13G2 kit under PDK_ROOT. It then runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the review's failing cases, their fixes and the runs that cover them |
-| doc/wake_ss_cold.md | the wake bench at the corners other than typical, run by hand |
+| doc/crossings.md | the crossings of the ranges, and the wake-up with fast charge on and off |
+| doc/lna_core_layout.png | the drawn core |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
 | simmer/README.md | the measurement code and its rules |
+| sizing/README.md | the particle swarm, its cost and its recorded run |
+| layout/README.md | the layout script and the project's own rule script |

@@ -1,8 +1,19 @@
 # layout
 
-The core of simmer-wake is drawn by layout/lna_core.py, which writes build/layout/lna_core.gds. layout/rules.py measures two rules of IHP SG13G2 on a drawn layout, latch-up rule LU.b and the wide-line spacing rules, with its own code rather than the kit's DRC deck. It needs Python 3.11 and the klayout package (klayout.db).
+The core of simmer-wake is drawn by layout/lna_core.py, which writes build/layout/lna_core.gds (`make layout`) and, with `--png FILE`, the picture in doc/lna_core_layout.png (`make layout-png`). It places the kit's PCells one at a time and wires them with plain shapes. M1 is drawn as two halves of 20 fingers either side of the replica M3 in one row, and M2 likewise around M4 in the row above, so that M3 shares M1's centroid and M4 shares M2's. A two-finger dummy with every terminal on vss ends each row. Substrate ties run along both row ends and under the switches, and every port is labelled on metal. Device sizes are named values at the top of the script, so that a new sizing point needs one edit there beside the one in blocks/.
 
-`python3 layout/rules.py GDS [--cell TOP]` reads the layout flat from the given cell, or from the only top cell when `--cell` is left out. It prints `lu_b_violations = N` and `wide_spacing_violations = N` and exits with status 0; each violation is named on stderr with its place in um. When a figure cannot be made, because the file is missing or unreadable, the top cell is absent or not unique, no Activ is drawn, or none of Metal1 to Metal5 and TopMetal2 is drawn, the script prints the reason on stderr after `rules:`, prints no figure at all and exits with status 1.
+| Name | Device |
+|---|---|
+| MAIN_FINGER_WIDTH, MAIN_FINGERS | M1 and M2, an even count |
+| INPUT_REPLICA_FINGER_WIDTH, INPUT_REPLICA_FINGERS | M3 |
+| CASCODE_REPLICA_FINGER_WIDTH, CASCODE_REPLICA_FINGERS | M4, the same count as M3 |
+| CHARGE_SWITCH_WIDTH, CHARGE_DUMMY_WIDTH, FILTER_SWITCH_WIDTH | S1, its dummies, S2 |
+| COUPLING_SIDE | Cc |
+| BIAS_RESISTOR_WIDTH, _LENGTH, _SEGMENTS | Rb |
+| CHARGE_RESISTOR_WIDTH, _LENGTH, _SEGMENTS | the series resistor of S1 |
+ layout/rules.py measures two rules of IHP SG13G2 on a drawn layout, latch-up rule LU.b and the wide-line spacing rules, with its own code rather than the kit's DRC deck. It needs Python 3.11 and the klayout package (klayout.db).
+
+`python3 layout/rules.py GDS [--cell TOP] [--netlist FILE]` reads the layout flat from the given cell, or from the only top cell when `--cell` is left out. With `--netlist`, it fails unless that netlist defines a subcircuit of the measured cell's name, which ties the figures to the extracted core in the sign-off run. It prints `lu_b_violations = N` and `wide_spacing_violations = N` and exits with status 0; each violation is named on stderr with its place in um. When a figure cannot be made, because the file is missing or unreadable, the top cell is absent or not unique, no Activ is drawn, or none of Metal1 to Metal5 and TopMetal2 is drawn, the script prints the reason on stderr after `rules:`, prints no figure at all and exits with status 1.
 
 LU.b counts the N+ regions outside NWell of which any part lies farther than 20 um from every substrate tie. N+ is Activ without pSD and without nSD:block, and P+ is Activ under pSD, both outside NWell and PWell:block, as ihp-sg13g2.drc derives nactiv, pactiv and pwell. A tie is a merged P+ region that overlaps a contact. The reach of the ties is their Minkowski sum with a 256-sided polygon inscribed in a 20 um circle, so the distance is Euclidean to within 1.5 nm, and every merged N+ region that is not wholly inside the reach counts once.
 

@@ -5,7 +5,7 @@ The first headroom bench (`signoff sim signoff/simmer_wake.toml headroom --corne
 Cause: casc was a diode Vgs over a triode device, whose drop follows the mobility and shrank in the cold while M1's Vdsat stayed near 0.19 V. The PMOS copies ran at a Vdsat of 0.19 to 0.26 V behind a series switch, where vdd less casc leaves about 0.2 V at 1.08 V. A longer triode device (1 by 3 um) lifted the cold corners only to 23 mV and pushed ff_hot's M4 to -52 mV. A diode of 0.26 um length put casc 120 mV low, since the kit's short devices have the higher threshold.
 
 Fix, in four parts, each taken from the same bench at all five corners:
-- the bottom of each leg is a rppd resistor, whose drop of about 0.26 V hardly moves with process or temperature;
+- the bottom of each leg is a rppd resistor, whose drop of about 0.21 V hardly moves with process or temperature;
 - the PMOS mirror runs near weak inversion (W/L of 640 at 0.5 um), for a copy Vdsat of 0.10 to 0.14 V, and the always-on leg has no series switch;
 - M1 and M2 run at 2.7 mA in 40 fingers rather than 4.1 mA, which lowers Vgs2 and M1's Vdsat; at 4.1 mA the budget vdd = Vgs2 + Vds1 + Vsd of the copy had no room left at ss_hot;
 - M4's fingers are 6 um against M3's 4 um. With equal densities M3's Vds sat 25 to 40 mV below M1's, because M2's drain near vdd lowers its Vgs by drain-induced barrier lowering while M4's drain sits at the diode node.
