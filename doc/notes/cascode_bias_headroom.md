@@ -11,3 +11,7 @@ Fix, in four parts, each taken from the same bench at all five corners:
 - M4's fingers are 6 um against M3's 4 um. With equal densities M3's Vds sat 25 to 40 mV below M1's, because M2's drain near vdd lowers its Vgs by drain-induced barrier lowering while M4's drain sits at the diode node.
 
 Every margin was then between 56 and 842 mV at the five corners. The PMOS copies at 0.5 um carry 9% more current into the replica than Iref, from their output conductance at the diode node's higher Vsd, so M1 runs at 2.7 mA rather than 2.5 mA.
+
+## At the crossings
+
+At the crossings outside CI (`make crossings`, extracted core), M1's margin was 42.9 mV and M3's 47.3 mV with ff at 1.08 V and 85 C with the bcs resistors, and M1's 49.5 mV with ss at -40 C with bcs, against the project's 50 mV. M4's margin at ff_hot, a locked corner, was 51.9 mV at the same time, so the window for M1's Vds at the fast and hot corners is only about 110 mV wide above both Vdsats and their margins. Vds1 rises by about 23 mV from 1.08 to 1.32 V there, because M2's drain follows vdd and its drain-induced barrier lowering lowers Vgs2, while the top diode of the cascode bias leg keeps its drain at casc. A copy of 1 um length in the always-on leg, tried once for a lower output conductance, left that 24 mV as it was and moved casc by 60 mV, so it was taken back. Every device stays saturated at the crossings, and the misses stand in signoff/pending.
