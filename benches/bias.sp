@@ -48,6 +48,7 @@ meas tran gate_final avg v(gate_filtered) from=1.45u to=1.5u
 meas tran casc_final avg v(casc_filtered) from=1.45u to=1.5u
 meas tran m1_current avg i(vsense) from=1.45u to=1.5u
 meas tran feed_current avg @n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[ids] from=1.45u to=1.5u
+* 5 ns before fc falls at enable_time plus fc_length
 meas tran gate_before_release find v(gate_filtered) at=295n
 meas tran casc_before_release find v(casc_filtered) at=295n
 meas tran supply_current avg i(v.xboard.vsupply) from=1.45u to=1.5u

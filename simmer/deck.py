@@ -38,6 +38,15 @@ def _link(target, folder):
     return f"./{place.name}"
 
 
+def set_parameter(text, name, value, card=".param"):
+    """The deck text with one parameter of a .param or .csparam line set anew; it must be set exactly once."""
+    pattern = rf"(?im)(^\s*{re.escape(card)}\b[^\n]*?\s{re.escape(name)}\s*=\s*)[^\s]+"
+    text, count = re.subn(pattern, lambda match: match[1] + value, text)
+    if count != 1:
+        raise MeasurementError(f"{card} {name} is set {count} times, not once")
+    return text
+
+
 def compose(deck, header, netlist, folder, root):
     """One deck for a signoff command bench: the corner's header, then the cells, then the bench.
 

@@ -59,10 +59,10 @@ def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY):
 def override(text, settings):
     """The deck with each named .param or .csparam set anew; a name that is not set exactly once fails."""
     for name, value in settings.items():
-        pattern = re.compile(rf"(?im)^(\s*\.(?:cs)?param\s+{re.escape(name)}\s*=\s*)\S+\s*$")
-        text, count = pattern.subn(lambda found: found[1] + value, text)
-        if count != 1:
-            raise MeasurementError(f"the wake deck sets {name} {count} times, not once")
+        if re.search(rf"(?im)^\s*\.csparam\b[^\n]*\s{re.escape(name)}\s*=", text):
+            text = deck.set_parameter(text, name, value, ".csparam")
+        else:
+            text = deck.set_parameter(text, name, value)
     return text
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simmer import MeasurementError
+from simmer import MeasurementError, deck
 
 FINGER_WIDTH_UM = 4.0
 CHANNEL_LENGTH = "0.13u"
@@ -146,15 +146,6 @@ def set_instance(text, instance, values):
     return "\n".join(lines)
 
 
-def set_parameter(text, name, value, card=".param"):
-    """The text with one parameter of a .param (or .csparam) line replaced."""
-    pattern = rf"(?im)(^\s*{re.escape(card)}\b[^\n]*?\s{re.escape(name)}\s*=\s*)[^\s]+"
-    text, count = re.subn(pattern, lambda match: match[1] + value, text)
-    if count != 1:
-        raise MeasurementError(f"{card} {name} is set {count} times, not once")
-    return text
-
-
 def edits(point):
     """Every change that a point makes, as (file, instance or .param, finger count or values)."""
     coils = {name: _number(point[name] / 1e-9, "n") for name in ("lg", "ls", "ld")}
@@ -178,7 +169,7 @@ def write(folder, point):
         text = path.read_text()
         if target in (".param", ".csparam"):
             for parameter, value in values.items():
-                text = set_parameter(text, parameter, value, target)
+                text = deck.set_parameter(text, parameter, value, target)
         elif isinstance(values, int):
             text = resize_fingers(text, target, values)
         else:

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from simmer import MeasurementError
+from simmer import MeasurementError, deck
 from sizing import cost, evaluate, position, swarm
 from sizing.cost import Row
 from support import CASES, ROOT
@@ -273,4 +273,4 @@ def test_missing_or_repeated_instance_fails():
     with pytest.raises(MeasurementError, match="2 lines"):
         position.set_instance(MIRROR + MIRROR, "xm3", {"w": "8u"})
     with pytest.raises(MeasurementError, match="set 0 times"):
-        position.set_parameter(FIXTURE, "lh", "1n")
+        deck.set_parameter(FIXTURE, "lh", "1n")

@@ -85,7 +85,7 @@ def test_override_sets_each_name_once():
     text = ".param enable_time=100n\n.param fc_cycles=8\n.csparam stop_time=1.75u\ntran 20p $&stop_time\n"
     changed = wake_bench.override(text, {"fc_cycles": "0", "stop_time": "9u"})
     assert changed == ".param enable_time=100n\n.param fc_cycles=0\n.csparam stop_time=9u\ntran 20p $&stop_time\n"
-    with pytest.raises(MeasurementError, match="sets fc_default 0 times"):
+    with pytest.raises(MeasurementError, match="fc_default is set 0 times"):
         wake_bench.override(text, {"fc_default": "0"})
-    with pytest.raises(MeasurementError, match="sets fc_cycles 2 times"):
+    with pytest.raises(MeasurementError, match="fc_cycles is set 2 times"):
         wake_bench.override(text + ".param fc_cycles=4\n", {"fc_cycles": "0"})
