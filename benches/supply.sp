@@ -39,9 +39,9 @@ ireference reference 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {iref_value})
 rport1 port1 0 50
 
 * The gate-level transient has stopped with 'Timestep too small' at a clock
-* edge after a small change to the netlist. Absolute tolerances of 10 uV and
-* 10 pA cleared it there without moving either figure.
-.option vntol=1e-5 abstol=1e-11
+* edge after small changes to the netlist. Absolute tolerances of 1 uV and
+* 1 pA cleared it at ff and 85 C without moving any figure by 0.1%.
+.option vntol=1e-6 abstol=1e-12
 
 .control
 save i(v.xboard.vsupply) v(bias_en) v(ready)

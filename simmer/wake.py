@@ -40,20 +40,18 @@ class Envelope(NamedTuple):
 class WakeResult:
     wake_us: float
     gain_db: float
-    gate_error_mv: float
-    casc_error_mv: float
+    gate_error_mv: float | None
+    casc_error_mv: float | None
     ready_after_us: float
     reference_amplitude: float
     reference_drift_db: float
 
     def figures(self):
-        return {
-            "wake_us": self.wake_us,
-            "gain_db": self.gain_db,
-            "gate_error_mv": self.gate_error_mv,
-            "casc_error_mv": self.casc_error_mv,
-            "ready_after_us": self.ready_after_us,
-        }
+        figures = {"wake_us": self.wake_us, "gain_db": self.gain_db}
+        # a run with fast charge off has no release, so no bias errors at it
+        if self.gate_error_mv is not None:
+            figures |= {"gate_error_mv": self.gate_error_mv, "casc_error_mv": self.casc_error_mv}
+        return figures | {"ready_after_us": self.ready_after_us}
 
 
 def check_time(time):
@@ -151,10 +149,12 @@ def measure(
     frequency=FREQUENCY,
     names=VectorNames(),
     points=POINTS_PER_PERIOD,
+    fast_charge=True,
 ):
     """Wake-up figures from the measured run (en rising) and the reference run (en held high).
 
-    measured and reference map vector names to arrays.
+    measured and reference map vector names to arrays. With fast_charge false, fc must stay low
+    after en, and the bias errors at its fall are not given.
     """
     if not vdd > 0:
         raise MeasurementError(f"vdd {vdd} is not positive")
@@ -229,20 +229,24 @@ def measure(
         raise MeasurementError("ready falls again after rising")
 
     # bias errors when fast charge ends
-    fast_charge = np.asarray(measured[names.fast_charge], dtype=float)
-    rise = first_crossing(time, fast_charge, threshold, True, enable_time)
-    if rise is None:
+    fast_charge_signal = np.asarray(measured[names.fast_charge], dtype=float)
+    rise = first_crossing(time, fast_charge_signal, threshold, True, enable_time)
+    errors = [None, None]
+    if not fast_charge:
+        if rise is not None or level_at(time, fast_charge_signal, enable_time) >= threshold:
+            raise MeasurementError("fc is high after en in a run with fast charge off")
+    elif rise is None:
         raise MeasurementError("fc never rises after en")
-    fall = first_crossing(time, fast_charge, threshold, False, rise)
-    if fall is None:
-        raise MeasurementError("fc never falls")
-    errors = []
-    for name in (names.gate, names.cascode):
-        at_release = period_mean(time, np.asarray(measured[name], dtype=float), fall, frequency, points)
-        reference_signal = np.asarray(reference[name], dtype=float)
-        end = reference_time[-1] - period / 2
-        settled = period_mean(reference_time, reference_signal, end, frequency, points)
-        errors.append((at_release - settled) * 1e3)
+    else:
+        fall = first_crossing(time, fast_charge_signal, threshold, False, rise)
+        if fall is None:
+            raise MeasurementError("fc never falls")
+        for index, name in enumerate((names.gate, names.cascode)):
+            at_release = period_mean(time, np.asarray(measured[name], dtype=float), fall, frequency, points)
+            reference_signal = np.asarray(reference[name], dtype=float)
+            end = reference_time[-1] - period / 2
+            settled = period_mean(reference_time, reference_signal, end, frequency, points)
+            errors[index] = (at_release - settled) * 1e3
 
     return WakeResult(
         wake_us=(entry_time - enable_time) * 1e6,

@@ -37,13 +37,13 @@ def small_signal_gain_db(path):
     return float(20 * np.log10(abs(gain[0])))
 
 
-def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY):
+def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=True):
     """Wake-up figures of the two copies in wake.raw, and the small-signal gain that gain_db must agree with."""
     vectors = raw.load(os.path.join(folder, "wake.raw"), [*MEASURED.values(), *HELD.values()])
     names = VectorNames()
     measured = {getattr(names, field): vectors[name] for field, name in MEASURED.items()}
     held = {getattr(names, field): vectors[name] for field, name in HELD.items()}
-    result = measure(measured, held, vdd, incident_amplitude, frequency, names)
+    result = measure(measured, held, vdd, incident_amplitude, frequency, names, fast_charge=fast_charge)
 
     # A nearly unbiased amplifier settles to a steady envelope too, so the settled
     # gain must match the small-signal gain of the S-parameter bench's bias.
@@ -87,6 +87,8 @@ def main(argv=None):
     parser.add_argument("--incident-amplitude", type=float, required=True, help="incident wave amplitude, V")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="a .param or .csparam of the wake deck, such as fc_cycles=0 or stop_time=9u")
+    parser.add_argument("--fast-charge-off", action="store_true",
+                        help="fc must stay low after en; no bias errors at its fall are given")
     arguments = parser.parse_args(argv)
 
     def figures():
@@ -103,7 +105,7 @@ def main(argv=None):
                 raise MeasurementError("each --set takes NAME=VALUE")
             settings = dict(setting.split("=", 1) for setting in arguments.set)
             simulate(os.getcwd(), arguments.folder, header, netlist, settings)
-        return evaluate(arguments.folder, vdd, arguments.incident_amplitude)
+        return evaluate(arguments.folder, vdd, arguments.incident_amplitude, fast_charge=not arguments.fast_charge_off)
 
     return report("simmer.wake_bench", figures)
 

@@ -235,6 +235,21 @@ def test_fast_charge_that_never_falls_fails():
         measure(make_run(1.8 * US, settling(DIP), fast_charge=(150 * NS, 3 * US)))
 
 
+def test_fast_charge_off_gives_no_bias_errors():
+    # fc would rise only after the run ends, so it stays low
+    run = make_run(1.8 * US, settling(DIP), fast_charge=(3 * US, 4 * US))
+    result = wake.measure(run, reference_run(), VDD, INCIDENT_AMPLITUDE, fast_charge=False)
+    assert result.wake_us == pytest.approx(DIP_WAKE_US, abs=0.002)
+    assert list(result.figures()) == ["wake_us", "gain_db", "ready_after_us"]
+    with pytest.raises(MeasurementError, match="fc never rises"):
+        measure(run)
+
+
+def test_fast_charge_rising_in_a_run_with_it_off_fails():
+    with pytest.raises(MeasurementError, match="fc is high after en in a run with fast charge off"):
+        wake.measure(make_run(1.8 * US, settling(DIP)), reference_run(), VDD, INCIDENT_AMPLITUDE, fast_charge=False)
+
+
 # command line
 
 def write_runs(folder, measured, reference, rename=None):

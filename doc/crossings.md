@@ -21,3 +21,14 @@ The corners of the sign-off pair slow transistors with the low supply and the wo
 | sf_hot | 11.87 | -13.60 | 2.56 | 0.900 | 2.59 | 113 | 79.1 | 89.7 | 119 | 80.4 |
 
 Every row of the specification holds at every crossing. The NF stretch row of 3 dB holds too, at 2.61 dB at worst. The project's headroom rows of 50 mV miss at two crossings: M1 and M3 at ff_hot_low, and M1 at ss_cold_bcs. The note on the cascode bias headroom gives the cause and the attempt made, and the misses stand in signoff/pending. M2's margin is above 560 mV and the PMOS feed's above 310 mV at every crossing.
+
+## Fast charge on and off
+
+`make wake-compare` on commit 423a43c ran the wake bench at tt and ss_cold with the default fc_cycles of 8 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both used the extracted core. With fast charge off, ready waits 256 cycles, so that run lasted 9 us. Its figures were measured from the run's own raw files with `python3 -m simmer.wake_bench measure FOLDER --fast-charge-off`, because the bench at that commit still asked for a fall of fc in every run; the bench now takes that option itself.
+
+| Corner | wake-up, fast charge on | wake-up, fast charge off | ratio | settled gain, on and off |
+|---|---|---|---|---|
+| tt | 0.085 us | 0.860 us | 10.1 | 31.81 and 31.81 dB |
+| ss_cold | 0.082 us | 1.132 us | 13.8 | 32.71 and 32.71 dB |
+
+Fast charge off misses the specification's 1 us at ss_cold, which the fast-charge network is there to meet. With it on, the envelope at tt stayed within 0.48 dB of its settled value while fc was high from 10 ns after its first entry into the window, and within 0.58 dB at ss_cold, where the gate's own overshoot lifts the gain for a while. The loading of the gate through S1, which held the envelope 0.4 to 1.2 dB low before the series resistor, no longer shows. Those two envelope figures were read from the same runs' raw files.

@@ -12,7 +12,7 @@ Each command prints its figures as lines of the form `name = value`. When a figu
 | `python3 -m simmer.noise FOLDER` | FOLDER/noise.raw, vectors frequency, inoise_spectrum | nf_db |
 | `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us |
 | `python3 -m simmer.iip3 FOLDER [--tone-dbm P]` | FOLDER/iip3.raw, vectors time, v(source), v(port2) | iip3_dbm (the worse side), iip3_lower_dbm, iip3_upper_dbm, the output powers of both tones and both third-order products, floor_dbm |
-| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp and benches/wake.sp at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam of the wake deck set anew (fc_cycles, stop_time), then measures | the wake figures and small_signal_gain_db |
+| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp and benches/wake.sp at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam of the wake deck set anew (fc_cycles, stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures and small_signal_gain_db |
 | `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (both copies of the circuit) and FOLDER/small_signal.raw | the same |
 
 The wake command takes `--frequency` (default 2.44e9) and renames any vector with `--time-vector`, `--output-vector`, `--enable-vector`, `--ready-vector`, `--fast-charge-vector`, `--gate-vector` and `--cascode-vector`.
@@ -57,7 +57,7 @@ The envelope is the amplitude of v(rfout) in each whole period of the tone, coun
 | ready | low when en rises, rising once, at or after the last entry |
 | ready_after_us | from en rising to ready rising |
 | gain_db | 20 log10 (reference number / incident amplitude) |
-| gate_error_mv, casc_error_mv | node voltage at the fall of fc minus its value at the end of the reference run |
+| gate_error_mv, casc_error_mv | node voltage at the fall of fc minus its value at the end of the reference run; not given with fast charge off, where fc must stay low after en |
 
 Because gate and casc carry the RF tone, each of their values is the mean over one period of it, centred on the fall of fc or ending at the end of the reference run. A run that breaks any rule gives no figure. A slow settling tail common to both runs is caught by the drift rule when the reference run is short, and by the end-of-run rule when it is long.
 
@@ -70,7 +70,7 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 | Binary and ascii files from ngspice against the circuit, truncated and garbled files, NaN values, point counts that do not match | test_raw.py |
 | Resistive tee of hand-computed k in both port orders through ngspice, a transistor model against scikit-rf, Touchstone read by scikit-rf, worst values at either end of each span | test_sparam.py |
 | Pi pads of known loss by nodal analysis, the 6 dB pad deck in ngspice within 0.05 dB, the closest-point rule | test_noise.py |
-| Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready rising too early, bias errors of both signs | test_wake.py |
+| Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready rising too early, bias errors of both signs, runs with fast charge off | test_wake.py |
 | The wake bench's gain agreement, a missing small-signal file, the deck settings given once, never or twice | test_wake_bench.py |
 | The swarm on analytic minima, the cost's shortfalls of either sense and sign, failed evaluations, the position writer | test_swarm.py (the sizing package) |
 | LU.b and wide-line spacing cases in both drawing orders, missing files, layers and netlists | test_rules.py (layout/rules.py) |
