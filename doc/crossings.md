@@ -24,7 +24,7 @@ Every row of the specification holds at every crossing. The NF stretch row of 3 
 
 ## Fast charge on and off
 
-`make wake-compare` on commit 423a43c ran the wake bench at tt and ss_cold with the default fc_cycles of 8 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both used the extracted core. With fast charge off, ready waits 256 cycles, so that run lasted 9 us. Its figures were measured from the run's own raw files with `python3 -m simmer.wake_bench measure FOLDER --fast-charge-off`, because the bench at that commit still asked for a fall of fc in every run; the bench now takes that option itself.
+`make wake-compare` on commit 423a43c ran the wake bench at tt and ss_cold with the default fc_cycles of 8 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both used the extracted core. With fast charge off, ready waits 256 cycles, so that run lasted 9 us. At that commit the bench still asked for a fall of fc in every run, so the fast-charge-off figures were first measured from the run's own raw files with `python3 -m simmer.wake_bench measure FOLDER --fast-charge-off`. `make wake-compare` was then run again on commit d29bcdb, whose bench takes that option itself and whose circuit is the same, and it gave the same figures to the last digit printed.
 
 | Corner | wake-up, fast charge on | wake-up, fast charge off | ratio | settled gain, on and off |
 |---|---|---|---|---|
