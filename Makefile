@@ -37,6 +37,23 @@ clean:
 wake-compare: all
 	signoff sim benches/crossings.toml wake wake_off --corner tt,ss_cold -j 4 --out build/runs/wake_compare
 
+# the envelope model fitted at typical, then a listen sequence: one 802.15.4 symbol
+# (16 us) of settled gain every millisecond, 10,000 windows
+LISTEN_INTERVAL ?= 1e-3
+LISTEN_WINDOW ?= 16e-6
+LISTEN_COUNT ?= 10000
+.PHONY: listen
+listen: all
+	signoff sim signoff/simmer_wake.toml envelope --corner tt --out build/runs/envelope
+	python3 -m simmer.model listen build/runs/envelope/spec/envelope/tt/model_parameters.json \
+		--interval $(LISTEN_INTERVAL) --window $(LISTEN_WINDOW) --count $(LISTEN_COUNT) | tee build/runs/listen.txt
+
 crossings: all
 	signoff sim benches/crossings.toml sparam noise bias headroom --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold,sf_hot -j 4 --out build/runs/crossings
+
+# doc/datasheet.md and its plots from the runs that make test and make wake-compare
+# leave, which it does not rerun; the runs' commit is taken to be the checkout's
+.PHONY: datasheet
+datasheet: $(VENV)/ready
+	python3 doc/datasheet.py

@@ -23,7 +23,8 @@ cblock rfout port2 10n
 rport2 port2 0 50 noisy=0
 
 .control
-noise v(port2) vport1 lin 1 2.44g 2.44g
+* 10 MHz steps from 1 to 4 GHz, so that 2.44 GHz is a point of the sweep
+noise v(port2) vport1 lin 301 1g 4g
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
 .endc

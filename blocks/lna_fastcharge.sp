@@ -1,7 +1,7 @@
 .subckt lna_fastcharge gate diode casc_bias casc fc fc_b vdd vss
 * S1 ties the gate to the replica's diode node during fc
-* 10 kOhm of rppd in series keeps the RF off the diode node, whose 1/gm would
-* otherwise load the gate, while 10 kOhm with the gate's 2.3 pF still settles within fc
+* 5 kOhm of rppd in series keeps the RF off the diode node, whose 1/gm would
+* otherwise load the gate, while 5 kOhm with the gate's 2.3 pF still settles within fc
 xrcharge gate charge vss rppd w=0.5u l=9.5u
 
 * a transmission gate, because 0.45 to 0.65 V leaves one device nearly off at 1.08 V and -40 C

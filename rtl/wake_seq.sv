@@ -42,8 +42,8 @@ module wake_seq #(
     // enable synchroniser
     // en doubles as the asynchronous clear, so the first stage takes a
     // constant one and the release is retimed by the second stage. The
-    // first gated edge after en rises can be a runt, which only the first
-    // stage sees.
+    // first gated edge after en rises can be a runt. Every flip-flop gets
+    // it, but only the first stage then has an input unlike its reset.
     always_ff @(posedge gated_clock or negedge clear_n) begin
         if (!clear_n) begin
             enable_first_stage <= 1'b0;

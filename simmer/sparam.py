@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 from simmer import MeasurementError, raw, report
 
@@ -85,17 +86,22 @@ def summarize(frequency, s):
 
 
 def write_touchstone(path, frequency, s, reference=REFERENCE_IMPEDANCE):
-    lines = [
-        "! simmer_wake S-parameters from two ngspice .ac runs",
-        f"# Hz S RI R {reference:g}",
-    ]
-    # two-port order is S11, S21, S12, S22
-    for f, matrix in zip(frequency, s):
-        numbers = [f]
-        for value in (matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]):
-            numbers += [value.real, value.imag]
-        lines.append(" ".join(f"{number:.12e}" for number in numbers))
-    Path(path).write_text("\n".join(lines) + "\n")
+    network = skrf.Network(
+        frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+        s=s,
+        z0=reference,
+        comments=" simmer_wake S-parameters from two ngspice .ac runs",
+    )
+    # scikit-rf writes a two-port in the order S11, S21, S12, S22
+    digits = "{:.12e}"
+    network.write_touchstone(
+        str(path),
+        skrf_comment=False,
+        form="ri",
+        format_spec_freq=digits,
+        format_spec_A=digits,
+        format_spec_B=digits,
+    )
 
 
 def measure(folder, source_amplitude=1.0, port_vectors=PORT_VECTORS):

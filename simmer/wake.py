@@ -141,6 +141,32 @@ def reference_level(time, output, frequency=FREQUENCY, points=POINTS_PER_PERIOD)
     return level, drift
 
 
+def last_entry(trace, level, end_time, period):
+    """Time of the envelope's last entry into +-1 dB of level, interpolated between periods.
+
+    Every period within the last 100 ns before end_time must lie inside the window, and
+    the envelope must have been outside it at least once.
+    """
+    offset = decibels(trace.amplitude / level)
+    outside = np.abs(offset) > WINDOW_DB
+    final = trace.time + period / 2 > end_time - FINAL_SPAN
+    if not np.any(final):
+        raise MeasurementError("the envelope holds no period within the last 100 ns")
+    if np.any(outside[final]):
+        last = trace.time[final][outside[final]][-1]
+        raise MeasurementError(
+            f"the envelope is outside +-{WINDOW_DB:g} dB at {last * 1e6:.4f} us, "
+            f"within the last {FINAL_SPAN * 1e9:g} ns of the run"
+        )
+    if not np.any(outside):
+        raise MeasurementError("the envelope is never outside the window, so the wake-up is not seen")
+
+    index = int(np.flatnonzero(outside)[-1])
+    boundary = WINDOW_DB if offset[index] > 0 else -WINDOW_DB
+    fraction = (boundary - offset[index]) / (offset[index + 1] - offset[index])
+    return float(trace.time[index] + fraction * period)
+
+
 def measure(
     measured,
     reference,
@@ -194,23 +220,7 @@ def measure(
 
     # window of the output envelope
     trace = envelope(time, measured[names.output], frequency, points)
-    offset = decibels(trace.amplitude / level)
-    outside = np.abs(offset) > WINDOW_DB
-    final = trace.time + period / 2 > time[-1] - FINAL_SPAN
-    if np.any(outside[final]):
-        last = trace.time[final][outside[final]][-1]
-        raise MeasurementError(
-            f"the envelope is outside +-{WINDOW_DB:g} dB at {last * 1e6:.4f} us, "
-            f"within the last {FINAL_SPAN * 1e9:g} ns of the run"
-        )
-    if not np.any(outside):
-        raise MeasurementError("the envelope is never outside the window, so the wake-up is not seen")
-
-    # last entry
-    index = int(np.flatnonzero(outside)[-1])
-    boundary = WINDOW_DB if offset[index] > 0 else -WINDOW_DB
-    fraction = (boundary - offset[index]) / (offset[index + 1] - offset[index])
-    entry_time = float(trace.time[index] + fraction * period)
+    entry_time = last_entry(trace, level, time[-1], period)
     if entry_time < enable_time:
         raise MeasurementError("the envelope is last outside the window before en rises")
 

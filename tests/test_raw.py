@@ -109,6 +109,18 @@ def test_round_trip_of_several_plots(tmp_path, binary):
     np.testing.assert_allclose(vectors["v(b)"], plots[1][1]["v(b)"], rtol=1e-15)
 
 
+@pytest.mark.parametrize("binary", [True, False])
+def test_imaginary_part_of_a_complex_scale_is_dropped(binary):
+    # ngspice leaves it uninitialised, so that it holds values like these
+    frequency = np.array([1e8, 1e9, 1e10]) + 1j * np.array([4.66e-310, 0.0, 1e-300])
+    plots = [("AC Analysis", {"frequency": frequency, "v(a)": np.array([1 + 2j, 3j, 0.5])})]
+    plot = raw.parse(raw_bytes(plots, binary))[0]
+    assert plot.is_complex
+    assert not np.iscomplexobj(plot.vector("frequency"))
+    np.testing.assert_array_equal(plot.vector("frequency"), frequency.real)
+    np.testing.assert_array_equal(plot.vector("v(a)"), plots[0][1]["v(a)"])
+
+
 def test_names_are_case_blind(tmp_path):
     path = write_raw(tmp_path / "case.raw", plots_for_round_trip())
     assert raw.load(path, ["TIME", "V(B)"])["V(B)"][0] == 1.0

@@ -147,6 +147,26 @@ def test_touchstone_read_by_scikit_rf(tmp_path):
     np.testing.assert_allclose(network.z0, Z0)
 
 
+def test_touchstone_columns_by_hand(tmp_path):
+    # a non-reciprocal network, so that S21 and S12 cannot be mistaken for each other
+    y = transistor_y(SWEEP)
+    s = sparam.scattering(*port_voltages(y))
+    path = tmp_path / "written.s2p"
+    sparam.write_touchstone(path, SWEEP, s)
+
+    lines = path.read_text().splitlines()
+    options = [line for line in lines if line.startswith("#")]
+    assert len(options) == 1
+    words = options[0].split()
+    assert words[:5] == ["#", "Hz", "S", "RI", "R"] and float(words[5]) == Z0
+    table = np.array([line.split() for line in lines if not line.startswith(("!", "#"))], dtype=float)
+    assert table.shape == (len(SWEEP), 9)
+    np.testing.assert_allclose(table[:, 0], SWEEP, rtol=1e-12)
+    for column, (row, driven) in enumerate([(0, 0), (1, 0), (0, 1), (1, 1)]):
+        np.testing.assert_allclose(table[:, 1 + 2 * column], s[:, row, driven].real, rtol=0, atol=1e-11)
+        np.testing.assert_allclose(table[:, 2 + 2 * column], s[:, row, driven].imag, rtol=0, atol=1e-11)
+
+
 def test_command_line_against_scikit_rf(tmp_path):
     y = transistor_y(SWEEP)
     write_port_runs(tmp_path, SWEEP, y)

@@ -1,0 +1,163 @@
+`timescale 1ns / 1ps
+
+module wake_seq_reset_bench;
+
+    localparam realtime PERIOD = 31.25;
+    localparam realtime LIMIT = 1.0e6;
+    localparam int RUN_CYCLES = 300;
+
+    // every start that matters
+    // en and clk each start at 0, 1 or x. fc_cycles starts all 0, all 1, all
+    // x, at 8 and 7, with each bit x alone among zeros or ones, and mixed.
+    // rst_n is x or 1 before it is asserted, and en is 0 or 1 once the
+    // inputs are known.
+    localparam int LEVELS = 3;
+    localparam int COUNT_SETTINGS = 14;
+    localparam int STARTS = LEVELS * LEVELS * COUNT_SETTINGS * 2 * 2;
+
+    localparam int PHASES = 4;
+
+    function automatic logic level(input int index);
+        case (index)
+            0: return 1'b0;
+            1: return 1'b1;
+            default: return 1'bx;
+        endcase
+    endfunction
+
+    function automatic logic [3:0] count_setting(input int index);
+        logic [3:0] setting;
+        case (index)
+            0: return 4'b0000;
+            1: return 4'b1111;
+            2: return 4'bxxxx;
+            3: return 4'b1000;
+            4: return 4'b0111;
+            5: return 4'b1x0x;
+            default: begin
+                setting = index < 10 ? 4'b0000 : 4'b1111;
+                setting[(index - 6) % 4] = 1'bx;
+                return setting;
+            end
+        endcase
+    endfunction
+
+    function automatic string phase_name(input int phase);
+        case (phase)
+            0: return "rst_n asserted";
+            1: return "rst_n asserted, clock running";
+            2: return "rst_n held, inputs known";
+            default: return "rst_n released";
+        endcase
+    endfunction
+
+    int checks = 0;
+    int unknown_outputs = 0;
+    int finished = 0;
+    bit seen [STARTS][PHASES][3];
+
+    // An output bit is counted once for each start and phase in which it
+    // is ever found x or z.
+    task automatic look(input int index, input string start, input int phase, input logic [2:0] outputs);
+        string names [3];
+        names = '{"ready", "fc", "bias_en"};
+        for (int bit_index = 0; bit_index < 3; bit_index++) begin
+            checks++;
+            if ((outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) && !seen[index][phase][bit_index]) begin
+                seen[index][phase][bit_index] = 1'b1;
+                unknown_outputs++;
+                $display("UNKNOWN %s, %s at %0.3f ns: %s is %b", start, phase_name(phase), $realtime,
+                         names[bit_index], outputs[bit_index]);
+            end
+        end
+    endtask
+
+    for (genvar index = 0; index < STARTS; index++) begin : start
+        localparam int EN_INDEX = index % LEVELS;
+        localparam int CLOCK_INDEX = (index / LEVELS) % LEVELS;
+        localparam int COUNT_INDEX = (index / (LEVELS * LEVELS)) % COUNT_SETTINGS;
+        localparam int RESET_INDEX = (index / (LEVELS * LEVELS * COUNT_SETTINGS)) % 2;
+        localparam int AFTER_INDEX = index / (LEVELS * LEVELS * COUNT_SETTINGS * 2);
+
+        logic clk;
+        logic en;
+        logic rst_n;
+        logic [3:0] fc_cycles;
+        wire bias_en;
+        wire fc;
+        wire ready;
+        string name;
+
+        wake_seq dut (
+            .clk(clk),
+            .en(en),
+            .rst_n(rst_n),
+            .fc_cycles(fc_cycles),
+            .bias_en(bias_en),
+            .fc(fc),
+            .ready(ready)
+        );
+
+        task automatic half_period(input int phase);
+            #(PERIOD / 2 - 5);
+            clk = ~clk;
+            #5;
+            look(index, name, phase, {bias_en, fc, ready});
+        endtask
+
+        initial begin
+            name = $sformatf("en %b clk %b fc_cycles %b, rst_n %b before, en %0d after", level(EN_INDEX),
+                             level(CLOCK_INDEX), count_setting(COUNT_INDEX), RESET_INDEX ? 1'b1 : 1'bx, AFTER_INDEX);
+
+            // inputs at their start levels
+            #1;
+            en = level(EN_INDEX);
+            clk = level(CLOCK_INDEX);
+            fc_cycles = count_setting(COUNT_INDEX);
+            rst_n = RESET_INDEX ? 1'b1 : 1'bx;
+
+            // assertion with the inputs as they are
+            #49;
+            rst_n = 1'b0;
+            #0.1;
+            look(index, name, 0, {bias_en, fc, ready});
+            #10;
+            look(index, name, 0, {bias_en, fc, ready});
+            #40;
+            look(index, name, 0, {bias_en, fc, ready});
+
+            // clock running, en and fc_cycles unchanged
+            clk = 1'b0;
+            repeat (8) half_period(1);
+
+            // inputs known, reset held
+            en = AFTER_INDEX ? 1'b1 : 1'b0;
+            fc_cycles = 4'd8;
+            repeat (8) half_period(2);
+
+            // release with the clock low
+            rst_n = 1'b1;
+            #0.1;
+            look(index, name, 3, {bias_en, fc, ready});
+            repeat (2 * RUN_CYCLES) half_period(3);
+            en = 1'b0;
+            repeat (8) half_period(3);
+
+            finished++;
+        end
+    end
+
+    initial begin
+        #(LIMIT);
+        $display("the reset test ran past its time limit with %0d of %0d starts finished", finished, STARTS);
+        $fatal(1);
+    end
+
+    initial begin
+        wait (finished == STARTS);
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

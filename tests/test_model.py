@@ -1,0 +1,191 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from simmer import MeasurementError, model, model_bench
+
+PERIOD = 31.25e-9
+FIRST_EDGE = 16.125e-9
+ENABLE = 100.5e-9
+# with en at 100.5 ns the clock is low, so bias_en waits for the edges at 109.875 and 141.125 ns
+BIAS_TIME = 141.125e-9
+
+
+def settling(final, start_error, time_constant, dead_time=0.0, second=None):
+    amplitudes = [start_error, 0.0]
+    time_constants = [time_constant, second or 10 * time_constant]
+    return {"final_v": final, "start_error_v": start_error, "dead_time_s": dead_time,
+            "amplitudes_v": amplitudes, "time_constants_s": time_constants}
+
+
+def table(gate_fast=20e-9, gate_slow=300e-9, slope_db_per_volt=40.0, reflection=0.2, cycles=8, gate_release=None):
+    """A parameter table whose gain is linear in dB with the gate voltage and flat with casc."""
+    frequency = np.linspace(2.4e9, 2.4835e9, 5)
+    gate_volts = np.array([0.0, 0.6, 1.2])
+    return {
+        "corner": "tt",
+        "vdd_v": 1.2,
+        "band": {
+            "frequency_hz": frequency.tolist(),
+            "gain_real": [40.0] * 5,
+            "gain_imag": [0.0] * 5,
+            "reflection_real": [reflection] * 5,
+            "reflection_imag": [0.0] * 5,
+        },
+        "noise_figure_db": 3.0,
+        "gate_law": {"volts": gate_volts.tolist(), "gain_shift_db": (slope_db_per_volt * (gate_volts - 0.6)).tolist()},
+        "cascode_law": {"volts": [0.0, 1.2], "gain_shift_db": [0.0, 0.0]},
+        "fast_charge_cycles": cycles,
+        "gate": {"fast": settling(0.6, -0.6, gate_fast),
+                 "release": gate_release or settling(0.6, 0.0, gate_slow, second=gate_slow),
+                 "slow": settling(0.6, -0.6, gate_slow, second=gate_slow)},
+        "cascode": {"fast": settling(0.8, -0.8, 5e-9), "release": settling(0.8, 0.0, 30e-9),
+                    "slow": settling(0.8, -0.8, 30e-9, second=30e-9)},
+        "clock": {"period_s": PERIOD, "first_edge_s": FIRST_EDGE},
+        "supply": {"off_current_a": 1e-6, "on_current_a": 3e-3, "fast_wake_charge_c": 1e-10,
+                   "slow_wake_charge_c": -2e-9},
+    }
+
+
+def write(tmp_path, content):
+    path = tmp_path / "model_parameters.json"
+    path.write_text(content if isinstance(content, str) else json.dumps(content))
+    return path
+
+
+def load(tmp_path, **changes):
+    return model.load_parameters(write(tmp_path, table(**changes)))
+
+
+def test_first_order_settling_gives_its_one_decibel_time(tmp_path):
+    # gain is 40 dB/V times the gate error, so the envelope enters -1 dB when the
+    # error is 25 mV: 0.6 exp(-t/tau) = 0.025
+    for time_constant in (10e-9, 20e-9):
+        parameters = load(tmp_path, gate_fast=time_constant)
+        wake = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE)
+        expected = BIAS_TIME - ENABLE + time_constant * math.log(0.6 / 0.025)
+        assert wake == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_fast_charge_off_follows_the_slow_path(tmp_path):
+    parameters = load(tmp_path, gate_slow=300e-9)
+    wake = model.wake_time(parameters, 3.1623e-3, False, enable_time=ENABLE)
+    assert wake == pytest.approx(BIAS_TIME - ENABLE + 300e-9 * math.log(0.6 / 0.025), abs=0.5e-9)
+
+
+def test_release_hands_the_gate_to_its_release_path(tmp_path):
+    # fc of one cycle leaves 100 mV, which decays with 200 ns after fc falls
+    release = settling(0.6, -0.1, 200e-9, second=200e-9)
+    parameters = load(tmp_path, gate_fast=25e-9, cycles=1, gate_release=release)
+    wake = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE)
+    expected = BIAS_TIME - ENABLE + PERIOD + 200e-9 * math.log(0.1 / 0.025)
+    assert wake == pytest.approx(expected, abs=0.5e-9)
+
+
+def test_gain_falls_with_the_gate_below_its_final_value(tmp_path):
+    parameters = load(tmp_path)
+    assert model.gain_shift_db(parameters, 0.55, 0.8) == pytest.approx(-2.0)
+    assert model.gain_shift_db(parameters, 0.65, 0.8) == pytest.approx(2.0)
+
+
+def test_bias_enable_waits_two_gated_edges():
+    # en while the clock is low: edges at 109.875 and 141.125 ns
+    assert model.bias_enable_time(ENABLE, PERIOD, FIRST_EDGE) == pytest.approx(BIAS_TIME)
+    # en while the clock is high: the gated clock rises with en, then at the next edge
+    assert model.bias_enable_time(112e-9, PERIOD, FIRST_EDGE) == pytest.approx(141.125e-9)
+    assert model.bias_enable_time(126e-9, PERIOD, FIRST_EDGE) == pytest.approx(172.375e-9)
+
+
+def test_known_noise_figure_gives_its_noise_power():
+    bandwidth = 2e6
+    for noise_figure_db in (3.0, 6.0):
+        samples = model.input_noise(200000, bandwidth, noise_figure_db, seed=7)
+        expected = (10 ** (noise_figure_db / 10) - 1) * 1.380649e-23 * 290 * bandwidth
+        assert model.noise_power(samples) == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_sequence_is_fixed_by_its_seed():
+    first = model.input_noise(100, 2e6, 3.0, seed=3)
+    assert np.array_equal(first, model.input_noise(100, 2e6, 3.0, seed=3))
+    assert not np.array_equal(first, model.input_noise(100, 2e6, 3.0, seed=4))
+
+
+def test_noise_figure_below_zero_decibels_fails():
+    with pytest.raises(MeasurementError):
+        model.input_noise(10, 2e6, -0.5, seed=1)
+
+
+def test_known_reflection_gives_its_mismatch_loss():
+    # |S11| = 0.5 turns back a quarter of the power: 1.249 dB
+    assert model.mismatch_loss_db(0.5) == pytest.approx(1.2494, abs=1e-4)
+    assert model.mismatch_loss_db(0.5j) == pytest.approx(1.2494, abs=1e-4)
+    assert model.mismatch_loss_db(0.1) == pytest.approx(0.0436, abs=1e-4)
+    assert model.reflected_wave(2.0, -0.5) == pytest.approx(-1.0)
+    with pytest.raises(MeasurementError):
+        model.mismatch_loss_db(1.0)
+
+
+def test_incident_amplitude_of_minus_forty_dbm():
+    assert model.incident_amplitude(-40) == pytest.approx(3.1623e-3, rel=1e-4)
+
+
+def test_listen_charge_from_known_currents(tmp_path):
+    parameters = load(tmp_path)
+    result = model.listen(parameters, 1e-3, 16e-6, 20, True)
+    on_time = result["wake_mean_us"] * 1e-6 + 16e-6
+    charge = 3e-3 * on_time + 1e-10 + 1e-6 * (1e-3 - on_time)
+    assert result["mean_current_ua"] == pytest.approx(charge / 1e-3 * 1e6)
+    assert result["energy_per_window_nj"] == pytest.approx(1.2 * charge * 1e9)
+    slow = model.listen(parameters, 1e-3, 16e-6, 20, False)
+    assert slow["waking_share"] > 5 * result["waking_share"]
+    # 64 ns of settling after the synchroniser, which takes up to half a period when
+    # en finds the clock high and one to one and a half periods when it finds it low
+    assert 0.0636 < result["wake_mean_us"] < 0.0636 + 1.5 * PERIOD * 1e6
+    assert result["wake_longest_us"] > 0.0636 + PERIOD * 1e6
+
+
+def test_listen_refuses_windows_that_overlap(tmp_path):
+    parameters = load(tmp_path)
+    with pytest.raises(MeasurementError):
+        model.listen(parameters, 10e-6, 10e-6, 5, True)
+
+
+def test_settling_fit_recovers_two_time_constants():
+    time = np.linspace(0, 3e-6, 6001)
+    bias_time = 100e-9
+    since = np.maximum(time - bias_time - 5e-9, 0)
+    node = 0.6 - np.where(time < bias_time + 5e-9, 0.6, 0.4 * np.exp(-since / 10e-9) + 0.2 * np.exp(-since / 300e-9))
+    fitted = model_bench.fit_settling(time, node, 0.6, bias_time, time[-1])
+    assert sorted(fitted["time_constants_s"]) == pytest.approx([10e-9, 300e-9], rel=0.06)
+    # the error falls to 90% 1.6 ns into the fall, taken at the next 0.5 ns sample
+    assert fitted["dead_time_s"] == pytest.approx(6.8e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda content: content.pop("noise_figure_db"),
+    lambda content: content["gate"]["fast"].update(time_constants_s=[1e-9]),
+    lambda content: content["gate"]["slow"].update(time_constants_s=[1e-9, -1e-9]),
+    lambda content: content["band"].update(gain_imag=[0.0] * 4),
+    lambda content: content["cascode_law"].update(volts=[1.2, 0.0]),
+    lambda content: content["supply"].update(on_current_a="3m"),
+    lambda content: content["clock"].pop("period_s"),
+    lambda content: content.update(fast_charge_cycles=2.5),
+    lambda content: content["gate"].pop("release"),
+    lambda content: content["gate"]["release"].update(final_v=0.61),
+    lambda content: content.update(vdd_v=float("nan")),
+])
+def test_garbled_parameters_fail(tmp_path, change):
+    content = table()
+    change(content)
+    with pytest.raises(MeasurementError):
+        model.load_parameters(write(tmp_path, content))
+
+
+def test_missing_or_truncated_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.load_parameters(tmp_path / "absent.json")
+    text = json.dumps(table())
+    with pytest.raises(MeasurementError):
+        model.load_parameters(write(tmp_path, text[: len(text) // 2]))

@@ -1,6 +1,6 @@
 # simmer
 
-simmer is the measurement code of the simmer-wake benches. It reads the raw files that ngspice writes and reduces them to the figures that are held against the specification. It needs Python 3.11 and numpy at run time. The tests in tests/ also use pytest, scikit-rf and ngspice.
+simmer is the measurement code of the simmer-wake benches. It reads the raw files that ngspice writes and reduces them to the figures that are held against the specification. It needs Python 3.11, numpy and scikit-rf at run time, the last for the Touchstone file only. The tests in tests/ also use pytest and ngspice.
 
 ## Commands
 
@@ -14,6 +14,10 @@ Each command prints its figures as lines of the form `name = value`. When a figu
 | `python3 -m simmer.iip3 FOLDER [--tone-dbm P]` | FOLDER/iip3.raw, vectors time, v(source), v(port2) | iip3_dbm (the worse side), iip3_lower_dbm, iip3_upper_dbm, the output powers of both tones and both third-order products, floor_dbm |
 | `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp and benches/wake.sp at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam of the wake deck set anew (fc_cycles, stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures and small_signal_gain_db |
 | `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (both copies of the circuit) and FOLDER/small_signal.raw | the same |
+| `python3 -m simmer.model_bench envelope [--fc-cycles N]` | runs benches/model_blocks.sp and benches/model_bias.sp at the corner that signoff gives, fits the envelope model and writes $SIGNOFF_DIR/model_parameters.json | wake_us, wake_off_us, gain_db, gain_min_db, nf_db, s11_max_db, mismatch_loss_max_db, all from the model |
+| `python3 -m simmer.model_bench compare [--fc-cycles N]` | the same block runs and fit, then the wake bench's two decks | wake_error_us, model_wake_us, transistor_wake_us, model_cpu_s, transistor_cpu_s, speed_ratio |
+| `python3 -m simmer.model figures PARAMETERS` | a parameter file | the model's own figures, as the envelope bench prints them |
+| `python3 -m simmer.model listen PARAMETERS --interval S --window S [--count N] [--seed N]` | a parameter file | for fast charge on and off: energy_per_window_nj, mean_current_ua, waking_share, wake_mean_us, wake_longest_us |
 
 The wake command takes `--frequency` (default 2.44e9) and renames any vector with `--time-vector`, `--output-vector`, `--enable-vector`, `--ready-vector`, `--fast-charge-vector`, `--gate-vector` and `--cascode-vector`.
 
@@ -22,6 +26,8 @@ The wake command takes `--frequency` (default 2.44e9) and renames any vector wit
 `simmer.raw` reads binary and ascii raw files, real and complex, with any number of plots in one file. Vector names are matched without regard to case. `raw.load(path, names)` returns the named vectors from the one plot that holds them all, and fails when no plot or more than one plot does.
 
 The reader never returns partial data. A file fails when it is truncated, when a header line is unknown or garbled, when the values do not fill exactly the declared number of points, when a vector is shorter than its plot or when any value is NaN or infinite. Files written with the `unpadded` flag are refused, because their short vectors cannot be told apart from missing data. The imaginary part of the scale in a complex plot is dropped, since ngspice leaves it uninitialised.
+
+The reader is the project's own. spicelib 1.6.4 (its RawRead) agrees with it on whole binary files from ngspice, but never returns from an ascii file of more than one plot, and on binary files silently accepts a file cut inside a later plot's header (that plot is left out), a point count one short of the values, unknown and garbled header lines, the `unpadded` flag and NaN or infinite values. With all the checks above kept around it, it would only read the binary values, so it is not used.
 
 ## S-parameters
 
@@ -33,7 +39,7 @@ The bench runs .ac twice. In run j, port j is driven through 50 ohm by an ac sou
 | S_jj | 2 V_j / vs − 1 |
 | Rollett k | (1 − \|S11\|² − \|S22\|² + \|Δ\|²) / (2 \|S12 S21\|), with Δ = S11 S22 − S12 S21 |
 
-s21_min_db and s11_max_db are taken over 2.400 to 2.4835 GHz, and k_min and delta_max over 0.1 to 10 GHz. Each uses every point inside its span and the values interpolated linearly at both edges (in dB for S21 and S11). The sweep must reach both edges of each span. The Touchstone file holds S11, S21, S12 and S22 in real and imaginary parts against 50 ohm.
+s21_min_db and s11_max_db are taken over 2.400 to 2.4835 GHz, and k_min and delta_max over 0.1 to 10 GHz. Each uses every point inside its span and the values interpolated linearly at both edges (in dB for S21 and S11). The sweep must reach both edges of each span. The Touchstone file is written by scikit-rf, in version 1.0 with the frequency in Hz, and holds S11, S21, S12 and S22 in real and imaginary parts against 50 ohm to 13 significant digits. Importing scikit-rf adds about 0.1 s to each run of the command.
 
 ## Noise figure
 
@@ -72,6 +78,7 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 | Pi pads of known loss by nodal analysis, the 6 dB pad deck in ngspice within 0.05 dB, the closest-point rule | test_noise.py |
 | Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready rising too early, bias errors of both signs, runs with fast charge off | test_wake.py |
 | The wake bench's gain agreement, a missing small-signal file, the deck settings given once, never or twice | test_wake_bench.py |
+| A first-order settling of known time constant and its 1 dB time, fast charge off and the release path, gain against bias of either sign, the synchroniser's two edges with the clock high and low, the noise power of a known NF and its seed, the mismatch loss of a known S11, listen charge from known currents, the settling fit against two known time constants, garbled, missing and truncated parameter files | test_model.py |
 | The swarm on analytic minima, the cost's shortfalls of either sense and sign, failed evaluations, the position writer | test_swarm.py (the sizing package) |
 | LU.b and wide-line spacing cases in both drawing orders, missing files, layers and netlists | test_rules.py (layout/rules.py) |
 
@@ -80,6 +87,25 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 The wake bench holds two copies of the circuit in one transient: one woken at 100 ns and one with en held high, both driven by one Icarus image of two sequencers. The held copy is the reference run of the rules above. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
 
 `simmer.deck` builds each deck from the corner's header, the cells that signoff gives and the bench's own lines, with the kit's model lines and the bench's own `.param vdd` left out. It links the Icarus image into the run folder and fails on any error, time-out or non-zero exit of ngspice.
+
+## Envelope model
+
+simmer.model carries what the receiver sees of the amplifier, as a complex envelope at the tone. Its parameters come from block runs at the corner, through the corner's header and netlist (with the extracted core), and the full wake transient is never an input to the fit.
+
+| Behaviour | Equation | Parameters, from |
+|---|---|---|
+| gain | y = G(f) a, with a the incident wave and G = v(rfout)/a into the mixer load | G at 18 points from 2.400 to 2.4835 GHz, .ac |
+| input match | b = S11 a; mismatch loss = −10 log10(1 − \|S11\|²) | S11 at the same points, into the mixer load alone |
+| noise | n, complex Gaussian of a fixed seed, with E\|n\|²/(2 R0) = (F − 1) k T0 B | F at 2.44 GHz, .noise with the source at 290 K |
+| bias_en | the second edge of clk and en at or after en | the wake deck's clock (31.25 ns, first edge 16.125 ns) and en (100.5 ns) |
+| gate and casc | error e(t) = e0 during a dead time, then A1 exp(−t/τ1) + A2 exp(−t/τ2), on three paths: during fc, after its fall, and with fast charge off | fitted to the bias-only transients from power-down, 4 us each, fc on and off |
+| gain against bias | ΔG(dB) = Lgate(Vgate) + Lcasc(Vcasc) | two sweeps of .op and .ac: the replica feed's multiplier moves the gate alone, the always-on cascode leg's multiplier moves casc, and the gate's share of the latter is taken out |
+| wake-up | the envelope \|G\| a 10^(ΔG/20) at the centre of each tone period, with the wake bench's rules (the window, the last entry and the last 100 ns) | as above |
+| supply | charge of a window = Ion (wake-up + window) + Q + Ioff (interval − on-time) | Ioff before en, Ion at the end of the run, Q the excess charge after bias_en, each from the bias transients |
+
+The settling fit takes its two time constants from a grid of 240 from 0.2 ns to 10 us, at least a ratio of 1.5 apart, and the amplitudes by least squares weighted by 1/(\|e\| + 1 mV), so the tail near the window counts as much as the start. The dead time ends where the error first falls below 90% of its power-down value. A node whose two runs end more than 2 mV apart has not settled, and the bench gives no figure.
+
+The model's wake-up uses the fc count that the parameters were fitted at (8 in the benches), or none. With en asynchronous to the clock, the listen command draws each window's phase from a seeded generator. A runt edge of the gated clock is counted as an edge. The parameter file is refused when it is not JSON, or when any parameter is missing, not a finite number, or of the wrong length or order.
 
 ## Third-order intercept
 
