@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms, which gave the last five rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it. Rows marked pending are covered by parts that are not built yet, and stand in the pending list of the sign-off.
+The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms, which gave the last five rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - Rows wake at every corner. The wake bench prints gate_error_mv and casc_error_mv at the fall of fc, at every corner in the README.
    * - With the clock running in power-down, two synchroniser flip-flops and a clock gate draw about 1.7 uA at ff, 85 C, 1.32 V, and a d_cosim sequencer draws none, so the supply bench would pass falsely.
      - high
-     - Every flip-flop is clocked through an sg13g2_and2_1 of clk and the raw en. The supply bench runs the sequencer as its Yosys netlist on the kit's cell SPICE.
+     - Every flip-flop is clocked through an sg13g2_and2_1 of clk and the raw en. The supply bench runs the sequencer as the stock flow's routed netlist on the kit's cell SPICE.
      - Row idd_off at every corner at 85 C.
    * - A held-high reference run that is compared period by period shares the measured run's slow tail, so a 2.9 us wake-up can read 0.94 us.
      - high
@@ -26,14 +26,14 @@ The plan was reviewed before any circuit existed, and again from a second readin
    * - fc_cycles = 15 plus four settle cycles wraps a 4-bit counter and raises ready inside fc. fc_cycles = 0 raises ready at 0.22 us, long before the gate has settled through Rb.
      - medium
      - Separate fast-charge and settle counters. With fc_cycles = 0, ready waits 256 cycles.
-     - pending: the sequencer's self-checking bench (cases 0, 1 and 15, en falling during fc and during settle).
+     - Row logic_bench: the sequencer's self-checking bench, with fc_cycles of 0, 1, 7, 8 and 15, en falling during fc and during settle, and the planted fault fast_charge_count_short.
    * - Cc of 2 pF in series with Cgs + Cex leaves 0.33 pF, so Lg must be near 12.5 nH, not 10 nH, or S11 misses -8 dB at 2.400 GHz.
      - low
      - Lg was set from the S-parameter bench. The schematic's resonance needed 11.2 nH with the 80 fF pad and the estimated wire loads.
      - Rows s11 and nf at every corner.
    * - The CPU total left out the fault that must move a model figure, which reruns a long bench at five corners.
      - medium
-     - Budget restated at about 110 CPU minutes. The circuit fault targets the S-parameter bench.
+     - Budget restated at about 110 CPU minutes. The circuit fault that moves the model targets the envelope bench, whose block runs take about half a CPU minute a corner, and the other circuit fault targets the S-parameter bench.
      - CI's wall time, recorded in the README.
    * - NF, S11, k and delta are held to their limits only on the schematic, while the specification sets them on the extracted core. Layout capacitance at the gate can move S11 from -12 dB to about -7.4 dB while the core's S21 row still passes.
      - high

@@ -35,7 +35,12 @@ def node_name(net):
     return net
 
 
-def convert(netlist_text, cell_pins, subckt):
+def instance_name(instance):
+    # The flow names registers after their nets, brackets and dollars included.
+    return re.sub(r"\W", "_", instance.strip().lstrip("\\").strip())
+
+
+def convert(netlist_text, cell_pins, subckt, port_order=None):
     module = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", netlist_text, re.S)
     if module is None:
         raise ValueError("no module in the gate netlist")
@@ -44,16 +49,24 @@ def convert(netlist_text, cell_pins, subckt):
         raise ValueError("assign or constant in the gate netlist; map it to cells first")
 
     # ports, buses most significant bit first
-    ports = []
+    declared = {}
     for _, msb, lsb, name in PORT_DECLARATION.findall(body):
         if msb:
             step = -1 if int(msb) >= int(lsb) else 1
-            ports += [f"{name}{i}" for i in range(int(msb), int(lsb) + step, step)]
+            declared[name] = [f"{name}{i}" for i in range(int(msb), int(lsb) + step, step)]
         else:
-            ports.append(name)
+            declared[name] = [name]
+
+    # A placed netlist lists its ports in its own order.
+    if port_order is not None:
+        if sorted(port_order) != sorted(declared):
+            raise ValueError(f"ports {sorted(declared)} differ from the order given, {port_order}")
+        declared = {name: declared[name] for name in port_order}
+    ports = [bit for bits in declared.values() for bit in bits]
 
     # cell instances
     lines = []
+    instances = {}
     original_names = {}
     unconnected = 0
     declaration_words = {"input", "output", "wire", "inout", "reg", "module"}
@@ -83,7 +96,11 @@ def convert(netlist_text, cell_pins, subckt):
                 nodes.append(f"unconnected{unconnected}")
         if connections:
             raise ValueError(f"{instance.strip()} connects pins {sorted(connections)} that {cell} lacks")
-        lines.append(f"x{node_name(instance)} {' '.join(nodes)} {cell}")
+        name = instance_name(instance)
+        previous = instances.setdefault(name, instance.strip())
+        if previous != instance.strip():
+            raise ValueError(f"instances {previous!r} and {instance.strip()!r} both map to x{name}")
+        lines.append(f"x{name} {' '.join(nodes)} {cell}")
 
     if not lines:
         raise ValueError("no cell instances in the gate netlist")
@@ -96,17 +113,19 @@ def convert(netlist_text, cell_pins, subckt):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write a Yosys gate netlist as a SPICE subcircuit of kit cells.")
+    parser = argparse.ArgumentParser(description="Write a gate netlist on kit cells as a SPICE subcircuit.")
     parser.add_argument("netlist")
     parser.add_argument("kit_spice")
     parser.add_argument("output")
     parser.add_argument("--subckt", required=True)
+    parser.add_argument("--ports", help="the subcircuit's port order, by port name; default: the netlist's")
     arguments = parser.parse_args()
 
     with open(arguments.netlist) as handle:
         netlist_text = handle.read()
     try:
-        spice = convert(netlist_text, read_cell_pins(arguments.kit_spice), arguments.subckt)
+        port_order = arguments.ports.split() if arguments.ports else None
+        spice = convert(netlist_text, read_cell_pins(arguments.kit_spice), arguments.subckt, port_order)
     except ValueError as error:
         sys.exit(f"{arguments.netlist}: {error}")
     with open(arguments.output, "w") as handle:

@@ -15,12 +15,24 @@ $(LOGIC_BUILD)/wake_seq_pair.vvp: rtl/wake_seq_pair_cosim.sv rtl/wake_seq.sv
 		2> $@.log || { cat $@.log; rm -f $@; exit 1; }
 	grep -v 'sorry: ifnone' $@.log || true
 
-# gate netlist on the kit cells
-# abc stalls when TMPDIR is long, so Yosys gets /tmp.
-$(LOGIC_BUILD)/wake_seq_gates.v: rtl/wake_seq_gates.tcl rtl/wake_seq.sv
-	mkdir -p $(@D)
-	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/wake_seq_gates.log -c rtl/wake_seq_gates.tcl
+# placed and routed through the stock flow, which prints its figures
+# abc stalls when TMPDIR is long, so flow/run.py gives the flow /tmp.
+LOGIC_FLOW := build/flow
 
-$(LOGIC_BUILD)/wake_seq_gates.sp: rtl/gates_to_spice.py $(LOGIC_BUILD)/wake_seq_gates.v
-	$(LOGIC_PYTHON) rtl/gates_to_spice.py $(LOGIC_BUILD)/wake_seq_gates.v \
-		$(LOGIC_STDCELL)/spice/sg13g2_stdcell.spice $@ --subckt wake_seq_gates
+.PHONY: flow
+flow: $(LOGIC_FLOW)/wake_seq_final.v
+
+$(LOGIC_FLOW)/wake_seq_final.v: flow/run.py flow/config.mk flow/wake_seq.sdc rtl/wake_seq.sv
+	$(LOGIC_PYTHON) flow/run.py $(LOGIC_FLOW)
+
+# the placed cells in SPICE for the supply bench, in the RTL's port order
+$(LOGIC_BUILD)/wake_seq_gates.sp: rtl/gates_to_spice.py $(LOGIC_FLOW)/wake_seq_final.v
+	mkdir -p $(@D)
+	$(LOGIC_PYTHON) rtl/gates_to_spice.py $(LOGIC_FLOW)/wake_seq_final.v \
+		$(LOGIC_STDCELL)/spice/sg13g2_stdcell.spice $@ --subckt wake_seq_gates \
+		--ports "clk en rst_n fc_cycles bias_en fc ready"
+
+# sequencer bench and reset test, on the RTL and the routed netlist
+.PHONY: logic-bench
+logic-bench: $(LOGIC_FLOW)/wake_seq_final.v
+	$(LOGIC_PYTHON) rtl/logic_bench.py --netlist $(LOGIC_FLOW)/wake_seq_final.v --out $(LOGIC_BUILD)/bench
