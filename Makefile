@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 # every bench at the typical corner
 typical: all
-	signoff sim signoff/simmer_wake.toml sparam noise bias headroom supply wake iip3 --corner tt
+	signoff sim signoff/simmer_wake.toml sparam noise bias headroom supply wake iip3 envelope model logic flow --corner tt
 
 # tests of the measurement code, then the whole sign-off of both configurations
 # the second runs even when the first fails, so that one CI run shows both verdicts

@@ -40,12 +40,13 @@ rport1 port1 0 50
 
 * The gate-level transient has stopped with 'Timestep too small' at a clock
 * edge after small changes to the netlist. Absolute tolerances of 1 uV and
-* 1 pA cleared it at ff and 85 C without moving any figure by 0.1%.
+* 1 pA cleared it at ff and 85 C without moving any figure by 0.1%, and the
+* routed netlist needed the maximum step of 0.1 ns as well.
 .option vntol=1e-6 abstol=1e-12
 
 .control
 save i(v.xboard.vsupply) v(bias_en) v(ready)
-tran 0.1n 914.0625n 0 0.2n
+tran 0.1n 914.0625n 0 0.1n
 let supply_volts = @v.xboard.vsupply[dc]
 let half_supply = supply_volts/2
 
