@@ -19,7 +19,9 @@ vclock clock_source 0 pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)
 vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd})
 vhigh high_source 0 {vdd}
-xbuffer_clock clk clock_source bench_supply 0 sg13g2_buf_1
+* The clock enters through a buf_4, as from a clock tree. Behind a buf_1 the
+* routed netlist stopped the transient at that buffer's inner node.
+xbuffer_clock clk clock_source bench_supply 0 sg13g2_buf_4
 xbuffer_reset rst_n reset_source bench_supply 0 sg13g2_buf_1
 xbuffer_enable en enable_source bench_supply 0 sg13g2_buf_1
 * fc_cycles = 8, the default
@@ -40,13 +42,12 @@ rport1 port1 0 50
 
 * The gate-level transient has stopped with 'Timestep too small' at a clock
 * edge after small changes to the netlist. Absolute tolerances of 1 uV and
-* 1 pA cleared it at ff and 85 C without moving any figure by 0.1%, and the
-* routed netlist needed the maximum step of 0.1 ns as well.
+* 1 pA cleared it at ff and 85 C without moving any figure by 0.1%.
 .option vntol=1e-6 abstol=1e-12
 
 .control
 save i(v.xboard.vsupply) v(bias_en) v(ready)
-tran 0.1n 914.0625n 0 0.1n
+tran 0.1n 914.0625n 0 0.2n
 let supply_volts = @v.xboard.vsupply[dc]
 let half_supply = supply_volts/2
 
