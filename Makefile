@@ -22,10 +22,14 @@ typical: all
 
 # tests of the measurement code, then the whole sign-off of both configurations
 # the second runs even when the first fails, so that one CI run shows both verdicts
+# The wake and model benches make ten runs of about seven minutes, so the
+# whole sign-off takes more jobs than cores, rather than leave two of them to a
+# second wave.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 test: all
 	python3 -m pytest -q tests
 	signoff run signoff/lna_core.toml; core=$$?; \
-	signoff run signoff/simmer_wake.toml; whole=$$?; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/simmer_wake.toml; whole=$$?; \
 	exit $$(( core | whole ))
 
 clean:

@@ -14,7 +14,6 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
 REFERENCE_IMPEDANCE = 50.0
 TONE_DBM = -40.0
-MODEL_STOP = 1.75e-6
 SLOW_MODEL_STOP = 6e-6
 
 
@@ -175,6 +174,7 @@ def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, fre
     fast_charge_length = parameters.fast_charge_cycles * parameters.clock_period if fast_charge else 0.0
     gate = parameters.gate.voltage(since_bias, fast_charge_length)
     cascode = parameters.cascode.voltage(since_bias, fast_charge_length)
+    # power-down levels before bias_en
     off = since_bias < 0
     gate = np.where(off, parameters.gate.final + parameters.gate.fast.start_error, gate)
     cascode = np.where(off, parameters.cascode.final + parameters.cascode.fast.start_error, cascode)
@@ -192,7 +192,9 @@ def wake_time(parameters, incident, fast_charge, enable_time=100.5e-9, stop_time
         stop_time = enable_time + (RUN_AFTER_ENABLE + 0.15e-6 if fast_charge else SLOW_MODEL_STOP)
     trace = wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, frequency)
     entry = last_entry(trace, settled_amplitude(parameters, incident, frequency), stop_time, 1 / frequency)
-    return max(entry - enable_time, 0.0)
+    if entry < enable_time:
+        raise MeasurementError("the model's envelope is last outside the window before en rises")
+    return entry - enable_time
 
 
 # supply
