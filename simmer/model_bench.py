@@ -139,8 +139,14 @@ def fit(folder, corner, vdd, fast_charge_cycles):
         raise MeasurementError(f"the noise run gives a noise factor of {factor:.3g}, below 1")
 
     # gain laws, each referred to the point where every bias is nominal
-    nominal = LAW_POINTS - 5
+    # The sweeps' scale of 1 is their fourteenth point, which must give the band's gain at 2.44 GHz.
+    nominal = 13
     gate_volts, _, gate_gain = gain_law(folder, "gate")
+    band_db = 20 * np.log10(abs(np.interp(model.FREQUENCY, frequency, band["gain"].real)
+                                + 1j * np.interp(model.FREQUENCY, frequency, band["gain"].imag)))
+    if abs(gate_gain[nominal] - band_db) > 0.05:
+        raise MeasurementError(f"the sweeps' nominal point gives {gate_gain[nominal]:.3f} dB against the band's "
+                               f"{band_db:.3f} dB at 2.44 GHz, so the sweep and its nominal index disagree")
     gate_shift = gate_gain - gate_gain[nominal]
     moved_gate, cascode_volts, cascode_gain = gain_law(folder, "cascode")
     # casc also moves the diode node through the replica's cascode, so the
