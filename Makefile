@@ -20,17 +20,15 @@ $(VENV)/ready: requirements.txt
 typical: all
 	signoff sim signoff/simmer_wake.toml sparam noise bias headroom supply wake iip3 envelope model logic flow --corner tt
 
-# tests of the measurement code, then the whole sign-off of both configurations
-# the second runs even when the first fails, so that one CI run shows both verdicts
-# The wake and model benches make ten runs of about seven minutes, so the
-# whole sign-off takes more jobs than cores, rather than leave two of them to a
-# second wave.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# tests of the measurement code and the whole sign-off of both configurations
+# each runs even when another fails, so that one CI run shows every verdict
+# pytest runs beside the sign-off and its output follows it
 test: all
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/lna_core.toml; core=$$?; \
-	signoff run -j $(SIGNOFF_JOBS) signoff/simmer_wake.toml; whole=$$?; \
-	exit $$(( core | whole ))
+	signoff run signoff/simmer_wake.toml; whole=$$?; \
+	wait $$tests; unit=$$?; cat build/pytest.log; \
+	exit $$(( unit | core | whole ))
 
 clean:
 	rm -rf build

@@ -118,7 +118,7 @@ Two commands do all set-up (a Python environment in build/venv with the packages
 | Command | What it does |
 |---|---|
 | `make typical` | runs every bench at the typical corner and prints its figures |
-| `make test` | runs the tests of the measurement code and the layout rule script, then `signoff run` whole on signoff/lna_core.toml and on signoff/simmer_wake.toml |
+| `make test` | runs the pytest cases (measurement code, model, layout rule script, datasheet) beside `signoff run` whole on signoff/lna_core.toml and then on signoff/simmer_wake.toml |
 
 Longer runs stay outside CI, and their results are recorded in the documents below:
 
@@ -132,7 +132,7 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 | `make datasheet` | doc/datasheet.md and its plots, from the runs that `make test` and `make wake-compare` leave in build/ |
 | `make logic-bench` | the sequencer's testbench and reset test alone, into build/logic/bench |
 
-The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
+The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
 On the 8-core machine, .ci/run took 499 s of wall time on a clean clone of commit 539b16b with an empty HOME, against a limit of 15 minutes.
 
