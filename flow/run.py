@@ -160,9 +160,13 @@ def main():
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
     # the stock flow; abc stalls when TMPDIR is long
+    # The flow's steps must run in order, so a parallel make that calls this
+    # script must not hand its job slots on.
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
             f"NUM_CORES={FLOW_CORES}", f"MAKE_TRACKS={tracks}"]
-    if run(make, folder / "flow.log", cwd=folder, env=os.environ | {"TMPDIR": "/tmp"}) != 0:
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment["TMPDIR"] = "/tmp"
+    if run(make, folder / "flow.log", cwd=folder, env=environment) != 0:
         raise FlowError(f"the flow failed, see {folder / 'flow.log'}")
     platform = f"ihp-sg13g2/{DESIGN}/base"
     results, logs = folder / "results" / platform, folder / "logs" / platform
@@ -178,7 +182,8 @@ def main():
     # timing, one corner at a time
     libraries = {}
     for corner in CAPACITANCE_SCALE:
-        printed = subprocess.run(make + [f"print-{corner.upper()}_LIB_FILES"], cwd=folder, capture_output=True, text=True)
+        printed = subprocess.run(make + [f"print-{corner.upper()}_LIB_FILES"], cwd=folder, capture_output=True, text=True,
+                                 env=environment)
         files = re.findall(rf"^{corner.upper()}_LIB_FILES: (\S+)\s*$", printed.stdout, re.M)
         if printed.returncode != 0 or len(files) != 1:
             raise FlowError(f"the flow names no single {corner} Liberty file")
