@@ -52,9 +52,9 @@ wake_seq (rtl/wake_seq.sv) is checked in Icarus by a self-checking testbench (rt
 
 simmer/model.py carries the amplifier as the receiver sees it: complex gain across the band into the mixer load, input reflection and mismatch loss, input-referred noise as a seeded Gaussian sequence, the sequencer's timing, and the settling of the gate and casc after en, with fast charge on and off. simmer/model_bench.py fits its parameters at each corner from block runs (benches/model_blocks.sp and benches/model_bias.sp) of the extracted core, without the wake transient, and writes them to model_parameters.json in the run folder. Its equations are in simmer/README.md. The envelope bench prints the model's own figures, with project rows at the specification's limits. The model bench also runs the wake bench's transient and prints the difference of the two wake-up times.
 
-The model bench times both wake-ups in the same run. In the CI run of commit 5cbb695 at tt, the transistors' wake transient took 408 CPU seconds and the model's wake-up 1.7 ms, so the model ran the same wake-up about 240,000 times faster (speed_ratio 238292; 240,000 to 520,000 over the five corners). The transient holds the two copies of the circuit that the wake bench needs, and the model's block runs, about 35 s of ngspice, are paid once at each corner and are not counted.
+The model bench times both wake-ups in the same run. In the CI run of commit aa17897 at tt, the transistors' wake transient took 454 CPU seconds and the model's wake-up 1.4 ms, so the model ran the same wake-up about 320,000 times faster (speed_ratio 316797; 300,000 to 550,000 over the five corners, since the model's time is a millisecond or so). The transient holds the two copies of the circuit that the wake bench needs, and the model's block runs, about 35 s of ngspice, are paid once at each corner and are not counted.
 
-`make listen` fits the model at tt and runs 10,000 listen windows, each woken at a random phase of the clock, with the gain settled for one 802.15.4 symbol (16 us) every millisecond. The same command on the tt parameters of the CI run of commit 5cbb695, with seed 1, gave:
+`make listen` fits the model at tt and runs 10,000 listen windows, each woken at a random phase of the clock, with the gain settled for one 802.15.4 symbol (16 us) every millisecond. The same command on the tt parameters of the CI run of commit aa17897, with seed 1, gave:
 
 | Fast charge | Energy a window | Mean supply current | Share of the on-time spent waking | Wake-up, mean and longest |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ Into the mixer load alone, without the S-parameter bench's 50 ohm port on rfout,
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that .ci/run made on a clean clone of commit 5cbb695 on 2026-12-24, with an empty HOME, unless its row names another run. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other blocks (lna_cascbias, lna_pdswitch, the kit's buffers and the sequencer's cells) are their schematics. The cells.spice of each run holds lna_core "extracted by Magic", and signoff names the other blocks as simulated from SPICE with no layout. signoff's own table still calls each row "met on the schematic", which for a configuration of kind models it writes whenever any block is a schematic. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_cold and ff_hot (1.32 V, -40 and 85 C). Both `signoff run signoff/lna_core.toml` and `signoff run signoff/simmer_wake.toml` ended in SIGNOFF PASS. doc/datasheet.md holds the same figures with the plots.
+Every figure below comes from the `signoff run` of both configurations that .ci/run made on a clean clone of commit aa17897 on 2026-12-24, with an empty HOME, unless its row names another run. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other blocks (lna_cascbias, lna_pdswitch, the kit's buffers and the sequencer's cells) are their schematics. The cells.spice of each run holds lna_core "extracted by Magic", and signoff names the other blocks as simulated from SPICE with no layout. signoff's own table still calls each row "met on the schematic", which for a configuration of kind models it writes whenever any block is a schematic. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_cold and ff_hot (1.32 V, -40 and 85 C). Both `signoff run signoff/lna_core.toml` and `signoff run signoff/simmer_wake.toml` ended in SIGNOFF PASS. doc/datasheet.md holds the same figures with the plots.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-On the 8-core machine, .ci/run took 499 s of wall time on a clean clone of commit 539b16b with an empty HOME, against a limit of 15 minutes.
+On the 8-core machine, .ci/run took 1158 s of wall time on a clean clone of commit aa17897 with an empty HOME, against a limit of 20 minutes. The runs of 5cbb695 and e71dba1 took 1143 and 1097 s, and the one of 77a2e75, with the supply bench at a 0.1 ns step, 1219 s. The time is bound by CPU: ten runs of the wake transient of about seven CPU minutes each, in the wake and model benches, and six supply runs of about three and a half.
 
 ## Documents
 

@@ -75,10 +75,10 @@ Every figure below names the run that made it and its source. The runs are these
 
 | Run | Command | Folder | Commit | Verdict |
 |---|---|---|---|---|
-| simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | /work/ci/main/build/signoff/simmer_wake | 5cbb695 | SIGNOFF PASS |
-| lna_core sign-off | `signoff run signoff/lna_core.toml` | /work/ci/main/build/signoff/lna_core | 5cbb695 | SIGNOFF PASS |
+| simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | /work/ci/main/build/signoff/simmer_wake | aa17897 | SIGNOFF PASS |
+| lna_core sign-off | `signoff run signoff/lna_core.toml` | /work/ci/main/build/signoff/lna_core | aa17897 | SIGNOFF PASS |
 | wake-compare | `make wake-compare` | build/runs/wake_compare | d29bcdb | no verdict |
-| listen | `python3 -m simmer.model listen /work/ci/main/build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | d3ddc4b | no verdict |
+| listen | `python3 -m simmer.model listen /work/ci/main/build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | aa17897 | no verdict |
 
 The sources are named as follows.
 
@@ -218,11 +218,11 @@ The envelope model carries the amplifier's gain, input match and noise, and the 
 
 | Corner | Gain at 2.44 GHz | NF | S11, greatest in the band | Wake-up, model | Wake-up, transistors | Difference | Speed over transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 32.02 dB | 2.228 dB | -7.448 dB | 0.08841 us | 0.08500 us | 0.003415 us | 238292 |
-| ss_cold | 32.93 dB | 1.797 dB | -7.372 dB | 0.08050 us | 0.08191 us | 0.001404 us | 521434 |
-| ss_hot | 31.85 dB | 2.598 dB | -7.954 dB | 0.08620 us | 0.08186 us | 0.004343 us | 408827 |
-| ff_hot | 31.22 dB | 2.586 dB | -7.719 dB | 0.07440 us | 0.07231 us | 0.002089 us | 278963 |
-| ff_cold | 32.24 dB | 1.783 dB | -7.052 dB | 0.07828 us | 0.07645 us | 0.001822 us | 449087 |
+| tt | 32.02 dB | 2.228 dB | -7.448 dB | 0.08841 us | 0.08500 us | 0.003415 us | 316797 |
+| ss_cold | 32.93 dB | 1.797 dB | -7.372 dB | 0.08050 us | 0.08191 us | 0.001404 us | 299738 |
+| ss_hot | 31.85 dB | 2.598 dB | -7.954 dB | 0.08620 us | 0.08186 us | 0.004343 us | 533770 |
+| ff_hot | 31.22 dB | 2.586 dB | -7.719 dB | 0.07440 us | 0.07231 us | 0.002089 us | 547961 |
+| ff_cold | 32.24 dB | 1.783 dB | -7.052 dB | 0.07828 us | 0.07645 us | 0.001822 us | 467865 |
 
 Gain, NF and S11 come from the envelope bench, the wake-up times from the model bench, both of run simmer_wake sign-off with fc_cycles of 8. The model bench runs the model and the transistors (extracted layout) at the same corner, and its speed is the ratio of their CPU times.
 
