@@ -504,10 +504,15 @@ def wake_plot(compare):
         folders = wake_compare_folders(compare, bench)
         for corner in WAKE_COMPARE_CORNERS:
             path = require_file(folders[corner] / "wake.raw")
+            # Runs made before the held copy had a deck of its own hold both copies in wake.raw.
+            held_path = folders[corner] / "wake_held.raw"
+            if not held_path.exists():
+                held_path = path
             try:
-                vectors = raw.load(path, ["time", "v(rfout)", "v(rfout_held)", "v(en)"])
+                vectors = raw.load(path, ["time", "v(rfout)", "v(en)"])
+                held_vectors = raw.load(held_path, ["time", "v(rfout_held)"])
                 measured = wake.envelope(vectors["time"], vectors["v(rfout)"])
-                held = wake.envelope(vectors["time"], vectors["v(rfout_held)"])
+                held = wake.envelope(held_vectors["time"], held_vectors["v(rfout_held)"])
             except MeasurementError as error:
                 raise DatasheetError(f"{path}: {error}") from None
             enable = vectors["v(en)"]

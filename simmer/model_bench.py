@@ -217,7 +217,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
 
 def check_stimulus(root):
     """The model repeats the wake deck's clock and en, so a change there must reach it."""
-    text = Path(root, "benches", "wake.sp").read_text()
+    text = Path(root, "benches", "wake_stimulus.inc").read_text()
     for line in (CLOCK_LINE, ENABLE_LINE):
         if line not in text:
             raise MeasurementError(f"the wake deck no longer holds '{line}', which the model repeats")

@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -38,11 +39,14 @@ def small_signal_gain_db(path):
 
 
 def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=True):
-    """Wake-up figures of the two copies in wake.raw, and the small-signal gain that gain_db must agree with."""
-    vectors = raw.load(os.path.join(folder, "wake.raw"), [*MEASURED.values(), *HELD.values()])
+    """Wake-up figures of the woken copy in wake.raw against the held copy in wake_held.raw, and the small-signal
+    gain that gain_db must agree with."""
     names = VectorNames()
-    measured = {getattr(names, field): vectors[name] for field, name in MEASURED.items()}
-    held = {getattr(names, field): vectors[name] for field, name in HELD.items()}
+    runs = {}
+    for run, vectors in (("wake", MEASURED), ("wake_held", HELD)):
+        loaded = raw.load(os.path.join(folder, f"{run}.raw"), list(vectors.values()))
+        runs[run] = {getattr(names, field): loaded[name] for field, name in vectors.items()}
+    measured, held = runs["wake"], runs["wake_held"]
     result = measure(measured, held, vdd, incident_amplitude, frequency, names, fast_charge=fast_charge)
 
     # A nearly unbiased amplifier settles to a steady envelope too, so the settled
@@ -56,26 +60,41 @@ def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=T
     return result.figures() | {"small_signal_gain_db": expected}
 
 
-def override(text, settings):
-    """The deck with each named .param or .csparam set anew; a name that is not set exactly once fails."""
+def card(text, name):
+    """.param or .csparam, whichever line of the deck sets the name, or None."""
+    found = re.search(rf"(?im)^\s*(\.param|\.csparam)\b[^\n]*\s{re.escape(name)}\s*=", text)
+    return found[1].lower() if found else None
+
+
+def override(texts, settings):
+    """The decks with each named .param or .csparam set anew in every deck that holds it.
+
+    A name that no deck holds, or that a deck sets more than once, fails.
+    """
+    texts = dict(texts)
     for name, value in settings.items():
-        if re.search(rf"(?im)^\s*\.csparam\b[^\n]*\s{re.escape(name)}\s*=", text):
-            text = deck.set_parameter(text, name, value, ".csparam")
-        else:
-            text = deck.set_parameter(text, name, value)
-    return text
+        holding = [run for run, text in texts.items() if card(text, name)]
+        if not holding:
+            raise MeasurementError(f"no wake deck sets {name}")
+        for run in holding:
+            texts[run] = deck.set_parameter(texts[run], name, value, card(texts[run], name))
+    return texts
 
 
 def simulate(root, folder, header, netlist, settings=None):
-    """The wake transient and the small-signal run, each a deck of its own.
+    """The small-signal run, then the woken copy and the held copy side by side, each a deck of its own.
 
     d_cosim can't restart its Icarus image for a second analysis, so the .ac runs in another ngspice.
     """
-    for name in ("wake_small_signal", "wake"):
-        text = deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
-        if name == "wake" and settings:
-            text = override(text, settings)
-        deck.run(text, folder, name, minutes=60)
+    def composed(name):
+        return deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
+
+    deck.run(composed("wake_small_signal"), folder, "wake_small_signal", minutes=60)
+    texts = override({run: composed(run) for run in ("wake", "wake_held")}, settings or {})
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(deck.run, text, folder, run, 60) for run, text in texts.items()]
+        for run in runs:
+            run.result()
 
 
 def main(argv=None):
@@ -86,7 +105,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="supply voltage, V (default $SIGNOFF_VDD)")
     parser.add_argument("--incident-amplitude", type=float, required=True, help="incident wave amplitude, V")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
-                        help="a .param or .csparam of the wake deck, such as fc_cycles=0 or stop_time=9u")
+                        help="a .param or .csparam of the wake decks, such as fc_cycles=0, stop_time=9u "
+                             "or held_stop_time=9u")
     parser.add_argument("--fast-charge-off", action="store_true",
                         help="fc must stay low after en; no bias errors at its fall are given")
     arguments = parser.parse_args(argv)

@@ -6,16 +6,15 @@ from support import ROOT, write_raw
 from test_wake import DIP, DIP_WAKE_US, GAIN_DB, INCIDENT_AMPLITUDE, US, VDD, make_run, reference_run, settling
 
 
-def write_folder(folder, small_signal_db, with_small_signal=True):
+def write_folder(folder, small_signal_db, with_small_signal=True, held_duration=1.0 * US):
     measured = make_run(1.8 * US, settling(DIP))
-    held = reference_run(duration=1.8 * US)
-    vectors = {"time": measured["time"]}
-    for names, run in ((wake_bench.MEASURED, measured), (wake_bench.HELD, held)):
-        for field, name in names.items():
-            if field != "time":
-                vectors[name] = run[{"output": "v(rfout)", "enable": "v(en)", "ready": "v(ready)", "fast_charge": "v(fc)",
-                                     "gate": "v(gate)", "cascode": "v(casc)"}[field]]
-    write_raw(folder / "wake.raw", [("Transient Analysis", vectors)])
+    held = reference_run(duration=held_duration)
+    signals = {"output": "v(rfout)", "enable": "v(en)", "ready": "v(ready)", "fast_charge": "v(fc)",
+               "gate": "v(gate)", "cascode": "v(casc)"}
+    for run, names, source in (("wake", wake_bench.MEASURED, measured), ("wake_held", wake_bench.HELD, held)):
+        vectors = {"time": source["time"]}
+        vectors |= {name: source[signals[field]] for field, name in names.items() if field != "time"}
+        write_raw(folder / f"{run}.raw", [("Transient Analysis", vectors)])
     if with_small_signal:
         gain = 10 ** (small_signal_db / 20) * np.exp(0.7j)
         write_raw(folder / "small_signal.raw", [("AC Analysis", {"frequency": np.array([2.44e9 + 0j]),
@@ -81,11 +80,28 @@ def test_run_passes_a_good_deck_and_fails_a_broken_one(tmp_path):
         deck.run("broken deck\nv1 a 0 1\nx1 a 0 nosuchcell\n.op\n.end\n", tmp_path, "broken")
 
 
-def test_override_sets_each_name_once():
-    text = ".param enable_time=100n\n.param fc_cycles=8\n.csparam stop_time=1.75u\ntran 20p $&stop_time\n"
-    changed = wake_bench.override(text, {"fc_cycles": "0", "stop_time": "9u"})
-    assert changed == ".param enable_time=100n\n.param fc_cycles=0\n.csparam stop_time=9u\ntran 20p $&stop_time\n"
-    with pytest.raises(MeasurementError, match="fc_default is set 0 times"):
-        wake_bench.override(text, {"fc_default": "0"})
+def test_override_sets_each_name_in_every_deck_that_holds_it():
+    common = ".param enable_time=100n\n.param fc_cycles=8\n"
+    texts = {"wake": common + ".csparam stop_time=1.75u\ntran 20p $&stop_time\n",
+             "wake_held": common + ".csparam held_stop_time=1u\ntran 20p $&held_stop_time\n"}
+    changed = wake_bench.override(texts, {"fc_cycles": "0", "stop_time": "9u", "held_stop_time": "9u"})
+    assert changed == {"wake": ".param enable_time=100n\n.param fc_cycles=0\n.csparam stop_time=9u\ntran 20p $&stop_time\n",
+                       "wake_held": ".param enable_time=100n\n.param fc_cycles=0\n.csparam held_stop_time=9u\n"
+                                    "tran 20p $&held_stop_time\n"}
+    with pytest.raises(MeasurementError, match="no wake deck sets fc_default"):
+        wake_bench.override(texts, {"fc_default": "0"})
     with pytest.raises(MeasurementError, match="fc_cycles is set 2 times"):
-        wake_bench.override(text + ".param fc_cycles=4\n", {"fc_cycles": "0"})
+        wake_bench.override(texts | {"wake": texts["wake"] + ".param fc_cycles=4\n"}, {"fc_cycles": "0"})
+
+
+def test_held_run_too_short_for_its_drift_window_fails(tmp_path):
+    write_folder(tmp_path, GAIN_DB, held_duration=0.5 * US)
+    with pytest.raises(MeasurementError, match="reference run is shorter"):
+        wake_bench.evaluate(tmp_path, VDD, INCIDENT_AMPLITUDE)
+
+
+def test_missing_held_run_fails(tmp_path):
+    write_folder(tmp_path, GAIN_DB)
+    (tmp_path / "wake_held.raw").unlink()
+    with pytest.raises((MeasurementError, OSError)):
+        wake_bench.evaluate(tmp_path, VDD, INCIDENT_AMPLITUDE)

@@ -52,7 +52,7 @@ wake_seq (rtl/wake_seq.sv) is checked in Icarus by a self-checking testbench (rt
 
 simmer/model.py carries the amplifier as the receiver sees it: complex gain across the band into the mixer load, input reflection and mismatch loss, input-referred noise as a seeded Gaussian sequence, the sequencer's timing, and the settling of the gate and casc after en, with fast charge on and off. simmer/model_bench.py fits its parameters at each corner from block runs (benches/model_blocks.sp and benches/model_bias.sp) of the extracted core, without the wake transient, and writes them to model_parameters.json in the run folder. Its equations are in simmer/README.md. The envelope bench prints the model's own figures, with project rows at the specification's limits. The model bench also runs the wake bench's transient and prints the difference of the two wake-up times.
 
-The model bench times both wake-ups in the same run. In the CI run of commit aa17897 at tt, the transistors' wake transient took 454 CPU seconds and the model's wake-up 1.4 ms, so the model ran the same wake-up about 320,000 times faster (speed_ratio 316797; 300,000 to 550,000 over the five corners, since the model's time is a millisecond or so). The transient holds the two copies of the circuit that the wake bench needs, and the model's block runs, about 35 s of ngspice, are paid once at each corner and are not counted.
+The model bench times both wake-ups in the same run. In the CI run of commit aa17897 at tt, the transistors' wake transient took 454 CPU seconds and the model's wake-up 1.4 ms, so the model ran the same wake-up about 320,000 times faster (speed_ratio 316797; 300,000 to 550,000 over the five corners, since the model's time is a millisecond or so). The transistors' time is that of both wake decks, the woken copy and the held copy, and the model's block runs, about 35 s of ngspice, are paid once at each corner and are not counted.
 
 `make listen` fits the model at tt and runs 10,000 listen windows, each woken at a random phase of the clock, with the gain settled for one 802.15.4 symbol (16 us) every millisecond. The same command on the tt parameters of the CI run of commit aa17897, with seed 1, gave:
 

@@ -130,7 +130,7 @@ The envelope model carries the amplifier's gain, input match and noise, and the 
 
 {{model_table}}
 
-The model's gain, NF and S11 are taken into the mixer load alone, as the receiver sees them, with no 50 Ohm port on rfout. The output then swings far more than in the S-parameter bench, and part of that swing returns to the input through the cascode, whose gate Cbyp holds to about 27 Ohm at 2.44 GHz. S11 therefore reads about 5 dB above the S-parameter bench's figure, and above -8 dB at every corner, while the specification's row is set with the 50 Ohm port in place and holds. In one trial outside CI with Cbyp ten times larger, the model read -8.7 dB at tt. The speed ratio counts the model's wake-up against the transistors' wake transient (two copies of the circuit, as the wake bench needs), and leaves out the block runs of about 35 s of ngspice, which the model pays once at each corner.
+The model's gain, NF and S11 are taken into the mixer load alone, as the receiver sees them, with no 50 Ohm port on rfout. The output then swings far more than in the S-parameter bench, and part of that swing returns to the input through the cascode, whose gate Cbyp holds to about 27 Ohm at 2.44 GHz. S11 therefore reads about 5 dB above the S-parameter bench's figure, and above -8 dB at every corner, while the specification's row is set with the 50 Ohm port in place and holds. In one trial outside CI with Cbyp ten times larger, the model read -8.7 dB at tt. The speed ratio counts the model's wake-up against the transistors' wake transients (the woken copy and the held copy, as the wake bench needs), and leaves out the block runs of about 35 s of ngspice, which the model pays once at each corner.
 
 Long duty-cycled listen sequences run on the model alone, since they are far too long for the transistors. In each interval en rises at a random phase of the clock, and falls once the gain has been settled for the listen window.
 

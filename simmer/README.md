@@ -12,8 +12,8 @@ Each command prints its figures as lines of the form `name = value`. When a figu
 | `python3 -m simmer.noise FOLDER` | FOLDER/noise.raw, vectors frequency, inoise_spectrum | nf_db |
 | `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us |
 | `python3 -m simmer.iip3 FOLDER [--tone-dbm P]` | FOLDER/iip3.raw, vectors time, v(source), v(port2) | iip3_dbm (the worse side), iip3_lower_dbm, iip3_upper_dbm, the output powers of both tones and both third-order products, floor_dbm |
-| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp and benches/wake.sp at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam of the wake deck set anew (fc_cycles, stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures and small_signal_gain_db |
-| `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (both copies of the circuit) and FOLDER/small_signal.raw | the same |
+| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp, then benches/wake.sp and benches/wake_held.sp side by side, at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam set anew in every wake deck that holds it (fc_cycles, stop_time, held_stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures and small_signal_gain_db |
+| `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (the woken copy), FOLDER/wake_held.raw (the held copy) and FOLDER/small_signal.raw | the same |
 | `python3 -m simmer.model_bench envelope [--fc-cycles N]` | runs benches/model_blocks.sp and benches/model_bias.sp at the corner that signoff gives, fits the envelope model and writes $SIGNOFF_DIR/model_parameters.json | wake_us, wake_off_us, gain_db, gain_min_db, nf_db, s11_max_db, mismatch_loss_max_db, all from the model |
 | `python3 -m simmer.model_bench compare [--fc-cycles N]` | the same block runs and fit, then the wake bench's two decks | wake_error_us, model_wake_us, transistor_wake_us, model_cpu_s, transistor_cpu_s, speed_ratio |
 | `python3 -m simmer.model figures PARAMETERS` | a parameter file | the model's own figures, as the envelope bench prints them |
@@ -84,7 +84,7 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 
 ## Wake bench
 
-The wake bench holds two copies of the circuit in one transient: one woken at 100 ns and one with en held high, both driven by one Icarus image of two sequencers. The held copy is the reference run of the rules above. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
+The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken at 100 ns for 1.75 us (benches/wake.sp) and one with en held high for 1 us (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/wake_stimulus.inc, and each runs the Icarus image of both sequencers and uses its own copy's outputs. The held copy is the reference run of the rules above. It wakes from reset at about 80 ns, and over 0.5 to 1 us its envelope drifted by 0.02 dB at most at the five corners, read from the full-length held copies of the CI run of aa17897, so a shorter run saves about a fifth of the bench's CPU time without leaving the drift rule. A run with fast charge off sets held_stop_time as long as stop_time. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
 
 `simmer.deck` builds each deck from the corner's header, the cells that signoff gives and the bench's own lines, with the kit's model lines and the bench's own `.param vdd` left out. It links the Icarus image into the run folder and fails on any error, time-out or non-zero exit of ngspice.
 
