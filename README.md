@@ -52,9 +52,9 @@ wake_seq (rtl/wake_seq.sv) is checked in Icarus by a self-checking testbench (rt
 
 simmer/model.py carries the amplifier as the receiver sees it: complex gain across the band into the mixer load, input reflection and mismatch loss, input-referred noise as a seeded Gaussian sequence, the sequencer's timing, and the settling of the gate and casc after en, with fast charge on and off. simmer/model_bench.py fits its parameters at each corner from block runs (benches/model_blocks.sp and benches/model_bias.sp) of the extracted core, without the wake transient, and writes them to model_parameters.json in the run folder. Its equations are in simmer/README.md. The envelope bench prints the model's own figures, with project rows at the specification's limits. The model bench also runs the wake bench's transient and prints the difference of the two wake-up times.
 
-The model bench times both wake-ups in the same run. In the CI run of commit aa17897 at tt, the transistors' wake transient took 454 CPU seconds and the model's wake-up 1.4 ms, so the model ran the same wake-up about 320,000 times faster (speed_ratio 316797; 300,000 to 550,000 over the five corners, since the model's time is a millisecond or so). The transistors' time is that of both wake decks, the woken copy and the held copy, and the model's block runs, about 35 s of ngspice, are paid once at each corner and are not counted.
+The model bench times both wake-ups in the same run. In the CI run of commit bb18410 at tt, the transistors' wake transients took 340 CPU seconds and the model's wake-up 1.3 ms, so the model ran the same wake-up about 270,000 times faster (speed_ratio 266932; 270,000 to 410,000 over the five corners, since the model's time is a millisecond or so). The transistors' time is that of both wake decks, the woken copy and the held copy, and the model's block runs, about 35 s of ngspice, are paid once at each corner and are not counted.
 
-`make listen` fits the model at tt and runs 10,000 listen windows, each woken at a random phase of the clock, with the gain settled for one 802.15.4 symbol (16 us) every millisecond. The same command on the tt parameters of the CI run of commit aa17897, with seed 1, gave:
+`make listen` fits the model at tt and runs 10,000 listen windows, each woken at a random phase of the clock, with the gain settled for one 802.15.4 symbol (16 us) every millisecond. The same command on the tt parameters of the CI run of commit bb18410, with seed 1, gave:
 
 | Fast charge | Energy a window | Mean supply current | Share of the on-time spent waking | Wake-up, mean and longest |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ Into the mixer load alone, without the S-parameter bench's 50 ohm port on rfout,
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that .ci/run made on a clean clone of commit aa17897 on 2026-12-24, with an empty HOME, unless its row names another run. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other blocks (lna_cascbias, lna_pdswitch, the kit's buffers and the sequencer's cells) are their schematics. The cells.spice of each run holds lna_core "extracted by Magic", and signoff names the other blocks as simulated from SPICE with no layout. signoff's own table still calls each row "met on the schematic", which for a configuration of kind models it writes whenever any block is a schematic. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_cold and ff_hot (1.32 V, -40 and 85 C). Both `signoff run signoff/lna_core.toml` and `signoff run signoff/simmer_wake.toml` ended in SIGNOFF PASS. doc/datasheet.md holds the same figures with the plots.
+Every figure below comes from the `signoff run` of both configurations that .ci/run made on a clean clone of commit bb18410 on 2026-12-24, with an empty HOME, unless its row names another run. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other blocks (lna_cascbias, lna_pdswitch, the kit's buffers and the sequencer's cells) are their schematics. The cells.spice of each run holds lna_core "extracted by Magic", and signoff names the other blocks as simulated from SPICE with no layout. signoff's own table still calls each row "met on the schematic", which for a configuration of kind models it writes whenever any block is a schematic. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_cold and ff_hot (1.32 V, -40 and 85 C). Both `signoff run signoff/lna_core.toml` and `signoff run signoff/simmer_wake.toml` ended in SIGNOFF PASS. doc/datasheet.md holds the same figures with the plots.
 
 | Row | Limit | Typical | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -79,10 +79,10 @@ Every figure below comes from the `signoff run` of both configurations that .ci/
 | Rollett k, 0.1 to 10 GHz | above 1 | 2.68 | 2.66 | ss_hot | extracted core |
 | \|delta\|, 0.1 to 10 GHz | below 1 | 0.894 | 0.906 | ss_cold | extracted core |
 | Wake-up, sequencer co-simulated | at most 1 us | 0.085 us | 0.085 us | tt | extracted core |
-| Settled gain into the mixer load | at least 10 dB | 31.81 dB | 31.02 dB | ff_hot | extracted core |
+| Settled gain into the mixer load | at least 10 dB | 31.80 dB | 31.01 dB | ff_hot | extracted core |
 | Power-down current at 85 C, clock running | at most 2 uA | 0.222 uA | 1.132 uA | ff_hot | extracted core, routed sequencer |
 | Power, reference included | at most 8 mW | 3.89 mW | | tt only | extracted core, routed sequencer |
-| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.0034 us | 0.0043 us | ss_hot | model, and the extracted core |
+| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.0034 us | 0.0045 us | ss_hot | model, and the extracted core |
 | Sequencer testbench, failed checks | none | 0 | | | RTL and routed netlist |
 | Sequencer reset test, unknown outputs | none | 0 | | | RTL and routed netlist |
 | Sequencer after the stock flow, routing and DRC violations | none | 0 | | | routed layout |
@@ -101,11 +101,11 @@ The wake bench at each corner, with fc_cycles of 8. The errors are the gate and 
 
 | Corner | wake_us | gain_db | small-signal gain, dB | gate_error_mv | casc_error_mv | ready after en, us |
 |---|---|---|---|---|---|---|
-| tt | 0.085 | 31.81 | 32.02 | -0.54 | -0.10 | 0.418 |
-| ss_cold | 0.082 | 32.71 | 32.93 | -0.40 | -0.55 | 0.418 |
-| ss_hot | 0.082 | 31.64 | 31.85 | -0.76 | -0.18 | 0.418 |
-| ff_hot | 0.072 | 31.02 | 31.22 | -0.74 | -0.70 | 0.418 |
-| ff_cold | 0.076 | 32.03 | 32.24 | -0.58 | -0.50 | 0.418 |
+| tt | 0.085 | 31.80 | 32.02 | -0.43 | -0.04 | 0.418 |
+| ss_cold | 0.082 | 32.71 | 32.93 | -0.27 | -0.47 | 0.418 |
+| ss_hot | 0.082 | 31.63 | 31.85 | -0.57 | -0.07 | 0.418 |
+| ff_hot | 0.072 | 31.01 | 31.22 | -0.67 | -0.66 | 0.418 |
+| ff_cold | 0.076 | 32.02 | 32.24 | -0.52 | -0.47 | 0.418 |
 
 The greatest supply current averaged over one clock period from en to the settled window (peak_supply_ma) is 3.36 mA at tt (27 C), 3.12 mA at ss_hot and 3.63 mA at ff_hot (85 C), against settled currents of 3.24, 3.01 and 3.50 mA, from the same run's supply bench with the routed sequencer. It has no limit. An earlier run of the bench at every corner at its own temperature, with the Yosys netlist of the sequencer (`signoff sim signoff/simmer_wake.toml supply` on commit 539b16b), gave 3.50 mA against 2.92 mA settled at ss_cold, where the gate overshoots during fast charge, 1.2 times the settled current, and within 5% of it elsewhere.
 
@@ -134,7 +134,7 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-On the 8-core machine, .ci/run took 1158 s of wall time on a clean clone of commit aa17897 with an empty HOME, against a limit of 20 minutes. The runs of 5cbb695 and e71dba1 took 1143 and 1097 s, and the one of 77a2e75, with the supply bench at a 0.1 ns step, 1219 s. The time is bound by CPU: ten runs of the wake transient of about seven CPU minutes each, in the wake and model benches, and six supply runs of about three and a half.
+On the 8-core machine, .ci/run took 961 s of wall time on a clean clone of commit bb18410 with an empty HOME, against a limit of 20 minutes. The time is bound by CPU: ten runs of the wake bench's decks, in the wake and model benches, and six supply runs of about three and a half CPU minutes each. Before the held copy had a deck of its own, the runs of commits 5cbb695, e71dba1 and aa17897 took 1143, 1097 and 1158 s, and the run of 77a2e75, with the supply bench at a 0.1 ns step, took 1219 s.
 
 ## Documents
 
