@@ -75,10 +75,10 @@ Every figure below names the run that made it and its source. The runs are these
 
 | Run | Command | Folder | Commit | Verdict |
 |---|---|---|---|---|
-| simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | /work/ci/main/build/signoff/simmer_wake | aa17897 | SIGNOFF PASS |
-| lna_core sign-off | `signoff run signoff/lna_core.toml` | /work/ci/main/build/signoff/lna_core | aa17897 | SIGNOFF PASS |
+| simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | /work/ci/main/build/signoff/simmer_wake | bb18410 | SIGNOFF PASS |
+| lna_core sign-off | `signoff run signoff/lna_core.toml` | /work/ci/main/build/signoff/lna_core | bb18410 | SIGNOFF PASS |
 | wake-compare | `make wake-compare` | build/runs/wake_compare | d29bcdb | no verdict |
-| listen | `python3 -m simmer.model listen /work/ci/main/build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | aa17897 | no verdict |
+| listen | `python3 -m simmer.model listen /work/ci/main/build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | 581be29 | no verdict |
 
 The sources are named as follows.
 
@@ -105,12 +105,12 @@ The specification's rows, each held at every corner unless it names fewer:
 | S11, greatest across 2.400 to 2.4835 GHz | at most -8 dB | -12.97 dB | -12.00 dB | ff_cold | extracted layout | simmer_wake sign-off | met |
 | Rollett k, least from 0.1 to 10 GHz | at least 1 | 2.677 | 2.659 | ss_hot | extracted layout | simmer_wake sign-off | met |
 | \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.8939 | 0.9060 | ss_cold | extracted layout | simmer_wake sign-off | met |
-| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.08500 us | 0.08500 us | tt | extracted layout | simmer_wake sign-off | met |
-| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 31.81 dB | 31.02 dB | ff_hot | extracted layout | simmer_wake sign-off | met |
-| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.81 dB | 31.81 dB | tt | extracted layout | simmer_wake sign-off | met |
+| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.08501 us | 0.08501 us | tt | extracted layout | simmer_wake sign-off | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 31.80 dB | 31.01 dB | ff_hot | extracted layout | simmer_wake sign-off | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.80 dB | 31.80 dB | tt | extracted layout | simmer_wake sign-off | met |
 | Power-down supply current at 85 C, clock running | at most 2 uA | 0.2216 uA | 1.132 uA | ff_hot temp=85 | extracted layout | simmer_wake sign-off | met |
 | Power, reference included, typical 1.2 V 27 C | at most 8 mW | 3.890 mW | 3.890 mW | tt | extracted layout | simmer_wake sign-off | met |
-| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.003415 us | 0.004343 us | ss_hot | model against extracted layout | simmer_wake sign-off | met |
+| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.003403 us | 0.004489 us | ss_hot | model against extracted layout | simmer_wake sign-off | met |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | 0 | tt | RTL and gate netlist | simmer_wake sign-off | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | 0 | tt | RTL and gate netlist | simmer_wake sign-off | met |
 | Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 | 0 | tt | routed layout | simmer_wake sign-off | met |
@@ -167,11 +167,11 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises. The wake-up time
 
 | Corner | On, extracted layout (simmer_wake sign-off) | On, extracted layout (wake-compare) | Off, extracted layout (wake-compare) | On, model (simmer_wake sign-off) | Off, model (simmer_wake sign-off) |
 |---|---|---|---|---|---|
-| tt | 0.08500 us | 0.08500 us | 0.8603 us | 0.08841 us | 0.8586 us |
-| ss_cold | 0.08191 us | 0.08191 us | 1.132 us | 0.08050 us | 1.134 us |
-| ss_hot | 0.08186 us | not run | not run | 0.08620 us | 1.055 us |
-| ff_hot | 0.07231 us | not run | not run | 0.07440 us | 0.6056 us |
-| ff_cold | 0.07645 us | not run | not run | 0.07828 us | 0.6858 us |
+| tt | 0.08501 us | 0.08500 us | 0.8603 us | 0.08841 us | 0.8586 us |
+| ss_cold | 0.08189 us | 0.08191 us | 1.132 us | 0.08050 us | 1.134 us |
+| ss_hot | 0.08171 us | not run | not run | 0.08620 us | 1.055 us |
+| ff_hot | 0.07230 us | not run | not run | 0.07440 us | 0.6056 us |
+| ff_cold | 0.07641 us | not run | not run | 0.07828 us | 0.6858 us |
 
 The wake bench of run simmer_wake sign-off sets fc_cycles to 8. Run wake-compare holds the wake bench with fc_cycles of 8 and the wake_off bench with fc_cycles of 0, at tt and ss_cold only. The model's columns come from the envelope bench at each corner, with fc_cycles of 8 and with fast charge off.
 
@@ -218,15 +218,15 @@ The envelope model carries the amplifier's gain, input match and noise, and the 
 
 | Corner | Gain at 2.44 GHz | NF | S11, greatest in the band | Wake-up, model | Wake-up, transistors | Difference | Speed over transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 32.02 dB | 2.228 dB | -7.448 dB | 0.08841 us | 0.08500 us | 0.003415 us | 316797 |
-| ss_cold | 32.93 dB | 1.797 dB | -7.372 dB | 0.08050 us | 0.08191 us | 0.001404 us | 299738 |
-| ss_hot | 31.85 dB | 2.598 dB | -7.954 dB | 0.08620 us | 0.08186 us | 0.004343 us | 533770 |
-| ff_hot | 31.22 dB | 2.586 dB | -7.719 dB | 0.07440 us | 0.07231 us | 0.002089 us | 547961 |
-| ff_cold | 32.24 dB | 1.783 dB | -7.052 dB | 0.07828 us | 0.07645 us | 0.001822 us | 467865 |
+| tt | 32.02 dB | 2.228 dB | -7.448 dB | 0.08841 us | 0.08501 us | 0.003403 us | 266932 |
+| ss_cold | 32.93 dB | 1.797 dB | -7.372 dB | 0.08050 us | 0.08189 us | 0.001387 us | 313870 |
+| ss_hot | 31.85 dB | 2.598 dB | -7.954 dB | 0.08620 us | 0.08171 us | 0.004489 us | 390146 |
+| ff_hot | 31.22 dB | 2.586 dB | -7.719 dB | 0.07440 us | 0.07230 us | 0.002095 us | 406940 |
+| ff_cold | 32.24 dB | 1.783 dB | -7.052 dB | 0.07828 us | 0.07641 us | 0.001871 us | 350423 |
 
 Gain, NF and S11 come from the envelope bench, the wake-up times from the model bench, both of run simmer_wake sign-off with fc_cycles of 8. The model bench runs the model and the transistors (extracted layout) at the same corner, and its speed is the ratio of their CPU times.
 
-The model's gain, NF and S11 are taken into the mixer load alone, as the receiver sees them, with no 50 Ohm port on rfout. The output then swings far more than in the S-parameter bench, and part of that swing returns to the input through the cascode, whose gate Cbyp holds to about 27 Ohm at 2.44 GHz. S11 therefore reads about 5 dB above the S-parameter bench's figure, and above -8 dB at every corner, while the specification's row is set with the 50 Ohm port in place and holds. In one trial outside CI with Cbyp ten times larger, the model read -8.7 dB at tt. The speed ratio counts the model's wake-up against the transistors' wake transient (two copies of the circuit, as the wake bench needs), and leaves out the block runs of about 35 s of ngspice, which the model pays once at each corner.
+The model's gain, NF and S11 are taken into the mixer load alone, as the receiver sees them, with no 50 Ohm port on rfout. The output then swings far more than in the S-parameter bench, and part of that swing returns to the input through the cascode, whose gate Cbyp holds to about 27 Ohm at 2.44 GHz. S11 therefore reads about 5 dB above the S-parameter bench's figure, and above -8 dB at every corner, while the specification's row is set with the 50 Ohm port in place and holds. In one trial outside CI with Cbyp ten times larger, the model read -8.7 dB at tt. The speed ratio counts the model's wake-up against the transistors' wake transients (the woken copy and the held copy, as the wake bench needs), and leaves out the block runs of about 35 s of ngspice, which the model pays once at each corner.
 
 Long duty-cycled listen sequences run on the model alone, since they are far too long for the transistors. In each interval en rises at a random phase of the clock, and falls once the gain has been settled for the listen window.
 
