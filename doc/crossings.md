@@ -24,11 +24,11 @@ Every row of the specification holds at every crossing. The NF stretch row of 3 
 
 ## Fast charge on and off
 
-`make wake-compare` on commit 423a43c ran the wake bench at tt and ss_cold with the default fc_cycles of 8 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both used the extracted core. With fast charge off, ready waits 256 cycles, so that run lasted 9 us. At that commit the bench still asked for a fall of fc in every run, so the fast-charge-off figures were first measured from the run's own raw files with `python3 -m simmer.wake_bench measure FOLDER --fast-charge-off`. `make wake-compare` was then run again on commit d29bcdb, whose bench takes that option itself and whose circuit is the same, and it gave the same figures to the last digit printed.
+`make wake-compare` runs the wake bench at tt and ss_cold with the default fc_cycles of 8 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both use the extracted core. With fast charge off, ready waits 256 cycles, so that run lasts 9 us for the woken copy and for the held copy. The table is from `make wake-compare` on commit 34cd3e4, whose wake bench runs the held copy in a deck of its own. The bench's earlier form, with both copies in one transient, gave 0.085 and 0.860 us at tt and 0.082 and 1.132 us at ss_cold on commit d29bcdb.
 
 | Corner | wake-up, fast charge on | wake-up, fast charge off | ratio | settled gain, on and off |
 |---|---|---|---|---|
-| tt | 0.085 us | 0.860 us | 10.1 | 31.81 and 31.81 dB |
-| ss_cold | 0.082 us | 1.132 us | 13.8 | 32.71 and 32.71 dB |
+| tt | 0.085 us | 0.860 us | 10.1 | 31.80 and 31.81 dB |
+| ss_cold | 0.082 us | 1.134 us | 13.8 | 32.71 and 32.71 dB |
 
-Fast charge off misses the specification's 1 us at ss_cold, which the fast-charge network is there to meet. With it on, the envelope at tt stayed within 0.48 dB of its settled value while fc was high from 10 ns after its first entry into the window, and within 0.58 dB at ss_cold, where the gate's own overshoot lifts the gain for a while. The loading of the gate through S1, which held the envelope 0.4 to 1.2 dB low before the series resistor, no longer shows. Those two envelope figures were read from the same runs' raw files.
+Fast charge off misses the specification's 1 us at ss_cold, which the fast-charge network is there to meet. With it on, the envelope at tt stayed within 0.48 dB of its settled value while fc was high from 10 ns after its first entry into the window, and within 0.58 dB at ss_cold, where the gate's own overshoot lifts the gain for a while. The loading of the gate through S1, which held the envelope 0.4 to 1.2 dB low before the series resistor, no longer shows. Those two envelope figures were read from the raw files of the runs of commit d29bcdb.

@@ -77,8 +77,8 @@ Every figure below names the run that made it and its source. The runs are these
 |---|---|---|---|---|
 | simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | /work/ci/main/build/signoff/simmer_wake | bb18410 | SIGNOFF PASS |
 | lna_core sign-off | `signoff run signoff/lna_core.toml` | /work/ci/main/build/signoff/lna_core | bb18410 | SIGNOFF PASS |
-| wake-compare | `make wake-compare` | build/runs/wake_compare | d29bcdb | no verdict |
-| listen | `python3 -m simmer.model listen /work/ci/main/build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | 581be29 | no verdict |
+| wake-compare | `make wake-compare` | build/runs/wake_compare | 34cd3e4 | no verdict |
+| listen | `python3 -m simmer.model listen /work/ci/main/build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | 34cd3e4 | no verdict |
 
 The sources are named as follows.
 
@@ -167,8 +167,8 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises. The wake-up time
 
 | Corner | On, extracted layout (simmer_wake sign-off) | On, extracted layout (wake-compare) | Off, extracted layout (wake-compare) | On, model (simmer_wake sign-off) | Off, model (simmer_wake sign-off) |
 |---|---|---|---|---|---|
-| tt | 0.08501 us | 0.08500 us | 0.8603 us | 0.08841 us | 0.8586 us |
-| ss_cold | 0.08189 us | 0.08191 us | 1.132 us | 0.08050 us | 1.134 us |
+| tt | 0.08501 us | 0.08501 us | 0.8598 us | 0.08841 us | 0.8586 us |
+| ss_cold | 0.08189 us | 0.08189 us | 1.134 us | 0.08050 us | 1.134 us |
 | ss_hot | 0.08171 us | not run | not run | 0.08620 us | 1.055 us |
 | ff_hot | 0.07230 us | not run | not run | 0.07440 us | 0.6056 us |
 | ff_cold | 0.07641 us | not run | not run | 0.07828 us | 0.6858 us |
