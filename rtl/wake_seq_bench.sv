@@ -206,6 +206,26 @@ module wake_seq_bench;
         check("ready at the end of the wake", ready, 1'b1);
     endtask
 
+    task automatic finish_wake(input int cycles_of_fast_charge);
+        run_to_ready(cycles_of_fast_charge);
+        sleep_with_clock_high();
+        cycles(2);
+    endtask
+
+    task automatic enable_pulse_in_power_down(input bit with_clock_high);
+        fc_cycles = 4'd8;
+        if (with_clock_high)
+            after_rise();
+        else
+            after_fall();
+        en = 1'b1;
+        #5;
+        en = 1'b0;
+        cycles(6);
+        wake(8, 1'b0);
+        finish_wake(8);
+    endtask
+
     // The hold starts 1 ns late, so that whatever the last input change set
     // off has settled.
     task automatic hold_frozen(input realtime duration, input logic clock_level);
@@ -275,9 +295,7 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(15, 1'b0);
-        run_to_ready(15);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(15);
 
         begin_case("en low during fc, clock low");
         wake(8, 1'b0);
@@ -286,9 +304,7 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(8, 1'b0);
-        run_to_ready(8);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(8);
 
         // en low during the settle wait
         begin_case("en low in the four settle cycles");
@@ -297,9 +313,7 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(8, 1'b0);
-        run_to_ready(8);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(8);
 
         begin_case("en low in the resistor wait");
         wake(0, 1'b0);
@@ -307,9 +321,7 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(0, 1'b0);
-        run_to_ready(0);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(0);
 
         // en pulses shorter than a clock period
         begin_case("en low for 5 ns during fc, clock high");
@@ -318,9 +330,7 @@ module wake_seq_bench;
         en = 1'b0;
         #5;
         en = 1'b1;
-        run_to_ready(8);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(8);
 
         begin_case("en low for 5 ns during fc, clock low");
         wake(8, 1'b0);
@@ -329,39 +339,17 @@ module wake_seq_bench;
         en = 1'b0;
         #5;
         en = 1'b1;
-        run_to_ready(8);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(8);
 
         begin_case("en high for 5 ns in power-down, clock high");
-        fc_cycles = 4'd8;
-        after_rise();
-        en = 1'b1;
-        #5;
-        en = 1'b0;
-        cycles(6);
-        wake(8, 1'b0);
-        run_to_ready(8);
-        sleep_with_clock_high();
-        cycles(2);
+        enable_pulse_in_power_down(1'b1);
 
         begin_case("en high for 5 ns in power-down, clock low");
-        fc_cycles = 4'd8;
-        after_fall();
-        en = 1'b1;
-        #5;
-        en = 1'b0;
-        cycles(6);
-        wake(8, 1'b0);
-        run_to_ready(8);
-        sleep_with_clock_high();
-        cycles(2);
+        enable_pulse_in_power_down(1'b0);
 
         begin_case("en rising with clock high");
         wake(15, 1'b1);
-        run_to_ready(15);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(15);
 
         // rst_n mid-sequence
         begin_case("rst_n low during fc");
@@ -371,9 +359,7 @@ module wake_seq_bench;
         cycles(3);
         after_fall();
         rst_n = 1'b1;
-        run_to_ready(15);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(15);
 
         begin_case("rst_n low in the resistor wait");
         wake(7, 1'b0);
@@ -382,9 +368,7 @@ module wake_seq_bench;
         rst_n = 1'b0;
         cycles(3);
         rst_n = 1'b1;
-        run_to_ready(7);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(7);
 
         // power-down
         begin_case("power-down, clock running");
@@ -409,9 +393,7 @@ module wake_seq_bench;
         stop_clock(1'b1);
         hold_frozen(1000, 1'b1);
         start_clock();
-        run_to_ready(15);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(15);
 
         begin_case("en and rst_n low with the clock stopped");
         wake(15, 1'b0);
@@ -427,9 +409,7 @@ module wake_seq_bench;
         rst_n = 1'b1;
         hold_frozen(500, 1'b1);
         start_clock();
-        run_to_ready(15);
-        sleep_with_clock_high();
-        cycles(2);
+        finish_wake(15);
 
         begin_case("wake after the clock stops");
         wake(8, 1'b0);
