@@ -39,6 +39,24 @@ clean:
 wake-compare: all
 	signoff sim benches/crossings.toml wake wake_off --corner tt,ss_cold -j 4 --out build/runs/wake_compare
 
+# the wake bench at tt and ss_cold for every fast-charge count at the worst clock
+# phase, and for the default count at four times of en against the clock's rising
+# edge at 109.875 ns: 1 ns before it, 1 ns after it, 8 ns before it, and just after
+# the clock falls; counts below the minimum wait 256 cycles for ready
+# make -j 2 wake-counts keeps eight ngspice runs going
+WAKE_COUNTS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+WAKE_PHASES := 108.375n 110.375n 101.375n 126n
+.PHONY: wake-counts
+wake-counts: $(addprefix wake-count-,$(WAKE_COUNTS)) $(addprefix wake-phase-,$(WAKE_PHASES))
+
+wake-count-%: all
+	signoff sim benches/counts.toml wake_count -D count=$* $(if $(filter 1 2,$*),-D stop=9u -D held_stop=9u) \
+		--corner tt,ss_cold -j 2 --out build/runs/wake_counts/count_$*
+
+wake-phase-%: all
+	signoff sim benches/counts.toml wake_count -D enable=$* --corner tt,ss_cold -j 2 \
+		--out build/runs/wake_counts/enable_$*
+
 # the envelope model fitted at typical, then a listen sequence: one 802.15.4 symbol
 # (16 us) of settled gain every millisecond, 10,000 windows
 LISTEN_INTERVAL ?= 1e-3
@@ -51,7 +69,7 @@ listen: all
 		--interval $(LISTEN_INTERVAL) --window $(LISTEN_WINDOW) --count $(LISTEN_COUNT) | tee build/runs/listen.txt
 
 crossings: all
-	signoff sim benches/crossings.toml sparam noise bias headroom --samples 0 \
+	signoff sim benches/crossings.toml sparam noise bias bias_reference headroom --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold,sf_hot -j 4 --out build/runs/crossings
 
 # doc/datasheet.md and its plots from the runs that make test and make wake-compare
@@ -59,3 +77,11 @@ crossings: all
 .PHONY: datasheet
 datasheet: $(VENV)/ready
 	python3 doc/datasheet.py
+
+# the clock line at rfout after ready from a full transient at a 20 ps step, at tt,
+# beside the same run's line through the .ac transfer
+.PHONY: supply-line
+supply-line: all
+	mkdir -p build/runs
+	signoff sim benches/supply_line.toml supply_line --corner tt --out build/runs/supply_line > build/runs/supply_line.txt; \
+	status=$$?; cat build/runs/supply_line.txt; exit $$status

@@ -7,7 +7,7 @@ simmer_wake headroom, margin of Vds over Vdsat at the operating point
 .include fixture.inc
 .param vdd=1.2
 
-xdut rfin src rfout iref bias_en 0 vdd 0 simmer_wake
+xdut rfin src rfout iref bias_en bias_en 0 ref_ok vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}
@@ -39,7 +39,9 @@ let margin_m4_mv = 1e3*(v(xdut.diode) - v(xdut.xcore.replica) - @n.xprobe4.nsg13
 * the PMOS copies feeding the cascode leg and the replica
 let margin_copy_mv = 1e3*(@n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vds] - @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vdss])
 let margin_feed_mv = 1e3*(@n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[vds] - @n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[vdss])
-print margin_m1_mv margin_m2_mv margin_m3_mv margin_m4_mv margin_copy_mv margin_feed_mv
+* the NMOS copy of the reference behind its power-down cut
+let margin_reference_copy_mv = 1e3*(@n.xdut.xcascbias.xmcopy.nsg13_lv_nmos[vds] - @n.xdut.xcascbias.xmcopy.nsg13_lv_nmos[vdss])
+print margin_m1_mv margin_m2_mv margin_m3_mv margin_m4_mv margin_copy_mv margin_feed_mv margin_reference_copy_mv
 print v(xdut.gate) v(src) v(xdut.xcore.mid) v(xdut.casc) v(xdut.diode) v(xdut.xcore.replica) v(xdut.casc_bias)
 print @n.xprobe1.nsg13_lv_nmos[vdss] @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vds] @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vdss]
 .endc

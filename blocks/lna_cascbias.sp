@@ -1,7 +1,14 @@
 .subckt lna_cascbias iref replica_feed mirror_gate casc_bias casc fc fc_b bias_en bias_en_b vdd vss
 * reference input and its copy into the PMOS mirror, long for matching
 xmref iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmcopy mirror_gate iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmcopy copy iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* cut of the copy in power-down
+* a reference that is on before bias_en then costs only its own current, where a
+* pull-up on mirror_gate would have to carry the copy's 125 uA
+* the cut also cascodes the copy and holds its drain near 0.6 V, close to the
+* diode's 0.5 V, so the copy gives 1.03 Iref at tt
+xmcut mirror_gate bias_en copy vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * PMOS mirror near weak inversion
 * W/L of 640 gives the copies a Vdsat of 0.10 to 0.14 V, since at 1.08 V they keep

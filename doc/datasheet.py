@@ -1,5 +1,6 @@
 import argparse
 import csv
+import fnmatch
 import io
 import json
 import math
@@ -10,6 +11,7 @@ import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -17,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from simmer import MeasurementError, noise, raw, wake  # noqa: E402
+from simmer import MeasurementError, model, noise, raw, wake  # noqa: E402
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 PLOT_SPAN = (1e9, 4e9)
@@ -28,7 +30,14 @@ PLOT_DPI = 100
 WAKE_PLOT_SPAN_US = 1.6
 CLOCK_FREQUENCY = 32e6
 WAKE_COMPARE_CORNERS = ("tt", "ss_cold")
+WAKE_COUNT_CORNERS = ("tt", "ss_cold")
 LISTEN_OPTIONS = ["--interval", "1e-3", "--window", "16e-6", "--count", "10000", "--seed", "1"]
+SEQUENCER_COUNTS = ("REFERENCE_HOLD_CYCLES", "FAST_CHARGE_MINIMUM", "SETTLE_CYCLES", "RESISTOR_WAIT_CYCLES")
+PHASE_STEPS = 64
+# ready's own path through d_cosim's bridges and the kit's buffers, beyond the counts and ref_ok's delay
+READY_PATH_TOLERANCE = 5e-9
+HEADROOM_ITEM = "crossing_headroom"
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # benches whose figures are not a simulation of the cells that signoff gives them
 BENCH_SOURCES = {
@@ -79,12 +88,24 @@ class SignoffRun(Run):
     values: list
 
 
+def checkout_of(path):
+    """The checkout of the project that holds a path, or None."""
+    for parent in path.parents:
+        if (parent / "Makefile").is_file() and (parent / "signoff").is_dir():
+            return parent
+    return None
+
+
 def shown_path(path):
+    """A path relative to the checkout that holds it, so that no machine's own folders are printed."""
     path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
+    for base in (ROOT, checkout_of(path)):
+        if base is not None and path.is_relative_to(base):
+            return str(path.relative_to(base))
+    if "build" in path.parts:
+        last = len(path.parts) - 1 - path.parts[::-1].index("build")
+        return str(Path(*path.parts[last:]))
+    raise DatasheetError(f"{path} lies in no checkout of the project and in no build folder")
 
 
 def require_file(path):
@@ -110,6 +131,36 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(cell.replace("|", "\\|") for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def short_time(seconds):
+    """A time set in a deck, in us as written there."""
+    return f"{round(seconds * 1e6, 6):g} us"
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def spice_number(text):
+    """A SPICE value such as 0.5u or 108.375n."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"'{text}' is not a SPICE value")
+    return float(match.group(1)) * SPICE_SCALES[match.group(2)]
+
+
+def deck_parameter(path, name):
+    """A .param of a deck that a run wrote, set exactly once."""
+    path = require_file(path)
+    found = []
+    for line in path.read_text().splitlines():
+        if re.match(r"\s*\.param\s", line, re.I):
+            found += re.findall(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S+)", line.split(None, 1)[1])
+    if len(found) != 1:
+        raise DatasheetError(f"{path} sets {name} {len(found)} times, not once")
+    return spice_number(found[0])
 
 
 # run files
@@ -160,6 +211,8 @@ def read_printed(path, names=()):
             value = float(text)
         except ValueError:
             raise DatasheetError(f"{path}: {name} = '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name} = {text} is not finite")
         if name in printed and printed[name] != value:
             raise DatasheetError(f"{path} prints {name} twice, as {printed[name]:g} and {value:g}")
         printed[name] = value
@@ -167,6 +220,22 @@ def read_printed(path, names=()):
     if missing:
         raise DatasheetError(f"{path} prints no {', '.join(missing)}")
     return printed
+
+
+def read_pending(path):
+    """The open items of a pending list by key; a key without a reason fails."""
+    path = require_file(path)
+    items = {}
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) != 2:
+            raise DatasheetError(f"{path}, line {line_number}: {words[0]} gives no reason")
+        if words[0] in items:
+            raise DatasheetError(f"{path}, line {line_number}: {words[0]} stands twice")
+        items[words[0]] = words[1].strip()
+    return items
 
 
 def load_configuration(path):
@@ -226,8 +295,76 @@ def only_folder(run, bench):
     return folders[0]
 
 
-def corner_figures(run, bench, names, filename="command.log"):
-    return {corner: read_printed(bench_folder(run, bench, corner) / filename, names) for corner in corners(run)}
+def bench_entry(run, bench):
+    found = [entry for entry in run.configuration["bench"] if entry["name"] == bench]
+    if len(found) != 1:
+        raise DatasheetError(f"the configuration of run {run.name} has {len(found)} benches named {bench}")
+    return found[0]
+
+
+def bench_log(run, bench, where):
+    """What one run of a bench printed: command.log for a command, run.log for a deck and its post."""
+    filename = "command.log" if "command" in bench_entry(run, bench) else "run.log"
+    return bench_folder(run, bench, where) / filename
+
+
+def bench_figures(run, bench, where, names):
+    return read_printed(bench_log(run, bench, where), names)
+
+
+def corner_figures(run, bench, names):
+    return {corner: bench_figures(run, bench, corner, names) for corner in corners(run)}
+
+
+def figure_bench(spec):
+    return spec["figure"].split(".")[0]
+
+
+def bench_wheres(run, bench):
+    """The runs of a bench that the run's rows read, in the order of the corners, mismatch samples left out."""
+    rows = {spec["name"] for spec in run.configuration["spec"] if figure_bench(spec) == bench}
+    wheres = {value.where for value in run.values if value.row in rows and "sample" not in value.where}
+    if not wheres:
+        raise DatasheetError(f"{run.folder}/spec/values.csv holds no run of bench {bench}")
+    order = list(corners(run))
+    for where in wheres:
+        if where.split()[0] not in order:
+            raise DatasheetError(f"{run.folder}/spec/values.csv names a run of {bench} at {where}, no corner of its "
+                                 f"configuration")
+    return sorted(wheres, key=lambda where: (order.index(where.split()[0]), where))
+
+
+def conditions(run, where):
+    """The corner, vdd and temperature of a run such as 'ss_cold temp=85'."""
+    words = where.split()
+    corner = corners(run)[words[0]]
+    settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    return words[0], float(settings.get("vdd", corner["vdd"])), float(settings.get("temp", corner["temp"]))
+
+
+def where_at(run, bench, corner, temperature):
+    """The run of a bench at a corner moved to a temperature, or the corner itself where it is already there."""
+    candidates = [f"{corner} temp={temperature:g}"]
+    if corners(run)[corner]["temp"] == temperature:
+        candidates.append(corner)
+    for where in candidates:
+        if bench_folder(run, bench, where).is_dir():
+            return where
+    raise DatasheetError(f"{run.folder}/spec/{bench} holds no run at {corner} at {temperature:g} C")
+
+
+def spec_of(run, name):
+    for spec in run.configuration["spec"]:
+        if spec["name"] == name:
+            return spec
+    raise DatasheetError(f"the configuration of run {run.name} has no row {name}")
+
+
+def limit_of(run, row, key):
+    spec = spec_of(run, row)
+    if key not in spec:
+        raise DatasheetError(f"the configuration of run {run.name} has no {key} for row {row}")
+    return spec[key]
 
 
 # sources
@@ -248,11 +385,6 @@ def simulated_source(run, bench, wheres):
     return sources.pop()
 
 
-def listing(names):
-    names = list(names)
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-
-
 def cells_note(runs):
     sentences = []
     for run in runs:
@@ -268,7 +400,8 @@ def cells_note(runs):
         if own:
             parts.append(f"{listing(own)} {'is a schematic' if len(own) == 1 else 'are schematics'}")
         if kit:
-            parts.append(f"the {len(kit)} kinds of the kit's standard cells that it uses are the kit's schematics")
+            kinds = "kind" if len(kit) == 1 else "kinds"
+            parts.append(f"the {len(kit)} {kinds} of the kit's standard cells that it uses are the kit's schematics")
         sentences.append(f"In the benches of run {run.name}, {listing(parts)}.")
     return " ".join(sentences)
 
@@ -315,15 +448,51 @@ def typical_text(values, unit):
     return "not run at tt"
 
 
-def status(run, name, stretch):
+def flow_corner(run, bench, spec, value):
+    """The flow's own corner whose figure is the row's worst, as the flow prints one for each; else no corner."""
+    figure = spec["figure"].split(".", 1)[1]
+    stem, _, unit = figure.rpartition("_")
+    if not stem:
+        return "no corner"
+    printed = read_printed(bench_log(run, bench, value.where))
+    found = [match.group(1) for name, number_printed in printed.items()
+             if (match := re.fullmatch(rf"{re.escape(stem)}_([a-z]+)_{re.escape(unit)}", name))
+             and math.isclose(number_printed, value.value, rel_tol=1e-9, abs_tol=1e-12)]
+    if not found:
+        return "no corner"
+    return f"{listing(found)} corner" + ("s" if len(found) > 1 else "")
+
+
+def pending_reason(pending, run, row):
+    """The reason that the pending list gives for a row of a run, or None."""
+    reasons = []
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if (len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(run.report["name"], parts[0])
+                and fnmatch.fnmatchcase(row, parts[2])):
+            reasons.append(reason)
+    if len(reasons) > 1:
+        raise DatasheetError(f"row {row} of run {run.name} stands in the pending list {len(reasons)} times")
+    return reasons[0] if reasons else None
+
+
+def status(run, spec, reason):
+    name = spec["name"]
     items = {item["name"]: item for item in run.report.get("checks", {}).get("spec", {}).get("items", [])}
     if name in items:
         item = items[name]
-        word = {"pass": "met", "fail": "missed"}.get(item.get("status"))
+        word = {"pass": "met", "fail": "missed", "error": "not measured"}.get(item.get("status"))
         if word is None:
             raise DatasheetError(f"report.json of {run.folder} gives row {name} the status {item.get('status')}")
-        return word + (", pending" if item.get("pending") else "")
-    if stretch:
+        if item.get("pending") and reason is None:
+            raise DatasheetError(f"report.json of {run.folder} holds row {name} open, but signoff/pending "
+                                 f"gives no reason for it")
+        if reason is None:
+            return word
+        if word == "missed":
+            return "unmet, out of reach" if item.get("may_stand") or spec.get("out_of_reach") else "unmet, pending"
+        return f"{word}, pending"
+    if spec.get("stretch", False):
         for note in run.report.get("checks", {}).get("spec", {}).get("notes", []):
             match = re.match(rf"stretch row {re.escape(name)}, (\w+)", note)
             if match:
@@ -331,20 +500,34 @@ def status(run, name, stretch):
     raise DatasheetError(f"report.json of {run.folder} gives no status for row {name}")
 
 
-def row_tables(runs):
-    specification, project = [], []
+def row_tables(runs, pending):
+    """The tables of the specification's rows, the project's rows and the headroom rows, each with its open rows."""
+    groups = {"specification": [], "project": [], "headroom": []}
+    open_rows = {"specification": [], "project": []}
     for run in runs:
         for spec in run.configuration["spec"]:
             name = spec["name"]
             values = [value for value in run.values if value.row == name]
+            reason = pending_reason(pending, run, name)
+            label = spec.get("about", name)
+            label = label[0].upper() + label[1:]
+            group = ("specification" if spec["origin"].endswith(".limits.toml") else
+                     "headroom" if name.startswith("headroom_") else "project")
+            bench = figure_bench(spec)
             if not values:
-                items = run.report.get("checks", {}).get("spec", {}).get("items", [])
-                reason = next((item.get("text") for item in items if item["name"] == name), "")
-                raise DatasheetError(f"{run.folder}/spec/values.csv holds no value for row {name}"
-                                     + (f" (report.json: {reason})" if reason else ""))
+                if reason is None:
+                    items = run.report.get("checks", {}).get("spec", {}).get("items", [])
+                    text = next((item.get("text") for item in items if item["name"] == name), "")
+                    raise DatasheetError(f"{run.folder}/spec/values.csv holds no value for row {name}"
+                                         + (f" (report.json: {text})" if text else ""))
+                groups[group].append([label, limit_text(spec, spec.get("unit", "")), "", "not measured", "", "",
+                                      run.name, "not measured, pending"])
+                open_rows["specification" if group == "specification" else "project"].append(
+                    [label, "not measured", run.name, reason])
+                continue
             unit = spec.get("unit", values[0].unit)
-            bench = spec["figure"].split(".")[0]
-            if bench in {entry["name"] for entry in run.configuration["bench"]}:
+            benches = {entry["name"] for entry in run.configuration["bench"]}
+            if bench in benches:
                 row_source = source(run, bench, [value.where for value in values])
             else:
                 # a cell figure such as lna_core.area_um2
@@ -356,20 +539,59 @@ def row_tables(runs):
             if not math.isclose(judged, chosen.value, rel_tol=1e-9, abs_tol=1e-12):
                 raise DatasheetError(f"row {name}: the worst of values.csv is {chosen.value:g} at {chosen.where}, "
                                      f"but report.json of {run.folder} gives {judged:g}")
-            label = spec.get("about", name)
-            cells = [
-                label[0].upper() + label[1:],
+            unmeasured = bench in benches and "no_corners" in bench_entry(run, bench)
+            where = flow_corner(run, bench, spec, chosen) if unmeasured else chosen.where
+            groups[group].append([
+                label,
                 limit_text(spec, unit),
-                typical_text(values, unit),
+                "" if unmeasured else typical_text(values, unit),
                 quantity(chosen.value, unit),
-                chosen.where,
+                where,
                 row_source,
                 run.name,
-                status(run, name, spec.get("stretch", False)),
-            ]
-            (specification if spec["origin"].endswith(".limits.toml") else project).append(cells)
+                status(run, spec, reason),
+            ])
+            if reason is not None:
+                open_rows["specification" if group == "specification" else "project"].append(
+                    [label, f"{quantity(chosen.value, unit)} at {where}", run.name, reason])
     header = ["Row", "Limit", "Typical", "Worst", "Worst at", "Source", "Run", "Status"]
-    return table(header, specification), table(header, project)
+    tables = {group: table(header, rows) for group, rows in groups.items()}
+    for group in ("specification", "project"):
+        if open_rows[group]:
+            tables[group] += ("\n\nThe rows above that stand open, with the figure of their run and the reason "
+                              "that signoff/pending gives:\n\n"
+                              + table(["Row", "Figure", "Run", "Reason"], open_rows[group]))
+    return tables["specification"], tables["project"], tables["headroom"]
+
+
+def unmatched_pending(pending, runs):
+    """Pending rows that name a row of neither run."""
+    names = {run.report["name"]: {spec["name"] for spec in run.configuration["spec"]} for run in runs}
+    left = []
+    for key in pending:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            if not any(fnmatch.fnmatchcase(run, parts[0]) and any(fnmatch.fnmatchcase(row, parts[2]) for row in rows)
+                       for run, rows in names.items()):
+                raise DatasheetError(f"signoff/pending holds {key}, which names a row of neither run")
+        elif key != HEADROOM_ITEM:
+            left.append(key)
+    return left
+
+
+def other_pending(pending, runs):
+    left = unmatched_pending(pending, runs)
+    if not left:
+        return "No other item stands open in signoff/pending."
+    rows = [[key, pending[key]] for key in left]
+    return "These items stand open in signoff/pending as well:\n\n" + table(["Item", "Reason"], rows)
+
+
+def headroom_note(pending):
+    if HEADROOM_ITEM not in pending:
+        raise DatasheetError(f"signoff/pending holds no {HEADROOM_ITEM}, which the headroom note quotes")
+    clauses = [clause.strip() for clause in pending[HEADROOM_ITEM].split(";") if clause.strip()]
+    return "\n".join(f"- {clause[0].upper()}{clause[1:]}." for clause in clauses)
 
 
 def corners_table(run):
@@ -538,41 +760,13 @@ def wake_plot(compare):
     return finish(figure)
 
 
-# supply
-
-def supply_table(whole):
-    rows, wheres, missing = [], [], []
-    for name, corner in corners(whole).items():
-        temperature = f"{corner['temp']:g}"
-        where = next((where for where in (name, f"{name} temp={temperature}")
-                      if bench_folder(whole, "supply", where).is_dir()), None)
-        if where is None:
-            missing.append(f"{name} at {temperature} C")
-            continue
-        folder = bench_folder(whole, "supply", where)
-        wheres.append(where)
-        printed = read_printed(folder / "run.log", ["peak_supply_ma", "power_mw"])
-        settled = printed["power_mw"] / corner["vdd"]
-        rows.append([name, f"{corner['vdd']:.2f} V", f"{temperature} C", quantity(printed["peak_supply_ma"], "mA"),
-                     quantity(settled, "mA"), number(printed["peak_supply_ma"] / settled, 3)])
-    if "tt" not in {row[0] for row in rows}:
-        raise DatasheetError(f"{whole.folder}/spec/supply holds no run at tt")
-    text = table(["Corner", "vdd", "Temperature", "Peak", "Settled", "Peak over settled"], rows)
-    text += (f"\n\nFrom the supply bench of run {whole.name}, {source(whole, 'supply', wheres)}, with the sequencer "
-             f"as the kit's standard cells. The settled current is the power over vdd.")
-    if missing:
-        text += (f" Run {whole.name} holds no supply run at {' or '.join(missing)}, so no peak is given there. "
-                 f"Its rows need the supply bench at 85 C and, for power, at tt.")
-    return text
-
-
 # sequencer
 
-def sequencer_counts():
-    path = require_file(ROOT / "rtl" / "wake_seq.sv")
+def sequencer_counts(path=ROOT / "rtl" / "wake_seq.sv"):
+    path = require_file(path)
     text = path.read_text()
     counts = {}
-    for name in ("FAST_CHARGE_MINIMUM", "SETTLE_CYCLES", "RESISTOR_WAIT_CYCLES"):
+    for name in SEQUENCER_COUNTS:
         found = re.findall(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
         if len(found) != 1:
             raise DatasheetError(f"{path} gives {name} {len(found)} times, not once")
@@ -580,70 +774,430 @@ def sequencer_counts():
     return counts
 
 
-def ready_cycles(fc_cycles, counts):
-    """Cycles from bias_en to ready, as rtl/wake_seq.sv counts them."""
-    if fc_cycles < counts["FAST_CHARGE_MINIMUM"]:
-        return counts["RESISTOR_WAIT_CYCLES"]
-    return fc_cycles + counts["SETTLE_CYCLES"]
+def sequencer_timing(counts, fc_cycles):
+    """The envelope model's sequencer parameters for the RTL's counts, with ref_ok at the reference's arrival."""
+    return SimpleNamespace(
+        clock_period=1 / CLOCK_FREQUENCY,
+        clock_first_edge=0.0,
+        detector_delay=0.0,
+        hold_cycles=counts["REFERENCE_HOLD_CYCLES"],
+        fast_charge_cycles=fc_cycles,
+        fast_charge_minimum=counts["FAST_CHARGE_MINIMUM"],
+        settle_cycles=counts["SETTLE_CYCLES"],
+        resistor_wait_cycles=counts["RESISTOR_WAIT_CYCLES"],
+    )
 
 
-def ready_after_enable(fc_cycles, counts):
-    """Earliest and latest time from en to ready, s.
+def ready_cycles(counts, fc_cycles):
+    """Whole clock cycles from the start edge to ready, and the span of ready after en or a later reference.
 
-    bias_en rises on the second gated clock edge after en, and the first edge comes
-    within one period of en, so each time spans one period.
+    model.sequence times the edges, at PHASE_STEPS phases of en across one period, with the reference at en
+    and late. The span is the whole cycles that hold every phase.
     """
-    period = 1 / CLOCK_FREQUENCY
-    cycles = ready_cycles(fc_cycles, counts)
-    return (cycles + 1) * period, (cycles + 2) * period
+    timing = sequencer_timing(counts, fc_cycles)
+    period = timing.clock_period
+    after_start, delays = set(), []
+    for step in range(PHASE_STEPS):
+        enable = 10 * period + (step + 0.5) * period / PHASE_STEPS
+        for reference in (enable, enable + model.LATE_REFERENCE):
+            edges = model.sequence(timing, enable, reference)
+            after_start.add(round((edges.ready - edges.start) / period))
+            delays.append(edges.ready - max(enable, reference))
+    if len(after_start) != 1:
+        raise DatasheetError(f"the model gives fc_cycles {fc_cycles} more than one count from start to ready")
+    return after_start.pop(), (math.floor(min(delays) / period + 1e-6), math.ceil(max(delays) / period - 1e-6))
 
 
-def modes_table(counts):
-    period = 1 / CLOCK_FREQUENCY
+def span_text(span):
+    period_us = 1e6 / CLOCK_FREQUENCY
+    return f"{span[0]} to {span[1]} cycles, {number(span[0] * period_us)} to {number(span[1] * period_us)} us"
+
+
+def modes_table(counts, delays):
+    period_ns = 1e9 / CLOCK_FREQUENCY
     minimum = counts["FAST_CHARGE_MINIMUM"]
-    rows = [["0", "off"]]
+    rows = []
+
+    def add(label, description, fc_cycles):
+        cycles, span = ready_cycles(counts, fc_cycles)
+        rows.append([label, description, f"{cycles} cycles", span_text(span)])
+
+    add("0", "off", 0)
     if minimum > 1:
-        rows.append([f"1 to {minimum - 1}", f"1 to {minimum - 1} cycles, {number(period * 1e9, 3)} to "
-                     f"{number((minimum - 1) * period * 1e9, 3)} ns"])
-    rows += [[str(cycles), f"{cycles} cycles, {number(cycles * period * 1e9, 3)} ns"] for cycles in range(minimum, 16)]
-    for row in rows:
-        fc_cycles = int(row[0].split()[0])
-        cycles = ready_cycles(fc_cycles, counts)
-        early, late = ready_after_enable(fc_cycles, counts)
-        row += [f"{cycles} cycles, {number(cycles * period * 1e6, 3)} us",
-                f"{number(early * 1e6, 4)} to {number(late * 1e6, 4)} us"]
-    text = table(["fc_cycles", "Fast charge", "Ready after bias_en", "Ready after en"], rows)
-    return text + (f"\n\nThis table is computed by doc/datasheet.py from the counts of rtl/wake_seq.sv "
-                   f"(FAST_CHARGE_MINIMUM {minimum}, SETTLE_CYCLES {counts['SETTLE_CYCLES']}, "
-                   f"RESISTOR_WAIT_CYCLES {counts['RESISTOR_WAIT_CYCLES']}) and a clock of "
-                   f"{CLOCK_FREQUENCY / 1e6:g} MHz, not from a simulation.")
+        short = "1" if minimum == 2 else f"1 to {minimum - 1}"
+        for fc_cycles in range(1, minimum):
+            if ready_cycles(counts, fc_cycles) != ready_cycles(counts, 1):
+                raise DatasheetError(f"fc_cycles of 1 and {fc_cycles}, both below the minimum, give different ready")
+        add(short, f"{short} cycles, then through Rb", 1)
+    for fc_cycles in range(minimum, 16):
+        add(str(fc_cycles), f"{fc_cycles} cycles, {number(fc_cycles * period_ns, 3)} ns", fc_cycles)
+    text = table(["fc_cycles", "Fast charge", "Start edge to ready", "Ready after en, or after a later reference"],
+                 rows)
+    return text + (
+        f"\n\nComputed by doc/datasheet.py with the envelope model's own sequencer timing (model), from the counts "
+        f"of rtl/wake_seq.sv (REFERENCE_HOLD_CYCLES {counts['REFERENCE_HOLD_CYCLES']}, FAST_CHARGE_MINIMUM "
+        f"{minimum}, SETTLE_CYCLES {counts['SETTLE_CYCLES']}, RESISTOR_WAIT_CYCLES "
+        f"{counts['RESISTOR_WAIT_CYCLES']}) and a clock of {CLOCK_FREQUENCY / 1e6:g} MHz, over {PHASE_STEPS} "
+        f"phases of en across one clock period, with the reference at en and {short_time(model.LATE_REFERENCE)} "
+        f"after it. ref_ok is taken at the reference's arrival, and the detector's delay adds to both ends "
+        f"({delays}).")
 
 
-def ready_check(whole, compare, counts):
-    sentences = []
-    for run, bench, corner_names in ((whole, "wake", list(corners(whole))),
-                                     (compare, "wake_off", list(wake_compare_folders(compare, "wake_off")))):
-        measured, settings = {}, set()
-        for corner in corner_names:
-            folder = bench_folder(run, bench, corner)
-            fc_cycles = fast_charge_cycles(folder)
-            ready = read_printed(folder / "command.log", ["ready_after_us"])["ready_after_us"]
-            early, late = ready_after_enable(fc_cycles, counts)
-            if not early * 1e6 <= ready <= late * 1e6:
-                raise DatasheetError(f"{folder}: ready rises {ready:g} us after en with fc_cycles of {fc_cycles}, "
-                                     f"outside the {early * 1e6:g} to {late * 1e6:g} us that the counts give")
-            measured[corner] = ready
-            settings.add(fc_cycles)
-        if len(settings) != 1:
-            raise DatasheetError(f"the {bench} runs of {run.name} differ in fc_cycles")
-        shown = {number(value) for value in measured.values()}
-        if len(shown) == 1 and len(measured) > 1:
-            listed = f"{shown.pop()} us at each of {listing(list(measured))}"
-        else:
-            listed = listing([f"{number(value)} us at {corner}" for corner, value in measured.items()])
-        sentences.append(f"with fc_cycles of {settings.pop()}, {listed} ({bench} bench of run {run.name}, "
-                         f"{source(run, bench, corner_names)})")
-    return ("In the transistor runs ready rose inside the computed span after en: " + "; ".join(sentences) + ".")
+def check_ready(folder, ready_us, span, allowance):
+    """ready after en, or after the reference, of a transistor run inside the computed span."""
+    period = 1 / CLOCK_FREQUENCY
+    low, high = span[0] * period, span[1] * period + allowance
+    if not low * 1e6 <= ready_us <= high * 1e6:
+        raise DatasheetError(f"{folder}: ready rises {ready_us:g} us after en or the reference, outside the "
+                             f"{low * 1e6:g} to {high * 1e6:g} us that the counts and ref_ok's delay allow")
+
+
+def detector_delays(whole):
+    return {corner: bench_figures(whole, "reference_detector", corner, ["delay_ns"])["delay_ns"] * 1e-9
+            for corner in bench_corners(whole, "reference_detector")}
+
+
+def bench_corners(run, bench):
+    """The corners at their own temperature and supply that a bench ran at."""
+    return [where for where in bench_wheres(run, bench) if where in corners(run)]
+
+
+def delay_text(whole, delays):
+    low, high = min(delays.values()), max(delays.values())
+    return (f"{number(low * 1e9, 3)} to {number(high * 1e9, 3)} ns over the corners in the reference_detector bench "
+            f"of run {whole.name}, {source(whole, 'reference_detector', list(delays))}")
+
+
+def ready_table(whole, counts, delays):
+    names = ["wake_us", "ready_after_us", "ready_margin_us", "gate_error_mv", "casc_error_mv"]
+    figures = corner_figures(whole, "wake", names)
+    cycles = single([fast_charge_cycles(bench_folder(whole, "wake", corner)) for corner in corners(whole)],
+                    f"the fc_cycles of the wake bench in {whole.folder}")
+    _, span = ready_cycles(counts, cycles)
+    rows = []
+    for corner, printed in figures.items():
+        check_ready(bench_folder(whole, "wake", corner), printed["ready_after_us"], span,
+                    delays[corner] + READY_PATH_TOLERANCE)
+        rows.append([corner, quantity(printed["wake_us"], "us"), quantity(printed["ready_after_us"], "us"),
+                     quantity(printed["ready_margin_us"], "us"), quantity(printed["gate_error_mv"], "mV"),
+                     quantity(printed["casc_error_mv"], "mV")])
+    header = ["Corner", "Wake-up", "Ready after en", "Ready after the envelope's last entry", "Gate at fc's fall",
+              "Casc at fc's fall"]
+    enable = single([deck_parameter(bench_folder(whole, "wake", corner) / "wake.sp", "enable_time")
+                     for corner in corners(whole)], f"the en times of the wake bench in {whole.folder}")
+    return table(header, rows) + (
+        f"\n\nFrom the wake bench of run {whole.name} ({source(whole, 'wake', list(corners(whole)))}), with "
+        f"fc_cycles of {cycles}, the reference at en and en starting to rise at {round(enable * 1e9, 3):g} ns. The "
+        f"gate and casc errors are taken at fc's fall against the held copy's settled values.")
+
+
+# make wake-counts
+
+def makefile_list(name, path=ROOT / "Makefile"):
+    path = require_file(path)
+    found = re.findall(rf"^{name}\s*:=\s*(.*)$", path.read_text(), re.M)
+    if len(found) != 1 or not found[0].split():
+        raise DatasheetError(f"{path} sets {name} {len(found)} times, not once with a list")
+    return found[0].split()
+
+
+def load_wake_counts(folder, commit):
+    """The runs that make wake-counts leaves, one for each count and each en time in the Makefile."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"the run folder {folder} is missing")
+    runs = {}
+    for kind, names in (("count", makefile_list("WAKE_COUNTS")), ("enable", makefile_list("WAKE_PHASES"))):
+        for name in names:
+            part = folder / f"{kind}_{name}"
+            for corner in WAKE_COUNT_CORNERS:
+                require_file(part / "spec" / "wake_count" / corner / "command.log")
+            runs[(kind, name)] = Run(f"{kind}_{name}", part, "make wake-counts", commit)
+    return Run("wake-counts", folder, "make wake-counts", commit), runs
+
+
+def count_figures(run):
+    names = ["wake_us", "ready_after_us", "ready_margin_us"]
+    return {corner: read_printed(bench_folder(run, "wake_count", corner) / "command.log", names)
+            for corner in WAKE_COUNT_CORNERS}
+
+
+def counts_source(runs):
+    return single([simulated_source(run, "wake_count", WAKE_COUNT_CORNERS) for run in runs.values()],
+                  "the sources of the wake-counts runs")
+
+
+def counts_table(counts_run, runs, counts, delays):
+    rows = []
+    for (kind, name), run in runs.items():
+        if kind != "count":
+            continue
+        folders = [bench_folder(run, "wake_count", corner) for corner in WAKE_COUNT_CORNERS]
+        cycles = single([fast_charge_cycles(folder) for folder in folders], f"the fc_cycles of {run.folder}")
+        if str(cycles) != name:
+            raise DatasheetError(f"{run.folder} runs fc_cycles {cycles}, not {name}")
+        _, span = ready_cycles(counts, cycles)
+        figures = count_figures(run)
+        cells = [name]
+        for corner, folder in zip(WAKE_COUNT_CORNERS, folders):
+            printed = figures[corner]
+            check_ready(folder, printed["ready_after_us"], span, delays[corner] + READY_PATH_TOLERANCE)
+            cells += [quantity(printed["wake_us"], "us"), quantity(printed["ready_after_us"], "us"),
+                      quantity(printed["ready_margin_us"], "us")]
+        rows.append(cells + [span_text(span), run.name])
+    header = ["fc_cycles"]
+    for corner in WAKE_COUNT_CORNERS:
+        header += [f"Wake-up, {corner}", f"Ready, {corner}", f"Ready after the last entry, {corner}"]
+    header += ["Ready, computed", "Run"]
+    return table(header, rows) + (
+        f"\n\nFrom the wake bench of run {counts_run.name} ({counts_source(runs)}) with en 1 ns before a clock edge "
+        f"and the reference at en. Each row's run is a folder of {counts_run.shown_folder()}. The computed span is "
+        f"that of the table above (model), before the detector's delay.")
+
+
+def clock_edges(path):
+    """Delay, rise, width and fall of the pulse on vclock, and its period, s."""
+    text = require_file(path).read_text()
+    found = re.findall(r"(?im)^vclock\s+\S+\s+\S+\s+pulse\(\s*\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\)",
+                       text)
+    if len(found) != 1:
+        raise DatasheetError(f"{path} holds {len(found)} clock pulses, not one")
+    return [spice_number(value) for value in found[0]]
+
+
+def enable_edge(path):
+    """en's rise time after enable_time, s."""
+    text = require_file(path).read_text()
+    found = re.findall(r"(?im)^venable\s.*\{enable_time\+([^}]+)\}", text)
+    if len(found) != 1:
+        raise DatasheetError(f"{path} gives en's edge {len(found)} times, not once")
+    return spice_number(found[0])
+
+
+def clock_phase(path):
+    """en's midpoint against the nearest rising clock edge's, s, and whether the clock is high at en."""
+    delay, rise, fall, width, period = clock_edges(path)
+    enable = deck_parameter(path, "enable_time") + enable_edge(path) / 2
+    since = (enable - delay - rise / 2) % period
+    offset = since if since <= period / 2 else since - period
+    return offset, since < rise / 2 + width + fall / 2
+
+
+def phases_table(counts_run, runs):
+    rows = []
+    for (kind, name), run in runs.items():
+        if kind != "enable":
+            continue
+        folders = [bench_folder(run, "wake_count", corner) for corner in WAKE_COUNT_CORNERS]
+        for folder in folders:
+            enable = deck_parameter(folder / "wake.sp", "enable_time")
+            if not math.isclose(enable, spice_number(name), rel_tol=1e-9):
+                raise DatasheetError(f"{folder} starts en at {enable:g} s, not {name}")
+        offset, high = single([clock_phase(folder / "wake.sp") for folder in folders],
+                              f"the clock phases of {run.folder}")
+        side = "before" if offset < 0 else "after"
+        figures = count_figures(run)
+        cells = [f"{round(spice_number(name) * 1e9, 3):g} ns", f"{number(round(abs(offset) * 1e9, 3), 3)} ns {side}",
+                 "high" if high else "low"]
+        for corner in WAKE_COUNT_CORNERS:
+            cells += [quantity(figures[corner]["wake_us"], "us"), quantity(figures[corner]["ready_after_us"], "us")]
+        rows.append(cells + [run.name])
+    header = ["en starts at", "en against the nearest rising clock edge", "Clock at en"]
+    for corner in WAKE_COUNT_CORNERS:
+        header += [f"Wake-up, {corner}", f"Ready, {corner}"]
+    header.append("Run")
+    cycles = single([fast_charge_cycles(bench_folder(run, "wake_count", corner))
+                     for (kind, _), run in runs.items() if kind == "enable" for corner in WAKE_COUNT_CORNERS],
+                    "the fc_cycles of the en-time runs")
+    return table(header, rows) + (
+        f"\n\nFrom the wake bench of run {counts_run.name} ({counts_source(runs)}) with fc_cycles of {cycles} and the "
+        f"reference at en. en and the clock are compared at the middle of their 1 ns edges.")
+
+
+# reference
+
+def case_description(path):
+    """The reference's timing in one bias deck."""
+    delay = deck_parameter(path, "reference_delay")
+    ramp = deck_parameter(path, "reference_ramp")
+    if ramp > 10e-9:
+        text = f"a {short_time(ramp)} ramp"
+    else:
+        text = "a step"
+    if ramp > 10e-9:
+        return text + (f" from {short_time(delay)} after en" if delay > 0 else " from en"), delay, ramp
+    return text + (f" {short_time(delay)} after en" if delay > 0 else " at en"), delay, ramp
+
+
+def reference_cases(whole):
+    """Each reference case of the bias benches: its description, delay and ramp, the same at every corner."""
+    cases = {"settled": single([case_description(bench_folder(whole, "bias", corner) / "run.sp")
+                                for corner in bench_corners(whole, "bias")], "the reference of the bias bench")}
+    for case in ("late", "short", "long"):
+        cases[case] = single([case_description(bench_folder(whole, "bias_reference", corner) / f"bias_{case}.sp")
+                              for corner in bench_corners(whole, "bias_reference")],
+                             f"the reference of the bias_reference bench's {case} case")
+    return cases
+
+
+def reference_timing(whole):
+    """The reference's timing that the IP needs: the short ramp's rise, and the late step's delay."""
+    cases = reference_cases(whole)
+    return {"reference_ramp": short_time(cases["short"][2]),
+            "reference_late": short_time(cases["late"][1]),
+            "reference_long_ramp": short_time(cases["long"][2])}
+
+
+def bias_table(whole):
+    cases = reference_cases(whole)
+    required = cases["short"][2]
+    settled = {corner: bench_figures(whole, "bias", corner, ["ready_ns", "gate_ready_mv", "casc_ready_mv"])
+               for corner in bench_corners(whole, "bias")}
+    names = [f"{case}_{name}" for case in ("late", "short", "long") for name in ("ready_ns", "gate_mv", "casc_mv")]
+    others = {corner: bench_figures(whole, "bias_reference", corner, names)
+              for corner in bench_corners(whole, "bias_reference")}
+    rows = []
+    for case in ("settled", "late", "short", "long"):
+        description, _, ramp = cases[case]
+        within = "yes" if ramp <= required * (1 + 1e-9) else "no"
+        figures = settled if case == "settled" else others
+        for corner, printed in figures.items():
+            if case == "settled":
+                values = printed["ready_ns"], printed["gate_ready_mv"], printed["casc_ready_mv"]
+            else:
+                values = printed[f"{case}_ready_ns"], printed[f"{case}_gate_mv"], printed[f"{case}_casc_mv"]
+            rows.append([description, corner, quantity(values[0] / 1e3, "us"), quantity(values[1], "mV"),
+                         quantity(values[2], "mV"), within])
+    header = ["Reference", "Corner", "Ready after en", "Gate at ready", "Casc at ready", "Within the timing"]
+    gate, casc = limit_of(whole, "gate_at_ready", "max"), limit_of(whole, "casc_at_ready", "max")
+    sources = dict.fromkeys([source(whole, "bias", list(settled)), source(whole, "bias_reference", list(others))])
+    return table(header, rows) + (
+        f"\n\nThe reference at en comes from the bias bench, whose errors are against its own settled values, and "
+        f"the other cases from the bias_reference bench, against the settled values of its run with the "
+        f"reference at en. Both are of run {whole.name} "
+        f"({listing(sources)}). "
+        f"The project's rows hold the gate within {gate:g} mV and casc within {casc:g} mV at ready.")
+
+
+def detector_table(whole):
+    bench = "reference_detector"
+    names = ["trip_rise_percent", "trip_fall_percent", "hysteresis_mv", "delay_ns", "current_on_ua"]
+    hot = float(spec_of(whole, "reference_detector_off_current").get("at", {}).get("temp", "nan"))
+    if not math.isfinite(hot):
+        raise DatasheetError("the row reference_detector_off_current gives no temperature")
+    rows, rises, falls = [], [], []
+    for corner in bench_corners(whole, bench):
+        printed = bench_figures(whole, bench, corner, names)
+        off = bench_figures(whole, bench, where_at(whole, bench, corner, hot), ["current_off_na"])["current_off_na"]
+        rises.append(printed["trip_rise_percent"])
+        falls.append(printed["trip_fall_percent"])
+        rows.append([corner, f"{number(printed['trip_rise_percent'], 3)}%",
+                     f"{number(printed['trip_fall_percent'], 3)}%",
+                     quantity(printed["hysteresis_mv"], "mV"), quantity(printed["delay_ns"], "ns"),
+                     quantity(printed["current_on_ua"], "uA"), quantity(off, "nA")])
+    header = ["Corner", "ref_ok rises at", "ref_ok falls at", "Hysteresis", "Delay", "Current, en high",
+              f"Current, en low and the reference on, {hot:g} C"]
+    wheres = bench_wheres(whole, bench)
+    return table(header, rows) + (
+        f"\n\nFrom the reference_detector bench of run {whole.name} ({source(whole, bench, wheres)}). Over the "
+        f"corners ref_ok rises at {number(min(rises), 3)} to {number(max(rises), 3)}% of Iref and falls at "
+        f"{number(min(falls), 3)} to {number(max(falls), 3)}%. The trip levels come from 10 us ramps of the "
+        f"current into the iref port, the hysteresis is the step of the detector's node at its trip, and the delay "
+        f"runs from the middle of a 1 ns step of the full reference to ref_ok at vdd/2.")
+
+
+def late_table(whole):
+    bench = "wake_late"
+    names = ["wake_from_reference_us", "ready_margin_us", "wake_us", "ready_after_us"]
+    wheres = bench_corners(whole, bench)
+    delay = single([deck_parameter(bench_folder(whole, bench, corner) / "wake.sp", "reference_delay")
+                    for corner in wheres], f"the reference delays of the {bench} bench in {whole.folder}")
+    rows = []
+    for corner in wheres:
+        printed = bench_figures(whole, bench, corner, names)
+        modelled = bench_figures(whole, "envelope", corner, ["wake_late_us"])["wake_late_us"]
+        rows.append([corner, quantity(printed["wake_from_reference_us"], "us"), quantity(modelled, "us"),
+                     quantity(printed["ready_after_us"] - delay * 1e6, "us"),
+                     quantity(printed["ready_margin_us"], "us"),
+                     quantity(printed["wake_us"], "us")])
+    header = ["Corner", "Wake-up from the reference", "Wake-up from the reference, model",
+              "Ready after the reference", "Ready after the envelope's last entry", "Wake-up from en"]
+    return table(header, rows) + (
+        f"\n\nThe reference arrives {short_time(delay)} after en, in the {bench} bench of run {whole.name} "
+        f"({source(whole, bench, wheres)}), at {listing(wheres)} only, against the same held copy as the wake "
+        f"bench. The model's column comes from the envelope bench of the same run.")
+
+
+# supply
+
+def supply_rows(whole, names):
+    """The supply bench's runs, one for each corner, supply and temperature."""
+    rows, seen = [], set()
+    for where in bench_wheres(whole, "supply"):
+        corner, vdd, temperature = conditions(whole, where)
+        if (corner, vdd, temperature) in seen:
+            continue
+        seen.add((corner, vdd, temperature))
+        rows.append((where, corner, vdd, temperature, bench_figures(whole, "supply", where, names)))
+    return rows
+
+
+def supply_table(whole):
+    rows = []
+    for where, corner, vdd, temperature, printed in supply_rows(whole, ["peak_supply_ma", "power_mw"]):
+        settled = printed["power_mw"] / vdd
+        rows.append([corner, f"{vdd:.2f} V", f"{temperature:g} C", quantity(printed["peak_supply_ma"], "mA"),
+                     quantity(settled, "mA"), number(printed["peak_supply_ma"] / settled, 3)])
+    text = table(["Corner", "vdd", "Temperature", "Peak", "Settled", "Peak over settled"], rows)
+    return text + (f"\n\nFrom the supply bench of run {whole.name}, "
+                   f"{source(whole, 'supply', bench_wheres(whole, 'supply'))}, with the sequencer as its routed "
+                   f"netlist of the kit's standard cells. The settled current is the power over vdd.")
+
+
+def quiet_clock_table(whole):
+    rows = []
+    names = ["clock_edges_after_ready", "inband_line_dbm"]
+    for where, corner, vdd, temperature, printed in supply_rows(whole, names):
+        rows.append([corner, f"{vdd:.2f} V", f"{temperature:g} C", f"{printed['clock_edges_after_ready']:.0f}",
+                     quantity(printed["inband_line_dbm"], "dBm")])
+    header = ["Corner", "vdd", "Temperature", "Flip-flop clock edges after ready",
+              "Largest in-band line, input-referred"]
+    return table(header, rows) + (
+        f"\n\nFrom the supply bench of run {whole.name}, {source(whole, 'supply', bench_wheres(whole, 'supply'))}. "
+        f"The edges are counted at every flip-flop's clock pin of the routed sequencer. The line is the sequencer's "
+        f"supply current at each clock harmonic in the band after ready, carried to rfout by the .ac transfer from "
+        f"the supply and referred to the input by the gain.")
+
+
+def clock_power(whole):
+    where = where_at(whole, "supply", "tt", corners(whole)["tt"]["temp"])
+    printed = bench_figures(whole, "supply", where, ["power_mw", "power_clock_running_mw"])
+    rows = [["stopped after ready (clock gate)", quantity(printed["power_mw"], "mW")],
+            ["running after ready", quantity(printed["power_clock_running_mw"], "mW")]]
+    return table(["Sequencer clock", "Settled power at tt"], rows) + (
+        f"\n\nFrom the supply bench of run {whole.name} at tt, {source(whole, 'supply', [where])}. The power with "
+        f"the clock running is an estimate from the same run, in which the sequencer's supply current in its "
+        f"clocked periods between en and ready takes the place of its current in the settled window.")
+
+
+def reference_on_table(whole):
+    names = ["idd_off_ua", "idd_reference_on_ua", "iref_port_ua", "idd_reference_excess_ua"]
+    hot = float(spec_of(whole, "idd_off").get("at", {}).get("temp", "nan"))
+    rows = []
+    for where, corner, vdd, temperature, printed in supply_rows(whole, names):
+        if temperature != hot:
+            continue
+        rows.append([corner, f"{vdd:.2f} V", f"{temperature:g} C", quantity(printed["idd_off_ua"], "uA"),
+                     quantity(printed["idd_reference_on_ua"], "uA"), quantity(printed["iref_port_ua"], "uA"),
+                     quantity(printed["idd_reference_excess_ua"], "uA")])
+    if not rows:
+        raise DatasheetError(f"{whole.folder}/spec/supply holds no run at {hot:g} C")
+    header = ["Corner", "vdd", "Temperature", "Supply, reference off", "Supply, reference on", "Current at iref",
+              "Supply over the iref current"]
+    return table(header, rows) + (
+        f"\n\nFrom the supply bench of run {whole.name}, {source(whole, 'supply', bench_wheres(whole, 'supply'))}, "
+        f"with en low and the clock running. The reference's own current is measured at the iref port, since the "
+        f"bench's mirror copies it with an error of 1 to 2.5 uA.")
 
 
 # model
@@ -733,13 +1287,6 @@ def span_mask(frequency, path):
 def corner_colours(names):
     palette = ["tab:green", "tab:blue", "tab:red", "tab:orange", "tab:purple", "tab:brown", "tab:grey"]
     return {name: palette[index % len(palette)] for index, name in enumerate(names)}
-
-
-def limit_of(run, row, key):
-    for spec in run.configuration["spec"]:
-        if spec["name"] == row and key in spec:
-            return spec[key]
-    raise DatasheetError(f"the configuration of run {run.name} has no {key} for row {row}")
 
 
 def sparameters_plot(whole):
@@ -860,28 +1407,49 @@ def build(arguments):
         raise DatasheetError(f"the run folder {compare_folder} is missing")
     compare = Run("wake-compare", compare_folder, "make wake-compare",
                   run_commit(compare_folder, arguments.wake_compare_commit or arguments.commit, checkout))
+    counts_run, count_runs = load_wake_counts(
+        arguments.wake_counts,
+        run_commit(arguments.wake_counts, arguments.wake_counts_commit or arguments.commit, checkout))
+    pending = read_pending(ROOT / "signoff" / "pending")
     template_path = require_file(arguments.template)
     layout = require_file(ROOT / "doc" / "lna_core_layout.png")
     out = Path(arguments.out)
 
     # tables
-    specification, project = row_tables([whole, core])
+    specification, project, headroom = row_tables([whole, core], pending)
     counts = sequencer_counts()
+    delays = detector_delays(whole)
+    default_cycles = single([fast_charge_cycles(bench_folder(whole, "wake", corner)) for corner in corners(whole)],
+                            f"the fc_cycles of the wake bench in {whole.folder}")
     fields = {
         "corners_table": corners_table(whole),
         "cells_note": cells_note([whole, core]),
         "specification_table": specification,
         "project_table": project,
+        "headroom_table": headroom,
+        "headroom_note": headroom_note(pending),
+        "other_pending": other_pending(pending, [whole, core]),
         "area_table": area_table(whole, core),
+        "default_fc_cycles": str(default_cycles),
         "wake_table": wake_table(whole, compare),
+        "ready_table": ready_table(whole, counts, delays),
+        "modes_table": modes_table(counts, delay_text(whole, delays)),
+        "counts_table": counts_table(counts_run, count_runs, counts, delays),
+        "phases_table": phases_table(counts_run, count_runs),
+        "detector_table": detector_table(whole),
+        "late_table": late_table(whole),
+        "bias_table": bias_table(whole),
         "supply_table": supply_table(whole),
-        "modes_table": modes_table(counts),
-        "ready_check": ready_check(whole, compare, counts),
+        "quiet_clock_table": quiet_clock_table(whole),
+        "clock_power": clock_power(whole),
+        "reference_on_table": reference_on_table(whole),
         "model_table": model_table(whole),
     }
+    fields |= reference_timing(whole)
+    fields |= {name.lower(): str(value) for name, value in counts.items()}
     listen, printed = listen_run(whole, checkout)
     fields["listen_table"] = listen_table(listen, printed, whole)
-    fields["runs_table"] = runs_table([whole, core, compare, listen])
+    fields["runs_table"] = runs_table([whole, core, compare, counts_run, listen])
 
     # plots
     images = {
@@ -903,8 +1471,8 @@ def build(arguments):
         os.path.relpath(layout, out.resolve()), "The drawn core lna_core, whose area is given above")
 
     # write
-    folders = listing([run.shown_folder() for run in (whole, core, compare)])
-    header = (f"<!-- Generated by doc/datasheet.py from doc/datasheet_template.md and the runs in {folders}; "
+    runs = listing([f"{run.shown_folder()} (commit {run.commit})" for run in (whole, core, compare, counts_run)])
+    header = (f"<!-- Generated by doc/datasheet.py from doc/datasheet_template.md and the runs in {runs}; "
               f"edit the template or the script and run make datasheet, never this file. -->\n\n")
     document = header + fill(template_path.read_text(), fields)
     out.mkdir(parents=True, exist_ok=True)
@@ -916,16 +1484,18 @@ def build(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/datasheet.py",
-                                     description="Writes the datasheet and its plots from the runs that sign-off "
-                                                 "and make wake-compare leave.")
+                                     description="Writes the datasheet and its plots from the runs that sign-off, "
+                                                 "make wake-compare and make wake-counts leave.")
     parser.add_argument("--whole", default=ROOT / "build/signoff/simmer_wake",
                         help="signoff run of signoff/simmer_wake.toml")
     parser.add_argument("--core", default=ROOT / "build/signoff/lna_core", help="signoff run of signoff/lna_core.toml")
     parser.add_argument("--wake-compare", default=ROOT / "build/runs/wake_compare", help="run of make wake-compare")
+    parser.add_argument("--wake-counts", default=ROOT / "build/runs/wake_counts", help="runs of make wake-counts")
     parser.add_argument("--commit", help="commit that made the runs (default: this checkout's, for runs inside it)")
     parser.add_argument("--whole-commit", help="commit of the simmer_wake run, if it differs")
     parser.add_argument("--core-commit", help="commit of the lna_core run, if it differs")
     parser.add_argument("--wake-compare-commit", help="commit of the wake-compare run, if it differs")
+    parser.add_argument("--wake-counts-commit", help="commit of the wake-counts runs, if it differs")
     parser.add_argument("--template", default=ROOT / "doc/datasheet_template.md")
     parser.add_argument("--out", default=ROOT / "doc", help="folder for datasheet.md and the plots")
     arguments = parser.parse_args(argv)

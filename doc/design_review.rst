@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms, which gave the last five rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
+The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms. The signed-off IP was then reviewed with one input of the wake and supply decks changed at a time, and the plan that followed was reviewed before it was built, which gave the last eight rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - Covered by
    * - M4's gate is casc, so the replica sinks no Iref until casc has risen. With a slow casc at ss_cold, Iref drives the gate node high and the excess decays through Rb, for a wake-up of 1.1 to 2.9 us.
      - high
-     - During fc the cascode bias switches in four more copies of its whole leg and S2 shorts Rf, so casc leads. fc_cycles defaults to 8. Iref enters the benches through a kit PMOS mirror.
+     - During fc the cascode bias switches in four more copies of its whole leg and S2 shorts Rf, so casc leads. Iref enters the benches through a kit PMOS mirror.
      - Rows wake at every corner. The wake bench prints gate_error_mv and casc_error_mv at the fall of fc, at every corner in the README.
    * - With the clock running in power-down, two synchroniser flip-flops and a clock gate draw about 1.7 uA at ff, 85 C, 1.32 V, and a d_cosim sequencer draws none, so the supply bench would pass falsely.
      - high
@@ -29,7 +29,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - Row logic_bench: the sequencer's self-checking bench, with fc_cycles of 0, 1, 7, 8 and 15, en falling during fc and during settle, and the planted fault fast_charge_count_short.
    * - Cc of 2 pF in series with Cgs + Cex leaves 0.33 pF, so Lg must be near 12.5 nH, not 10 nH, or S11 misses -8 dB at 2.400 GHz.
      - low
-     - Lg was set from the S-parameter bench. The schematic's resonance needed 11.2 nH with the 80 fF pad and the estimated wire loads.
+     - Lg was set from the S-parameter bench, at 12.5 nH with the 80 fF pad and the extracted core.
      - Rows s11 and nf at every corner.
    * - The CPU total left out the fault that must move a model figure, which reruns a long bench at five corners.
      - medium
@@ -41,8 +41,8 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - Every row of signoff/simmer_wake.toml reads the extracted core, and signoff/lna_core.toml holds the row core_s21 on it.
    * - ready rises four cycles after fc for any nonzero fc_cycles. With fc_cycles = 1 the gate still settles through Rb for up to 0.8 us after ready.
      - medium
-     - For fc_cycles below the default of 8, ready waits the 256 cycles used without fast charge. The wake bench gives no figure unless ready rises after the envelope's last entry into the window.
-     - Row wake (the bench refuses a run where ready is early). pytest case of ready rising before the last entry.
+     - For fc_cycles below the default, ready waits the 256 cycles used without fast charge. The wake bench prints ready_margin_us, from the envelope's last entry into the window to ready.
+     - Row ready_honest at every corner, and late_reference_ready. pytest case of ready rising before the last entry.
    * - gain_db into the mixer load has about 26 dB of slack, so a circuit that settles with M1 at a twentieth of its current still passes both whole-circuit rows.
      - medium
      - The wake bench gives no gain_db unless it lies within 1 dB of the small-signal gain of the same circuit, biased as in the S-parameter bench, from its own .ac run.
@@ -67,4 +67,35 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - medium
      - The repair of the first row above. Fast charge on and off are run side by side outside CI by make wake-compare.
      - doc/crossings.md, from make wake-compare.
-
+   * - The reference current arrives 300 ns after en at ss_cold. The fast-charge count ran from en alone, so S1 tied the gate to a diode node with no current and released it near 0 V, to settle through Rb: a wake-up of 1.40 us, with ready at 0.418 us.
+     - medium-high
+     - A reference detector (lna_reference_detector) copies Iref at a tenth into an rppd load and asserts ref_ok near half of Iref, with hysteresis. The sequencer synchronises ref_ok and starts the count only once bias_en is up and ref_ok has held for one more edge. A reference that drops out clears fc and ready at once.
+     - Bench wake_late with rows late_reference_wake and late_reference_ready at ss_cold and ff_hot, bench bias_reference, and the logic bench's reference cases.
+   * - The sequencer's flip-flops kept toggling at 32 MHz after ready, so the supply current spiked at each edge and rfout carried lines at 2.432 and 2.464 GHz of about -111 and -119 dBm referred to the input.
+     - low-medium
+     - The flip-flops are clocked through the kit's latch-based clock gate sg13g2_lgcp_1, enabled by not ready, behind the and2 of clk and en.
+     - Rows of the supply bench on the clock edges after ready and the in-band line, and the logic bench's count of gated edges after ready.
+   * - With the reference on while bias_en is low, the pull-up on the PMOS mirror gate lost to the NMOS copy, and the supply drew about 400 uA in power-down at ss_cold.
+     - low
+     - A 20 um NMOS switch on bias_en cuts the copy's drain, and the detector's copy has a switch on en.
+     - The supply bench's row with the reference on in power-down, and the headroom row on the copy.
+   * - Ready within 0.2 us of en with fast charge sized from the gate's settling from fc's rise: the synchroniser, the detector and seven cycles need about 290 ns at the worst clock phase, and a bench at one phase can pass while the worst fails.
+     - high
+     - fc plus the settle wait is four cycles (fc_cycles 3, one settle cycle), ready at most 0.25 us after en, with en 1 ns before a clock edge so that ref_ok misses it. S1 was widened to 8 um so that three cycles settle the gate at ss_cold.
+     - Rows ready_after and ready_honest at every corner, gate_at_ready and casc_at_ready from the 1 dB window, and make wake-counts by count and clock phase.
+   * - A detector at about half of Iref starts fast charge on a partial reference. With a 1 us ramp at ss_cold the gate sits near the 53% level at ready, the gain 3 to 5 dB low.
+     - medium-high
+     - ref_ok must hold for an edge after its synchroniser before fc starts. The bias bench runs the reference as a step at en, a step 0.5 us late and ramps of 0.3 and 1 us with the sequencer co-simulated. The datasheet requires the reference to rise within 0.3 us, since no count can wait for the end of a 1 us ramp.
+     - Bench bias_reference with rows on the errors at ready. The 1 us ramp's rows stay unmet in signoff/pending (the note on the reference's ramp).
+   * - The in-band line read from a full supply transient at a 20 ps step adds about 700 CPU s a run and sits near the integration tolerance, and a third wake deck at five corners would pass CI's time.
+     - medium
+     - The line is computed from the supply current's harmonics after ready through the .ac transfer from the supply to rfout. The full transient is a make target. The late-reference deck runs at ss_cold and ff_hot only.
+     - CI's wall time.
+   * - A clock gate of en and not ready as a plain and2 fails the flow's gated-clock hold check by about 15 ns at both corners.
+     - medium
+     - The kit's sg13g2_lgcp_1 behind the and2 of clk and en, enabled by not ready.
+     - Row flow_hold.
+   * - A pull-up that wins on the mirror gate leaves the NMOS copy sinking 125 uA through it, and the bench's own reference mirror carries twice Iref with a copy error of 1 to 2.5 uA.
+     - low-medium
+     - The series switch in the copy's drain, and the row subtracts the current measured at the iref port.
+     - The supply bench's row with the reference on in power-down.

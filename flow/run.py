@@ -14,12 +14,12 @@ SDC = ROOT / "flow" / "wake_seq.sdc"
 DESIGN = "wake_seq"
 FLOW_CORES = 2
 
-# The flow's extraction rules are nominal. The kit's minimum and maximum
-# Magic rule sets lie about 12% below and above their nominal capacitance,
-# so the slow corner takes the high side and the fast corner the low side.
+# the flow's extraction rules are nominal, and the kit's minimum and maximum
+# Magic rule sets lie about 12% below and above them, so the slow corner takes
+# the high side and the fast corner the low side.
 CAPACITANCE_SCALE = {"slow": 1.12, "fast": 0.88}
 
-# The platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows);
+# the platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows).
 # these sit on it and cut routing time by about two thirds.
 TRACKS = """\
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
@@ -127,14 +127,15 @@ def corner_slack(folder, results, corner, liberty):
 
 
 def kit_drc(folder, gds):
-    """Violations of the kit's KLayout deck, density aside, on one thread."""
     run_folder = folder / "drc"
     shutil.rmtree(run_folder, ignore_errors=True)
     deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
     python = os.environ.get("PYTHON_EXE") or sys.executable
-    # Density is a rule of the whole chip, whose fill covers this block.
+    # density is a rule of the whole chip, whose fill covers this block. the
+    # deck takes its thread count from --density_thr, whatever the check, and
+    # KLayout has crashed here with one thread a core, so it gets one.
     code = run([python, str(deck), f"--path={gds}", f"--topcell={DESIGN}", f"--run_dir={run_folder}",
-                "--no_density", "--mp=1"], folder / "drc.log")
+                "--no_density", "--mp=1", "--density_thr=1"], folder / "drc.log")
     reports = list(run_folder.glob("*.lyrdb"))
     log_text = (folder / "drc.log").read_text()
     if len(reports) != 1 or "tables 'main' completed" not in log_text or "maximum ruleSet completed" not in log_text:
@@ -159,9 +160,9 @@ def main():
     tracks.write_text(TRACKS)
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
-    # the stock flow; abc stalls when TMPDIR is long
-    # The flow's steps must run in order, so a parallel make that calls this
-    # script must not hand its job slots on.
+    # stock flow
+    # abc stalls when TMPDIR is long. the flow's steps must run in order, so a
+    # parallel make that calls this script must not hand its job slots on.
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
             f"NUM_CORES={FLOW_CORES}", f"MAKE_TRACKS={tracks}"]
     environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -195,7 +196,7 @@ def main():
     area = {name: read_number(text, rf"^{name} (\S+)$", folder / "area.log")
             for name in ("cells", "cell_area", "die_area", "core_area")}
 
-    # The netlist leaves out only fill, which holds no devices.
+    # the netlist leaves out only fill, which holds no devices
     netlist = (results / "6_final.v").read_text()
     if len(re.findall(r"^\s*sg13g2_\w+\s+\S+\s*\(", netlist, re.M)) != area["cells"]:
         raise FlowError("6_final.v does not hold every placed cell but fill")

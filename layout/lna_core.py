@@ -13,8 +13,10 @@ INPUT_REPLICA_FINGERS = 2
 CASCODE_REPLICA_FINGER_WIDTH = 6.0   # M4
 CASCODE_REPLICA_FINGERS = 2
 GATE_LENGTH = 0.13                   # every transistor
-CHARGE_SWITCH_WIDTH = 2.0            # S1, xs1n and xs1p
-CHARGE_DUMMY_WIDTH = 1.0             # xdummy1n and xdummy1p
+CHARGE_SWITCH_WIDTH = 2.0            # S1, xs1n and xs1p, per finger
+CHARGE_SWITCH_FINGERS = 4
+CHARGE_DUMMY_WIDTH = 2.0             # xdummy1n and xdummy1p, per finger
+CHARGE_DUMMY_FINGERS = 2
 FILTER_SWITCH_WIDTH = 2.0            # S2, xs2n and xs2p
 COUPLING_SIDE = 36.5                 # Cc, square cap_cmim
 BIAS_RESISTOR_WIDTH = 0.5            # Rb, rppd
@@ -225,7 +227,7 @@ pin("Metal1", "gate", gate_left, -1.25, gate_left + 1.0, -0.25)
 # src on metal three and four across the row, out on the left
 for metal in ("Metal3", "Metal4"):
     rect(metal, -2.0, src_low, row_a["right"]["stripes"][-1] + 0.2, src_high)
-# the exits are taller than the buses, for the full 4 mA beside the row
+# the exits are taller than the buses, for M1's 2.7 mA beside the row
 exit_right = row_a["left"]["active"].left - 0.4
 for metal in ("Metal3", "Metal4"):
     rect(metal, -2.0, -1.2, exit_right, src_high)
@@ -369,12 +371,12 @@ pin("Metal3", "diode", diode_x[0], diode_line[0] - 1.0, diode_x[1], diode_line[0
 TRACK_PITCH = 0.8
 tracks = ["charge", "fc", "diode", "fc_b", "casc", "casc_bias"]
 track_y = {net: (diode_line[0] + diode_line[1]) / 2 + (k - 2) * TRACK_PITCH for k, net in enumerate(tracks)}
-switches = [  # (gate, source, drain) of the nmos and of the pmos, width
-    (("fc", "charge", "diode"), ("fc_b", "charge", "diode"), CHARGE_SWITCH_WIDTH),
-    (("fc_b", "charge", "charge"), ("fc", "charge", "charge"), CHARGE_DUMMY_WIDTH),
-    (("fc", "casc_bias", "casc"), ("fc_b", "casc_bias", "casc"), FILTER_SWITCH_WIDTH),
+switches = [  # (gate, source, drain) of the nmos and of the pmos, finger width, fingers
+    (("fc", "charge", "diode"), ("fc_b", "charge", "diode"), CHARGE_SWITCH_WIDTH, CHARGE_SWITCH_FINGERS),
+    (("fc_b", "charge", "charge"), ("fc", "charge", "charge"), CHARGE_DUMMY_WIDTH, CHARGE_DUMMY_FINGERS),
+    (("fc", "casc_bias", "casc"), ("fc_b", "casc_bias", "casc"), FILTER_SWITCH_WIDTH, 1),
 ]
-switch_pitch = 3.8
+switch_pitch = 4.6
 switch_left = resistor_x + CHARGE_RESISTOR_LENGTH / CHARGE_RESISTOR_SEGMENTS + 3.0
 nmos_top = track_y["charge"] - 0.2 - 1.3
 pmos_bottom = track_y["casc_bias"] + 0.2 + 1.3
@@ -389,33 +391,35 @@ def terminal(x, y, net, from_below):
     span[net].append(x)
 
 
-for k, (nets_n, nets_p, width) in enumerate(switches):
+for k, (nets_n, nets_p, width, fingers) in enumerate(switches):
     x = switch_left + k * switch_pitch
     for kind, nets, y0 in (("nmos", nets_n, nmos_top - width), ("pmos", nets_p, pmos_bottom)):
         upward = kind == "nmos"
-        d = mos(kind, width, 1, x, y0)
+        d = mos(kind, width, fingers, x, y0)
         edge = y0 + width if upward else y0
         sign = 1 if upward else -1
         widen(d["stripes"], y0, y0 + width)
         via_y = (edge - sign * 0.5, edge - sign * 0.1)
         stripe_vias(d["stripes"], min(via_y), max(via_y))
         # gate pads left of the nmos and right of the pmos, so their stubs never meet
-        g0, g1 = d["gates"][0]
+        g0, g1 = d["gates"][0][0], d["gates"][-1][1]
         pad = x - 0.82 if upward else d["active"].right + 0.82
         rect("GatPoly", min(pad - 0.23, g0), edge + sign * 0.15, max(pad + 0.23, g1), edge + sign * 0.55)
-        rect("GatPoly", g0, edge, g1, edge + sign * 0.2)
+        for f0, f1 in d["gates"]:
+            rect("GatPoly", f0, edge, f1, edge + sign * 0.2)
         rect("Cont", pad - 0.08, edge + sign * 0.27, pad + 0.08, edge + sign * 0.43)
         rect("Metal1", pad - 0.25, edge + sign * 0.1, pad + 0.25, edge + sign * 0.6)
         vias("Via1", pad - 0.25, edge + sign * 0.1, pad + 0.25, edge + sign * 0.6)
         terminal(pad, edge + sign * 0.1, nets[0], upward)
-        terminal(d["stripes"][0], min(via_y) if upward else max(via_y), nets[1], upward)
-        terminal(d["stripes"][1], min(via_y) if upward else max(via_y), nets[2], upward)
+        # sources on the even stripes, drains on the odd
+        for index, stripe in enumerate(d["stripes"]):
+            terminal(stripe, min(via_y) if upward else max(via_y), nets[1 + index % 2], upward)
 
 switch_right = switch_left + len(switches) * switch_pitch
 # ties: ptap under the nmos, ntap above the pmos, one well over the pmos
-nmos_low = nmos_top - max(w for _, _, w in switches)
+nmos_low = nmos_top - max(w for _, _, w, _ in switches)
 place("ptap1", {"w": um(switch_right - switch_left + 1.0), "l": "1u"}, switch_left - 1.5, nmos_low - 1.5)
-pmos_high = pmos_bottom + max(w for _, _, w in switches)
+pmos_high = pmos_bottom + max(w for _, _, w, _ in switches)
 place("ntap1", {"w": um(switch_right - switch_left + 1.0), "l": "1u"}, switch_left - 1.5, pmos_high + 0.8)
 rect("NWell", switch_left - 1.8, pmos_bottom - 1.2, switch_right - 0.2, pmos_high + 2.1)
 pin("Metal1", "vdd", switch_left - 1.3, pmos_high + 1.0, switch_left - 0.3, pmos_high + 1.6)

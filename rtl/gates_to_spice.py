@@ -36,7 +36,7 @@ def node_name(net):
 
 
 def instance_name(instance):
-    # The flow names registers after their nets, brackets and dollars included.
+    # the flow names registers after their nets, brackets and dollars included.
     return re.sub(r"\W", "_", instance.strip().lstrip("\\").strip())
 
 
@@ -57,7 +57,7 @@ def convert(netlist_text, cell_pins, subckt, port_order=None):
         else:
             declared[name] = [name]
 
-    # A placed netlist lists its ports in its own order.
+    # a placed netlist lists its ports in its own order.
     if port_order is not None:
         if sorted(port_order) != sorted(declared):
             raise ValueError(f"ports {sorted(declared)} differ from the order given, {port_order}")

@@ -41,7 +41,7 @@ def compile_image(folder, bench, design, label, models):
     except subprocess.TimeoutExpired:
         raise BenchError(f"iverilog took over {MINUTES} minutes on {top} with {design}")
 
-    # The kit's cell models draw one "sorry" per edge path with ifnone, which
+    # the kit's cell models draw one "sorry" per edge path with ifnone, which
     # Icarus ignores, so those lines are left out of the log.
     text = "".join(line for line in result.stderr.splitlines(keepends=True) if "sorry: ifnone" not in line)
     log.write_text(result.stdout + text)

@@ -3,30 +3,34 @@
 module wake_seq_bench;
 
     localparam realtime PERIOD = 31.25;
-    localparam realtime LIMIT = 2.0e6;
+    localparam realtime LIMIT = 4.0e6;
 
-    // sequence as the architecture gives it, in clock edges after release
+    // sequence in clock edges, as the architecture gives it
     localparam int SYNCHRONISER_EDGES = 2;
-    localparam int SETTLE_CYCLES = 4;
-    localparam int FAST_CHARGE_MINIMUM = 8;
+    localparam int REFERENCE_HOLD_CYCLES = 1;
+    localparam int FAST_CHARGE_MINIMUM = 3;
+    localparam int SETTLE_CYCLES = 1;
     localparam int RESISTOR_WAIT_CYCLES = 256;
+    localparam int START_EDGE = SYNCHRONISER_EDGES + 1 > REFERENCE_HOLD_CYCLES + 2 ?
+                                SYNCHRONISER_EDGES + 1 : REFERENCE_HOLD_CYCLES + 2;
 
     logic clk = 1'b0;
     logic en;
     logic rst_n;
+    logic ref_ok;
     logic [3:0] fc_cycles;
     wire bias_en;
     wire fc;
     wire ready;
 
-    // The gated clock is probed at the kit cell's output, which the RTL and
-    // both netlists name alike.
-    wire gated_clock = dut.clock_gate.X;
+    // the RTL and both netlists name the kit's clock gate alike
+    wire gated_clock = dut.clock_gate.GCLK;
 
     wake_seq dut (
         .clk(clk),
         .en(en),
         .rst_n(rst_n),
+        .ref_ok(ref_ok),
         .fc_cycles(fc_cycles),
         .bias_en(bias_en),
         .fc(fc),
@@ -34,7 +38,7 @@ module wake_seq_bench;
     );
 
     // clock
-    // The clock only ever toggles on its 15.625 ns grid, so stopping it holds
+    // the clock only ever toggles on its 15.625 ns grid, so stopping it holds
     // its level and restarting it keeps the phase.
     bit clock_running = 1'b1;
 
@@ -49,8 +53,10 @@ module wake_seq_bench;
     int checks = 0;
     int failures = 0;
     int case_checks = 0;
+    int case_edges_after_ready = 0;
+    int edges_after_ready = 0;
     bit checking = 1'b0;
-    int fast_charge_lengths[5] = '{0, 1, 7, 8, 15};
+    int fast_charge_lengths[8] = '{0, 1, 2, 3, 4, 7, 8, 15};
 
     task automatic fail(input string what);
         checks++;
@@ -68,48 +74,91 @@ module wake_seq_bench;
         end
     endtask
 
+    task automatic check_quiet_clock();
+        if (case_edges_after_ready != 0)
+            fail($sformatf("%0d gated clock edges after ready", case_edges_after_ready));
+        else begin
+            checks++;
+            case_checks++;
+        end
+        case_edges_after_ready = 0;
+    endtask
+
     task automatic begin_case(input string name);
-        if (checking && case_checks == 0)
-            fail("the case made no check");
+        if (checking) begin
+            check_quiet_clock();
+            if (case_checks == 1)
+                fail("the case made no check of its own");
+        end
         case_name = name;
         case_checks = 0;
     endtask
 
     // reference model
-    // The sequence is a function of the rising clk edges counted since en and
-    // rst_n were both last found high. When en rises with clk high, the and2
-    // passes a runt edge that the synchroniser may or may not take, so the
-    // first full edge shows which, and every later check holds to that choice.
+    // the sequence is a function of the rising clk edges counted since en and
+    // rst_n were last both found high, and of those since ref_ok was also
+    // found high. en rising with clk high passes a runt edge that either first
+    // stage may or may not take, so all four choices stay open until the
+    // outputs tell them apart, and every later check holds to the survivor.
     bit awake = 1'b0;
-    int edges = 0;
-    int runt_taken = 0;
-    bit runt_pending = 1'b0;
+    bit reference_present = 1'b0;
+    int enable_edges = 0;
+    int reference_edges = 0;
+    int reference_offset = 0;
     int length = 0;
+    logic [3:0] choices = 4'b0001;
 
-    function automatic int ready_edge(input int cycles);
+    function automatic int ready_wait(input int cycles);
         if (cycles >= FAST_CHARGE_MINIMUM)
-            return SYNCHRONISER_EDGES + cycles + SETTLE_CYCLES;
-        return SYNCHRONISER_EDGES + RESISTOR_WAIT_CYCLES;
+            return cycles + SETTLE_CYCLES;
+        return RESISTOR_WAIT_CYCLES;
     endfunction
 
-    function automatic logic [2:0] expected_outputs();
-        int position;
+    function automatic int larger(input int a, input int b);
+        return a > b ? a : b;
+    endfunction
+
+    function automatic logic [2:0] predict(input int enable_runt, input int reference_runt);
+        int start_edge;
+        int since_start;
         logic expected_bias;
         logic expected_fast;
         logic expected_ready;
-        position = edges + runt_taken;
-        expected_bias = awake && position >= SYNCHRONISER_EDGES;
-        expected_fast = expected_bias && position < SYNCHRONISER_EDGES + length;
-        expected_ready = awake && position >= ready_edge(length);
+        expected_bias = awake && enable_edges + enable_runt >= SYNCHRONISER_EDGES;
+        expected_fast = 1'b0;
+        expected_ready = 1'b0;
+        if (awake && reference_present) begin
+            start_edge = larger(SYNCHRONISER_EDGES + 1 - reference_offset - enable_runt,
+                                REFERENCE_HOLD_CYCLES + 2 - reference_runt);
+            if (reference_edges >= start_edge) begin
+                since_start = reference_edges - start_edge;
+                expected_fast = since_start < length;
+                expected_ready = since_start >= ready_wait(length);
+            end
+        end
         return {expected_bias, expected_fast, expected_ready};
+    endfunction
+
+    function automatic logic [2:0] expected_outputs();
+        for (int choice = 0; choice < 4; choice++)
+            if (choices[choice])
+                return predict(choice >> 1, choice & 1);
+        return 3'bxxx;
     endfunction
 
     task automatic model_release(input bit runt);
         awake = 1'b1;
-        edges = 0;
-        runt_taken = 0;
-        runt_pending = runt;
+        enable_edges = 0;
         length = fc_cycles;
+        reference_present = ref_ok === 1'b1;
+        reference_edges = 0;
+        reference_offset = 0;
+        if (!runt)
+            choices = 4'b0001;
+        else if (reference_present)
+            choices = 4'b1111;
+        else
+            choices = 4'b0101;
     endtask
 
     always @(posedge en)
@@ -120,22 +169,41 @@ module wake_seq_bench;
         if (en === 1'b1)
             model_release(1'b0);
 
-    always @(negedge en or negedge rst_n)
+    always @(negedge en or negedge rst_n) begin
         awake = 1'b0;
+        reference_present = 1'b0;
+    end
+
+    // ref_ok rising with en already high passes no gated edge
+    always @(posedge ref_ok)
+        if (awake) begin
+            reference_present = 1'b1;
+            reference_edges = 0;
+            reference_offset = enable_edges;
+            choices = {1'b0, choices[3] | choices[2], 1'b0, choices[1] | choices[0]};
+        end
+
+    always @(negedge ref_ok)
+        reference_present = 1'b0;
 
     always @(posedge clk)
-        if (awake)
-            edges++;
+        if (awake) begin
+            enable_edges++;
+            if (reference_present)
+                reference_edges++;
+        end
 
     // checks on every clock cycle
     always @(negedge clk)
         if (checking) begin
             logic [2:0] expected;
-            if (awake && runt_pending && edges == 1) begin
-                check("bias_en after the runt edge", bias_en === 1'b0 || bias_en === 1'b1, 1'b1);
-                runt_taken = bias_en === 1'b1;
-                runt_pending = 1'b0;
-            end
+            logic [3:0] matching;
+            matching = '0;
+            for (int choice = 0; choice < 4; choice++)
+                if (choices[choice] && predict(choice >> 1, choice & 1) === {bias_en, fc, ready})
+                    matching[choice] = 1'b1;
+            if (matching != '0)
+                choices = matching;
             expected = expected_outputs();
             check("bias_en", bias_en, expected[2]);
             check("fc", fc, expected[1]);
@@ -144,9 +212,9 @@ module wake_seq_bench;
                 check("gated clock in power-down", gated_clock, 1'b0);
         end
 
-    // asynchronous clear
-    // Every fall of en or rst_n is followed by a look 0.1 ns later, well
-    // before the next clock edge, so no edge can have done the clearing.
+    // asynchronous clears
+    // every fall of en, rst_n or ref_ok is followed by a look 0.1 ns later,
+    // well before the next clock edge, so no edge can have done the clearing.
     always @(negedge en or negedge rst_n)
         if (checking) begin
             #0.1;
@@ -157,10 +225,39 @@ module wake_seq_bench;
             end
         end
 
+    always @(negedge ref_ok)
+        if (checking) begin
+            logic [2:0] expected;
+            #0.1;
+            if (ref_ok !== 1'b1) begin
+                expected = expected_outputs();
+                check("bias_en at the reference's loss", bias_en, expected[2]);
+                check("fc at the reference's loss", fc, 1'b0);
+                check("ready at the reference's loss", ready, 1'b0);
+            end
+        end
+
     // gated clock in power-down
     always @(posedge gated_clock)
         if (checking && en !== 1'b1)
             fail("the gated clock rose with en low");
+
+    // quiet clock after ready
+    // ready is sampled mid-cycle, and its asynchronous clear reopens the gate.
+    bit ready_before_edge = 1'b0;
+
+    always @(negedge clk)
+        ready_before_edge = ready === 1'b1;
+
+    always @(negedge ready)
+        ready_before_edge = 1'b0;
+
+    always @(posedge gated_clock)
+        if (checking && ready_before_edge) begin
+            case_edges_after_ready++;
+            edges_after_ready++;
+            $display("edge of the gated clock after ready in %s at %0.3f ns", case_name, $realtime);
+        end
 
     // nothing moves while frozen
     bit frozen = 1'b0;
@@ -171,7 +268,7 @@ module wake_seq_bench;
                            bias_en, fc, ready, gated_clock));
 
     // stimulus timing
-    // Inputs change 5 ns after a clock edge, never on one.
+    // inputs change 5 ns after a clock edge, never on one.
     task automatic after_rise();
         @(posedge clk);
         #5;
@@ -187,13 +284,18 @@ module wake_seq_bench;
         #5;
     endtask
 
-    task automatic wake(input int cycles_of_fast_charge, input bit with_clock_high);
+    task automatic wake_with(input int cycles_of_fast_charge, input bit with_clock_high, input bit reference);
         fc_cycles = 4'(cycles_of_fast_charge);
         if (with_clock_high)
             after_rise();
         else
             after_fall();
+        ref_ok = reference;
         en = 1'b1;
+    endtask
+
+    task automatic wake(input int cycles_of_fast_charge, input bit with_clock_high);
+        wake_with(cycles_of_fast_charge, with_clock_high, 1'b1);
     endtask
 
     task automatic sleep_with_clock_high();
@@ -202,7 +304,7 @@ module wake_seq_bench;
     endtask
 
     task automatic run_to_ready(input int cycles_of_fast_charge);
-        cycles(ready_edge(cycles_of_fast_charge) + 8);
+        cycles(START_EDGE + ready_wait(cycles_of_fast_charge) + 8);
         check("ready at the end of the wake", ready, 1'b1);
     endtask
 
@@ -226,8 +328,34 @@ module wake_seq_bench;
         finish_wake(8);
     endtask
 
-    // The hold starts 1 ns late, so that whatever the last input change set
-    // off has settled.
+    // slow reference ramp
+    // ref_ok toggles off the clock's edges, with high spans that hold none, one
+    // and two edges, before it stays high.
+    task automatic chatter();
+        realtime spans[8] = '{7, 11, 23, 4, 41, 13, 66, 6};
+        after_rise();
+        foreach (spans[i]) begin
+            ref_ok = ~ref_ok;
+            #(spans[i]);
+        end
+        ref_ok = 1'b1;
+    endtask
+
+    // reference loss and return
+    task automatic drop_reference(input int cycles_in, input bit with_clock_high, input int cycles_out);
+        cycles(cycles_in);
+        if (with_clock_high)
+            after_rise();
+        else
+            after_fall();
+        ref_ok = 1'b0;
+        cycles(cycles_out);
+        ref_ok = 1'b1;
+    endtask
+
+    // the hold starts 1 ns late, so that whatever the last input change set
+    // off has settled. the gate passes the clock only while ready has been
+    // low since the clock was last low.
     task automatic hold_frozen(input realtime duration, input logic clock_level);
         logic [2:0] expected;
         #1;
@@ -236,7 +364,7 @@ module wake_seq_bench;
             #(duration / 10);
             expected = expected_outputs();
             check("clk while stopped", clk, clock_level);
-            check("gated clock while stopped", gated_clock, clock_level & en);
+            check("gated clock while stopped", gated_clock, clock_level & en & ~expected[0]);
             check("bias_en while stopped", bias_en, expected[2]);
             check("fc while stopped", fc, expected[1]);
             check("ready while stopped", ready, expected[0]);
@@ -265,18 +393,19 @@ module wake_seq_bench;
 
     initial begin
         // power-up
-        // The inputs start unknown and are driven after time zero, so that the
+        // the inputs start unknown and are driven after time zero, so that the
         // reset is an edge that the RTL's clear sees.
         #1;
         checking = 1'b1;
         rst_n = 1'b0;
         en = 1'b0;
+        ref_ok = 1'b0;
         fc_cycles = 4'd0;
         cycles(2);
         rst_n = 1'b1;
         cycles(2);
 
-        // every documented fast-charge length
+        // every fast-charge length, reference at en
         foreach (fast_charge_lengths[i]) begin
             int cycles_of_fast_charge;
             cycles_of_fast_charge = fast_charge_lengths[i];
@@ -285,8 +414,127 @@ module wake_seq_bench;
             run_to_ready(cycles_of_fast_charge);
             after_fall();
             en = 1'b0;
+            ref_ok = 1'b0;
             cycles(4);
         end
+
+        // reference late
+        begin_case("reference one cycle late, clock low");
+        wake_with(3, 1'b0, 1'b0);
+        cycles(1);
+        after_fall();
+        ref_ok = 1'b1;
+        finish_wake(3);
+
+        begin_case("reference five cycles late, clock high");
+        wake_with(8, 1'b0, 1'b0);
+        cycles(4);
+        after_rise();
+        ref_ok = 1'b1;
+        finish_wake(8);
+
+        begin_case("reference 40 cycles late, resistor wait");
+        wake_with(0, 1'b1, 1'b0);
+        cycles(40);
+        ref_ok = 1'b1;
+        finish_wake(0);
+
+        // reference absent
+        begin_case("reference absent, fc_cycles 3");
+        wake_with(3, 1'b0, 1'b0);
+        cycles(40);
+        check("bias_en with no reference", bias_en, 1'b1);
+        after_fall();
+        en = 1'b0;
+        cycles(3);
+
+        begin_case("reference absent, fc_cycles 0");
+        wake_with(0, 1'b1, 1'b0);
+        cycles(RESISTOR_WAIT_CYCLES + 20);
+        check("ready with no reference", ready, 1'b0);
+        sleep_with_clock_high();
+        cycles(3);
+
+        // reference ramping across the threshold
+        begin_case("reference chattering at en");
+        wake_with(3, 1'b0, 1'b0);
+        chatter();
+        finish_wake(3);
+
+        begin_case("reference chattering after bias_en");
+        wake_with(8, 1'b1, 1'b0);
+        cycles(4);
+        chatter();
+        finish_wake(8);
+
+        begin_case("reference chattering, fc_cycles 0");
+        wake_with(0, 1'b0, 1'b0);
+        cycles(2);
+        chatter();
+        finish_wake(0);
+
+        // reference lost while enabled
+        begin_case("reference lost in its hold, clock low");
+        wake(3, 1'b0);
+        drop_reference(1, 1'b0, 2);
+        finish_wake(3);
+
+        begin_case("reference lost in its hold, clock high");
+        wake_with(8, 1'b0, 1'b0);
+        cycles(5);
+        ref_ok = 1'b1;
+        drop_reference(1, 1'b1, 1);
+        finish_wake(8);
+
+        begin_case("reference lost during fc, clock high");
+        wake(8, 1'b0);
+        drop_reference(5, 1'b1, 3);
+        finish_wake(8);
+
+        begin_case("reference lost during fc, clock low");
+        wake(15, 1'b0);
+        drop_reference(10, 1'b0, 1);
+        finish_wake(15);
+
+        begin_case("reference lost in the settle wait");
+        wake(4, 1'b0);
+        cycles(START_EDGE + 4);
+        ref_ok = 1'b0;
+        cycles(2);
+        ref_ok = 1'b1;
+        finish_wake(4);
+
+        begin_case("reference lost in the resistor wait");
+        wake(2, 1'b0);
+        drop_reference(120, 1'b0, 4);
+        finish_wake(2);
+
+        begin_case("reference lost after ready, clock high");
+        wake(3, 1'b0);
+        run_to_ready(3);
+        cycles(20);
+        after_rise();
+        ref_ok = 1'b0;
+        cycles(3);
+        ref_ok = 1'b1;
+        finish_wake(3);
+
+        begin_case("reference lost after ready, clock low");
+        wake(8, 1'b0);
+        run_to_ready(8);
+        after_fall();
+        ref_ok = 1'b0;
+        #5;
+        ref_ok = 1'b1;
+        finish_wake(8);
+
+        begin_case("reference lost for 5 ns during fc, clock high");
+        wake(8, 1'b1);
+        cycles(6);
+        ref_ok = 1'b0;
+        #5;
+        ref_ok = 1'b1;
+        finish_wake(8);
 
         // en low during fc, then a full restart
         begin_case("en low during fc, clock high");
@@ -307,9 +555,9 @@ module wake_seq_bench;
         finish_wake(8);
 
         // en low during the settle wait
-        begin_case("en low in the four settle cycles");
+        begin_case("en low in the settle wait");
         wake(8, 1'b0);
-        cycles(SYNCHRONISER_EDGES + 8 + 2);
+        cycles(START_EDGE + 8);
         en = 1'b0;
         cycles(3);
         wake(8, 1'b0);
@@ -351,6 +599,19 @@ module wake_seq_bench;
         wake(15, 1'b1);
         finish_wake(15);
 
+        begin_case("en rising with clock high, fc_cycles 3");
+        wake(3, 1'b1);
+        finish_wake(3);
+
+        begin_case("en low for 5 ns after ready, clock high");
+        wake(3, 1'b0);
+        run_to_ready(3);
+        after_rise();
+        en = 1'b0;
+        #5;
+        en = 1'b1;
+        finish_wake(3);
+
         // rst_n mid-sequence
         begin_case("rst_n low during fc");
         wake(15, 1'b0);
@@ -362,18 +623,21 @@ module wake_seq_bench;
         finish_wake(15);
 
         begin_case("rst_n low in the resistor wait");
-        wake(7, 1'b0);
+        wake(2, 1'b0);
         cycles(100);
         after_fall();
         rst_n = 1'b0;
         cycles(3);
         rst_n = 1'b1;
-        finish_wake(7);
+        finish_wake(2);
 
         // power-down
         begin_case("power-down, clock running");
         fc_cycles = 4'd8;
+        ref_ok = 1'b1;
         cycles(40);
+        ref_ok = 1'b0;
+        cycles(4);
 
         begin_case("power-down, clock stopped low");
         stop_clock(1'b0);
@@ -411,6 +675,19 @@ module wake_seq_bench;
         start_clock();
         finish_wake(15);
 
+        begin_case("clock stopped high after ready");
+        wake(3, 1'b0);
+        run_to_ready(3);
+        stop_clock(1'b1);
+        hold_frozen(500, 1'b1);
+        start_clock();
+        cycles(4);
+        stop_clock(1'b0);
+        hold_frozen(500, 1'b0);
+        start_clock();
+        sleep_with_clock_high();
+        cycles(2);
+
         begin_case("wake after the clock stops");
         wake(8, 1'b0);
         run_to_ready(8);
@@ -419,6 +696,7 @@ module wake_seq_bench;
         checking = 1'b0;
         if (checks == 0)
             fail("the bench made no check");
+        $display("gated clock edges after ready = %0d", edges_after_ready);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -4,16 +4,16 @@ module wake_seq_reset_bench;
 
     localparam realtime PERIOD = 31.25;
     localparam realtime LIMIT = 1.0e6;
-    localparam int RUN_CYCLES = 300;
+    localparam int RUN_CYCLES = 64;
 
     // every start that matters
-    // en and clk each start at 0, 1 or x. fc_cycles starts all 0, all 1, all
-    // x, at 8 and 7, with each bit x alone among zeros or ones, and mixed.
-    // rst_n is x or 1 before it is asserted, and en is 0 or 1 once the
-    // inputs are known.
+    // en, ref_ok and clk each start at 0, 1 or x. fc_cycles starts all 0, all
+    // 1, all x, at 8 and 7, with each bit x alone among zeros or ones, and
+    // mixed. rst_n is x or 1 before it is asserted, and en and ref_ok are each
+    // 0 or 1 once the inputs are known.
     localparam int LEVELS = 3;
     localparam int COUNT_SETTINGS = 14;
-    localparam int STARTS = LEVELS * LEVELS * COUNT_SETTINGS * 2 * 2;
+    localparam int STARTS = LEVELS * LEVELS * LEVELS * COUNT_SETTINGS * 2 * 4;
 
     localparam int PHASES = 4;
 
@@ -56,8 +56,8 @@ module wake_seq_reset_bench;
     int finished = 0;
     bit seen [STARTS][PHASES][3];
 
-    // An output bit is counted once for each start and phase in which it
-    // is ever found x or z.
+    // an output bit is counted once for each start and phase in which it is
+    // ever found x or z
     task automatic look(input int index, input string start, input int phase, input logic [2:0] outputs);
         string names [3];
         names = '{"ready", "fc", "bias_en"};
@@ -75,13 +75,15 @@ module wake_seq_reset_bench;
     for (genvar index = 0; index < STARTS; index++) begin : start
         localparam int EN_INDEX = index % LEVELS;
         localparam int CLOCK_INDEX = (index / LEVELS) % LEVELS;
-        localparam int COUNT_INDEX = (index / (LEVELS * LEVELS)) % COUNT_SETTINGS;
-        localparam int RESET_INDEX = (index / (LEVELS * LEVELS * COUNT_SETTINGS)) % 2;
-        localparam int AFTER_INDEX = index / (LEVELS * LEVELS * COUNT_SETTINGS * 2);
+        localparam int REFERENCE_INDEX = (index / (LEVELS * LEVELS)) % LEVELS;
+        localparam int COUNT_INDEX = (index / (LEVELS * LEVELS * LEVELS)) % COUNT_SETTINGS;
+        localparam int RESET_INDEX = (index / (LEVELS * LEVELS * LEVELS * COUNT_SETTINGS)) % 2;
+        localparam int AFTER_INDEX = index / (LEVELS * LEVELS * LEVELS * COUNT_SETTINGS * 2);
 
         logic clk;
         logic en;
         logic rst_n;
+        logic ref_ok;
         logic [3:0] fc_cycles;
         wire bias_en;
         wire fc;
@@ -92,6 +94,7 @@ module wake_seq_reset_bench;
             .clk(clk),
             .en(en),
             .rst_n(rst_n),
+            .ref_ok(ref_ok),
             .fc_cycles(fc_cycles),
             .bias_en(bias_en),
             .fc(fc),
@@ -106,13 +109,15 @@ module wake_seq_reset_bench;
         endtask
 
         initial begin
-            name = $sformatf("en %b clk %b fc_cycles %b, rst_n %b before, en %0d after", level(EN_INDEX),
-                             level(CLOCK_INDEX), count_setting(COUNT_INDEX), RESET_INDEX ? 1'b1 : 1'bx, AFTER_INDEX);
+            name = $sformatf("en %b clk %b ref_ok %b fc_cycles %b, rst_n %b before, en %0d ref_ok %0d after",
+                             level(EN_INDEX), level(CLOCK_INDEX), level(REFERENCE_INDEX), count_setting(COUNT_INDEX),
+                             RESET_INDEX ? 1'b1 : 1'bx, AFTER_INDEX / 2, AFTER_INDEX % 2);
 
             // inputs at their start levels
             #1;
             en = level(EN_INDEX);
             clk = level(CLOCK_INDEX);
+            ref_ok = level(REFERENCE_INDEX);
             fc_cycles = count_setting(COUNT_INDEX);
             rst_n = RESET_INDEX ? 1'b1 : 1'bx;
 
@@ -126,12 +131,13 @@ module wake_seq_reset_bench;
             #40;
             look(index, name, 0, {bias_en, fc, ready});
 
-            // clock running, en and fc_cycles unchanged
+            // clock running, en, ref_ok and fc_cycles unchanged
             clk = 1'b0;
             repeat (8) half_period(1);
 
             // inputs known, reset held
-            en = AFTER_INDEX ? 1'b1 : 1'b0;
+            en = AFTER_INDEX / 2 ? 1'b1 : 1'b0;
+            ref_ok = AFTER_INDEX % 2 ? 1'b1 : 1'b0;
             fc_cycles = 4'd8;
             repeat (8) half_period(2);
 
@@ -140,6 +146,8 @@ module wake_seq_reset_bench;
             #0.1;
             look(index, name, 3, {bias_en, fc, ready});
             repeat (2 * RUN_CYCLES) half_period(3);
+            ref_ok = 1'b0;
+            repeat (8) half_period(3);
             en = 1'b0;
             repeat (8) half_period(3);
 

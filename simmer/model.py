@@ -4,6 +4,7 @@ import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -15,6 +16,9 @@ REFERENCE_TEMPERATURE = 290.0
 REFERENCE_IMPEDANCE = 50.0
 TONE_DBM = -40.0
 SLOW_MODEL_STOP = 6e-6
+# en's crossing in the wake deck, and its late-reference case
+WAKE_ENABLE_TIME = 108.875e-9
+LATE_REFERENCE = 0.5e-6
 
 
 @dataclass(frozen=True)
@@ -72,6 +76,12 @@ class Parameters:
     gate: Node
     cascode: Node
     fast_charge_cycles: int
+    fast_charge_start: float
+    hold_cycles: int
+    settle_cycles: int
+    fast_charge_minimum: int
+    resistor_wait_cycles: int
+    detector_delay: float
     clock_period: float
     clock_first_edge: float
     off_current: float
@@ -139,17 +149,59 @@ def noise_power(samples):
 
 # wake-up
 
-def bias_enable_time(enable_time, clock_period, clock_first_edge):
-    """bias_en rises on the second edge of the gated clock at or after en.
+def first_gated_edge(enable_time, clock_period, clock_first_edge):
+    """The first edge of the gated clock at or after en.
 
     The gated clock is clk and en, so a clock already high when en rises gives an
     edge at en itself. That edge may be a runt, which the model counts as an edge.
     """
     last = math.floor((enable_time - clock_first_edge) / clock_period)
     last_edge = clock_first_edge + last * clock_period
-    next_edge = last_edge + clock_period
     clock_high = enable_time - last_edge < clock_period / 2 and last >= 0
-    return next_edge if clock_high else next_edge + clock_period
+    return enable_time if clock_high else last_edge + clock_period
+
+
+def next_clock_edge(instant, clock_period, clock_first_edge):
+    """The first rising clock edge after an instant."""
+    return clock_first_edge + (math.floor((instant - clock_first_edge) / clock_period) + 1) * clock_period
+
+
+def bias_enable_time(enable_time, clock_period, clock_first_edge):
+    """bias_en rises on the second edge of the gated clock at or after en."""
+    first = first_gated_edge(enable_time, clock_period, clock_first_edge)
+    return next_clock_edge(first, clock_period, clock_first_edge)
+
+
+class Sequence(NamedTuple):
+    bias: float
+    reference_seen: float
+    start: float
+    release: float
+    ready: float
+
+
+def sequence(parameters, enable_time, reference_time, fast_charge=True, fast_charge_cycles=None):
+    """The sequencer's edges for en and the reference's arrival, as the RTL times them.
+
+    The reference's first stage is set on the first gated edge after ref_ok, the
+    detector's delay after the reference arrives, and the count starts on the edge
+    after both bias_en and the reference's hold. With fast charge off, or a count
+    below the minimum, ready waits the resistor's count from the start.
+    """
+    period, first_edge = parameters.clock_period, parameters.clock_first_edge
+    first = first_gated_edge(enable_time, period, first_edge)
+    bias = next_clock_edge(first, period, first_edge)
+    reference_ok = max(reference_time, enable_time) + parameters.detector_delay
+    reference_seen = first if reference_ok <= first else next_clock_edge(reference_ok, period, first_edge)
+    start = max(bias, reference_seen + parameters.hold_cycles * period) + period
+    cycles = parameters.fast_charge_cycles if fast_charge_cycles is None else fast_charge_cycles
+    cycles = cycles if fast_charge else 0
+    release = start + cycles * period
+    if cycles == 0 or cycles < parameters.fast_charge_minimum:
+        ready = start + parameters.resistor_wait_cycles * period
+    else:
+        ready = release + parameters.settle_cycles * period
+    return Sequence(bias, reference_seen, start, release, ready)
 
 
 def gain_shift_db(parameters, gate, cascode):
@@ -164,17 +216,31 @@ def settled_amplitude(parameters, incident, frequency=FREQUENCY):
     return float(abs(band_gain(parameters, frequency)) * incident * 10 ** (shift / 20))
 
 
-def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, frequency=FREQUENCY):
-    """Output envelope at the tone, one value for each whole period from time zero."""
+def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, frequency=FREQUENCY,
+                  reference_time=None):
+    """Output envelope at the tone, one value for each whole period from time zero.
+
+    With fast charge on, each node follows its fast path from one block-run interval
+    (bias_en to fc) before fc rises, so a late reference holds the nodes at their
+    power-down levels until then. With it off, the nodes start once both bias_en
+    and the reference are there.
+    """
     period = 1 / frequency
     count = int(np.floor(stop_time / period + 1e-9))
     time = (np.arange(count) + 0.5) * period
-    bias_time = bias_enable_time(enable_time, parameters.clock_period, parameters.clock_first_edge)
-    since_bias = time - bias_time
-    fast_charge_length = parameters.fast_charge_cycles * parameters.clock_period if fast_charge else 0.0
+    reference_time = enable_time if reference_time is None else reference_time
+    timing = sequence(parameters, enable_time, reference_time, fast_charge)
+    if fast_charge:
+        anchor = timing.start - parameters.fast_charge_start
+        fast_charge_length = parameters.fast_charge_start + parameters.fast_charge_cycles * parameters.clock_period
+    else:
+        anchor = max(timing.bias, reference_time)
+        fast_charge_length = 0.0
+    since_bias = time - anchor
     gate = parameters.gate.voltage(since_bias, fast_charge_length)
     cascode = parameters.cascode.voltage(since_bias, fast_charge_length)
-    # power-down levels before bias_en
+
+    # power-down levels before the paths start
     off = since_bias < 0
     gate = np.where(off, parameters.gate.final + parameters.gate.fast.start_error, gate)
     cascode = np.where(off, parameters.cascode.final + parameters.cascode.fast.start_error, cascode)
@@ -183,14 +249,17 @@ def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, fre
     return Envelope(time, amplitude)
 
 
-def wake_time(parameters, incident, fast_charge, enable_time=100.5e-9, stop_time=None, frequency=FREQUENCY):
+def wake_time(parameters, incident, fast_charge, enable_time=WAKE_ENABLE_TIME, stop_time=None, frequency=FREQUENCY,
+              reference_time=None):
     """Wake-up from en to the envelope's last entry into 1 dB of its settled value, s.
 
     With fast charge on, fc lasts the count that the parameters were fitted at.
+    reference_time is the reference's arrival, at en when not given.
     """
+    start = enable_time if reference_time is None else max(enable_time, reference_time)
     if stop_time is None:
-        stop_time = enable_time + (RUN_AFTER_ENABLE + 0.15e-6 if fast_charge else SLOW_MODEL_STOP)
-    trace = wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, frequency)
+        stop_time = start + (RUN_AFTER_ENABLE + 0.15e-6 if fast_charge else SLOW_MODEL_STOP)
+    trace = wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, frequency, reference_time)
     entry = last_entry(trace, settled_amplitude(parameters, incident, frequency), stop_time, 1 / frequency)
     if entry < enable_time:
         raise MeasurementError("the model's envelope is last outside the window before en rises")
@@ -310,6 +379,7 @@ def load_parameters(path):
     cascode_volts, cascode_db = _law(table, "cascode_law")
     clock = _table(table, "clock")
     supply = _table(table, "supply")
+    timing = _table(table, "sequence")
     corner = table.get("corner")
     if not isinstance(corner, str) or not corner:
         raise MeasurementError("the parameter file names no corner")
@@ -326,6 +396,12 @@ def load_parameters(path):
         cascode_law_db=cascode_db,
         gate=_node(table, "gate"),
         fast_charge_cycles=int(_number(table, "fast_charge_cycles", "")),
+        fast_charge_start=_number(timing, "fast_charge_start_s", "sequence."),
+        hold_cycles=int(_number(timing, "hold_cycles", "sequence.")),
+        settle_cycles=int(_number(timing, "settle_cycles", "sequence.")),
+        fast_charge_minimum=int(_number(timing, "fast_charge_minimum", "sequence.")),
+        resistor_wait_cycles=int(_number(timing, "resistor_wait_cycles", "sequence.")),
+        detector_delay=_number(timing, "detector_delay_s", "sequence."),
         cascode=_node(table, "cascode"),
         clock_period=_number(clock, "period_s", "clock."),
         clock_first_edge=_number(clock, "first_edge_s", "clock."),
@@ -336,6 +412,11 @@ def load_parameters(path):
     )
     if parameters.fast_charge_cycles < 1 or parameters.fast_charge_cycles != table["fast_charge_cycles"]:
         raise MeasurementError("the parameter file's fast_charge_cycles is not a whole count of at least 1")
+    for key in ("hold_cycles", "settle_cycles", "fast_charge_minimum", "resistor_wait_cycles"):
+        if timing[key] != getattr(parameters, key) or getattr(parameters, key) < (0 if key == "hold_cycles" else 1):
+            raise MeasurementError(f"the parameter file's sequence.{key} is not a whole count")
+    if not 0 <= parameters.fast_charge_start < parameters.clock_period * 2 or parameters.detector_delay < 0:
+        raise MeasurementError("the parameter file's fc start or detector delay is out of range")
     if not parameters.vdd > 0 or not parameters.clock_period > 0:
         raise MeasurementError("the parameter file's supply or clock period is not positive")
     return parameters
@@ -345,8 +426,12 @@ def figures(parameters, frequency=FREQUENCY):
     """The model's own figures: wake-up with fast charge on and off, settled gain, NF and match."""
     incident = incident_amplitude(TONE_DBM)
     reflection = band_reflection(parameters, parameters.band_frequency)
+    enable = WAKE_ENABLE_TIME
+    late = enable + LATE_REFERENCE
     return {
         "wake_us": wake_time(parameters, incident, True) * 1e6,
+        "ready_us": (sequence(parameters, enable, enable).ready - enable) * 1e6,
+        "wake_late_us": (wake_time(parameters, incident, True, reference_time=late) - LATE_REFERENCE) * 1e6,
         "wake_off_us": wake_time(parameters, incident, False) * 1e6,
         "gain_db": 20 * math.log10(settled_amplitude(parameters, incident, frequency) / incident),
         "gain_min_db": float(20 * np.log10(np.abs(parameters.band_gain)).min()),

@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -13,14 +14,21 @@ from simmer.wake import first_crossing
 
 LAW_POINTS = 18
 BAND_VECTORS = ["frequency", "gain", "reflection"]
-BIAS_VECTORS = ["time", "v(bias_en)", "v(fc)", "v(xdut.gate)", "v(xdut.casc)", "i(v.xboard.vsupply)"]
+BIAS_VECTORS = ["time", "v(bias_en)", "v(fc)", "v(ref_ok)", "v(xdut.gate)", "v(xdut.casc)", "i(v.xboard.vsupply)"]
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "wake_seq.sv"
+SEQUENCE_PARAMETERS = {
+    "hold_cycles": "REFERENCE_HOLD_CYCLES",
+    "settle_cycles": "SETTLE_CYCLES",
+    "fast_charge_minimum": "FAST_CHARGE_MINIMUM",
+    "resistor_wait_cycles": "RESISTOR_WAIT_CYCLES",
+}
 
 # the wake deck's stimulus, which the model's wake-up repeats
 CLOCK_LINE = "pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)"
 CLOCK_PERIOD = 31.25e-9
 CLOCK_FIRST_EDGE = 16.125e-9
-ENABLE_LINE = ".param enable_time=100n"
-ENABLE_TIME = 100.5e-9
+ENABLE_LINE = ".param enable_time=108.375n"
+ENABLE_TIME = model.WAKE_ENABLE_TIME
 
 # error floor of the settling fit, so that the tail weighs as much as the start
 FIT_FLOOR = 1e-3
@@ -28,6 +36,21 @@ TIME_CONSTANTS = np.geomspace(0.2e-9, 10e-6, 240)
 # Two time constants closer than this make a near-degenerate pair whose amplitudes
 # grow to cancel, so the grid keeps them apart.
 TIME_CONSTANT_RATIO = 1.5
+
+
+def sequencer_counts(path=RTL):
+    """The sequencer's counts, read from the defaults of its RTL parameters."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"the sequencer's RTL can't be read: {error}") from None
+    counts = {}
+    for key, name in SEQUENCE_PARAMETERS.items():
+        found = re.findall(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise MeasurementError(f"{path} sets {name} {len(found)} times, not once")
+        counts[key] = int(found[0])
+    return counts
 
 
 def run_blocks(root, folder, header, netlist, fast_charge_cycles):
@@ -161,7 +184,10 @@ def fit(folder, corner, vdd, fast_charge_cycles):
     slow = raw.load(os.path.join(folder, "model_slow.raw"), BIAS_VECTORS)
     half = vdd / 2
     fast_bias = crossing(fast["time"], fast["v(bias_en)"], half, True)
-    release = crossing(fast["time"], fast["v(fc)"], half, False, fast_bias)
+    fast_start = crossing(fast["time"], fast["v(fc)"], half, True, fast_bias)
+    release = crossing(fast["time"], fast["v(fc)"], half, False, fast_start)
+    # the reference and the detector's enable step with bias_en in the block run
+    detector_delay = crossing(fast["time"], fast["v(ref_ok)"], half, True, fast_bias) - fast_bias
     slow_bias = crossing(slow["time"], slow["v(bias_en)"], half, True)
     if np.any(slow["v(fc)"] > half):
         raise MeasurementError("fc rises in the run with fast charge off")
@@ -206,6 +232,8 @@ def fit(folder, corner, vdd, fast_charge_cycles):
         "gate": nodes["gate"],
         "cascode": nodes["cascode"],
         "clock": {"period_s": CLOCK_PERIOD, "first_edge_s": CLOCK_FIRST_EDGE},
+        "sequence": sequencer_counts() | {"fast_charge_start_s": fast_start - fast_bias,
+                                          "detector_delay_s": detector_delay},
         "supply": {
             "off_current_a": off_current,
             "on_current_a": on_current,
@@ -217,7 +245,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
 
 def check_stimulus(root):
     """The model repeats the wake deck's clock and en, so a change there must reach it."""
-    text = Path(root, "benches", "wake_stimulus.inc").read_text()
+    text = Path(root, "benches", "sequencer_stimulus.inc").read_text()
     for line in (CLOCK_LINE, ENABLE_LINE):
         if line not in text:
             raise MeasurementError(f"the wake deck no longer holds '{line}', which the model repeats")
@@ -271,7 +299,7 @@ def main(argv=None):
     parser.add_argument("action", choices=["envelope", "compare"],
                         help="envelope: the model's own figures; compare: against the transistors' wake-up")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--fc-cycles", type=int, default=8)
+    parser.add_argument("--fc-cycles", type=int, default=3)
     parser.add_argument("--incident-amplitude", type=float, default=model.incident_amplitude(model.TONE_DBM))
     arguments = parser.parse_args(argv)
 

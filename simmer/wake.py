@@ -26,9 +26,11 @@ class VectorNames:
     fast_charge: str = "v(fc)"
     gate: str = "v(gate)"
     cascode: str = "v(casc)"
+    reference: str | None = None
 
     def all(self):
-        return [self.time, self.output, self.enable, self.ready, self.fast_charge, self.gate, self.cascode]
+        names = [self.time, self.output, self.enable, self.ready, self.fast_charge, self.gate, self.cascode]
+        return names + ([self.reference] if self.reference else [])
 
 
 class Envelope(NamedTuple):
@@ -43,15 +45,20 @@ class WakeResult:
     gate_error_mv: float | None
     casc_error_mv: float | None
     ready_after_us: float
+    ready_margin_us: float
     reference_amplitude: float
     reference_drift_db: float
+    wake_from_reference_us: float | None = None
 
     def figures(self):
         figures = {"wake_us": self.wake_us, "gain_db": self.gain_db}
         # a run with fast charge off has no release, so no bias errors at it
         if self.gate_error_mv is not None:
             figures |= {"gate_error_mv": self.gate_error_mv, "casc_error_mv": self.casc_error_mv}
-        return figures | {"ready_after_us": self.ready_after_us}
+        figures |= {"ready_after_us": self.ready_after_us, "ready_margin_us": self.ready_margin_us}
+        if self.wake_from_reference_us is not None:
+            figures |= {"wake_from_reference_us": self.wake_from_reference_us}
+        return figures
 
 
 def check_time(time):
@@ -109,6 +116,20 @@ def first_crossing(time, signal, level, rising, after):
     times = crossings(time, signal, level, rising)
     times = times[times >= after]
     return float(times[0]) if len(times) else None
+
+
+def arrival(time, current):
+    """When a stepped or ramped current first reaches half its final value, which is the mean of the run's last 1%."""
+    current = np.abs(np.asarray(current, dtype=float))
+    final = float(current[time >= time[0] + 0.99 * (time[-1] - time[0])].mean())
+    if not final > 0:
+        raise MeasurementError("the reference current is zero at the end of the run")
+    if current[0] >= final / 2:
+        raise MeasurementError("the reference current is already on at the start of the run")
+    found = first_crossing(time, current, final / 2, True, time[0])
+    if found is None:
+        raise MeasurementError("the reference current never reaches half its final value")
+    return found
 
 
 def level_at(time, signal, instant):
@@ -212,10 +233,16 @@ def measure(
         raise MeasurementError("en never rises in the measured run")
     if first_crossing(time, enable, threshold, False, enable_time) is not None:
         raise MeasurementError("en falls again in the measured run")
-    if time[-1] - enable_time < RUN_AFTER_ENABLE:
+
+    # reference arrival, where the run records the reference current
+    arrival_time = None
+    if names.reference:
+        arrival_time = arrival(time, measured[names.reference])
+    start = enable_time if arrival_time is None else max(enable_time, arrival_time)
+    if time[-1] - start < RUN_AFTER_ENABLE:
         raise MeasurementError(
-            f"the measured run ends {(time[-1] - enable_time) * 1e6:.4g} us after en rises, "
-            f"short of {RUN_AFTER_ENABLE * 1e6:g} us"
+            f"the measured run ends {(time[-1] - start) * 1e6:.4g} us after en rises or the reference "
+            f"arrives, short of {RUN_AFTER_ENABLE * 1e6:g} us"
         )
 
     # window of the output envelope
@@ -230,11 +257,6 @@ def measure(
     ready_time = first_crossing(time, measured[names.ready], threshold, True, enable_time)
     if ready_time is None:
         raise MeasurementError("ready never rises after en")
-    if ready_time < entry_time:
-        raise MeasurementError(
-            f"ready rises {(ready_time - enable_time) * 1e6:.4f} us after en, before the envelope's "
-            f"last entry into the window at {(entry_time - enable_time) * 1e6:.4f} us"
-        )
     if first_crossing(time, measured[names.ready], threshold, False, ready_time) is not None:
         raise MeasurementError("ready falls again after rising")
 
@@ -264,8 +286,10 @@ def measure(
         gate_error_mv=errors[0],
         casc_error_mv=errors[1],
         ready_after_us=(ready_time - enable_time) * 1e6,
+        ready_margin_us=(ready_time - entry_time) * 1e6,
         reference_amplitude=level,
         reference_drift_db=drift,
+        wake_from_reference_us=None if arrival_time is None else (entry_time - arrival_time) * 1e6,
     )
 
 

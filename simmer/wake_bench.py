@@ -19,11 +19,12 @@ MEASURED = {
     "fast_charge": "v(fc)",
     "gate": "v(xmeasured.gate)",
     "cascode": "v(xmeasured.casc)",
+    "reference": "i(vreference_sense)",
 }
 HELD = {
     "time": "time",
     "output": "v(rfout_held)",
-    "enable": "v(logic_high)",
+    "enable": "v(held_enable)",
     "ready": "v(ready_held)",
     "fast_charge": "v(fc_held)",
     "gate": "v(xheld.gate)",
@@ -41,7 +42,7 @@ def small_signal_gain_db(path):
 def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=True):
     """Wake-up figures of the woken copy in wake.raw against the held copy in wake_held.raw, and the small-signal
     gain that gain_db must agree with."""
-    names = VectorNames()
+    names = VectorNames(reference="reference")
     runs = {}
     for run, vectors in (("wake", MEASURED), ("wake_held", HELD)):
         loaded = raw.load(os.path.join(folder, f"{run}.raw"), list(vectors.values()))

@@ -44,6 +44,8 @@ def table(gate_fast=20e-9, gate_slow=300e-9, slope_db_per_volt=40.0, reflection=
         "cascode": {"fast": settling(0.8, -0.8, 5e-9), "release": settling(0.8, 0.0, 30e-9),
                     "slow": settling(0.8, -0.8, 30e-9, second=30e-9)},
         "clock": {"period_s": PERIOD, "first_edge_s": FIRST_EDGE},
+        "sequence": {"hold_cycles": 1, "settle_cycles": 1, "fast_charge_minimum": 3, "resistor_wait_cycles": 256,
+                     "fast_charge_start_s": PERIOD, "detector_delay_s": 5e-9},
         "supply": {"off_current_a": 1e-6, "on_current_a": 3e-3, "fast_wake_charge_c": 1e-10,
                    "slow_wake_charge_c": -2e-9},
     }
@@ -76,11 +78,11 @@ def test_fast_charge_off_follows_the_slow_path(tmp_path):
 
 
 def test_release_hands_the_gate_to_its_release_path(tmp_path):
-    # fc of one cycle leaves 100 mV, which decays with 200 ns after fc falls
+    # fc of one cycle, a period after bias_en, leaves 100 mV, which decays with 200 ns after fc falls
     release = settling(0.6, -0.1, 200e-9, second=200e-9)
     parameters = load(tmp_path, gate_fast=25e-9, cycles=1, gate_release=release)
     wake = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE)
-    expected = BIAS_TIME - ENABLE + PERIOD + 200e-9 * math.log(0.1 / 0.025)
+    expected = BIAS_TIME - ENABLE + 2 * PERIOD + 200e-9 * math.log(0.1 / 0.025)
     assert wake == pytest.approx(expected, abs=0.5e-9)
 
 
@@ -96,6 +98,55 @@ def test_bias_enable_waits_two_gated_edges():
     # en while the clock is high: the gated clock rises with en, then at the next edge
     assert model.bias_enable_time(112e-9, PERIOD, FIRST_EDGE) == pytest.approx(141.125e-9)
     assert model.bias_enable_time(126e-9, PERIOD, FIRST_EDGE) == pytest.approx(172.375e-9)
+
+
+def test_sequence_with_the_reference_at_en(tmp_path):
+    # edges at 109.875 (both first stages), 141.125 (bias_en and the hold), 172.375 (fc)
+    parameters = load(tmp_path, cycles=3)
+    timing = model.sequence(parameters, ENABLE, ENABLE)
+    assert timing.bias == pytest.approx(BIAS_TIME)
+    assert timing.start == pytest.approx(BIAS_TIME + PERIOD)
+    assert timing.release == pytest.approx(BIAS_TIME + 4 * PERIOD)
+    assert timing.ready == pytest.approx(BIAS_TIME + 5 * PERIOD)
+
+
+def test_sequence_waits_for_a_late_reference(tmp_path):
+    # ref_ok at 605.5 ns is first seen at 609.875 ns, held at the next edge, and fc rises at the one after
+    parameters = load(tmp_path, cycles=3)
+    timing = model.sequence(parameters, ENABLE, ENABLE + 0.5e-6)
+    assert timing.bias == pytest.approx(BIAS_TIME)
+    assert timing.reference_seen == pytest.approx(FIRST_EDGE + 19 * PERIOD)
+    assert timing.start == pytest.approx(FIRST_EDGE + 21 * PERIOD)
+    # a reference arriving later by one period moves every edge after bias_en by one period
+    later = model.sequence(parameters, ENABLE, ENABLE + 0.5e-6 + PERIOD)
+    assert later.ready - timing.ready == pytest.approx(PERIOD)
+
+
+def test_reference_within_the_detector_delay_of_an_edge_misses_it(tmp_path):
+    # en 2 ns before the edge at 109.875 ns: en's stage takes that edge, the reference's the next
+    parameters = load(tmp_path, cycles=3)
+    timing = model.sequence(parameters, 107.875e-9, 107.875e-9)
+    assert timing.reference_seen == pytest.approx(109.875e-9 + PERIOD)
+    assert timing.start == pytest.approx(109.875e-9 + 3 * PERIOD)
+    # with en 10 ns before the edge, both take it
+    early = model.sequence(parameters, 99.875e-9, 99.875e-9)
+    assert early.start == pytest.approx(109.875e-9 + 2 * PERIOD)
+
+
+def test_counts_below_the_minimum_wait_for_the_resistor(tmp_path):
+    parameters = load(tmp_path, cycles=3)
+    for cycles, fast_charge in ((2, True), (0, True), (3, False)):
+        timing = model.sequence(parameters, ENABLE, ENABLE, fast_charge, cycles)
+        assert timing.ready == pytest.approx(timing.start + 256 * PERIOD)
+    timing = model.sequence(parameters, ENABLE, ENABLE, True, 15)
+    assert timing.ready == pytest.approx(timing.start + 16 * PERIOD)
+
+
+def test_late_reference_delays_the_wake_up_by_its_own_delay(tmp_path):
+    parameters = load(tmp_path)
+    at_enable = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE)
+    late = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE, reference_time=ENABLE + 20 * PERIOD)
+    assert late - at_enable == pytest.approx(20 * PERIOD, abs=0.5e-9)
 
 
 def test_known_noise_figure_gives_its_noise_power():
@@ -140,10 +191,11 @@ def test_listen_charge_from_known_currents(tmp_path):
     assert result["energy_per_window_nj"] == pytest.approx(1.2 * charge * 1e9)
     slow = model.listen(parameters, 1e-3, 16e-6, 20, False)
     assert slow["waking_share"] > 5 * result["waking_share"]
-    # 64 ns of settling after the synchroniser, which takes up to half a period when
-    # en finds the clock high and one to one and a half periods when it finds it low
-    assert 0.0636 < result["wake_mean_us"] < 0.0636 + 1.5 * PERIOD * 1e6
-    assert result["wake_longest_us"] > 0.0636 + PERIOD * 1e6
+    # 64 ns of settling from one period before fc, which comes one to one and a half
+    # periods after en when en finds the clock low, and one and a half to two when en
+    # finds it high, since ref_ok then misses the runt edge at en
+    assert 0.0636 + PERIOD * 1e6 < result["wake_mean_us"] < 0.0636 + 2 * PERIOD * 1e6
+    assert result["wake_longest_us"] > 0.0636 + 1.5 * PERIOD * 1e6
 
 
 def test_listen_refuses_windows_that_overlap(tmp_path):
@@ -171,6 +223,9 @@ def test_settling_fit_recovers_two_time_constants():
     lambda content: content["cascode_law"].update(volts=[1.2, 0.0]),
     lambda content: content["supply"].update(on_current_a="3m"),
     lambda content: content["clock"].pop("period_s"),
+    lambda content: content["sequence"].pop("detector_delay_s"),
+    lambda content: content["sequence"].update(hold_cycles=1.5),
+    lambda content: content["sequence"].update(settle_cycles=0),
     lambda content: content.update(fast_charge_cycles=2.5),
     lambda content: content["gate"].pop("release"),
     lambda content: content["gate"]["release"].update(final_v=0.61),

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from simmer import MeasurementError, wake
+from simmer.wake import VectorNames
 from support import assert_no_figure, parse_figures, run_module, write_raw
 
 FREQUENCY = 2.44e9
@@ -69,10 +70,10 @@ def reference_run(duration=2.0 * US, envelope_db=settling([(0, -60), (20 * NS, -
     return make_run(duration, envelope_db, enable_start=None, gate_error=0, cascode_error=0)
 
 
-def measure(measured, reference=None):
+def measure(measured, reference=None, names=wake.VectorNames()):
     if reference is None:
         reference = reference_run()
-    return wake.measure(measured, reference, VDD, INCIDENT_AMPLITUDE)
+    return wake.measure(measured, reference, VDD, INCIDENT_AMPLITUDE, names=names)
 
 
 def crossing(start, start_db, end, end_db, level_db):
@@ -210,9 +211,38 @@ def test_envelope_entering_inside_the_last_100_ns_fails():
         measure(make_run(1.8 * US, settling(profile), ready_start=1.79 * US))
 
 
-def test_ready_before_the_last_entry_fails():
-    with pytest.raises(MeasurementError, match="ready rises"):
-        measure(make_run(1.8 * US, settling(DIP), ready_start=450 * NS))
+def test_ready_before_the_last_entry_gives_a_negative_margin():
+    for ready_start in (450 * NS, 700 * NS):
+        result = measure(make_run(1.8 * US, settling(DIP), ready_start=ready_start))
+        expected = (ready_start + 0.5 * NS - DIP_ENTRY) / US
+        assert result.ready_margin_us == pytest.approx(expected, abs=2e-3)
+    assert result.ready_margin_us > 0
+
+
+def test_wake_counted_from_a_late_reference():
+    names = VectorNames(reference="i(reference)")
+    for arrival in (250 * NS, 300 * NS):
+        run = make_run(2.2 * US, settling(DIP))
+        run["i(reference)"] = -125e-6 * edge(run["time"], arrival)
+        result = measure(run, names=names)
+        assert result.wake_from_reference_us == pytest.approx((DIP_ENTRY - arrival - 0.5 * NS) / US, abs=2e-3)
+        assert result.wake_us == pytest.approx(DIP_WAKE_US, abs=2e-3)
+
+
+def test_reference_that_is_on_from_the_start_or_never_fails():
+    names = VectorNames(reference="i(reference)")
+    run = make_run(2.2 * US, settling(DIP))
+    for current in (np.full_like(run["time"], 125e-6), np.zeros_like(run["time"])):
+        with pytest.raises(MeasurementError, match="reference current"):
+            measure(dict(run, **{"i(reference)": current}), names=names)
+
+
+def test_run_shorter_than_1_6_us_after_a_late_reference_fails():
+    names = VectorNames(reference="i(reference)")
+    run = make_run(1.8 * US, settling(DIP))
+    run["i(reference)"] = 125e-6 * edge(run["time"], 400 * NS)
+    with pytest.raises(MeasurementError, match="short of 1.6 us"):
+        measure(run, names=names)
 
 
 def test_ready_that_never_rises_fails():
@@ -240,7 +270,7 @@ def test_fast_charge_off_gives_no_bias_errors():
     run = make_run(1.8 * US, settling(DIP), fast_charge=(3 * US, 4 * US))
     result = wake.measure(run, reference_run(), VDD, INCIDENT_AMPLITUDE, fast_charge=False)
     assert result.wake_us == pytest.approx(DIP_WAKE_US, abs=0.002)
-    assert list(result.figures()) == ["wake_us", "gain_db", "ready_after_us"]
+    assert list(result.figures()) == ["wake_us", "gain_db", "ready_after_us", "ready_margin_us"]
     with pytest.raises(MeasurementError, match="fc never rises"):
         measure(run)
 
@@ -274,6 +304,7 @@ def test_command_line(tmp_path):
         "gate_error_mv",
         "casc_error_mv",
         "ready_after_us",
+        "ready_margin_us",
     ]
     figures = parse_figures(result.stdout)
     assert figures["wake_us"] == pytest.approx(DIP_WAKE_US, abs=2e-3)
@@ -296,8 +327,8 @@ def test_command_line_with_other_vector_names(tmp_path):
 
 
 def test_command_line_prints_the_reason(tmp_path):
-    paths = write_runs(tmp_path, make_run(1.8 * US, settling(DIP), ready_start=450 * NS), reference_run())
-    assert_no_figure(run_module("simmer.wake", *paths, *ARGUMENTS), "ready rises")
+    paths = write_runs(tmp_path, make_run(1.8 * US, settling(DIP), ready_start=3 * US), reference_run())
+    assert_no_figure(run_module("simmer.wake", *paths, *ARGUMENTS), "ready never rises")
 
 
 def test_command_line_with_truncated_file_fails(tmp_path):

@@ -3,14 +3,16 @@ import pytest
 
 from simmer import MeasurementError, deck, wake_bench
 from support import ROOT, write_raw
-from test_wake import DIP, DIP_WAKE_US, GAIN_DB, INCIDENT_AMPLITUDE, US, VDD, make_run, reference_run, settling
+from test_wake import DIP, DIP_WAKE_US, NS, edge, GAIN_DB, INCIDENT_AMPLITUDE, US, VDD, make_run, reference_run, settling
 
 
 def write_folder(folder, small_signal_db, with_small_signal=True, held_duration=1.0 * US):
     measured = make_run(1.8 * US, settling(DIP))
+    # the reference current steps on with en
+    measured["i(reference)"] = -125e-6 * edge(measured["time"], 101 * NS)
     held = reference_run(duration=held_duration)
     signals = {"output": "v(rfout)", "enable": "v(en)", "ready": "v(ready)", "fast_charge": "v(fc)",
-               "gate": "v(gate)", "cascode": "v(casc)"}
+               "gate": "v(gate)", "cascode": "v(casc)", "reference": "i(reference)"}
     for run, names, source in (("wake", wake_bench.MEASURED, measured), ("wake_held", wake_bench.HELD, held)):
         vectors = {"time": source["time"]}
         vectors |= {name: source[signals[field]] for field, name in names.items() if field != "time"}

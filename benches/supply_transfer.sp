@@ -1,0 +1,38 @@
+simmer_wake transfer to rfout from currents at vdd and vss and from the source
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../blocks/simmer_wake.sp
+.include fixture.inc
+.include supply_board.inc
+.param vdd=1.2
+
+* amplifier on, its enables tied to its own rails
+xdut rfin src rfout iref vdd vdd vss ref_ok vdd vss simmer_wake
+xboard port1 rfin src rfout vdd vss supply_board
+xreference reference iref vdd reference_mirror
+ireference reference 0 {iref_value}
+
+* currents drawn from vdd and returned into vss, and the source through 50 Ohm
+* the sequencer is left out, since its currents at both pins are taken in place
+isupply_injection vdd 0 dc 0 ac 0
+iground_injection 0 vss dc 0 ac 0
+vport1 drive1 0 dc 0 ac 1
+rport1 drive1 port1 50
+
+* the harmonics of 32 MHz from 74 to 78
+.control
+save v(rfout) v(vss)
+ac lin 5 2.368g 2.496g
+write source.raw v(rfout) v(vss)
+alter @vport1[acmag] = 0
+alter @isupply_injection[acmag] = 1
+ac lin 5 2.368g 2.496g
+write supply_injection.raw v(rfout) v(vss)
+alter @isupply_injection[acmag] = 0
+alter @iground_injection[acmag] = 1
+ac lin 5 2.368g 2.496g
+write ground_injection.raw v(rfout) v(vss)
+.endc
+.end

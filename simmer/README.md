@@ -10,11 +10,12 @@ Each command prints its figures as lines of the form `name = value`. When a figu
 |---|---|---|
 | `python3 -m simmer.sparam FOLDER [--source-amplitude V]` | FOLDER/port1.raw and FOLDER/port2.raw, vectors frequency, v(port1), v(port2) | s21_min_db, s11_max_db, k_min, delta_max, and writes FOLDER/simmer_wake.s2p |
 | `python3 -m simmer.noise FOLDER` | FOLDER/noise.raw, vectors frequency, inoise_spectrum | nf_db |
-| `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us |
+| `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us, ready_margin_us |
 | `python3 -m simmer.iip3 FOLDER [--tone-dbm P]` | FOLDER/iip3.raw, vectors time, v(source), v(port2) | iip3_dbm (the worse side), iip3_lower_dbm, iip3_upper_dbm, the output powers of both tones and both third-order products, floor_dbm |
-| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp, then benches/wake.sp and benches/wake_held.sp side by side, at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam set anew in every wake deck that holds it (fc_cycles, stop_time, held_stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures and small_signal_gain_db |
+| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp, then benches/wake.sp and benches/wake_held.sp side by side, at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam set anew in every wake deck that holds it (fc_cycles, enable_time, reference_delay, stop_time, held_stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures, wake_from_reference_us and small_signal_gain_db |
 | `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (the woken copy), FOLDER/wake_held.raw (the held copy) and FOLDER/small_signal.raw | the same |
-| `python3 -m simmer.model_bench envelope [--fc-cycles N]` | runs benches/model_blocks.sp and benches/model_bias.sp at the corner that signoff gives, fits the envelope model and writes $SIGNOFF_DIR/model_parameters.json | wake_us, wake_off_us, gain_db, gain_min_db, nf_db, s11_max_db, mismatch_loss_max_db, all from the model |
+| `python3 -m simmer.bias_reference` | runs benches/bias.sp four times at the corner that signoff gives, each in its own ngspice: the reference at en, a step 0.5 us after en, and ramps of 0.3 and 1 us from en | late_, short_ and long_ ready_ns, gate_mv and casc_mv, the errors at ready against the reference-at-en run's settled values |
+| `python3 -m simmer.model_bench envelope [--fc-cycles N]` | runs benches/model_blocks.sp and benches/model_bias.sp at the corner that signoff gives, fits the envelope model and writes $SIGNOFF_DIR/model_parameters.json | wake_us, ready_us, wake_late_us, wake_off_us, gain_db, gain_min_db, nf_db, s11_max_db, mismatch_loss_max_db, all from the model |
 | `python3 -m simmer.model_bench compare [--fc-cycles N]` | the same block runs and fit, then the wake bench's two decks | wake_error_us, model_wake_us, transistor_wake_us, model_cpu_s, transistor_cpu_s, speed_ratio |
 | `python3 -m simmer.model figures PARAMETERS` | a parameter file | the model's own figures, as the envelope bench prints them |
 | `python3 -m simmer.model listen PARAMETERS --interval S --window S [--count N] [--seed N]` | a parameter file | for fast charge on and off: energy_per_window_nj, mean_current_ua, waking_share, wake_mean_us, wake_longest_us |
@@ -60,8 +61,11 @@ The envelope is the amplitude of v(rfout) in each whole period of the tone, coun
 | Measured run | en low at the start, rising once, at least 1.6 us of run after en rises |
 | End of run | every period within the last 100 ns inside the window |
 | wake_us | from en rising to the last entry of the envelope into the window, interpolated between periods |
-| ready | low when en rises, rising once, at or after the last entry |
+| ready | low when en rises, rising once |
 | ready_after_us | from en rising to ready rising |
+| ready_margin_us | from the last entry to ready rising, negative when ready comes first |
+| reference arrival | where the run records the reference current, its first crossing of half its value over the run's last 1%; the run then lasts 1.6 us past the later of en and the arrival |
+| wake_from_reference_us | from the reference's arrival to the last entry |
 | gain_db | 20 log10 (reference number / incident amplitude) |
 | gate_error_mv, casc_error_mv | node voltage at the fall of fc minus its value at the end of the reference run; not given with fast charge off, where fc must stay low after en |
 
@@ -76,15 +80,18 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 | Binary and ascii files from ngspice against the circuit, truncated and garbled files, NaN values, point counts that do not match | test_raw.py |
 | Resistive tee of hand-computed k in both port orders through ngspice, a transistor model against scikit-rf, Touchstone read by scikit-rf, worst values at either end of each span | test_sparam.py |
 | Pi pads of known loss by nodal analysis, the 6 dB pad deck in ngspice within 0.05 dB, the closest-point rule | test_noise.py |
-| Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready rising too early, bias errors of both signs, runs with fast charge off | test_wake.py |
+| Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready before and after the last entry, a reference arriving late, on from the start or never, bias errors of both signs, runs with fast charge off | test_wake.py |
+| A known log's last printed values, a missing or garbled value, the errors of each reference case against the settled run in both directions | test_bias_reference.py |
 | The wake bench's gain agreement, a missing small-signal file, the deck settings given once, never or twice | test_wake_bench.py |
-| A first-order settling of known time constant and its 1 dB time, fast charge off and the release path, gain against bias of either sign, the synchroniser's two edges with the clock high and low, the noise power of a known NF and its seed, the mismatch loss of a known S11, listen charge from known currents, the settling fit against two known time constants, garbled, missing and truncated parameter files | test_model.py |
+| A first-order settling of known time constant and its 1 dB time, fast charge off and the release path, gain against bias of either sign, the synchroniser's two edges with the clock high and low, the sequence with the reference at en, late, within the detector's delay of an edge and below the minimum count, the noise power of a known NF and its seed, the mismatch loss of a known S11, listen charge from known currents, the settling fit against two known time constants, garbled, missing and truncated parameter files | test_model.py |
 | The swarm on analytic minima, the cost's shortfalls of either sense and sign, failed evaluations, the position writer | test_swarm.py (the sizing package) |
 | LU.b and wide-line spacing cases in both drawing orders, missing files, layers and netlists | test_rules.py (layout/rules.py) |
 
 ## Wake bench
 
-The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken at 100 ns for 1.75 us (benches/wake.sp) and one with en held high for 1 us (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/wake_stimulus.inc, and each runs the Icarus image of both sequencers and uses its own copy's outputs. The held copy is the reference run of the rules above. It wakes from reset at about 80 ns, and over 0.5 to 1 us its envelope drifted by 0.02 dB at most at the five corners, read from the full-length held copies of the CI run of aa17897, so a shorter run saves about a fifth of the bench's CPU time without leaving the drift rule. A run with fast charge off sets held_stop_time as long as stop_time. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
+The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken by en for 1.75 us (benches/wake.sp) and one with en held high for 1 us (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/sequencer_stimulus.inc, where en rises 1 ns before a clock edge, so that ref_ok, which follows en by the detector's delay, misses that edge and the reference's synchroniser takes two whole cycles. Each deck runs the Icarus image of four sequencers (rtl/wake_seq_bank_cosim.sv) and uses its first copy. The woken copy's reference arrives reference_delay after en (0 in the wake bench, 0.5 us in the wake_late bench, which sets stop_time to 2.25 us). The held copy is the reference run of the rules above. Over 0.5 to 1 us its envelope drifts by 0.02 dB at most at the five corners. A run with fast charge off sets held_stop_time as long as stop_time. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
+
+The bias_reference bench runs each reference case in an ngspice of its own, since two copies of the circuit in one deck left no operating point (doc/notes/bias_bench_copies.md).
 
 `simmer.deck` builds each deck from the corner's header, the cells that signoff gives and the bench's own lines, with the kit's model lines and the bench's own `.param vdd` left out. It links the Icarus image into the run folder and fails on any error, time-out or non-zero exit of ngspice.
 
@@ -97,15 +104,15 @@ simmer.model carries what the receiver sees of the amplifier, as a complex envel
 | gain | y = G(f) a, with a the incident wave and G = v(rfout)/a into the mixer load | G at 18 points from 2.400 to 2.4835 GHz, .ac |
 | input match | b = S11 a; mismatch loss = −10 log10(1 − \|S11\|²) | S11 at the same points, into the mixer load alone |
 | noise | n, complex Gaussian of a fixed seed, with E\|n\|²/(2 R0) = (F − 1) k T0 B | F at 2.44 GHz, .noise with the source at 290 K |
-| bias_en | the second edge of clk and en at or after en | the wake deck's clock (31.25 ns, first edge 16.125 ns) and en (100.5 ns) |
-| gate and casc | error e(t) = e0 during a dead time, then A1 exp(−t/τ1) + A2 exp(−t/τ2), on three paths: during fc, after its fall, and with fast charge off | fitted to the bias-only transients from power-down, 4 us each, fc on and off |
+| sequence | bias_en on the second edge of clk and en at or after en; the reference's first stage on the first edge after ref_ok, which comes the detector's delay after the later of en and the reference; fc on the edge after both bias_en and the reference's hold; ready as the RTL counts it | the wake deck's clock (31.25 ns, first edge 16.125 ns) and en (108.875 ns); the counts from the defaults of rtl/wake_seq.sv; the detector's delay from the bias transient |
+| gate and casc | error e(t) = e0 during a dead time, then A1 exp(−t/τ1) + A2 exp(−t/τ2), on three paths: from one clock period before fc through fc, after its fall, and with fast charge off | fitted to the bias-only transients from power-down, 4 us each, fc on (rising one period after bias_en, as with the reference at en) and off |
 | gain against bias | ΔG(dB) = Lgate(Vgate) + Lcasc(Vcasc) | two sweeps of .op and .ac: the replica feed's multiplier moves the gate alone, the always-on cascode leg's multiplier moves casc, and the gate's share of the latter is taken out |
 | wake-up | the envelope \|G\| a 10^(ΔG/20) at the centre of each tone period, with the wake bench's rules (the window, the last entry and the last 100 ns) | as above |
 | supply | charge of a window = Ion (wake-up + window) + Q + Ioff (interval − on-time) | Ioff before en, Ion at the end of the run, Q the excess charge after bias_en, each from the bias transients |
 
 The settling fit takes its two time constants from a grid of 240 from 0.2 ns to 10 us, at least a ratio of 1.5 apart, and the amplitudes by least squares weighted by 1/(\|e\| + 1 mV), so the tail near the window counts as much as the start. The dead time ends where the error first falls below 90% of its power-down value. A node whose two runs end more than 2 mV apart has not settled, and the bench gives no figure.
 
-The model's wake-up uses the fc count that the parameters were fitted at (8 in the benches), or none. With en asynchronous to the clock, the listen command draws each window's phase from a seeded generator. A runt edge of the gated clock is counted as an edge. The parameter file is refused when it is not JSON, or when any parameter is missing, not a finite number, or of the wrong length or order.
+The model's wake-up uses the fc count that the parameters were fitted at (3 in the benches), or none. With fast charge on, each node holds its power-down level until one block-run interval before fc rises, so a reference arriving after en delays the whole path; with it off, the nodes start once both bias_en and the reference are there. With en asynchronous to the clock, the listen command draws each window's phase from a seeded generator. A runt edge of the gated clock is counted as an edge. The parameter file is refused when it is not JSON, or when any parameter is missing, not a finite number, or of the wrong length or order.
 
 ## Third-order intercept
 

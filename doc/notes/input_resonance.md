@@ -4,4 +4,4 @@ With the planned Lg of 12.5 nH and Ld of 17 nH, the schematic's input matched be
 
 Cause: the 80 fF pad, the estimated wire loads, M2's drain junction and the mixer's 150 fF add to the capacitances that the plan's coil values assumed.
 
-Fix: Lg is 11.2 nH and Ld 14 nH. The S-parameter bench at tt, run by hand on the schematic, then gives S11 of -11.9 dB and S21 of 14.8 dB across the band.
+Fix: Lg is 12.5 nH and Ld 15.3 nH, from the particle swarm's sizing on the schematic (sizing/README.md). With the extracted core, the S-parameter bench at tt (`signoff sim signoff/simmer_wake.toml sparam --corner tt`) gives S11 of at most -13.7 dB and S21 of at least 12.1 dB across the band. The gain still peaks near 2.2 GHz, below the band.

@@ -4,4 +4,4 @@ The kit's rppd pcell with NumberOfSegments above one and SegmentConnection Seria
 
 Cause: l in that pcell is the length of one segment, and the total is l times the number of segments.
 
-Fix: layout/lna_core.py passes the schematic length divided by the segment count (24 um for Rb's eight segments, 9.5 um for xrcharge's two), and the extracted netlist gives eight 24 um and two 9.5 um rppd that LVS merges in series.
+Fix: layout/lna_core.py passes the schematic length divided by the segment count (31.25 um for Rb's eight segments, 4.75 um for xrcharge's two), and LVS merges the extracted segments in series.

@@ -4,4 +4,4 @@ The first cut of lna_cascbias had its triode bottom devices at 1 um by 0.52 um. 
 
 Cause: a bottom device with W/L near 2 drops only about 0.1 V at 20 uA. M1 needs about 0.25 V.
 
-Fix: the bottom devices are 1 um by 2 um (W/L of 0.5). casc is 0.85 V at typical, the node between M1 and M2 is at 0.24 V, and S21 rose to 14.8 dB. All figures here are from the schematic, with the S-parameter bench at tt run by hand.
+Fix: the bottom of each leg is an rppd resistor below a diode at M2's current density, whose drop hardly moves with process or temperature (the note on the cascode bias headroom at 1.08 V). The headroom bench holds M1's Vds over its Vdsat to at least 50 mV at every corner.
