@@ -72,7 +72,8 @@ crossings: all
 	signoff sim benches/crossings.toml sparam noise bias bias_reference headroom --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold,sf_hot -j 4 --out build/runs/crossings
 
-# doc/datasheet.md and its plots from the runs that make test and make wake-compare
+# doc/datasheet.md and its plots from the runs that make test, make wake-compare and
+# make wake-counts
 # leave, which it does not rerun; the runs' commit is taken to be the checkout's
 .PHONY: datasheet
 datasheet: $(VENV)/ready
