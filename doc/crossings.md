@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The corners of the sign-off pair slow transistors with the low supply and the worst-case passives, and fast transistors with the high supply and the best-case passives. The specification's ranges also allow the crossings below. Each block's shortest benches (sparam, noise, bias, bias_reference and headroom, whose decks hold every block) were run once at each crossing, outside CI, with `make crossings` on commit COMMIT, on the extracted core and the schematics of the other blocks. ss_cold is a corner of the sign-off and is repeated here for comparison.
+The corners of the sign-off pair slow transistors with the low supply and the worst-case passives, and fast transistors with the high supply and the best-case passives. The specification's ranges also allow the crossings below. Each block's shortest benches (sparam, noise, bias, bias_reference and headroom, whose decks hold every block) were run once at each crossing, outside CI, with `make crossings` on the circuits and benches of commit df90ca7, on the extracted core and the schematics of the other blocks. ss_cold is a corner of the sign-off and is repeated here for comparison.
 
 | Crossing | Process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ Every row of the specification holds at every crossing, and so does the NF stret
 
 ## Fast charge on and off
 
-`make wake-compare` runs the wake bench at tt and ss_cold with the default fc_cycles of 3 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both use the extracted core, with en 1 ns before a clock edge. With fast charge off, ready waits 256 cycles, so that run lasts 9 us for the woken copy and for the held copy. The table is from `make wake-compare` on commit COMMIT.
+`make wake-compare` runs the wake bench at tt and ss_cold with the default fc_cycles of 3 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both use the extracted core, with en 1 ns before a clock edge. With fast charge off, ready waits 256 cycles, so that run lasts 9 us for the woken copy and for the held copy. The table is from `make wake-compare` on the circuits and benches of commit df90ca7.
 
 | Corner | wake-up, fast charge on | wake-up, fast charge off | ratio | settled gain, on and off |
 |---|---|---|---|---|
