@@ -17,7 +17,7 @@ The reference current may arrive after enable. A reference detector asserts ref_
 
 ## Results
 
-The table gives the main figures from single-bench runs (`signoff sim signoff/simmer_wake.toml BENCH`) of commit df90ca7's design, whose circuits, benches and logic commit 282bf23 keeps; each row names its bench. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots.
+The table gives the main figures from single-bench runs (`signoff sim signoff/simmer_wake.toml BENCH`) of commit df90ca7's design, whose circuits, benches and logic commit 282bf23 keeps; each row names its bench. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, from the CI run of a clean clone of commit 282bf23, in which signoff/lna_core.toml ended in SIGNOFF PASS and signoff/simmer_wake.toml in SIGNOFF OPEN, open only on the rows of signoff/pending.
 
 | Row | Limit | Figures | Bench |
 |---|---|---|---|
@@ -68,6 +68,6 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-The time of .ci/run is bound by CPU: ten runs of the wake bench's decks in the wake and model benches, two more in the wake_late bench, six supply runs of about seven CPU minutes each, and the bias bench with the sequencer co-simulated at 25 runs. Its wall time on the 8-core machine is in doc/datasheet.md's run table once the datasheet is made from a CI run.
+The time of .ci/run is bound by CPU: ten runs of the wake bench's decks in the wake and model benches, two more in the wake_late bench, six supply runs of about seven CPU minutes each, and the bias bench with the sequencer co-simulated at 25 runs. On the 8-core machine, .ci/run took 2077 s of wall time on a clean clone of commit 282bf23 with an empty HOME, past the 20 minutes it aims at.
 
 ## Documents
