@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import MeasurementError, deck, report
 from .wake_bench import card
@@ -48,20 +47,18 @@ def errors(runs):
 def simulate(root, folder, header, netlist):
     names = ["ready_ns", "gate_at_ready", "casc_at_ready", "gate_final", "casc_final"]
 
-    def one(case):
+    def composed(case):
         text = deck.compose(os.path.join(root, "benches", "bias.sp"), header, netlist, folder, root)
         for name, value in CASES[case].items():
             found = card(text, name)
             if not found:
                 raise MeasurementError(f"benches/bias.sp sets no {name}")
             text = deck.set_parameter(text, name, value, found)
-        log = deck.run(text, folder, f"bias_{case}", minutes=20)
-        return printed(log.read_text(errors="replace"), names)
+        return text
 
     # d_cosim takes one image in each ngspice, so each case is a run of its own
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(CASES, pool.map(one, CASES)))
-    return results
+    logs = deck.run_together({f"bias_{case}": composed(case) for case in CASES}, folder, 20)
+    return {case: printed(logs[f"bias_{case}"].read_text(errors="replace"), names) for case in CASES}
 
 
 def main(argv=None):

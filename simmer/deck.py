@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import MeasurementError
@@ -80,3 +81,13 @@ def run(text, folder, name, minutes=30):
         reason = found[0].strip() if found else f"exit code {done.returncode}"
         raise MeasurementError(f"ngspice failed on {path}: {reason}")
     return log
+
+
+def run_together(texts, folder, minutes=30, workers=2):
+    """Composed decks by name, each in an ngspice of its own, side by side; any failure fails them all.
+
+    Returns each deck's log.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(run, text, folder, name, minutes) for name, text in texts.items()}
+        return {name: job.result() for name, job in runs.items()}

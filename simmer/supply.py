@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -386,12 +385,8 @@ def simulate(root, folder, header, netlist):
     nets = flip_flop_clock_nets(gates.read_text(), Path(netlist).read_text())
     (folder / CLOCK_PINS).write_text(
         "".join(f"{instance} v({SEQUENCER}.{net})\n" for instance, net in sorted(nets.items())))
-    texts = {"supply": add_saved(composed("supply"), clock_pin_vectors(nets)),
-             "supply_transfer": composed("supply_transfer")}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(deck.run, text, folder, name, 60) for name, text in texts.items()]
-        for run in runs:
-            run.result()
+    deck.run_together({"supply": add_saved(composed("supply"), clock_pin_vectors(nets)),
+                       "supply_transfer": composed("supply_transfer")}, folder, 60)
 
 
 def measure_line(folder, vdd):
@@ -417,12 +412,8 @@ def measure_line(folder, vdd):
 def simulate_line(root, folder, header, netlist):
     """The full transient and the transfer runs side by side."""
     root, folder = Path(root), Path(folder)
-    texts = {name: deck.compose(root / "benches" / f"{name}.sp", header, netlist, folder, root)
-             for name in ("supply_line", "supply_transfer")}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(deck.run, text, folder, name, 120) for name, text in texts.items()]
-        for run in runs:
-            run.result()
+    deck.run_together({name: deck.compose(root / "benches" / f"{name}.sp", header, netlist, folder, root)
+                       for name in ("supply_line", "supply_transfer")}, folder, 120)
 
 
 def main(argv=None):

@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -91,11 +90,7 @@ def simulate(root, folder, header, netlist, settings=None):
         return deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
 
     deck.run(composed("wake_small_signal"), folder, "wake_small_signal", minutes=60)
-    texts = override({run: composed(run) for run in ("wake", "wake_held")}, settings or {})
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(deck.run, text, folder, run, 60) for run, text in texts.items()]
-        for run in runs:
-            run.result()
+    deck.run_together(override({run: composed(run) for run in ("wake", "wake_held")}, settings or {}), folder, 60)
 
 
 def main(argv=None):
