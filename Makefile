@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 # every bench at the typical corner
 typical: all
-	signoff sim signoff/simmer_wake.toml sparam noise bias headroom supply wake iip3 envelope model logic flow --corner tt
+	signoff sim signoff/simmer_wake.toml sparam noise bias bias_reference headroom reference_detector supply wake iip3 envelope model logic flow --corner tt
 
 # tests of the measurement code and the whole sign-off of both configurations
 # each runs even when another fails, so that one CI run shows every verdict
@@ -39,10 +39,10 @@ clean:
 wake-compare: all
 	signoff sim benches/crossings.toml wake wake_off --corner tt,ss_cold -j 4 --out build/runs/wake_compare
 
-# the wake bench at tt and ss_cold for every fast-charge count at the worst clock
-# phase, and for the default count at four times of en against the clock's rising
-# edge at 109.875 ns: 1 ns before it, 1 ns after it, 8 ns before it, and just after
-# the clock falls; counts below the minimum wait 256 cycles for ready
+# the wake bench at tt and ss_cold for every fast-charge count, en placed as in the wake
+# bench, and for the default count at four times of en against the clock's rising edge at
+# 109.875 ns: 1 ns before it, 1 ns after it, 8 ns before it, and just after the clock falls;
+# counts below the minimum wait 256 cycles for ready
 # make -j 2 wake-counts keeps eight ngspice runs going
 WAKE_COUNTS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 WAKE_PHASES := 108.375n 110.375n 101.375n 126n
@@ -50,11 +50,11 @@ WAKE_PHASES := 108.375n 110.375n 101.375n 126n
 wake-counts: $(addprefix wake-count-,$(WAKE_COUNTS)) $(addprefix wake-phase-,$(WAKE_PHASES))
 
 wake-count-%: all
-	signoff sim benches/counts.toml wake_count -D count=$* $(if $(filter 1 2,$*),-D stop=9u -D held_stop=9u) \
+	signoff sim benches/counts.toml wake_count -D count=$* $(if $(filter 1,$*),-D stop=9u -D held_stop=9u) \
 		--corner tt,ss_cold -j 2 --out build/runs/wake_counts/count_$*
 
 wake-phase-%: all
-	signoff sim benches/counts.toml wake_count -D enable=$* --corner tt,ss_cold -j 2 \
+	signoff sim benches/counts.toml wake_phase -D enable=$* --corner tt,ss_cold -j 2 \
 		--out build/runs/wake_counts/enable_$*
 
 # the envelope model fitted at typical, then a listen sequence: one 802.15.4 symbol

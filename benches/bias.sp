@@ -6,7 +6,7 @@ simmer_wake bias chain from power-down, sequencer co-simulated, no tone
 .include ../blocks/simmer_wake.sp
 .include fixture.inc
 .include sequencer_stimulus.inc
-.include wake_seq_bank_cosim.inc
+.include wake_seq_cosim.inc
 .param vdd=1.2
 
 * M1's fingers over the replica M3's
@@ -17,22 +17,25 @@ simmer_wake bias chain from power-down, sequencer co-simulated, no tone
 * the settled values are the means over the last 50 ns
 .csparam stop_time=1u settled_from=0.95u
 
-* the reference rises over reference_ramp from reference_delay after en
-.param reference_delay=0 reference_ramp=1n
+* the reference rises from reference_delay after en to reference_level of its value, the linear
+* share over reference_ramp and the rest as a first order with reference_tau
+.param reference_delay=0 reference_ramp=1n reference_tau=1n linear_share=1 reference_level=1
+.param reference_start={enable_time+reference_delay} reference_final={reference_level*iref_value}
+* a run that only places en against the clock stops early and measures nothing
+.csparam placing=0
 
 * M1's current leaves through src
-xdut rfin src_dut rfout iref en bias_en fc ref_ok vdd 0 simmer_wake
+xdut rfin src_dut rfout iref en bias_en fc ref_ok ref_high vdd 0 simmer_wake
 vsense src_dut src 0
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
-ireference reference 0 pwl(0 0 {enable_time+reference_delay} 0 {enable_time+reference_delay+reference_ramp} {iref_value})
+ireference reference 0 pwl(0 0 {reference_start} 0 {reference_start+reference_ramp} {linear_share*reference_final})
+ireference_first_order reference 0 exp(0 {(1-linear_share)*reference_final} {reference_start} {reference_tau} 1 1)
 rport1 port1 0 50
 
-* sequencer, the bank's first copy
-xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0
-+ en ref_ok logic_low logic_low logic_low logic_low logic_low logic_low
-+ bias_en fc ready idle_bias_en1 idle_fc1 idle_ready1 idle_bias_en2 idle_fc2 idle_ready2
-+ idle_bias_en3 idle_fc3 idle_ready3 logic_supply 0 wake_seq_bank_cosim
+* sequencer
+xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_high
++ bias_en fc ready clock_request logic_supply 0 wake_seq_cosim
 
 * gate and casc through a 5 ns low-pass
 * the release edge's sub-nanosecond step, which the tone's envelope never sees,
@@ -45,8 +48,12 @@ rcasc_filter casc_copy casc_filtered 1k
 ccasc_filter casc_filtered 0 5p
 
 .control
-save v(en) v(ready) v(gate_filtered) v(casc_filtered) i(vsense) i(v.xboard.vsupply) @n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[ids]
+save v(en) v(ready) v(gate_filtered) v(casc_filtered) i(vsense) i(v.xboard.vsupply) @n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[ids] v(enable_source) v(clock_source) v(clk) v(ref_ok) v(ref_high)
 tran 0.5n $&stop_time 0 0.5n
+write bias.raw v(enable_source) v(clock_source) v(clk) v(ref_ok) v(ref_high)
+if $&placing > 0.5
+  quit
+end
 let half_supply = @v.xboard.vsupply[dc]/2
 meas tran enable_at when v(en)=half_supply rise=1
 meas tran ready_at when v(ready)=half_supply rise=1

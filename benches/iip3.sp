@@ -10,7 +10,7 @@ simmer_wake input third-order intercept, two tones at 2.44 and 2.45 GHz
 * open-circuit amplitude of one tone of this available power from 50 Ohm
 .param tone_amplitude={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
 
-xdut rfin src rfout iref bias_en bias_en 0 ref_ok vdd 0 simmer_wake
+xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}

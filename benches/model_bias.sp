@@ -7,11 +7,11 @@ simmer_wake envelope model block runs, bias chain from power-down with fast char
 .include fixture.inc
 .param vdd=1.2
 
-* en rises at 100 ns, fc rises one clock period later and lasts fc_cycles of 32 MHz,
-* as the sequencer gives them with the reference at en, and fast_level 0 holds fc low
-* both runs last 4 us, so that a node still settling after the release is seen to its end
-.param enable_time=100n fc_cycles=3 fast_level=1 clock_period=31.25n
-.param fast_start={enable_time+clock_period} fast_end={enable_time+(1+fc_cycles)*clock_period}
+* en rises at 100 ns and fc with it, and fc lasts the two synchroniser cycles, fc_cycles and the
+* chip's latency of one cycle, as the sequencer gives them with the reference at en; fast_level 0
+* holds fc low. both runs last 4 us, so that a node still settling after the release is seen to its end
+.param enable_time=100n fc_cycles=2 fast_level=1 clock_period=31.25n
+.param fast_start={enable_time} fast_end={enable_time+(3+fc_cycles)*clock_period}
 
 * bias_en and fc as the sequencer gives them, through kit buffers
 vbench bench_supply 0 {vdd}
@@ -21,21 +21,21 @@ vfast fast_source 0 pwl(0 0 {fast_start} 0 {fast_start+1n} {fast_level*vdd}
 xbuffer_enable bias_en enable_source bench_supply 0 sg13g2_buf_1
 xbuffer_fast fc fast_source bench_supply 0 sg13g2_buf_1
 
-xdut rfin src rfout iref bias_en bias_en fc ref_ok vdd 0 simmer_wake
+xdut rfin src rfout iref bias_en bias_en fc ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 ireference reference 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {iref_value})
 rport1 port1 0 50
 
 .control
-save v(bias_en) v(fc) v(ref_ok) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
+save v(bias_en) v(fc) v(ref_ok) v(ref_high) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
 tran 0.5n 4u 0 0.5n
-write model_fast.raw v(bias_en) v(fc) v(ref_ok) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
+write model_fast.raw v(bias_en) v(fc) v(ref_ok) v(ref_high) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
 
 * fast charge off
 alterparam fast_level=0
 reset
 tran 1n 4u 0 1n
-write model_slow.raw v(bias_en) v(fc) v(ref_ok) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
+write model_slow.raw v(bias_en) v(fc) v(ref_ok) v(ref_high) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
 .endc
 .end

@@ -8,7 +8,7 @@ simmer_wake envelope model block runs, band gain and match, noise, gain against 
 .param vdd=1.2
 
 * biased as in the S-parameter bench, output into the mixer load alone
-xdut rfin src rfout iref bias_en bias_en 0 ref_ok vdd 0 simmer_wake
+xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}

@@ -1,9 +1,9 @@
-* en rises 1 ns before a clock edge, so that ref_ok, which follows en by the
-* detector's delay, misses that edge: the reference's synchroniser then takes two
-* whole cycles, the worst clock phase
-.param enable_time=108.375n
+.include chip_clock.inc
+
+* en's rise, which simmer.phase places against the clock at each corner
+.param enable_time=100n
 * the default fast-charge count
-.param fc_cycles=3
+.param fc_cycles=2
 
 * logic supply, clock, reset and fast-charge count through kit buffers
 vlogic logic_source 0 {vdd}
@@ -13,11 +13,13 @@ vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd})
 * en of the held copies
 vheld held_source 0 {vdd}
-xbuffer_clock clk clock_source logic_supply 0 sg13g2_buf_1
 xbuffer_reset rst_n reset_source logic_supply 0 sg13g2_buf_1
 xbuffer_enable en enable_source logic_supply 0 sg13g2_buf_1
 xbuffer_held held_enable held_source logic_supply 0 sg13g2_buf_1
 xbuffer_low logic_low 0 logic_supply 0 sg13g2_buf_1
+
+* the chip's clock gate, opened by clock_request
+xchip clock_source clock_request logic_low clk logic_supply chip_clock
 
 * fast-charge count, a bit each
 vcount3 count3_source 0 {vdd*floor(fc_cycles/8)}

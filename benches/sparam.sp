@@ -7,7 +7,7 @@ simmer_wake S-parameters, two 50 Ohm ports
 .include fixture.inc
 .param vdd=1.2
 
-xdut rfin src rfout iref bias_en bias_en 0 ref_ok vdd 0 simmer_wake
+xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}

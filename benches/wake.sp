@@ -5,7 +5,7 @@ simmer_wake wake-up from power-down, sequencer co-simulated
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../blocks/simmer_wake.sp
 .include fixture.inc
-.include wake_seq_bank_cosim.inc
+.include wake_seq_cosim.inc
 .include wake_stimulus.inc
 .param vdd=1.2
 * the default run length; a run with fast charge off sets stop_time past ready's 256 cycles,
@@ -15,21 +15,19 @@ simmer_wake wake-up from power-down, sequencer co-simulated
 * woken copy, its reference current arriving reference_delay after en
 .param reference_delay=0
 rtone_measured tone port_measured 50
-xmeasured rfin_m src_m rfout iref_m en bias_en fc ref_ok vdd_m 0 simmer_wake
+xmeasured rfin_m src_m rfout iref_m en bias_en fc ref_ok ref_high vdd_m 0 simmer_wake
 xboard_measured port_measured rfin_m src_m rfout vdd_m board
 xreference_measured reference_m iref_sense vdd_m reference_mirror
 vreference_sense iref_sense iref_m 0
 ireference_measured reference_m 0 pwl(0 0 {enable_time+reference_delay} 0 {enable_time+reference_delay+1n} {iref_value})
 
-* its sequencer, the bank's first copy
-xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0
-+ en ref_ok logic_low logic_low logic_low logic_low logic_low logic_low
-+ bias_en fc ready idle_bias_en1 idle_fc1 idle_ready1 idle_bias_en2 idle_fc2 idle_ready2
-+ idle_bias_en3 idle_fc3 idle_ready3 logic_supply 0 wake_seq_bank_cosim
+* its sequencer
+xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_high
++ bias_en fc ready clock_request logic_supply 0 wake_seq_cosim
 
 .control
-save v(rfout) v(en) v(fc) v(ready) v(xmeasured.gate) v(xmeasured.casc) i(vreference_sense)
+save v(rfout) v(en) v(fc) v(ready) v(xmeasured.gate) v(xmeasured.casc) i(vreference_sense) v(clk) v(clock_source) v(enable_source) v(ref_ok) v(ref_high) v(clock_request)
 tran 20p $&stop_time 0 20p
-write wake.raw v(rfout) v(en) v(fc) v(ready) v(xmeasured.gate) v(xmeasured.casc) i(vreference_sense)
+write wake.raw v(rfout) v(en) v(fc) v(ready) v(xmeasured.gate) v(xmeasured.casc) i(vreference_sense) v(clk) v(clock_source) v(enable_source) v(ref_ok) v(ref_high) v(clock_request)
 .endc
 .end

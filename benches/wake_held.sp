@@ -5,7 +5,7 @@ simmer_wake reference for the wake-up, en held high from the start
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../blocks/simmer_wake.sp
 .include fixture.inc
-.include wake_seq_bank_cosim.inc
+.include wake_seq_cosim.inc
 .include wake_stimulus.inc
 .param vdd=1.2
 * the copy wakes from reset near 80 ns and drifts by 0.02 dB at most over 0.5 to
@@ -15,16 +15,14 @@ simmer_wake reference for the wake-up, en held high from the start
 
 * copy with en and the reference held high
 rtone_held tone port_held 50
-xheld rfin_h src_h rfout_held iref_h held_enable bias_en_held fc_held ref_ok_held vdd_h 0 simmer_wake
+xheld rfin_h src_h rfout_held iref_h held_enable bias_en_held fc_held ref_ok_held ref_high_held vdd_h 0 simmer_wake
 xboard_held port_held rfin_h src_h rfout_held vdd_h board
 xreference_held reference_h iref_h vdd_h reference_mirror
 ireference_held reference_h 0 {iref_value}
 
-* its sequencer, the bank's first copy
-xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0
-+ held_enable ref_ok_held logic_low logic_low logic_low logic_low logic_low logic_low
-+ bias_en_held fc_held ready_held idle_bias_en1 idle_fc1 idle_ready1 idle_bias_en2 idle_fc2 idle_ready2
-+ idle_bias_en3 idle_fc3 idle_ready3 logic_supply 0 wake_seq_bank_cosim
+* its sequencer
+xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 held_enable ref_ok_held ref_high_held
++ bias_en_held fc_held ready_held clock_request logic_supply 0 wake_seq_cosim
 
 .control
 save v(rfout_held) v(held_enable) v(fc_held) v(ready_held) v(xheld.gate) v(xheld.casc)

@@ -2,18 +2,32 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from . import MeasurementError, deck, report
-from .wake_bench import card
+from . import MeasurementError, deck, phase, raw, report
+from .wake_bench import card, override
 
-# the reference at en gives the settled values, then three late or slow references
-# each run lasts past its ready, which comes latest with the 1 us ramp
+# the reference's rise that the datasheet allows, in its two shapes
+LINEAR_LIMIT = "0.3u"
+FIRST_ORDER_LIMIT = "0.1u"
+# the shortest run that places en finds the later trip, and lasts this long past it at most
+PROBE_ENABLE = 100e-9
+PROBE_SPAN = 80e-9
+
+# the reference at en gives the settled values; the others are late, slow or low
+# each run lasts past its ready, and the low reference past the longest wait of its timeout
 CASES = {
     "settled": {},
-    "late": {"reference_delay": "0.5u", "stop_time": "1.1u", "settled_from": "1.05u"},
-    "short": {"reference_ramp": "0.3u"},
-    "long": {"reference_ramp": "1u", "stop_time": "1.3u", "settled_from": "1.25u"},
+    "late": {"reference_delay": "0.5u", "stop_time": "1.5u", "settled_from": "1.45u"},
+    "linear": {"reference_ramp": LINEAR_LIMIT, "stop_time": "1.6u", "settled_from": "1.55u"},
+    "first_order": {"reference_tau": FIRST_ORDER_LIMIT, "linear_share": "0", "stop_time": "1.6u",
+                    "settled_from": "1.55u"},
+    "long": {"reference_ramp": "1u", "stop_time": "4u", "settled_from": "3.95u"},
+    "low": {"reference_level": "0.8", "stop_time": "4.5u", "settled_from": "4.45u"},
 }
+# the low reference settles elsewhere, so it is held against its own run's end
+OWN_SETTLING = ("low",)
+NAMES = ["ready_ns", "gate_at_ready", "casc_at_ready", "gate_final", "casc_final"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -31,39 +45,74 @@ def printed(log_text, names):
 
 
 def errors(runs):
-    """Ready and the gate and casc errors at ready of each case, against the reference-at-en run's settled values."""
+    """Ready and the gate and casc errors at ready of each case, against the reference-at-en run's settled values.
+
+    A case in OWN_SETTLING is held against its own run's settled values.
+    """
     settled = runs["settled"]
     figures = {}
-    for case in ("late", "short", "long"):
-        run = runs[case]
+    for case, run in runs.items():
+        if case == "settled":
+            continue
+        final = run if case in OWN_SETTLING else settled
         figures |= {
             f"{case}_ready_ns": run["ready_ns"],
-            f"{case}_gate_mv": (run["gate_at_ready"] - settled["gate_final"]) * 1e3,
-            f"{case}_casc_mv": (run["casc_at_ready"] - settled["casc_final"]) * 1e3,
+            f"{case}_gate_mv": (run["gate_at_ready"] - final["gate_final"]) * 1e3,
+            f"{case}_casc_mv": (run["casc_at_ready"] - final["casc_final"]) * 1e3,
         }
     return figures
 
 
-def simulate(root, folder, header, netlist):
-    names = ["ready_ns", "gate_at_ready", "casc_at_ready", "gate_final", "casc_final"]
+def placed(text, folder, name, vdd, catch=True):
+    """One run of the bias deck with en placed against the clock by a short run before it.
 
-    def composed(case):
-        text = deck.compose(os.path.join(root, "benches", "bias.sp"), header, netlist, folder, root)
-        for name, value in CASES[case].items():
-            found = card(text, name)
-            if not found:
-                raise MeasurementError(f"benches/bias.sp sets no {name}")
-            text = deck.set_parameter(text, name, value, found)
-        return text
+    The later trip just catches a clock edge with catch, which qualifies the reference earliest and with the
+    shortest gap between the two trips, and so leaves the bias least settled at ready.
+    Returns the run's log text and the trip's place against its edge, s.
+    """
+    for needed in ("reference_delay", "reference_ramp", "reference_tau", "stop_time", "placing"):
+        if not card(text, needed):
+            raise MeasurementError(f"the bias deck sets no {needed}")
+    span = sum(deck.number(value) for value in (_setting(text, "reference_delay"), _setting(text, "reference_ramp")))
+    span += 4 * deck.number(_setting(text, "reference_tau"))
+    probe = override({name: text}, {"placing": "1", "enable_time": f"{PROBE_ENABLE:.6g}",
+                                    "stop_time": f"{PROBE_ENABLE + span + PROBE_SPAN:.6g}"})[name]
+    deck.run(probe, folder, f"{name}_phase", 20)
+    found = phase.trip(raw.load(os.path.join(folder, "bias.raw"), phase.VECTORS), vdd)
+    text = override({name: text}, {"enable_time": f"{phase.enable_time(found, catch):.6g}"})[name]
+    log = deck.run(text, folder, name, 20)
+    offset = phase.check(raw.load(os.path.join(folder, "bias.raw"), phase.VECTORS), vdd, found.output, catch)
+    return log.read_text(errors="replace"), offset
 
-    # d_cosim takes one image in each ngspice, so each case is a run of its own
-    logs = deck.run_together({f"bias_{case}": composed(case) for case in CASES}, folder, 20)
-    return {case: printed(logs[f"bias_{case}"].read_text(errors="replace"), names) for case in CASES}
+
+def _setting(text, name):
+    found = re.search(rf"(?im)^\s*\.(?:cs)?param\b[^\n]*\s{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasurementError(f"the bias deck sets no {name}")
+    return found[1]
+
+
+def simulate(root, folder, header, netlist, vdd, cases, workers=2):
+    """Each case in a folder of its own, since the deck's raw file has one name, two side by side."""
+    def one(case):
+        where = os.path.join(folder, case)
+        os.makedirs(where, exist_ok=True)
+        text = deck.compose(os.path.join(root, "benches", "bias.sp"), header, netlist, where, root)
+        text = override({case: text}, CASES[case])[case]
+        log, offset = placed(text, where, f"bias_{case}", vdd)
+        return printed(log, NAMES), offset
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = {case: pool.submit(one, case) for case in cases}
+        results = {case: job.result() for case, job in done.items()}
+    return {case: result[0] for case, result in results.items()}, {case: result[1] for case, result in results.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m simmer.bias_reference",
-                                     description="The bias bench with the reference late or ramped, at a signoff corner.")
+                                     description="The bias bench with en placed against the clock, at a signoff "
+                                                 "corner: alone, or with the reference late, slow or low.")
+    parser.add_argument("action", choices=["bias", "cases"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
 
@@ -71,7 +120,18 @@ def main(argv=None):
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not arguments.folder or not header or not netlist:
             raise MeasurementError("the bench needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST")
-        return errors(simulate(os.getcwd(), arguments.folder, header, netlist))
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise MeasurementError("the bench needs SIGNOFF_VDD")
+        root = os.getcwd()
+        if arguments.action == "bias":
+            text = deck.compose(os.path.join(root, "benches", "bias.sp"), header, netlist, arguments.folder, root)
+            log, offset = placed(text, arguments.folder, "bias", vdd)
+            names = ["gate_settle_ns", "casc_settle_ns", "m1_ratio", "supply_ma", "ready_ns", "gate_ready_mv",
+                     "casc_ready_mv"]
+            return printed(log, names) | {"trip_to_edge_ns": offset * 1e9}
+        runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, list(CASES))
+        return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
 
     return report("simmer.bias_reference", figures)
 

@@ -39,6 +39,17 @@ def _link(target, folder):
     return f"./{place.name}"
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(word):
+    """A SPICE number such as 0.5u or 108.375n; anything else fails."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", str(word).strip().lower())
+    if not found:
+        raise MeasurementError(f"{word!r} is not a SPICE number")
+    return float(found[1]) * SCALES.get(found[2], 1.0)
+
+
 def set_parameter(text, name, value, card=".param"):
     """The deck text with one parameter of a .param or .csparam line set anew; it must be set exactly once."""
     pattern = rf"(?im)(^\s*{re.escape(card)}\b[^\n]*?\s{re.escape(name)}\s*=\s*)[^\s]+"

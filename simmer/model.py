@@ -17,7 +17,9 @@ REFERENCE_IMPEDANCE = 50.0
 TONE_DBM = -40.0
 SLOW_MODEL_STOP = 6e-6
 # en's crossing in the wake deck, and its late-reference case
-WAKE_ENABLE_TIME = 108.875e-9
+WAKE_ENABLE_TIME = 100.5e-9
+# clock_request's path from en through the sequencer and the chip's gate to its latch
+REQUEST_DELAY = 2e-9
 LATE_REFERENCE = 0.5e-6
 
 
@@ -77,7 +79,6 @@ class Parameters:
     cascode: Node
     fast_charge_cycles: int
     fast_charge_start: float
-    hold_cycles: int
     settle_cycles: int
     fast_charge_minimum: int
     resistor_wait_cycles: int
@@ -149,27 +150,17 @@ def noise_power(samples):
 
 # wake-up
 
-def first_gated_edge(enable_time, clock_period, clock_first_edge):
-    """The first edge of the gated clock at or after en.
-
-    The gated clock is clk and en, so a clock already high when en rises gives an
-    edge at en itself. That edge may be a runt, which the model counts as an edge.
-    """
-    last = math.floor((enable_time - clock_first_edge) / clock_period)
-    last_edge = clock_first_edge + last * clock_period
-    clock_high = enable_time - last_edge < clock_period / 2 and last >= 0
-    return enable_time if clock_high else last_edge + clock_period
-
-
 def next_clock_edge(instant, clock_period, clock_first_edge):
     """The first rising clock edge after an instant."""
     return clock_first_edge + (math.floor((instant - clock_first_edge) / clock_period) + 1) * clock_period
 
 
-def bias_enable_time(enable_time, clock_period, clock_first_edge):
-    """bias_en rises on the second edge of the gated clock at or after en."""
-    first = first_gated_edge(enable_time, clock_period, clock_first_edge)
-    return next_clock_edge(first, clock_period, clock_first_edge)
+def first_gated_edge(enable_time, clock_period, clock_first_edge):
+    """The first clock edge that the chip's gate passes after en.
+
+    clock_request follows en, and the chip's latch gate passes the first rising edge after it reaches the latch.
+    """
+    return next_clock_edge(enable_time + REQUEST_DELAY, clock_period, clock_first_edge)
 
 
 class Sequence(NamedTuple):
@@ -183,17 +174,17 @@ class Sequence(NamedTuple):
 def sequence(parameters, enable_time, reference_time, fast_charge=True, fast_charge_cycles=None):
     """The sequencer's edges for en and the reference's arrival, as the RTL times them.
 
-    The reference's first stage is set on the first gated edge after ref_ok, the
-    detector's delay after the reference arrives, and the count starts on the edge
-    after both bias_en and the reference's hold. With fast charge off, or a count
-    below the minimum, ready waits the resistor's count from the start.
+    bias_en and fc follow en. en's synchroniser is through on the second gated edge, and the reference's on the
+    second edge after its later trip, the detector's delay after the reference arrives; the reference is qualified
+    once both are (a step, so no ramp wait). released is set fc_cycles edges later and ready the settle count after
+    it. With fast charge off, or a count below the minimum, fc stays low or ends as counted and ready waits the
+    resistor's count from the qualification.
     """
     period, first_edge = parameters.clock_period, parameters.clock_first_edge
     first = first_gated_edge(enable_time, period, first_edge)
-    bias = next_clock_edge(first, period, first_edge)
-    reference_ok = max(reference_time, enable_time) + parameters.detector_delay
-    reference_seen = first if reference_ok <= first else next_clock_edge(reference_ok, period, first_edge)
-    start = max(bias, reference_seen + parameters.hold_cycles * period) + period
+    tripped = max(reference_time, enable_time) + parameters.detector_delay
+    reference_seen = first if tripped <= first else next_clock_edge(tripped, period, first_edge)
+    start = max(first, reference_seen) + period
     cycles = parameters.fast_charge_cycles if fast_charge_cycles is None else fast_charge_cycles
     cycles = cycles if fast_charge else 0
     release = start + cycles * period
@@ -201,7 +192,7 @@ def sequence(parameters, enable_time, reference_time, fast_charge=True, fast_cha
         ready = start + parameters.resistor_wait_cycles * period
     else:
         ready = release + parameters.settle_cycles * period
-    return Sequence(bias, reference_seen, start, release, ready)
+    return Sequence(enable_time, reference_seen, start, release, ready)
 
 
 def gain_shift_db(parameters, gate, cascode):
@@ -220,22 +211,17 @@ def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, fre
                   reference_time=None):
     """Output envelope at the tone, one value for each whole period from time zero.
 
-    With fast charge on, each node follows its fast path from one block-run interval
-    (bias_en to fc) before fc rises, so a late reference holds the nodes at their
-    power-down levels until then. With it off, the nodes start once both bias_en
-    and the reference are there.
+    fc rises with en, so with fast charge on or off each node starts on its path once both en and the reference
+    are there, and a late reference holds the nodes at their power-down levels until it arrives. With fast charge
+    on, the fast path lasts until the release.
     """
     period = 1 / frequency
     count = int(np.floor(stop_time / period + 1e-9))
     time = (np.arange(count) + 0.5) * period
     reference_time = enable_time if reference_time is None else reference_time
     timing = sequence(parameters, enable_time, reference_time, fast_charge)
-    if fast_charge:
-        anchor = timing.start - parameters.fast_charge_start
-        fast_charge_length = parameters.fast_charge_start + parameters.fast_charge_cycles * parameters.clock_period
-    else:
-        anchor = max(timing.bias, reference_time)
-        fast_charge_length = 0.0
+    anchor = max(timing.bias, reference_time) + (parameters.fast_charge_start if fast_charge else 0.0)
+    fast_charge_length = timing.release - anchor if fast_charge else 0.0
     since_bias = time - anchor
     gate = parameters.gate.voltage(since_bias, fast_charge_length)
     cascode = parameters.cascode.voltage(since_bias, fast_charge_length)
@@ -397,7 +383,6 @@ def load_parameters(path):
         gate=_node(table, "gate"),
         fast_charge_cycles=int(_number(table, "fast_charge_cycles", "")),
         fast_charge_start=_number(timing, "fast_charge_start_s", "sequence."),
-        hold_cycles=int(_number(timing, "hold_cycles", "sequence.")),
         settle_cycles=int(_number(timing, "settle_cycles", "sequence.")),
         fast_charge_minimum=int(_number(timing, "fast_charge_minimum", "sequence.")),
         resistor_wait_cycles=int(_number(timing, "resistor_wait_cycles", "sequence.")),
@@ -412,8 +397,8 @@ def load_parameters(path):
     )
     if parameters.fast_charge_cycles < 1 or parameters.fast_charge_cycles != table["fast_charge_cycles"]:
         raise MeasurementError("the parameter file's fast_charge_cycles is not a whole count of at least 1")
-    for key in ("hold_cycles", "settle_cycles", "fast_charge_minimum", "resistor_wait_cycles"):
-        if timing[key] != getattr(parameters, key) or getattr(parameters, key) < (0 if key == "hold_cycles" else 1):
+    for key in ("settle_cycles", "fast_charge_minimum", "resistor_wait_cycles"):
+        if timing[key] != getattr(parameters, key) or getattr(parameters, key) < 1:
             raise MeasurementError(f"the parameter file's sequence.{key} is not a whole count")
     if not 0 <= parameters.fast_charge_start < parameters.clock_period * 2 or parameters.detector_delay < 0:
         raise MeasurementError("the parameter file's fc start or detector delay is out of range")

@@ -14,21 +14,19 @@ from simmer.wake import first_crossing
 
 LAW_POINTS = 18
 BAND_VECTORS = ["frequency", "gain", "reflection"]
-BIAS_VECTORS = ["time", "v(bias_en)", "v(fc)", "v(ref_ok)", "v(xdut.gate)", "v(xdut.casc)", "i(v.xboard.vsupply)"]
+BIAS_VECTORS = ["time", "v(bias_en)", "v(fc)", "v(ref_ok)", "v(ref_high)", "v(xdut.gate)", "v(xdut.casc)",
+                "i(v.xboard.vsupply)"]
 RTL = Path(__file__).resolve().parents[1] / "rtl" / "wake_seq.sv"
 SEQUENCE_PARAMETERS = {
-    "hold_cycles": "REFERENCE_HOLD_CYCLES",
     "settle_cycles": "SETTLE_CYCLES",
     "fast_charge_minimum": "FAST_CHARGE_MINIMUM",
     "resistor_wait_cycles": "RESISTOR_WAIT_CYCLES",
 }
 
-# the wake deck's stimulus, which the model's wake-up repeats
+# the wake deck's clock, which the model's wake-up repeats; en is read from the transistors' run
 CLOCK_LINE = "pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)"
 CLOCK_PERIOD = 31.25e-9
 CLOCK_FIRST_EDGE = 16.125e-9
-ENABLE_LINE = ".param enable_time=108.375n"
-ENABLE_TIME = model.WAKE_ENABLE_TIME
 
 # error floor of the settling fit, so that the tail weighs as much as the start
 FIT_FLOOR = 1e-3
@@ -184,10 +182,12 @@ def fit(folder, corner, vdd, fast_charge_cycles):
     slow = raw.load(os.path.join(folder, "model_slow.raw"), BIAS_VECTORS)
     half = vdd / 2
     fast_bias = crossing(fast["time"], fast["v(bias_en)"], half, True)
-    fast_start = crossing(fast["time"], fast["v(fc)"], half, True, fast_bias)
+    # fc rises with bias_en, through a buffer of its own, so it may cross a little before it
+    fast_start = crossing(fast["time"], fast["v(fc)"], half, True, fast_bias - 5e-9)
     release = crossing(fast["time"], fast["v(fc)"], half, False, fast_start)
-    # the reference and the detector's enable step with bias_en in the block run
-    detector_delay = crossing(fast["time"], fast["v(ref_ok)"], half, True, fast_bias) - fast_bias
+    # the reference and the detector's enable step with bias_en in the block run, and the later trip counts
+    detector_delay = max(crossing(fast["time"], fast[name], half, True, fast_bias)
+                         for name in ("v(ref_ok)", "v(ref_high)")) - fast_bias
     slow_bias = crossing(slow["time"], slow["v(bias_en)"], half, True)
     if np.any(slow["v(fc)"] > half):
         raise MeasurementError("fc rises in the run with fast charge off")
@@ -232,7 +232,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
         "gate": nodes["gate"],
         "cascode": nodes["cascode"],
         "clock": {"period_s": CLOCK_PERIOD, "first_edge_s": CLOCK_FIRST_EDGE},
-        "sequence": sequencer_counts() | {"fast_charge_start_s": fast_start - fast_bias,
+        "sequence": sequencer_counts() | {"fast_charge_start_s": max(fast_start - fast_bias, 0.0),
                                           "detector_delay_s": detector_delay},
         "supply": {
             "off_current_a": off_current,
@@ -244,11 +244,10 @@ def fit(folder, corner, vdd, fast_charge_cycles):
 
 
 def check_stimulus(root):
-    """The model repeats the wake deck's clock and en, so a change there must reach it."""
+    """The model repeats the wake deck's clock, so a change there must reach it."""
     text = Path(root, "benches", "sequencer_stimulus.inc").read_text()
-    for line in (CLOCK_LINE, ENABLE_LINE):
-        if line not in text:
-            raise MeasurementError(f"the wake deck no longer holds '{line}', which the model repeats")
+    if CLOCK_LINE not in text:
+        raise MeasurementError(f"the wake deck no longer holds '{CLOCK_LINE}', which the model repeats")
 
 
 def parameters_at_corner(folder, fast_charge_cycles):
@@ -272,16 +271,21 @@ def compare(folder, fast_charge_cycles, incident):
     """The model's wake-up against the transistors' at the same corner, and their speeds."""
     parameters = parameters_at_corner(folder, fast_charge_cycles)
 
-    started = time.process_time()
-    model_wake = model.wake_time(parameters, incident, True, enable_time=ENABLE_TIME)
-    model_seconds = time.process_time() - started
-
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     wake_bench.simulate(os.getcwd(), folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        {"fc_cycles": str(fast_charge_cycles)})
+                        parameters.vdd, {"fc_cycles": str(fast_charge_cycles)})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     transistor_seconds = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
     transistor = wake_bench.evaluate(folder, parameters.vdd, incident)
+
+    # the model at the en that the transistors' run placed
+    woken = raw.load(os.path.join(folder, "wake.raw"), ["time", "v(en)"])
+    enable_time = first_crossing(woken["time"], woken["v(en)"], parameters.vdd / 2, True, woken["time"][0])
+    if enable_time is None:
+        raise MeasurementError("en never rises in the transistors' run")
+    started = time.process_time()
+    model_wake = model.wake_time(parameters, incident, True, enable_time=enable_time)
+    model_seconds = time.process_time() - started
 
     return {
         "wake_error_us": abs(model_wake * 1e6 - transistor["wake_us"]),
@@ -299,7 +303,7 @@ def main(argv=None):
     parser.add_argument("action", choices=["envelope", "compare"],
                         help="envelope: the model's own figures; compare: against the transistors' wake-up")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--fc-cycles", type=int, default=3)
+    parser.add_argument("--fc-cycles", type=int, default=2)
     parser.add_argument("--incident-amplitude", type=float, default=model.incident_amplitude(model.TONE_DBM))
     arguments = parser.parse_args(argv)
 

@@ -5,10 +5,13 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, deck, raw, report
+from . import MeasurementError, deck, phase, raw, report
 from .wake import FREQUENCY, VectorNames, measure
 
 AGREEMENT_DB = 1.0
+# the short run that finds the detector's later trip
+PROBE_ENABLE = 100e-9
+PROBE_SPAN = 80e-9
 
 MEASURED = {
     "time": "time",
@@ -81,16 +84,37 @@ def override(texts, settings):
     return texts
 
 
-def simulate(root, folder, header, netlist, settings=None):
+def simulate(root, folder, header, netlist, vdd, settings=None, catch=False):
     """The small-signal run, then the woken copy and the held copy side by side, each a deck of its own.
 
-    d_cosim can't restart its Icarus image for a second analysis, so the .ac runs in another ngspice.
+    A short run of the woken copy first finds the later detector trip, and en is then placed so that the trip just
+    misses a clock edge at the sequencer's pins (the latest ready), or just catches one with catch (the earliest).
+    A setting of enable_time places en by hand instead.
+    d_cosim can't restart its Icarus image for a second analysis, so each run is an ngspice of its own.
+    Returns the trip's place against its clock edge in the woken run, s.
     """
     def composed(name):
         return deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
 
     deck.run(composed("wake_small_signal"), folder, "wake_small_signal", minutes=60)
-    deck.run_together(override({run: composed(run) for run in ("wake", "wake_held")}, settings or {}), folder, 60)
+    texts = override({run: composed(run) for run in ("wake", "wake_held")}, settings or {})
+
+    # en set by hand, where a sweep of phases asks for it
+    if "enable_time" in (settings or {}):
+        deck.run_together(texts, folder, 60)
+        woken = raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS)
+        return phase.trip_to_edge(woken, vdd, phase.trip(woken, vdd).output)
+
+    # placing en
+    delay = deck.number((settings or {}).get("reference_delay", "0"))
+    probe = override({"wake": texts["wake"]}, {"stop_time": f"{PROBE_ENABLE + delay + PROBE_SPAN:.6g}",
+                                               "enable_time": f"{PROBE_ENABLE:.6g}"})["wake"]
+    deck.run(probe, folder, "wake_phase", minutes=20)
+    found = phase.trip(raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS), vdd)
+    texts = override(texts, {"enable_time": f"{phase.enable_time(found, catch):.6g}"})
+
+    deck.run_together(texts, folder, 60)
+    return phase.check(raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS), vdd, found.output, catch)
 
 
 def main(argv=None):
@@ -103,6 +127,9 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="a .param or .csparam of the wake decks, such as fc_cycles=0, stop_time=9u "
                              "or held_stop_time=9u")
+    parser.add_argument("--catch", action="store_true",
+                        help="place en so that the later detector trip just catches a clock edge (the earliest ready), "
+                             "not just misses one (the latest)")
     parser.add_argument("--fast-charge-off", action="store_true",
                         help="fc must stay low after en; no bias errors at its fall are given")
     arguments = parser.parse_args(argv)
@@ -120,7 +147,10 @@ def main(argv=None):
             if any("=" not in setting for setting in arguments.set):
                 raise MeasurementError("each --set takes NAME=VALUE")
             settings = dict(setting.split("=", 1) for setting in arguments.set)
-            simulate(os.getcwd(), arguments.folder, header, netlist, settings)
+            offset = simulate(os.getcwd(), arguments.folder, header, netlist, vdd, settings, arguments.catch)
+            figures = evaluate(arguments.folder, vdd, arguments.incident_amplitude,
+                               fast_charge=not arguments.fast_charge_off)
+            return figures | {"trip_to_edge_ns": offset * 1e9}
         return evaluate(arguments.folder, vdd, arguments.incident_amplitude, fast_charge=not arguments.fast_charge_off)
 
     return report("simmer.wake_bench", figures)

@@ -37,15 +37,20 @@ def test_errors_are_held_against_the_settled_run_in_both_directions():
     runs = {
         "settled": run(0.659, 0.888, gate_final=0.66, casc_final=0.89),
         "late": run(0.654, 0.892, gate_final=0.0, casc_final=0.0, ready_ns=722.0),
-        "short": run(0.668, 0.870),
+        "linear": run(0.668, 0.870),
         "long": run(0.60, 0.80, ready_ns=816.0),
+        "low": run(0.61, 0.86, gate_final=0.62, casc_final=0.85, ready_ns=230.0),
     }
     figures = bias_reference.errors(runs)
     # each case against the settled run's final values, never its own
     assert figures["late_gate_mv"] == pytest.approx(-6.0)
     assert figures["late_casc_mv"] == pytest.approx(2.0)
-    assert figures["short_gate_mv"] == pytest.approx(8.0)
-    assert figures["short_casc_mv"] == pytest.approx(-20.0)
+    assert figures["linear_gate_mv"] == pytest.approx(8.0)
+    assert figures["linear_casc_mv"] == pytest.approx(-20.0)
+    # the low reference against its own run's end
+    assert figures["low_gate_mv"] == pytest.approx(-10.0)
+    assert figures["low_casc_mv"] == pytest.approx(10.0)
+    assert "settled_gate_mv" not in figures
     assert figures["long_gate_mv"] == pytest.approx(-60.0)
     assert figures["late_ready_ns"] == pytest.approx(722.0)
     assert figures["long_ready_ns"] == pytest.approx(816.0)
@@ -53,4 +58,5 @@ def test_errors_are_held_against_the_settled_run_in_both_directions():
 
 def test_command_without_a_signoff_header_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert bias_reference.main([str(tmp_path)]) == 1
+    assert bias_reference.main(["cases", str(tmp_path)]) == 1
+    assert bias_reference.main(["bias", str(tmp_path)]) == 1

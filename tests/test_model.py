@@ -9,8 +9,10 @@ from simmer import MeasurementError, model, model_bench
 PERIOD = 31.25e-9
 FIRST_EDGE = 16.125e-9
 ENABLE = 100.5e-9
-# with en at 100.5 ns the clock is low, so bias_en waits for the edges at 109.875 and 141.125 ns
-BIAS_TIME = 141.125e-9
+# with en at 100.5 ns clock_request reaches the chip's latch before the edge at 109.875 ns, the first gated edge,
+# and the synchronisers are through at 141.125 ns
+FIRST_GATED = 109.875e-9
+QUALIFIED = 141.125e-9
 
 
 def settling(final, start_error, time_constant, dead_time=0.0, second=None):
@@ -44,8 +46,8 @@ def table(gate_fast=20e-9, gate_slow=300e-9, slope_db_per_volt=40.0, reflection=
         "cascode": {"fast": settling(0.8, -0.8, 5e-9), "release": settling(0.8, 0.0, 30e-9),
                     "slow": settling(0.8, -0.8, 30e-9, second=30e-9)},
         "clock": {"period_s": PERIOD, "first_edge_s": FIRST_EDGE},
-        "sequence": {"hold_cycles": 1, "settle_cycles": 1, "fast_charge_minimum": 3, "resistor_wait_cycles": 256,
-                     "fast_charge_start_s": PERIOD, "detector_delay_s": 5e-9},
+        "sequence": {"settle_cycles": 1, "fast_charge_minimum": 3, "resistor_wait_cycles": 256,
+                     "fast_charge_start_s": 0.0, "detector_delay_s": 5e-9},
         "supply": {"off_current_a": 1e-6, "on_current_a": 3e-3, "fast_wake_charge_c": 1e-10,
                    "slow_wake_charge_c": -2e-9},
     }
@@ -63,26 +65,26 @@ def load(tmp_path, **changes):
 
 def test_first_order_settling_gives_its_one_decibel_time(tmp_path):
     # gain is 40 dB/V times the gate error, so the envelope enters -1 dB when the
-    # error is 25 mV: 0.6 exp(-t/tau) = 0.025
+    # error is 25 mV: 0.6 exp(-t/tau) = 0.025, counted from en since fc rises with it
     for time_constant in (10e-9, 20e-9):
         parameters = load(tmp_path, gate_fast=time_constant)
         wake = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE)
-        expected = BIAS_TIME - ENABLE + time_constant * math.log(0.6 / 0.025)
-        assert wake == pytest.approx(expected, abs=0.5e-9)
+        assert wake == pytest.approx(time_constant * math.log(0.6 / 0.025), abs=0.5e-9)
 
 
 def test_fast_charge_off_follows_the_slow_path(tmp_path):
     parameters = load(tmp_path, gate_slow=300e-9)
     wake = model.wake_time(parameters, 3.1623e-3, False, enable_time=ENABLE)
-    assert wake == pytest.approx(BIAS_TIME - ENABLE + 300e-9 * math.log(0.6 / 0.025), abs=0.5e-9)
+    assert wake == pytest.approx(300e-9 * math.log(0.6 / 0.025), abs=0.5e-9)
 
 
 def test_release_hands_the_gate_to_its_release_path(tmp_path):
-    # fc of one cycle, a period after bias_en, leaves 100 mV, which decays with 200 ns after fc falls
+    # fc of one cycle after the qualification ends at 172.375 ns, and the release leaves 100 mV, which decays with
+    # 200 ns
     release = settling(0.6, -0.1, 200e-9, second=200e-9)
     parameters = load(tmp_path, gate_fast=25e-9, cycles=1, gate_release=release)
     wake = model.wake_time(parameters, 3.1623e-3, True, enable_time=ENABLE)
-    expected = BIAS_TIME - ENABLE + 2 * PERIOD + 200e-9 * math.log(0.1 / 0.025)
+    expected = QUALIFIED + PERIOD - ENABLE + 200e-9 * math.log(0.1 / 0.025)
     assert wake == pytest.approx(expected, abs=0.5e-9)
 
 
@@ -92,45 +94,45 @@ def test_gain_falls_with_the_gate_below_its_final_value(tmp_path):
     assert model.gain_shift_db(parameters, 0.65, 0.8) == pytest.approx(2.0)
 
 
-def test_bias_enable_waits_two_gated_edges():
-    # en while the clock is low: edges at 109.875 and 141.125 ns
-    assert model.bias_enable_time(ENABLE, PERIOD, FIRST_EDGE) == pytest.approx(BIAS_TIME)
-    # en while the clock is high: the gated clock rises with en, then at the next edge
-    assert model.bias_enable_time(112e-9, PERIOD, FIRST_EDGE) == pytest.approx(141.125e-9)
-    assert model.bias_enable_time(126e-9, PERIOD, FIRST_EDGE) == pytest.approx(172.375e-9)
+def test_first_gated_edge_follows_clock_request():
+    # en while the clock is low or high: the chip's latch passes the next rising edge
+    assert model.first_gated_edge(ENABLE, PERIOD, FIRST_EDGE) == pytest.approx(FIRST_GATED)
+    assert model.first_gated_edge(112e-9, PERIOD, FIRST_EDGE) == pytest.approx(141.125e-9)
+    # clock_request 2 ns behind en misses an edge 1 ns after en
+    assert model.first_gated_edge(108.875e-9, PERIOD, FIRST_EDGE) == pytest.approx(141.125e-9)
 
 
 def test_sequence_with_the_reference_at_en(tmp_path):
-    # edges at 109.875 (both first stages), 141.125 (bias_en and the hold), 172.375 (fc)
+    # both synchronisers take the edges at 109.875 and 141.125 ns, then three fc cycles and one settle cycle
     parameters = load(tmp_path, cycles=3)
     timing = model.sequence(parameters, ENABLE, ENABLE)
-    assert timing.bias == pytest.approx(BIAS_TIME)
-    assert timing.start == pytest.approx(BIAS_TIME + PERIOD)
-    assert timing.release == pytest.approx(BIAS_TIME + 4 * PERIOD)
-    assert timing.ready == pytest.approx(BIAS_TIME + 5 * PERIOD)
+    assert timing.bias == pytest.approx(ENABLE)
+    assert timing.start == pytest.approx(QUALIFIED)
+    assert timing.release == pytest.approx(QUALIFIED + 3 * PERIOD)
+    assert timing.ready == pytest.approx(QUALIFIED + 4 * PERIOD)
 
 
 def test_sequence_waits_for_a_late_reference(tmp_path):
-    # ref_ok at 605.5 ns is first seen at 609.875 ns, held at the next edge, and fc rises at the one after
+    # the trip at 605.5 ns is first seen at 609.875 ns and through the synchroniser at the next edge
     parameters = load(tmp_path, cycles=3)
     timing = model.sequence(parameters, ENABLE, ENABLE + 0.5e-6)
-    assert timing.bias == pytest.approx(BIAS_TIME)
+    assert timing.bias == pytest.approx(ENABLE)
     assert timing.reference_seen == pytest.approx(FIRST_EDGE + 19 * PERIOD)
-    assert timing.start == pytest.approx(FIRST_EDGE + 21 * PERIOD)
-    # a reference arriving later by one period moves every edge after bias_en by one period
+    assert timing.start == pytest.approx(FIRST_EDGE + 20 * PERIOD)
+    # a reference arriving later by one period moves every edge after it by one period
     later = model.sequence(parameters, ENABLE, ENABLE + 0.5e-6 + PERIOD)
     assert later.ready - timing.ready == pytest.approx(PERIOD)
 
 
 def test_reference_within_the_detector_delay_of_an_edge_misses_it(tmp_path):
-    # en 2 ns before the edge at 109.875 ns: en's stage takes that edge, the reference's the next
+    # en 3 ns before the edge at 109.875 ns: the chip passes that edge, which the trip 5 ns after en misses
     parameters = load(tmp_path, cycles=3)
-    timing = model.sequence(parameters, 107.875e-9, 107.875e-9)
+    timing = model.sequence(parameters, 106.875e-9, 106.875e-9)
     assert timing.reference_seen == pytest.approx(109.875e-9 + PERIOD)
-    assert timing.start == pytest.approx(109.875e-9 + 3 * PERIOD)
+    assert timing.start == pytest.approx(109.875e-9 + 2 * PERIOD)
     # with en 10 ns before the edge, both take it
     early = model.sequence(parameters, 99.875e-9, 99.875e-9)
-    assert early.start == pytest.approx(109.875e-9 + 2 * PERIOD)
+    assert early.start == pytest.approx(109.875e-9 + PERIOD)
 
 
 def test_counts_below_the_minimum_wait_for_the_resistor(tmp_path):
@@ -191,11 +193,9 @@ def test_listen_charge_from_known_currents(tmp_path):
     assert result["energy_per_window_nj"] == pytest.approx(1.2 * charge * 1e9)
     slow = model.listen(parameters, 1e-3, 16e-6, 20, False)
     assert slow["waking_share"] > 5 * result["waking_share"]
-    # 64 ns of settling from one period before fc, which comes one to one and a half
-    # periods after en when en finds the clock low, and one and a half to two when en
-    # finds it high, since ref_ok then misses the runt edge at en
-    assert 0.0636 + PERIOD * 1e6 < result["wake_mean_us"] < 0.0636 + 2 * PERIOD * 1e6
-    assert result["wake_longest_us"] > 0.0636 + 1.5 * PERIOD * 1e6
+    # 63.6 ns of settling from en, since fc rises with en at any phase of the clock
+    assert result["wake_mean_us"] == pytest.approx(0.0636, abs=0.001)
+    assert result["wake_longest_us"] == pytest.approx(0.0636, abs=0.001)
 
 
 def test_listen_refuses_windows_that_overlap(tmp_path):
@@ -224,7 +224,7 @@ def test_settling_fit_recovers_two_time_constants():
     lambda content: content["supply"].update(on_current_a="3m"),
     lambda content: content["clock"].pop("period_s"),
     lambda content: content["sequence"].pop("detector_delay_s"),
-    lambda content: content["sequence"].update(hold_cycles=1.5),
+    lambda content: content["sequence"].update(settle_cycles=1.5),
     lambda content: content["sequence"].update(settle_cycles=0),
     lambda content: content.update(fast_charge_cycles=2.5),
     lambda content: content["gate"].pop("release"),
