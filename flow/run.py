@@ -30,7 +30,10 @@ make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
 # one corner loaded, the committed SDC, clocks propagated
+# fc and clock_request follow ref_ok only through the clears of released and
+# ready, and OpenSTA times no path through a clear arc unless told to.
 TIMING = """\
+set sta_preset_clear_arcs_enabled 1
 read_liberty $::env(LIBERTY)
 read_db $::env(ODB)
 read_sdc $::env(SDC)
@@ -43,6 +46,15 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -f
 report_clock_latency
 puts "worst setup [worst_slack -max]"
 puts "worst hold [worst_slack -min]"
+foreach delay {max min} {
+  report_checks -path_delay $delay -to [get_pins clock_gate/GATE] -format full_clock_expanded -digits 3
+  set ends [find_timing_paths -path_delay $delay -to [get_pins clock_gate/GATE]]
+  if {[llength $ends] == 0} {
+    puts "clock gate $delay untimed"
+  } else {
+    puts "clock gate $delay [get_property [lindex $ends 0] slack]"
+  }
+}
 """
 
 # cell area without fill, die and core
@@ -123,7 +135,12 @@ def corner_slack(folder, results, corner, liberty):
     hold = read_number(text, r"^worst hold (\S+)$", log)
     if max(abs(setup), abs(hold)) > 1e6:
         raise FlowError(f"no timed path at {corner}, see {log}")
-    return setup, hold
+
+    # the latch of sg13g2_lgcp_1 must keep its gating check against ready
+    if re.search(r"^clock gate \w+ untimed$", text, re.M):
+        raise FlowError(f"the clock gate's enable is untimed at {corner}, see {log}")
+    gate = tuple(read_number(text, rf"^clock gate {delay} (\S+)$", log) for delay in ("max", "min"))
+    return setup, hold, gate
 
 
 def kit_drc(folder, gds):
@@ -207,10 +224,12 @@ def main():
         "router_violations": router,
         "antenna_violations": antenna,
         "drc_violations": drc,
-        "setup_slack_ns": min(setup for setup, _ in slack.values()),
-        "hold_slack_ns": min(hold for _, hold in slack.values()),
+        "setup_slack_ns": min(setup for setup, _, _ in slack.values()),
+        "hold_slack_ns": min(hold for _, hold, _ in slack.values()),
+        "clock_gate_setup_slack_ns": min(gate[0] for _, _, gate in slack.values()),
+        "clock_gate_hold_slack_ns": min(gate[1] for _, _, gate in slack.values()),
     }
-    for corner, (setup, hold) in slack.items():
+    for corner, (setup, hold, _) in slack.items():
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
     figures |= {"cells": area["cells"], "cell_area_um2": area["cell_area"],

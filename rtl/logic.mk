@@ -3,14 +3,14 @@ LOGIC_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_PYTHON ?= python3
 
 .PHONY: logic
-logic: $(LOGIC_BUILD)/wake_seq_bank.vvp $(LOGIC_BUILD)/wake_seq_gates.sp
+logic: $(LOGIC_BUILD)/wake_seq.vvp $(LOGIC_BUILD)/wake_seq_gates.sp
 
-# icarus image for d_cosim, four sequencers
+# icarus image for d_cosim
 # the kit's cell models draw one "sorry" per edge path with ifnone, which
 # Icarus ignores, so those lines are dropped from the log shown.
-$(LOGIC_BUILD)/wake_seq_bank.vvp: rtl/wake_seq_bank_cosim.sv rtl/wake_seq.sv
+$(LOGIC_BUILD)/wake_seq.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s wake_seq_bank_cosim -o $@ rtl/wake_seq_bank_cosim.sv rtl/wake_seq.sv \
+	iverilog -g2012 -Wall -s wake_seq_cosim -o $@ rtl/wake_seq_cosim.sv rtl/wake_seq.sv \
 		-l $(LOGIC_STDCELL)/verilog/sg13g2_udp.v -l $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v \
 		2> $@.log || { cat $@.log; rm -f $@; exit 1; }
 	grep -v 'sorry: ifnone' $@.log || true
@@ -30,7 +30,7 @@ $(LOGIC_BUILD)/wake_seq_gates.sp: rtl/gates_to_spice.py $(LOGIC_FLOW)/wake_seq_f
 	mkdir -p $(@D)
 	$(LOGIC_PYTHON) rtl/gates_to_spice.py $(LOGIC_FLOW)/wake_seq_final.v \
 		$(LOGIC_STDCELL)/spice/sg13g2_stdcell.spice $@ --subckt wake_seq_gates \
-		--ports "clk en rst_n ref_ok fc_cycles bias_en fc ready"
+		--ports "clk en rst_n ref_ok ref_high fc_cycles bias_en fc ready clock_request"
 
 # sequencer bench and reset test, on the RTL and the routed netlist
 .PHONY: logic-bench

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "wake_seq.sv"
-MINUTES = 2
+MINUTES = 5
 
 BENCHES = {
     "bench": ("wake_seq_bench", "failures", "FAIL "),

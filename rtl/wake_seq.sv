@@ -1,40 +1,54 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int unsigned REFERENCE_HOLD_CYCLES = 1,
-    parameter int unsigned FAST_CHARGE_MINIMUM = 3,
+    parameter int unsigned FAST_CHARGE_MINIMUM = 2,
     parameter int unsigned SETTLE_CYCLES = 1,
-    parameter int unsigned RESISTOR_WAIT_CYCLES = 256
+    parameter int unsigned RESISTOR_WAIT_CYCLES = 256,
+    parameter int unsigned RAMP_MULTIPLE = 6,
+    parameter int unsigned RAMP_TIMEOUT_CYCLES = 16
 ) (
     input  logic       clk,
     input  logic       en,
     input  logic       rst_n,
     input  logic       ref_ok,
+    input  logic       ref_high,
     input  logic [3:0] fc_cycles,
     output logic       bias_en,
     output logic       fc,
-    output logic       ready
+    output logic       ready,
+    output logic       clock_request
 );
 
-    localparam int HOLD_WIDTH = REFERENCE_HOLD_CYCLES > 0 ? $clog2(REFERENCE_HOLD_CYCLES + 1) : 1;
-    localparam int SETTLE_WIDTH = $clog2(RESISTOR_WAIT_CYCLES > SETTLE_CYCLES ? RESISTOR_WAIT_CYCLES : SETTLE_CYCLES);
+    localparam int unsigned LONGEST_WAIT = RAMP_MULTIPLE * RAMP_TIMEOUT_CYCLES;
+    localparam int unsigned LONGEST_COUNT = RESISTOR_WAIT_CYCLES > 15 + SETTLE_CYCLES ?
+                                            RESISTOR_WAIT_CYCLES : 15 + SETTLE_CYCLES;
+    localparam int GAP_WIDTH = $clog2(RAMP_TIMEOUT_CYCLES + 1);
+    localparam int WAIT_WIDTH = $clog2(LONGEST_WAIT + 1);
+    localparam int COUNT_WIDTH = $clog2(LONGEST_COUNT);
 
     logic enabled_clock;
     logic gated_clock;
     logic clear_n;
     logic reference_clear_n;
     logic enable_first_stage;
+    logic enable_synchronised;
     logic reference_first_stage;
-    logic reference_held;
-    logic [HOLD_WIDTH-1:0] reference_count;
-    logic started;
-    logic start;
-    logic fast_charge_step;
+    logic reference_synchronised;
+    logic high_first_stage;
+    logic high_synchronised;
+    logic reference_seen;
+    logic timed_out;
+    logic counting_down;
+    logic step;
+    logic qualified;
+    logic [GAP_WIDTH-1:0] gap;
+    logic [WAIT_WIDTH-1:0] wait_count;
     logic long_wait;
-    logic settling;
-    logic [3:0] fast_charge_count;
-    logic [SETTLE_WIDTH-1:0] settle_count;
-    logic [SETTLE_WIDTH-1:0] settle_last;
+    logic released;
+    logic at_last;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [COUNT_WIDTH:0] count_next;
+    logic [COUNT_WIDTH-1:0] ready_last;
 
     // clock gates
     // the latch holds ~ready while the clock is high, so ready rising or being
@@ -56,6 +70,15 @@ module wake_seq #(
     assign clear_n = en & rst_n;
     assign reference_clear_n = clear_n & ref_ok;
 
+    // outputs without the clock
+    // each is an and of inputs that change one at a time: a clear that
+    // follows en, rst_n or ref_ok reaches released and ready after the input
+    // itself, so fc and clock_request are glitch-free. the chip's clock may be
+    // stopped while clock_request is low, so nothing here waits for an edge.
+    assign bias_en = clear_n;
+    assign fc = clear_n & (fc_cycles != '0) & ~released;
+    assign clock_request = clear_n & ~ready;
+
     // enable synchroniser
     // en rising while clk is high passes a runt edge to every flip-flop at the
     // instant its clear releases. only the first stages have an input unlike
@@ -63,67 +86,75 @@ module wake_seq #(
     always_ff @(posedge gated_clock or negedge clear_n) begin
         if (!clear_n) begin
             enable_first_stage <= 1'b0;
-            bias_en <= 1'b0;
+            enable_synchronised <= 1'b0;
         end else begin
             enable_first_stage <= 1'b1;
-            bias_en <= enable_first_stage;
+            enable_synchronised <= enable_first_stage;
         end
     end
 
-    // reference synchroniser
-    // ref_ok falling clears the reference stages, fast charge and ready at
-    // once, without the clock, and bias_en stays up. the release is retimed
-    // by the first stage, and the hold count is the second stage.
+    // reference synchronisers
+    // ref_ok low clears both. the second comparator's first stage keeps what
+    // it has seen, so a chattering ref_high cannot restart the gap count.
     always_ff @(posedge gated_clock or negedge reference_clear_n) begin
-        if (!reference_clear_n)
+        if (!reference_clear_n) begin
             reference_first_stage <= 1'b0;
-        else
-            reference_first_stage <= 1'b1;
-    end
-
-    always_ff @(posedge gated_clock or negedge reference_clear_n) begin
-        if (!reference_clear_n)
-            reference_count <= '0;
-        else if (reference_first_stage && !reference_held)
-            reference_count <= reference_count + 1'b1;
-    end
-
-    assign reference_held = reference_first_stage && reference_count == HOLD_WIDTH'(REFERENCE_HOLD_CYCLES);
-
-    // fast charge
-    // the flip-flops below hold their cleared state until start, so their
-    // asynchronous release needs no synchroniser. fc_cycles has none either
-    // and must only change while en is low.
-    assign start = bias_en & reference_held & ~started;
-    assign fast_charge_step = start | fc;
-
-    always_ff @(posedge gated_clock or negedge reference_clear_n) begin
-        if (!reference_clear_n) begin
-            started <= 1'b0;
-            fc <= 1'b0;
-            fast_charge_count <= '0;
+            reference_synchronised <= 1'b0;
+            high_first_stage <= 1'b0;
+            high_synchronised <= 1'b0;
         end else begin
-            started <= started | start;
-            fc <= fast_charge_step & (fast_charge_count != fc_cycles);
-            fast_charge_count <= fast_charge_count + 4'(fast_charge_step);
+            reference_first_stage <= 1'b1;
+            reference_synchronised <= reference_first_stage;
+            high_first_stage <= high_first_stage | ref_high;
+            high_synchronised <= high_first_stage;
         end
     end
 
-    // settle wait
-    // a fast charge shorter than FAST_CHARGE_MINIMUM leaves the gate to settle
-    // through the bias resistor, so ready then waits as if fc were off.
-    assign long_wait = (fc_cycles == '0) || (fc_cycles < FAST_CHARGE_MINIMUM);
-    assign settling = started & ~ready & (long_wait | ~fc);
-    assign settle_last = long_wait ? SETTLE_WIDTH'(RESISTOR_WAIT_CYCLES - 1)
-                                   : SETTLE_WIDTH'(SETTLE_CYCLES - 1);
+    // reference qualification
+    // a gap of at most one cycle is a step and qualifies at once, on the edge
+    // that sets the later synchroniser. a longer gap is a ramp, whose wait of
+    // RAMP_MULTIPLE cycles per gap cycle is built up during the gap and then
+    // counted down. the flip-flops below hold their cleared state until both
+    // synchronisers are set, so their asynchronous release needs none.
+    assign reference_seen = enable_synchronised & reference_synchronised;
+    assign timed_out = gap == GAP_WIDTH'(RAMP_TIMEOUT_CYCLES);
+    assign counting_down = high_synchronised | timed_out;
+    assign step = gap < GAP_WIDTH'(2);
+    assign qualified = reference_seen & counting_down & (step | wait_count == '0);
 
     always_ff @(posedge gated_clock or negedge reference_clear_n) begin
         if (!reference_clear_n) begin
-            settle_count <= '0;
+            gap <= '0;
+            wait_count <= '0;
+        end else if (reference_seen && !counting_down) begin
+            gap <= gap + 1'b1;
+            wait_count <= wait_count + WAIT_WIDTH'(RAMP_MULTIPLE);
+        end else if (reference_seen && !qualified) begin
+            wait_count <= wait_count - 1'b1;
+        end
+    end
+
+    // fast charge and settle count
+    // count holds the edges since qualification. with fc_cycles = 2 and a step
+    // qualified on E2, released is set on E4 and ready on E5. a count below
+    // FAST_CHARGE_MINIMUM leaves the gate to settle through the bias resistor,
+    // so ready then waits as if fc were off. fc_cycles has no synchroniser and
+    // must only change while en is low.
+    assign long_wait = fc_cycles == '0 || fc_cycles < FAST_CHARGE_MINIMUM;
+    assign ready_last = long_wait ? COUNT_WIDTH'(RESISTOR_WAIT_CYCLES - 1)
+                                  : COUNT_WIDTH'(fc_cycles) + COUNT_WIDTH'(SETTLE_CYCLES - 1);
+    assign at_last = count == ready_last;
+    assign count_next = {1'b0, count} + 1'b1;
+
+    always_ff @(posedge gated_clock or negedge reference_clear_n) begin
+        if (!reference_clear_n) begin
+            count <= '0;
+            released <= 1'b0;
             ready <= 1'b0;
-        end else begin
-            ready <= ready | (settling & (settle_count == settle_last));
-            settle_count <= settle_count + SETTLE_WIDTH'(settling);
+        end else if (qualified) begin
+            count <= count + COUNT_WIDTH'(!at_last);
+            released <= released | (count_next == (COUNT_WIDTH + 1)'(fc_cycles));
+            ready <= ready | at_last;
         end
     end
 

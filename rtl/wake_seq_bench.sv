@@ -7,21 +7,26 @@ module wake_seq_bench;
 
     // sequence in clock edges, as the architecture gives it
     localparam int SYNCHRONISER_EDGES = 2;
-    localparam int REFERENCE_HOLD_CYCLES = 1;
-    localparam int FAST_CHARGE_MINIMUM = 3;
+    localparam int FAST_CHARGE_MINIMUM = 2;
     localparam int SETTLE_CYCLES = 1;
     localparam int RESISTOR_WAIT_CYCLES = 256;
-    localparam int START_EDGE = SYNCHRONISER_EDGES + 1 > REFERENCE_HOLD_CYCLES + 2 ?
-                                SYNCHRONISER_EDGES + 1 : REFERENCE_HOLD_CYCLES + 2;
+    localparam int RAMP_MULTIPLE = 6;
+    localparam int RAMP_TIMEOUT_CYCLES = 16;
+    localparam int NEVER = 1 << 24;
+    localparam int LONGEST_WAKE = SYNCHRONISER_EDGES + RAMP_TIMEOUT_CYCLES * (RAMP_MULTIPLE + 1) +
+                                  RESISTOR_WAIT_CYCLES + 8;
 
-    logic clk = 1'b0;
+    logic source = 1'b0;
+    wire clk;
     logic en;
     logic rst_n;
     logic ref_ok;
+    logic ref_high;
     logic [3:0] fc_cycles;
     wire bias_en;
     wire fc;
     wire ready;
+    wire clock_request;
 
     // the RTL and both netlists name the kit's clock gate alike
     wire gated_clock = dut.clock_gate.GCLK;
@@ -31,22 +36,34 @@ module wake_seq_bench;
         .en(en),
         .rst_n(rst_n),
         .ref_ok(ref_ok),
+        .ref_high(ref_high),
         .fc_cycles(fc_cycles),
         .bias_en(bias_en),
         .fc(fc),
-        .ready(ready)
+        .ready(ready),
+        .clock_request(clock_request)
     );
 
     // clock
-    // the clock only ever toggles on its 15.625 ns grid, so stopping it holds
-    // its level and restarting it keeps the phase.
+    // the source only ever toggles on its 15.625 ns grid, so stopping it holds
+    // its level and restarting it keeps the phase. with chip_gate set, clk
+    // passes the chip's latch gate, open from the first low phase after
+    // clock_request rises until the first low phase after it falls.
     bit clock_running = 1'b1;
+    bit chip_gate = 1'b0;
+    logic chip_open = 1'b0;
 
     always begin
         #(PERIOD / 2);
         if (clock_running)
-            clk = ~clk;
+            source = ~source;
     end
+
+    always @(source or clock_request)
+        if (source === 1'b0)
+            chip_open = clock_request === 1'b1;
+
+    assign clk = source & (chip_open | ~chip_gate);
 
     // bookkeeping
     string case_name = "power-up";
@@ -56,7 +73,6 @@ module wake_seq_bench;
     int case_edges_after_ready = 0;
     int edges_after_ready = 0;
     bit checking = 1'b0;
-    int fast_charge_lengths[8] = '{0, 1, 2, 3, 4, 7, 8, 15};
 
     task automatic fail(input string what);
         checks++;
@@ -96,17 +112,20 @@ module wake_seq_bench;
 
     // reference model
     // the sequence is a function of the rising clk edges counted since en and
-    // rst_n were last both found high, and of those since ref_ok was also
-    // found high. en rising with clk high passes a runt edge that either first
-    // stage may or may not take, so all four choices stay open until the
-    // outputs tell them apart, and every later check holds to the survivor.
+    // rst_n were last both found high, of the edge count at which ref_ok was
+    // last found high, and of the first edge after it at which ref_high was
+    // high. en rising with clk high passes a runt edge that each first stage
+    // whose input is high may or may not take, so every such choice stays
+    // open until the outputs tell them apart, and every later check holds to
+    // the survivors. a choice's bit 0 is the enable stage's runt, bit 1 the
+    // reference stage's and bit 2 the second comparator's.
     bit awake = 1'b0;
     bit reference_present = 1'b0;
-    int enable_edges = 0;
-    int reference_edges = 0;
-    int reference_offset = 0;
+    int edges = 0;
+    int reference_start = 0;
+    int high_capture = -1;
     int length = 0;
-    logic [3:0] choices = 4'b0001;
+    logic [7:0] choices = 8'b1;
 
     function automatic int ready_wait(input int cycles);
         if (cycles >= FAST_CHARGE_MINIMUM)
@@ -118,47 +137,67 @@ module wake_seq_bench;
         return a > b ? a : b;
     endfunction
 
-    function automatic logic [2:0] predict(input int enable_runt, input int reference_runt);
-        int start_edge;
-        int since_start;
-        logic expected_bias;
-        logic expected_fast;
-        logic expected_ready;
-        expected_bias = awake && enable_edges + enable_runt >= SYNCHRONISER_EDGES;
-        expected_fast = 1'b0;
-        expected_ready = 1'b0;
-        if (awake && reference_present) begin
-            start_edge = larger(SYNCHRONISER_EDGES + 1 - reference_offset - enable_runt,
-                                REFERENCE_HOLD_CYCLES + 2 - reference_runt);
-            if (reference_edges >= start_edge) begin
-                since_start = reference_edges - start_edge;
-                expected_fast = since_start < length;
-                expected_ready = since_start >= ready_wait(length);
-            end
+    function automatic int qualification_edge(input int choice);
+        int enable_synchronised;
+        int reference_synchronised;
+        int high_synchronised;
+        int both;
+        int gap;
+        int start;
+        enable_synchronised = SYNCHRONISER_EDGES - (choice & 1);
+        reference_synchronised = reference_start + SYNCHRONISER_EDGES - ((choice >> 1) & 1);
+        both = larger(enable_synchronised, reference_synchronised);
+        if ((choice >> 2) & 1)
+            high_synchronised = SYNCHRONISER_EDGES - 1;
+        else if (high_capture >= 0)
+            high_synchronised = high_capture + SYNCHRONISER_EDGES - 1;
+        else
+            high_synchronised = NEVER;
+        if (high_synchronised - both < RAMP_TIMEOUT_CYCLES) begin
+            gap = larger(high_synchronised - both, 0);
+            start = larger(high_synchronised, both);
+        end else begin
+            gap = RAMP_TIMEOUT_CYCLES;
+            start = both + RAMP_TIMEOUT_CYCLES;
         end
-        return {expected_bias, expected_fast, expected_ready};
+        return gap <= 1 ? start : start + RAMP_MULTIPLE * gap;
     endfunction
 
-    function automatic logic [2:0] expected_outputs();
-        for (int choice = 0; choice < 4; choice++)
+    // {bias_en, fc, ready, clock_request}
+    function automatic logic [3:0] predict(input int choice);
+        int qualified;
+        bit released;
+        bit expected_ready;
+        if (!awake)
+            return 4'b0000;
+        if (!reference_present)
+            return {1'b1, length != 0, 1'b0, 1'b1};
+        qualified = qualification_edge(choice);
+        released = length != 0 && edges >= qualified + length;
+        expected_ready = edges >= qualified + ready_wait(length);
+        return {1'b1, length != 0 && !released, expected_ready, !expected_ready};
+    endfunction
+
+    function automatic logic [3:0] expected_outputs();
+        for (int choice = 0; choice < 8; choice++)
             if (choices[choice])
-                return predict(choice >> 1, choice & 1);
-        return 3'bxxx;
+                return predict(choice);
+        return 4'bxxxx;
     endfunction
 
     task automatic model_release(input bit runt);
         awake = 1'b1;
-        enable_edges = 0;
+        edges = 0;
         length = fc_cycles;
         reference_present = ref_ok === 1'b1;
-        reference_edges = 0;
-        reference_offset = 0;
-        if (!runt)
-            choices = 4'b0001;
-        else if (reference_present)
-            choices = 4'b1111;
-        else
-            choices = 4'b0101;
+        reference_start = 0;
+        high_capture = -1;
+        choices = '0;
+        for (int choice = 0; choice < 8; choice++)
+            if ((runt || choice == 0) &&
+                    (!(choice & 2) || reference_present) &&
+                    (!(choice & 4) || (reference_present && ref_high === 1'b1)))
+                choices[choice] = 1'b1;
     endtask
 
     always @(posedge en)
@@ -177,44 +216,61 @@ module wake_seq_bench;
     // ref_ok rising with en already high passes no gated edge
     always @(posedge ref_ok)
         if (awake) begin
+            logic [7:0] merged;
             reference_present = 1'b1;
-            reference_edges = 0;
-            reference_offset = enable_edges;
-            choices = {1'b0, choices[3] | choices[2], 1'b0, choices[1] | choices[0]};
+            reference_start = edges;
+            high_capture = -1;
+            merged = '0;
+            for (int choice = 0; choice < 8; choice++)
+                if (choices[choice])
+                    merged[choice & 1] = 1'b1;
+            choices = merged;
         end
 
-    always @(negedge ref_ok)
+    always @(negedge ref_ok) begin
         reference_present = 1'b0;
+        high_capture = -1;
+    end
 
     always @(posedge clk)
         if (awake) begin
-            enable_edges++;
-            if (reference_present)
-                reference_edges++;
+            edges++;
+            if (reference_present && high_capture < 0 && ref_high === 1'b1)
+                high_capture = edges;
         end
 
     // checks on every clock cycle
-    always @(negedge clk)
+    always @(negedge source)
         if (checking) begin
-            logic [2:0] expected;
-            logic [3:0] matching;
+            logic [3:0] expected;
+            logic [7:0] matching;
             matching = '0;
-            for (int choice = 0; choice < 4; choice++)
-                if (choices[choice] && predict(choice >> 1, choice & 1) === {bias_en, fc, ready})
+            for (int choice = 0; choice < 8; choice++)
+                if (choices[choice] && predict(choice) === {bias_en, fc, ready, clock_request})
                     matching[choice] = 1'b1;
             if (matching != '0)
                 choices = matching;
             expected = expected_outputs();
-            check("bias_en", bias_en, expected[2]);
-            check("fc", fc, expected[1]);
-            check("ready", ready, expected[0]);
+            check("bias_en", bias_en, expected[3]);
+            check("fc", fc, expected[2]);
+            check("ready", ready, expected[1]);
+            check("clock_request", clock_request, expected[0]);
             if (en !== 1'b1)
                 check("gated clock in power-down", gated_clock, 1'b0);
         end
 
-    // asynchronous clears
-    // every fall of en, rst_n or ref_ok is followed by a look 0.1 ns later,
-    // well before the next clock edge, so no edge can have done the clearing.
+    // changes without the clock
+    // every change of en, rst_n or ref_ok is followed by a look 0.1 ns later,
+    // well before the next clock edge, so no edge can have made the change.
+    task automatic check_now(input string when);
+        logic [3:0] expected;
+        expected = expected_outputs();
+        check({"bias_en ", when}, bias_en, expected[3]);
+        check({"fc ", when}, fc, expected[2]);
+        check({"ready ", when}, ready, expected[1]);
+        check({"clock_request ", when}, clock_request, expected[0]);
+    endtask
+
     always @(negedge en or negedge rst_n)
         if (checking) begin
             #0.1;
@@ -222,19 +278,26 @@ module wake_seq_bench;
                 check("bias_en at the clear", bias_en, 1'b0);
                 check("fc at the clear", fc, 1'b0);
                 check("ready at the clear", ready, 1'b0);
+                check("clock_request at the clear", clock_request, 1'b0);
+            end
+        end
+
+    always @(posedge en or posedge rst_n)
+        if (checking) begin
+            #0.1;
+            if (en === 1'b1 && rst_n === 1'b1) begin
+                check("bias_en at the release", bias_en, 1'b1);
+                check("fc at the release", fc, fc_cycles != 0);
+                check("ready at the release", ready, 1'b0);
+                check("clock_request at the release", clock_request, 1'b1);
             end
         end
 
     always @(negedge ref_ok)
         if (checking) begin
-            logic [2:0] expected;
             #0.1;
-            if (ref_ok !== 1'b1) begin
-                expected = expected_outputs();
-                check("bias_en at the reference's loss", bias_en, expected[2]);
-                check("fc at the reference's loss", fc, 1'b0);
-                check("ready at the reference's loss", ready, 1'b0);
-            end
+            if (ref_ok !== 1'b1)
+                check_now("at the reference's loss");
         end
 
     // gated clock in power-down
@@ -246,7 +309,7 @@ module wake_seq_bench;
     // ready is sampled mid-cycle, and its asynchronous clear reopens the gate.
     bit ready_before_edge = 1'b0;
 
-    always @(negedge clk)
+    always @(negedge source)
         ready_before_edge = ready === 1'b1;
 
     always @(negedge ready)
@@ -262,40 +325,46 @@ module wake_seq_bench;
     // nothing moves while frozen
     bit frozen = 1'b0;
 
-    always @(bias_en or fc or ready or gated_clock)
+    always @(bias_en or fc or ready or clock_request or gated_clock)
         if (checking && frozen)
-            fail($sformatf("an output or the gated clock changed with the clock stopped (bias_en %b fc %b ready %b gated clock %b)",
-                           bias_en, fc, ready, gated_clock));
+            fail($sformatf("an output or the gated clock changed with the clock stopped (bias_en %b fc %b ready %b clock_request %b gated clock %b)",
+                           bias_en, fc, ready, clock_request, gated_clock));
 
     // stimulus timing
-    // inputs change 5 ns after a clock edge, never on one.
+    // inputs change 5 ns after an edge of the source, never on one.
     task automatic after_rise();
-        @(posedge clk);
+        @(posedge source);
         #5;
     endtask
 
     task automatic after_fall();
-        @(negedge clk);
+        @(negedge source);
         #5;
     endtask
 
     task automatic cycles(input int count);
-        repeat (count) @(posedge clk);
+        repeat (count) @(posedge source);
         #5;
     endtask
 
-    task automatic wake_with(input int cycles_of_fast_charge, input bit with_clock_high, input bit reference);
-        fc_cycles = 4'(cycles_of_fast_charge);
+    task automatic align(input bit with_clock_high);
         if (with_clock_high)
             after_rise();
         else
             after_fall();
+    endtask
+
+    task automatic wake_with(input int cycles_of_fast_charge, input bit with_clock_high, input bit reference,
+                             input bit high);
+        fc_cycles = 4'(cycles_of_fast_charge);
+        align(with_clock_high);
         ref_ok = reference;
+        ref_high = high;
         en = 1'b1;
     endtask
 
     task automatic wake(input int cycles_of_fast_charge, input bit with_clock_high);
-        wake_with(cycles_of_fast_charge, with_clock_high, 1'b1);
+        wake_with(cycles_of_fast_charge, with_clock_high, 1'b1, 1'b1);
     endtask
 
     task automatic sleep_with_clock_high();
@@ -303,80 +372,104 @@ module wake_seq_bench;
         en = 1'b0;
     endtask
 
-    task automatic run_to_ready(input int cycles_of_fast_charge);
-        cycles(START_EDGE + ready_wait(cycles_of_fast_charge) + 8);
-        check("ready at the end of the wake", ready, 1'b1);
+    task automatic sleep();
+        after_fall();
+        en = 1'b0;
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
+        cycles(3);
     endtask
 
-    task automatic finish_wake(input int cycles_of_fast_charge);
-        run_to_ready(cycles_of_fast_charge);
+    // the loop only bounds the run, and the model checks every cycle of it
+    task automatic run_to_ready();
+        for (int cycle = 0; cycle < LONGEST_WAKE && ready !== 1'b1; cycle++)
+            cycles(1);
+        cycles(3);
+        check("ready at the end of the wake", ready, 1'b1);
+        check("clock_request at the end of the wake", clock_request, 1'b0);
+    endtask
+
+    task automatic finish_wake();
+        run_to_ready();
         sleep_with_clock_high();
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
         cycles(2);
     endtask
 
     task automatic enable_pulse_in_power_down(input bit with_clock_high);
         fc_cycles = 4'd8;
-        if (with_clock_high)
-            after_rise();
-        else
-            after_fall();
+        align(with_clock_high);
         en = 1'b1;
         #5;
         en = 1'b0;
         cycles(6);
         wake(8, 1'b0);
-        finish_wake(8);
+        finish_wake();
     endtask
 
-    // slow reference ramp
-    // ref_ok toggles off the clock's edges, with high spans that hold none, one
-    // and two edges, before it stays high.
-    task automatic chatter();
+    // reference ramps
+    // ref_ok rises with en and ref_high some cycles later, each off the edges.
+    task automatic ramp(input int cycles_of_fast_charge, input int gap_cycles, input bit with_clock_high);
+        wake_with(cycles_of_fast_charge, 1'b0, 1'b1, gap_cycles == 0);
+        if (gap_cycles > 0) begin
+            repeat (gap_cycles - 1) @(posedge source);
+            align(with_clock_high);
+            ref_high = 1'b1;
+        end
+    endtask
+
+    // a comparator toggling off the clock's edges, with high spans that hold
+    // none, one and two edges, before it stays high
+    task automatic chatter(input bit second);
         realtime spans[8] = '{7, 11, 23, 4, 41, 13, 66, 6};
         after_rise();
         foreach (spans[i]) begin
-            ref_ok = ~ref_ok;
+            if (second)
+                ref_high = ~ref_high;
+            else
+                ref_ok = ~ref_ok;
             #(spans[i]);
         end
-        ref_ok = 1'b1;
+        if (second)
+            ref_high = 1'b1;
+        else
+            ref_ok = 1'b1;
     endtask
 
-    // reference loss and return
+    // reference loss and return, both comparators with it
     task automatic drop_reference(input int cycles_in, input bit with_clock_high, input int cycles_out);
         cycles(cycles_in);
-        if (with_clock_high)
-            after_rise();
-        else
-            after_fall();
+        align(with_clock_high);
         ref_ok = 1'b0;
+        ref_high = 1'b0;
         cycles(cycles_out);
         ref_ok = 1'b1;
+        ref_high = 1'b1;
     endtask
 
     // the hold starts 1 ns late, so that whatever the last input change set
     // off has settled. the gate passes the clock only while ready has been
     // low since the clock was last low.
     task automatic hold_frozen(input realtime duration, input logic clock_level);
-        logic [2:0] expected;
+        logic [3:0] expected;
         #1;
         frozen = 1'b1;
         repeat (10) begin
             #(duration / 10);
             expected = expected_outputs();
             check("clk while stopped", clk, clock_level);
-            check("gated clock while stopped", gated_clock, clock_level & en & ~expected[0]);
-            check("bias_en while stopped", bias_en, expected[2]);
-            check("fc while stopped", fc, expected[1]);
-            check("ready while stopped", ready, expected[0]);
+            check("gated clock while stopped", gated_clock, clock_level & en & ~expected[1]);
+            check("bias_en while stopped", bias_en, expected[3]);
+            check("fc while stopped", fc, expected[2]);
+            check("ready while stopped", ready, expected[1]);
+            check("clock_request while stopped", clock_request, expected[0]);
         end
         frozen = 1'b0;
     endtask
 
     task automatic stop_clock(input logic level);
-        if (level)
-            after_rise();
-        else
-            after_fall();
+        align(level);
         clock_running = 1'b0;
     endtask
 
@@ -384,6 +477,17 @@ module wake_seq_bench;
         clock_running = 1'b1;
         #20;
     endtask
+
+    // clk edges at the pin once clock_request has fallen
+    int pin_edges_after_request = 0;
+    bit request_low_seen = 1'b0;
+
+    always @(negedge source)
+        request_low_seen = clock_request === 1'b0 && en === 1'b1;
+
+    always @(posedge clk)
+        if (checking && chip_gate && request_low_seen)
+            pin_edges_after_request++;
 
     initial begin
         #(LIMIT);
@@ -400,133 +504,277 @@ module wake_seq_bench;
         rst_n = 1'b0;
         en = 1'b0;
         ref_ok = 1'b0;
+        ref_high = 1'b0;
         fc_cycles = 4'd0;
         cycles(2);
         rst_n = 1'b1;
         cycles(2);
 
-        // every fast-charge length, reference at en
-        foreach (fast_charge_lengths[i]) begin
-            int cycles_of_fast_charge;
-            cycles_of_fast_charge = fast_charge_lengths[i];
-            begin_case($sformatf("fc_cycles %0d", cycles_of_fast_charge));
-            wake(cycles_of_fast_charge, 1'b0);
-            run_to_ready(cycles_of_fast_charge);
-            after_fall();
-            en = 1'b0;
-            ref_ok = 1'b0;
-            cycles(4);
+        // every fast-charge count, a step at en
+        for (int count = 0; count < 16; count++) begin
+            begin_case($sformatf("fc_cycles %0d", count));
+            wake(count, 1'b0);
+            run_to_ready();
+            sleep();
         end
+
+        begin_case("fc_cycles 3, second trip 4 ns after the first");
+        wake_with(3, 1'b0, 1'b1, 1'b0);
+        #4;
+        ref_high = 1'b1;
+        finish_wake();
+
+        // gaps between the trips
+        for (int gap = 0; gap < 6; gap++) begin
+            begin_case($sformatf("second trip %0d cycles after the first, clock low", gap));
+            ramp(3, gap, 1'b0);
+            finish_wake();
+        end
+
+        begin_case("second trip 2 cycles after the first, clock high");
+        ramp(2, 2, 1'b1);
+        finish_wake();
+
+        begin_case("second trip 9 cycles after the first, fc_cycles 15");
+        ramp(15, 9, 1'b1);
+        finish_wake();
+
+        begin_case("second trip 5 cycles after the first, fc_cycles 0");
+        ramp(0, 5, 1'b0);
+        finish_wake();
+
+        begin_case("second trip 5 cycles after the first, fc_cycles 1");
+        ramp(1, 5, 1'b0);
+        finish_wake();
+
+        begin_case("second trip at the timeout");
+        ramp(4, RAMP_TIMEOUT_CYCLES, 1'b0);
+        finish_wake();
+
+        begin_case("second trip one cycle before the timeout");
+        ramp(4, RAMP_TIMEOUT_CYCLES - 1, 1'b1);
+        finish_wake();
+
+        begin_case("second trip in the longest wait");
+        ramp(3, RAMP_TIMEOUT_CYCLES + 20, 1'b0);
+        finish_wake();
+
+        begin_case("second trip never, fc_cycles 3");
+        wake_with(3, 1'b1, 1'b1, 1'b0);
+        finish_wake();
+
+        begin_case("second trip never, fc_cycles 0");
+        wake_with(0, 1'b0, 1'b1, 1'b0);
+        finish_wake();
+
+        begin_case("second trip ahead of the first");
+        wake_with(3, 1'b0, 1'b0, 1'b1);
+        cycles(3);
+        ref_ok = 1'b1;
+        finish_wake();
+
+        begin_case("second comparator chattering");
+        wake_with(8, 1'b0, 1'b1, 1'b0);
+        cycles(3);
+        chatter(1'b1);
+        finish_wake();
+
+        begin_case("second comparator chattering, fc_cycles 2");
+        wake_with(2, 1'b1, 1'b1, 1'b0);
+        chatter(1'b1);
+        finish_wake();
 
         // reference late
         begin_case("reference one cycle late, clock low");
-        wake_with(3, 1'b0, 1'b0);
+        wake_with(3, 1'b0, 1'b0, 1'b0);
         cycles(1);
         after_fall();
         ref_ok = 1'b1;
-        finish_wake(3);
+        ref_high = 1'b1;
+        finish_wake();
 
         begin_case("reference five cycles late, clock high");
-        wake_with(8, 1'b0, 1'b0);
+        wake_with(8, 1'b0, 1'b0, 1'b0);
         cycles(4);
         after_rise();
         ref_ok = 1'b1;
-        finish_wake(8);
+        ref_high = 1'b1;
+        finish_wake();
 
         begin_case("reference 40 cycles late, resistor wait");
-        wake_with(0, 1'b1, 1'b0);
+        wake_with(0, 1'b1, 1'b0, 1'b0);
         cycles(40);
         ref_ok = 1'b1;
-        finish_wake(0);
+        ref_high = 1'b1;
+        finish_wake();
+
+        begin_case("reference late, ramping");
+        wake_with(5, 1'b1, 1'b0, 1'b0);
+        cycles(7);
+        ref_ok = 1'b1;
+        cycles(4);
+        ref_high = 1'b1;
+        finish_wake();
 
         // reference absent
         begin_case("reference absent, fc_cycles 3");
-        wake_with(3, 1'b0, 1'b0);
+        wake_with(3, 1'b0, 1'b0, 1'b0);
         cycles(40);
-        check("bias_en with no reference", bias_en, 1'b1);
-        after_fall();
-        en = 1'b0;
-        cycles(3);
+        check("fc with no reference", fc, 1'b1);
+        check("clock_request with no reference", clock_request, 1'b1);
+        sleep();
 
         begin_case("reference absent, fc_cycles 0");
-        wake_with(0, 1'b1, 1'b0);
+        wake_with(0, 1'b1, 1'b0, 1'b0);
         cycles(RESISTOR_WAIT_CYCLES + 20);
         check("ready with no reference", ready, 1'b0);
-        sleep_with_clock_high();
-        cycles(3);
+        sleep();
 
-        // reference ramping across the threshold
+        // first comparator chattering
         begin_case("reference chattering at en");
-        wake_with(3, 1'b0, 1'b0);
-        chatter();
-        finish_wake(3);
+        wake_with(3, 1'b0, 1'b0, 1'b0);
+        chatter(1'b0);
+        ref_high = 1'b1;
+        finish_wake();
 
-        begin_case("reference chattering after bias_en");
-        wake_with(8, 1'b1, 1'b0);
+        begin_case("reference chattering after en");
+        wake_with(8, 1'b1, 1'b0, 1'b0);
         cycles(4);
-        chatter();
-        finish_wake(8);
+        chatter(1'b0);
+        cycles(3);
+        ref_high = 1'b1;
+        finish_wake();
 
         begin_case("reference chattering, fc_cycles 0");
-        wake_with(0, 1'b0, 1'b0);
+        wake_with(0, 1'b0, 1'b0, 1'b0);
         cycles(2);
-        chatter();
-        finish_wake(0);
+        chatter(1'b0);
+        ref_high = 1'b1;
+        finish_wake();
 
         // reference lost while enabled
-        begin_case("reference lost in its hold, clock low");
+        begin_case("reference lost in its synchroniser, clock low");
         wake(3, 1'b0);
-        drop_reference(1, 1'b0, 2);
-        finish_wake(3);
+        drop_reference(0, 1'b0, 2);
+        finish_wake();
 
-        begin_case("reference lost in its hold, clock high");
-        wake_with(8, 1'b0, 1'b0);
+        begin_case("reference lost in its synchroniser, clock high");
+        wake_with(8, 1'b0, 1'b0, 1'b0);
         cycles(5);
         ref_ok = 1'b1;
+        ref_high = 1'b1;
         drop_reference(1, 1'b1, 1);
-        finish_wake(8);
+        finish_wake();
+
+        begin_case("reference lost in the gap");
+        ramp(3, 10, 1'b0);
+        drop_reference(0, 1'b1, 2);
+        finish_wake();
+
+        begin_case("reference lost before the second trip");
+        wake_with(4, 1'b0, 1'b1, 1'b0);
+        cycles(5);
+        ref_ok = 1'b0;
+        cycles(2);
+        ref_ok = 1'b1;
+        cycles(3);
+        ref_high = 1'b1;
+        finish_wake();
+
+        begin_case("reference lost in the ramp wait, clock low");
+        ramp(3, 4, 1'b0);
+        drop_reference(10, 1'b0, 3);
+        finish_wake();
+
+        begin_case("reference lost in the ramp wait, clock high, ramping again");
+        ramp(6, 3, 1'b1);
+        cycles(8);
+        after_rise();
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
+        cycles(2);
+        ref_ok = 1'b1;
+        cycles(6);
+        ref_high = 1'b1;
+        finish_wake();
+
+        begin_case("reference lost in the longest wait");
+        wake_with(3, 1'b0, 1'b1, 1'b0);
+        drop_reference(RAMP_TIMEOUT_CYCLES + 40, 1'b1, 2);
+        finish_wake();
 
         begin_case("reference lost during fc, clock high");
         wake(8, 1'b0);
         drop_reference(5, 1'b1, 3);
-        finish_wake(8);
+        finish_wake();
 
         begin_case("reference lost during fc, clock low");
         wake(15, 1'b0);
         drop_reference(10, 1'b0, 1);
-        finish_wake(15);
+        finish_wake();
 
-        begin_case("reference lost in the settle wait");
+        begin_case("reference lost in the settle cycle");
         wake(4, 1'b0);
-        cycles(START_EDGE + 4);
+        cycles(SYNCHRONISER_EDGES + 4);
         ref_ok = 1'b0;
+        ref_high = 1'b0;
         cycles(2);
         ref_ok = 1'b1;
-        finish_wake(4);
+        ref_high = 1'b1;
+        finish_wake();
 
         begin_case("reference lost in the resistor wait");
-        wake(2, 1'b0);
+        wake(1, 1'b0);
         drop_reference(120, 1'b0, 4);
-        finish_wake(2);
+        finish_wake();
 
         begin_case("reference lost after ready, clock high");
         wake(3, 1'b0);
-        run_to_ready(3);
+        run_to_ready();
         cycles(20);
         after_rise();
         ref_ok = 1'b0;
+        ref_high = 1'b0;
         cycles(3);
+        check("fc again after the reference's loss", fc, 1'b1);
+        check("clock_request again after the reference's loss", clock_request, 1'b1);
         ref_ok = 1'b1;
-        finish_wake(3);
+        ref_high = 1'b1;
+        finish_wake();
 
-        begin_case("reference lost after ready, clock low");
+        begin_case("reference lost after ready, clock low, returning ramped");
         wake(8, 1'b0);
-        run_to_ready(8);
+        run_to_ready();
         after_fall();
         ref_ok = 1'b0;
+        ref_high = 1'b0;
+        cycles(2);
+        ref_ok = 1'b1;
+        cycles(3);
+        ref_high = 1'b1;
+        finish_wake();
+
+        begin_case("reference lost for 5 ns after ready, clock low");
+        wake(8, 1'b0);
+        run_to_ready();
+        after_fall();
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
         #5;
         ref_ok = 1'b1;
-        finish_wake(8);
+        ref_high = 1'b1;
+        finish_wake();
+
+        begin_case("reference lost for 5 ns after ready, clock high");
+        wake(2, 1'b1);
+        run_to_ready();
+        after_rise();
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
+        #5;
+        ref_ok = 1'b1;
+        ref_high = 1'b1;
+        finish_wake();
 
         begin_case("reference lost for 5 ns during fc, clock high");
         wake(8, 1'b1);
@@ -534,7 +782,7 @@ module wake_seq_bench;
         ref_ok = 1'b0;
         #5;
         ref_ok = 1'b1;
-        finish_wake(8);
+        finish_wake();
 
         // en low during fc, then a full restart
         begin_case("en low during fc, clock high");
@@ -543,7 +791,7 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(15, 1'b0);
-        finish_wake(15);
+        finish_wake();
 
         begin_case("en low during fc, clock low");
         wake(8, 1'b0);
@@ -552,16 +800,31 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(8, 1'b0);
-        finish_wake(8);
+        finish_wake();
 
-        // en low during the settle wait
-        begin_case("en low in the settle wait");
+        begin_case("en low before the reference is qualified");
+        wake(3, 1'b1);
+        cycles(1);
+        en = 1'b0;
+        cycles(2);
+        wake(3, 1'b0);
+        finish_wake();
+
+        begin_case("en low in the ramp wait");
+        ramp(3, 6, 1'b0);
+        cycles(10);
+        en = 1'b0;
+        cycles(3);
+        wake(3, 1'b1);
+        finish_wake();
+
+        begin_case("en low in the settle cycle");
         wake(8, 1'b0);
-        cycles(START_EDGE + 8);
+        cycles(SYNCHRONISER_EDGES + 8);
         en = 1'b0;
         cycles(3);
         wake(8, 1'b0);
-        finish_wake(8);
+        finish_wake();
 
         begin_case("en low in the resistor wait");
         wake(0, 1'b0);
@@ -569,7 +832,7 @@ module wake_seq_bench;
         en = 1'b0;
         cycles(3);
         wake(0, 1'b0);
-        finish_wake(0);
+        finish_wake();
 
         // en pulses shorter than a clock period
         begin_case("en low for 5 ns during fc, clock high");
@@ -578,7 +841,7 @@ module wake_seq_bench;
         en = 1'b0;
         #5;
         en = 1'b1;
-        finish_wake(8);
+        finish_wake();
 
         begin_case("en low for 5 ns during fc, clock low");
         wake(8, 1'b0);
@@ -587,7 +850,7 @@ module wake_seq_bench;
         en = 1'b0;
         #5;
         en = 1'b1;
-        finish_wake(8);
+        finish_wake();
 
         begin_case("en high for 5 ns in power-down, clock high");
         enable_pulse_in_power_down(1'b1);
@@ -597,20 +860,26 @@ module wake_seq_bench;
 
         begin_case("en rising with clock high");
         wake(15, 1'b1);
-        finish_wake(15);
+        finish_wake();
 
-        begin_case("en rising with clock high, fc_cycles 3");
-        wake(3, 1'b1);
-        finish_wake(3);
+        begin_case("en rising with clock high, fc_cycles 2");
+        wake(2, 1'b1);
+        finish_wake();
+
+        begin_case("en rising with clock high, first trip only");
+        wake_with(2, 1'b1, 1'b1, 1'b0);
+        cycles(1);
+        ref_high = 1'b1;
+        finish_wake();
 
         begin_case("en low for 5 ns after ready, clock high");
         wake(3, 1'b0);
-        run_to_ready(3);
+        run_to_ready();
         after_rise();
         en = 1'b0;
         #5;
         en = 1'b1;
-        finish_wake(3);
+        finish_wake();
 
         // rst_n mid-sequence
         begin_case("rst_n low during fc");
@@ -620,23 +889,25 @@ module wake_seq_bench;
         cycles(3);
         after_fall();
         rst_n = 1'b1;
-        finish_wake(15);
+        finish_wake();
 
         begin_case("rst_n low in the resistor wait");
-        wake(2, 1'b0);
+        wake(1, 1'b0);
         cycles(100);
         after_fall();
         rst_n = 1'b0;
         cycles(3);
         rst_n = 1'b1;
-        finish_wake(2);
+        finish_wake();
 
         // power-down
         begin_case("power-down, clock running");
         fc_cycles = 4'd8;
         ref_ok = 1'b1;
+        ref_high = 1'b1;
         cycles(40);
         ref_ok = 1'b0;
+        ref_high = 1'b0;
         cycles(4);
 
         begin_case("power-down, clock stopped low");
@@ -651,13 +922,52 @@ module wake_seq_bench;
         start_clock();
         cycles(4);
 
+        // bias_en and fc follow en with no clock edge at all
+        begin_case("en with the clock stopped low");
+        fc_cycles = 4'd3;
+        stop_clock(1'b0);
+        ref_ok = 1'b1;
+        ref_high = 1'b1;
+        en = 1'b1;
+        hold_frozen(1000, 1'b0);
+        en = 1'b0;
+        hold_frozen(500, 1'b0);
+        en = 1'b1;
+        hold_frozen(500, 1'b0);
+        start_clock();
+        finish_wake();
+
+        begin_case("en with the clock stopped high, fc_cycles 0");
+        fc_cycles = 4'd0;
+        stop_clock(1'b1);
+        en = 1'b1;
+        hold_frozen(500, 1'b1);
+        en = 1'b0;
+        hold_frozen(500, 1'b1);
+        start_clock();
+        cycles(3);
+
         begin_case("clock stopped during fc");
         wake(15, 1'b0);
         cycles(6);
         stop_clock(1'b1);
         hold_frozen(1000, 1'b1);
         start_clock();
-        finish_wake(15);
+        finish_wake();
+
+        begin_case("clock stopped in the ramp wait, reference lost");
+        ramp(3, 3, 1'b0);
+        cycles(4);
+        stop_clock(1'b0);
+        hold_frozen(500, 1'b0);
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
+        hold_frozen(500, 1'b0);
+        ref_ok = 1'b1;
+        ref_high = 1'b1;
+        hold_frozen(500, 1'b0);
+        start_clock();
+        finish_wake();
 
         begin_case("en and rst_n low with the clock stopped");
         wake(15, 1'b0);
@@ -673,11 +983,11 @@ module wake_seq_bench;
         rst_n = 1'b1;
         hold_frozen(500, 1'b1);
         start_clock();
-        finish_wake(15);
+        finish_wake();
 
         begin_case("clock stopped high after ready");
         wake(3, 1'b0);
-        run_to_ready(3);
+        run_to_ready();
         stop_clock(1'b1);
         hold_frozen(500, 1'b1);
         start_clock();
@@ -686,11 +996,44 @@ module wake_seq_bench;
         hold_frozen(500, 1'b0);
         start_clock();
         sleep_with_clock_high();
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
         cycles(2);
+
+        // the chip's clock gated by clock_request
+        begin_case("chip clock, fc_cycles 2");
+        chip_gate = 1'b1;
+        pin_edges_after_request = 0;
+        cycles(3);
+        check("clk in power-down behind the chip's gate", clk, 1'b0);
+        wake(2, 1'b0);
+        run_to_ready();
+        cycles(10);
+        check("clk after clock_request fell", clk, 1'b0);
+        after_rise();
+        ref_ok = 1'b0;
+        ref_high = 1'b0;
+        cycles(2);
+        ref_ok = 1'b1;
+        ref_high = 1'b1;
+        run_to_ready();
+        cycles(10);
+        if (pin_edges_after_request != 0)
+            fail($sformatf("%0d clk edges after clock_request fell", pin_edges_after_request));
+        sleep();
+
+        begin_case("chip clock, ramp");
+        ramp(3, 4, 1'b1);
+        run_to_ready();
+        cycles(10);
+        if (pin_edges_after_request != 0)
+            fail($sformatf("%0d clk edges after clock_request fell", pin_edges_after_request));
+        sleep();
+        chip_gate = 1'b0;
 
         begin_case("wake after the clock stops");
         wake(8, 1'b0);
-        run_to_ready(8);
+        run_to_ready();
 
         begin_case("end");
         checking = 1'b0;

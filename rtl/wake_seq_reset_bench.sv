@@ -7,10 +7,12 @@ module wake_seq_reset_bench;
     localparam int RUN_CYCLES = 64;
 
     // every start that matters
-    // en, ref_ok and clk each start at 0, 1 or x. fc_cycles starts all 0, all
-    // 1, all x, at 8 and 7, with each bit x alone among zeros or ones, and
-    // mixed. rst_n is x or 1 before it is asserted, and en and ref_ok are each
-    // 0 or 1 once the inputs are known.
+    // en, ref_ok and clk each start at 0, 1 or x, and ref_high steps through
+    // the three with the count setting, so that every start of the four
+    // meets each other. fc_cycles starts all 0, all 1, all x, at 8 and 7,
+    // with each bit x alone among zeros or ones, and mixed. rst_n is x or 1
+    // before it is asserted, and en and ref_ok are each 0 or 1 once the inputs
+    // are known, with ref_high 0 or 1 as the count setting is even or odd.
     localparam int LEVELS = 3;
     localparam int COUNT_SETTINGS = 14;
     localparam int STARTS = LEVELS * LEVELS * LEVELS * COUNT_SETTINGS * 2 * 4;
@@ -54,14 +56,14 @@ module wake_seq_reset_bench;
     int checks = 0;
     int unknown_outputs = 0;
     int finished = 0;
-    bit seen [STARTS][PHASES][3];
+    bit seen [STARTS][PHASES][4];
 
     // an output bit is counted once for each start and phase in which it is
     // ever found x or z
-    task automatic look(input int index, input string start, input int phase, input logic [2:0] outputs);
-        string names [3];
-        names = '{"ready", "fc", "bias_en"};
-        for (int bit_index = 0; bit_index < 3; bit_index++) begin
+    task automatic look(input int index, input string start, input int phase, input logic [3:0] outputs);
+        string names [4];
+        names = '{"clock_request", "ready", "fc", "bias_en"};
+        for (int bit_index = 0; bit_index < 4; bit_index++) begin
             checks++;
             if ((outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) && !seen[index][phase][bit_index]) begin
                 seen[index][phase][bit_index] = 1'b1;
@@ -79,15 +81,19 @@ module wake_seq_reset_bench;
         localparam int COUNT_INDEX = (index / (LEVELS * LEVELS * LEVELS)) % COUNT_SETTINGS;
         localparam int RESET_INDEX = (index / (LEVELS * LEVELS * LEVELS * COUNT_SETTINGS)) % 2;
         localparam int AFTER_INDEX = index / (LEVELS * LEVELS * LEVELS * COUNT_SETTINGS * 2);
+        localparam int HIGH_INDEX = (COUNT_INDEX + REFERENCE_INDEX) % LEVELS;
+        localparam int HIGH_AFTER = COUNT_INDEX % 2;
 
         logic clk;
         logic en;
         logic rst_n;
         logic ref_ok;
+        logic ref_high;
         logic [3:0] fc_cycles;
         wire bias_en;
         wire fc;
         wire ready;
+        wire clock_request;
         string name;
 
         wake_seq dut (
@@ -95,29 +101,33 @@ module wake_seq_reset_bench;
             .en(en),
             .rst_n(rst_n),
             .ref_ok(ref_ok),
+            .ref_high(ref_high),
             .fc_cycles(fc_cycles),
             .bias_en(bias_en),
             .fc(fc),
-            .ready(ready)
+            .ready(ready),
+            .clock_request(clock_request)
         );
 
         task automatic half_period(input int phase);
             #(PERIOD / 2 - 5);
             clk = ~clk;
             #5;
-            look(index, name, phase, {bias_en, fc, ready});
+            look(index, name, phase, {bias_en, fc, ready, clock_request});
         endtask
 
         initial begin
-            name = $sformatf("en %b clk %b ref_ok %b fc_cycles %b, rst_n %b before, en %0d ref_ok %0d after",
-                             level(EN_INDEX), level(CLOCK_INDEX), level(REFERENCE_INDEX), count_setting(COUNT_INDEX),
-                             RESET_INDEX ? 1'b1 : 1'bx, AFTER_INDEX / 2, AFTER_INDEX % 2);
+            name = $sformatf("en %b clk %b ref_ok %b ref_high %b fc_cycles %b, rst_n %b before, en %0d ref_ok %0d ref_high %0d after",
+                             level(EN_INDEX), level(CLOCK_INDEX), level(REFERENCE_INDEX), level(HIGH_INDEX),
+                             count_setting(COUNT_INDEX), RESET_INDEX ? 1'b1 : 1'bx, AFTER_INDEX / 2, AFTER_INDEX % 2,
+                             HIGH_AFTER);
 
             // inputs at their start levels
             #1;
             en = level(EN_INDEX);
             clk = level(CLOCK_INDEX);
             ref_ok = level(REFERENCE_INDEX);
+            ref_high = level(HIGH_INDEX);
             fc_cycles = count_setting(COUNT_INDEX);
             rst_n = RESET_INDEX ? 1'b1 : 1'bx;
 
@@ -125,11 +135,11 @@ module wake_seq_reset_bench;
             #49;
             rst_n = 1'b0;
             #0.1;
-            look(index, name, 0, {bias_en, fc, ready});
+            look(index, name, 0, {bias_en, fc, ready, clock_request});
             #10;
-            look(index, name, 0, {bias_en, fc, ready});
+            look(index, name, 0, {bias_en, fc, ready, clock_request});
             #40;
-            look(index, name, 0, {bias_en, fc, ready});
+            look(index, name, 0, {bias_en, fc, ready, clock_request});
 
             // clock running, en, ref_ok and fc_cycles unchanged
             clk = 1'b0;
@@ -138,15 +148,17 @@ module wake_seq_reset_bench;
             // inputs known, reset held
             en = AFTER_INDEX / 2 ? 1'b1 : 1'b0;
             ref_ok = AFTER_INDEX % 2 ? 1'b1 : 1'b0;
+            ref_high = HIGH_AFTER ? 1'b1 : 1'b0;
             fc_cycles = 4'd8;
             repeat (8) half_period(2);
 
             // release with the clock low
             rst_n = 1'b1;
             #0.1;
-            look(index, name, 3, {bias_en, fc, ready});
+            look(index, name, 3, {bias_en, fc, ready, clock_request});
             repeat (2 * RUN_CYCLES) half_period(3);
             ref_ok = 1'b0;
+            ref_high = 1'b0;
             repeat (8) half_period(3);
             en = 1'b0;
             repeat (8) half_period(3);
