@@ -3,15 +3,16 @@
 .include lna_pdswitch.sp
 .include lna_reference_detector.sp
 
-.subckt simmer_wake rfin src rfout iref en_logic bias_en_logic fc_logic ref_ok vdd vss
+.subckt simmer_wake rfin src rfout iref en_logic bias_en_logic fc_logic ref_ok ref_high vdd vss
 xcore rfin src rfout gate diode casc_bias casc fc fc_b vdd vss lna_core
 xcascbias iref diode mirror_gate casc_bias casc fc fc_b bias_en bias_en_b vdd vss lna_cascbias
 xpdswitch gate diode casc_bias casc mirror_gate bias_en bias_en_b vdd vss lna_pdswitch
 
 * reference detector, powered from the raw en
 xbuffer_enable enable en_logic vdd vss sg13g2_buf_1
-xdetector iref enable reference_present vdd vss lna_reference_detector
+xdetector iref enable reference_present reference_high vdd vss lna_reference_detector
 xbuffer_ref_ok ref_ok reference_present vdd vss sg13g2_buf_1
+xbuffer_ref_high ref_high reference_high vdd vss sg13g2_buf_1
 
 * kit cells between the sequencer and the switch gates
 * each complement comes from the buffered signal, so the two gates of a switch cross within one inverter delay
