@@ -22,11 +22,13 @@ typical: all
 
 # tests of the measurement code and the whole sign-off of both configurations
 # each runs even when another fails, so that one CI run shows every verdict
-# pytest runs beside the sign-off and its output follows it
+# pytest and the core's sign-off, whose DRC and LVS take one core each, run beside
+# the whole sign-off, and their output follows it
 test: all
 	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run signoff/lna_core.toml; core=$$?; \
+	signoff run -j 2 signoff/lna_core.toml > build/lna_core.log 2>&1 & core=$$!; \
 	signoff run signoff/simmer_wake.toml; whole=$$?; \
+	wait $$core; core=$$?; cat build/lna_core.log; \
 	wait $$tests; unit=$$?; cat build/pytest.log; \
 	exit $$(( unit | core | whole ))
 
@@ -72,9 +74,9 @@ crossings: all
 	signoff sim benches/crossings.toml sparam noise bias bias_reference headroom --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold,sf_hot -j 4 --out build/runs/crossings
 
-# doc/datasheet.md and its plots from the runs that make test, make wake-compare and
-# make wake-counts
-# leave, which it does not rerun; the runs' commit is taken to be the checkout's
+# doc/datasheet.md and its plots from the runs that make test, make wake-compare,
+# make wake-counts and make reference-limits leave, which it does not rerun; the
+# runs' commit is taken to be the checkout's
 .PHONY: datasheet
 datasheet: $(VENV)/ready
 	python3 doc/datasheet.py
@@ -86,3 +88,15 @@ supply-line: all
 	mkdir -p build/runs
 	signoff sim benches/supply_line.toml supply_line --corner tt --out build/runs/supply_line > build/runs/supply_line.txt; \
 	status=$$?; cat build/runs/supply_line.txt; exit $$status
+
+# the reference's rise in both shapes over a list of lengths, at the lowest-trip crossing
+# and the lowest-trip corner, with en placed so that the later trip just catches an edge;
+# the datasheet's rise limits come from these runs
+LINEAR_LENGTHS ?= 0.1u,0.15u,0.2u,0.25u,0.3u,0.4u,0.5u,0.7u,1u,2u
+FIRST_ORDER_LENGTHS ?= 0.02u,0.03u,0.04u,0.05u,0.07u,0.1u,0.2u,0.3u,0.5u,1u
+.PHONY: reference-limits
+reference-limits: all
+	signoff sim benches/reference_limits.toml reference_sweep -D shape=linear -D lengths=$(LINEAR_LENGTHS) \
+		--corner sf_hot,ff_hot -j 2 --out build/runs/reference_limits/linear
+	signoff sim benches/reference_limits.toml reference_sweep -D shape=first_order -D lengths=$(FIRST_ORDER_LENGTHS) \
+		--corner sf_hot,ff_hot -j 2 --out build/runs/reference_limits/first_order

@@ -11,6 +11,8 @@ simmer_wake wake-up from power-down, sequencer co-simulated
 * the default run length; a run with fast charge off sets stop_time past ready's 256 cycles,
 * and a run with a late reference sets it 1.6 us past the reference
 .csparam stop_time=1.75u
+* the short run that places en only finds the trips, so it may take longer steps
+.csparam max_step=20p
 
 * woken copy, its reference current arriving reference_delay after en
 .param reference_delay=0
@@ -27,7 +29,7 @@ xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_h
 
 .control
 save v(rfout) v(en) v(fc) v(ready) v(xmeasured.gate) v(xmeasured.casc) i(vreference_sense) v(clk) v(clock_source) v(enable_source) v(ref_ok) v(ref_high) v(clock_request)
-tran 20p $&stop_time 0 20p
+tran 20p $&stop_time 0 $&max_step
 write wake.raw v(rfout) v(en) v(fc) v(ready) v(xmeasured.gate) v(xmeasured.casc) i(vreference_sense) v(clk) v(clock_source) v(enable_source) v(ref_ok) v(ref_high) v(clock_request)
 .endc
 .end

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from simmer import MeasurementError, model, noise, raw, wake  # noqa: E402
+from simmer import MeasurementError, bias_reference, model, noise, raw, wake  # noqa: E402
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 PLOT_SPAN = (1e9, 4e9)
@@ -31,10 +31,20 @@ WAKE_PLOT_SPAN_US = 1.6
 CLOCK_FREQUENCY = 32e6
 WAKE_COMPARE_CORNERS = ("tt", "ss_cold")
 WAKE_COUNT_CORNERS = ("tt", "ss_cold")
+# the bench of each kind of make wake-counts run
+WAKE_COUNT_BENCHES = {"count": "wake_count", "enable": "wake_phase"}
+# make reference-limits: the lowest-trip crossing and the lowest-trip corner
+REFERENCE_LIMIT_CORNERS = ("sf_hot", "ff_hot")
+# each shape of rise, its words and its case in the bias_reference bench
+RISE_SHAPES = {"linear": "linear, ramp time", "first_order": "first order, time constant"}
+REFERENCE_CASES = [case for case in bias_reference.CASES if case != "settled"]
+# a reference that reaches its value within this is a step
+STEP_EDGE = 10e-9
 LISTEN_OPTIONS = ["--interval", "1e-3", "--window", "16e-6", "--count", "10000", "--seed", "1"]
-SEQUENCER_COUNTS = ("REFERENCE_HOLD_CYCLES", "FAST_CHARGE_MINIMUM", "SETTLE_CYCLES", "RESISTOR_WAIT_CYCLES")
+SEQUENCER_COUNTS = ("FAST_CHARGE_MINIMUM", "SETTLE_CYCLES", "RESISTOR_WAIT_CYCLES", "RAMP_MULTIPLE",
+                    "RAMP_TIMEOUT_CYCLES")
 PHASE_STEPS = 64
-# ready's own path through d_cosim's bridges and the kit's buffers, beyond the counts and ref_ok's delay
+# ready's own path through d_cosim's bridges and the kit's buffers, beyond the counts and the detector's delay
 READY_PATH_TOLERANCE = 5e-9
 HEADROOM_ITEM = "crossing_headroom"
 SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -134,7 +144,9 @@ def table(header, rows):
 
 
 def short_time(seconds):
-    """A time set in a deck, in us as written there."""
+    """A time set in a deck, in ns below 0.1 us and in us above."""
+    if seconds < 0.1e-6:
+        return f"{round(seconds * 1e9, 3):g} ns"
     return f"{round(seconds * 1e6, 6):g} us"
 
 
@@ -775,12 +787,12 @@ def sequencer_counts(path=ROOT / "rtl" / "wake_seq.sv"):
 
 
 def sequencer_timing(counts, fc_cycles):
-    """The envelope model's sequencer parameters for the RTL's counts, with ref_ok at the reference's arrival."""
+    """The envelope model's sequencer parameters for the RTL's counts, with the detector tripping as the reference
+    arrives."""
     return SimpleNamespace(
         clock_period=1 / CLOCK_FREQUENCY,
         clock_first_edge=0.0,
         detector_delay=0.0,
-        hold_cycles=counts["REFERENCE_HOLD_CYCLES"],
         fast_charge_cycles=fc_cycles,
         fast_charge_minimum=counts["FAST_CHARGE_MINIMUM"],
         settle_cycles=counts["SETTLE_CYCLES"],
@@ -788,68 +800,73 @@ def sequencer_timing(counts, fc_cycles):
     )
 
 
-def ready_cycles(counts, fc_cycles):
-    """Whole clock cycles from the start edge to ready, and the span of ready after en or a later reference.
+def ready_edges(counts, fc_cycles):
+    """The gated edges on which released and ready are set for a reference there at the first gated edge, E1, and
+    the span of ready after en or a later reference, s.
 
-    model.sequence times the edges, at PHASE_STEPS phases of en across one period, with the reference at en
-    and late. The span is the whole cycles that hold every phase.
+    model.sequence times the edges at PHASE_STEPS phases of en across one period, with the reference at en and
+    late. The span is bounded by whole cycles, with the request's delay at its upper end.
     """
     timing = sequencer_timing(counts, fc_cycles)
     period = timing.clock_period
-    after_start, delays = set(), []
+    edges, delays = set(), []
     for step in range(PHASE_STEPS):
         enable = 10 * period + (step + 0.5) * period / PHASE_STEPS
+        first = model.first_gated_edge(enable, period, timing.clock_first_edge)
         for reference in (enable, enable + model.LATE_REFERENCE):
-            edges = model.sequence(timing, enable, reference)
-            after_start.add(round((edges.ready - edges.start) / period))
-            delays.append(edges.ready - max(enable, reference))
-    if len(after_start) != 1:
-        raise DatasheetError(f"the model gives fc_cycles {fc_cycles} more than one count from start to ready")
-    return after_start.pop(), (math.floor(min(delays) / period + 1e-6), math.ceil(max(delays) / period - 1e-6))
+            timed = model.sequence(timing, enable, reference)
+            delays.append(timed.ready - max(enable, reference))
+            if reference == enable:
+                edges.add((round((timed.release - first) / period) + 1, round((timed.ready - first) / period) + 1))
+    if len(edges) != 1:
+        raise DatasheetError(f"the model gives fc_cycles {fc_cycles} more than one edge for ready")
+    low = math.floor(min(delays) / period + 1e-6) * period
+    high = math.ceil((max(delays) - model.REQUEST_DELAY) / period - 1e-6) * period + model.REQUEST_DELAY
+    return edges.pop(), (low, high)
 
 
 def span_text(span):
-    period_us = 1e6 / CLOCK_FREQUENCY
-    return f"{span[0]} to {span[1]} cycles, {number(span[0] * period_us)} to {number(span[1] * period_us)} us"
+    return f"{round(span[0] * 1e6, 6):g} to {round(span[1] * 1e6, 6):g} us"
 
 
 def modes_table(counts, delays):
-    period_ns = 1e9 / CLOCK_FREQUENCY
     minimum = counts["FAST_CHARGE_MINIMUM"]
     rows = []
-
-    def add(label, description, fc_cycles):
-        cycles, span = ready_cycles(counts, fc_cycles)
-        rows.append([label, description, f"{cycles} cycles", span_text(span)])
-
-    add("0", "off", 0)
-    if minimum > 1:
-        short = "1" if minimum == 2 else f"1 to {minimum - 1}"
-        for fc_cycles in range(1, minimum):
-            if ready_cycles(counts, fc_cycles) != ready_cycles(counts, 1):
-                raise DatasheetError(f"fc_cycles of 1 and {fc_cycles}, both below the minimum, give different ready")
-        add(short, f"{short} cycles, then through Rb", 1)
-    for fc_cycles in range(minimum, 16):
-        add(str(fc_cycles), f"{fc_cycles} cycles, {number(fc_cycles * period_ns, 3)} ns", fc_cycles)
-    text = table(["fc_cycles", "Fast charge", "Start edge to ready", "Ready after en, or after a later reference"],
-                 rows)
+    for fc_cycles in range(16):
+        (release, ready), span = ready_edges(counts, fc_cycles)
+        if fc_cycles == 0:
+            falls = "stays low"
+        elif fc_cycles < minimum:
+            falls = f"E{release}, then the gate settles through Rb"
+        else:
+            falls = f"E{release}"
+        rows.append([str(fc_cycles), falls, f"E{ready}", span_text(span)])
+    text = table(["fc_cycles", "fc falls on", "ready rises on", "Ready after en, or after a later reference"], rows)
     return text + (
         f"\n\nComputed by doc/datasheet.py with the envelope model's own sequencer timing (model), from the counts "
-        f"of rtl/wake_seq.sv (REFERENCE_HOLD_CYCLES {counts['REFERENCE_HOLD_CYCLES']}, FAST_CHARGE_MINIMUM "
-        f"{minimum}, SETTLE_CYCLES {counts['SETTLE_CYCLES']}, RESISTOR_WAIT_CYCLES "
-        f"{counts['RESISTOR_WAIT_CYCLES']}) and a clock of {CLOCK_FREQUENCY / 1e6:g} MHz, over {PHASE_STEPS} "
-        f"phases of en across one clock period, with the reference at en and {short_time(model.LATE_REFERENCE)} "
-        f"after it. ref_ok is taken at the reference's arrival, and the detector's delay adds to both ends "
-        f"({delays}).")
+        f"of rtl/wake_seq.sv (FAST_CHARGE_MINIMUM {minimum}, SETTLE_CYCLES {counts['SETTLE_CYCLES']}, "
+        f"RESISTOR_WAIT_CYCLES {counts['RESISTOR_WAIT_CYCLES']}) and a clock of {CLOCK_FREQUENCY / 1e6:g} MHz, for "
+        f"a reference that arrives as a step, over {PHASE_STEPS} phases of en across one clock period, with the "
+        f"reference at en and {short_time(model.LATE_REFERENCE)} after it. The edges count from E1 for a reference "
+        f"there at E1, and the model takes E1 as the first rising clock edge {short_time(model.REQUEST_DELAY)} or "
+        f"more after en. The detector trips as the reference arrives, and its delay adds at most its own length to "
+        f"the upper end ({delays}).")
 
 
 def check_ready(folder, ready_us, span, allowance):
     """ready after en, or after the reference, of a transistor run inside the computed span."""
-    period = 1 / CLOCK_FREQUENCY
-    low, high = span[0] * period, span[1] * period + allowance
+    low, high = span[0], span[1] + allowance
     if not low * 1e6 <= ready_us <= high * 1e6:
         raise DatasheetError(f"{folder}: ready rises {ready_us:g} us after en or the reference, outside the "
-                             f"{low * 1e6:g} to {high * 1e6:g} us that the counts and ref_ok's delay allow")
+                             f"{low * 1e6:g} to {high * 1e6:g} us that the counts and the detector's delay allow")
+
+
+def trip_side(where, offset_ns, catch):
+    """The later trip against its clock edge, on the side that the bench's placing of en must give."""
+    if (offset_ns < 0) != catch:
+        raise DatasheetError(f"{where}: the later detector trip lands {offset_ns:+.3g} ns from its clock edge, so "
+                             f"it {'misses' if catch else 'catches'} the edge")
+    return quantity(offset_ns, "ns")
 
 
 def detector_delays(whole):
@@ -864,31 +881,30 @@ def bench_corners(run, bench):
 
 def delay_text(whole, delays):
     low, high = min(delays.values()), max(delays.values())
-    return (f"{number(low * 1e9, 3)} to {number(high * 1e9, 3)} ns over the corners in the reference_detector bench "
-            f"of run {whole.name}, {source(whole, 'reference_detector', list(delays))}")
+    return (f"{number(low * 1e9, 3)} to {number(high * 1e9, 3)} ns to the later trip over the corners in the "
+            f"reference_detector bench of run {whole.name}, {source(whole, 'reference_detector', list(delays))}")
 
 
 def ready_table(whole, counts, delays):
-    names = ["wake_us", "ready_after_us", "ready_margin_us", "gate_error_mv", "casc_error_mv"]
+    names = ["trip_to_edge_ns", "wake_us", "ready_after_us", "ready_margin_us", "gate_error_mv", "casc_error_mv"]
     figures = corner_figures(whole, "wake", names)
     cycles = single([fast_charge_cycles(bench_folder(whole, "wake", corner)) for corner in corners(whole)],
                     f"the fc_cycles of the wake bench in {whole.folder}")
-    _, span = ready_cycles(counts, cycles)
+    _, span = ready_edges(counts, cycles)
     rows = []
     for corner, printed in figures.items():
-        check_ready(bench_folder(whole, "wake", corner), printed["ready_after_us"], span,
-                    delays[corner] + READY_PATH_TOLERANCE)
-        rows.append([corner, quantity(printed["wake_us"], "us"), quantity(printed["ready_after_us"], "us"),
+        folder = bench_folder(whole, "wake", corner)
+        check_ready(folder, printed["ready_after_us"], span, delays[corner] + READY_PATH_TOLERANCE)
+        rows.append([corner, trip_side(folder, printed["trip_to_edge_ns"], catch=False),
+                     quantity(printed["wake_us"], "us"), quantity(printed["ready_after_us"], "us"),
                      quantity(printed["ready_margin_us"], "us"), quantity(printed["gate_error_mv"], "mV"),
                      quantity(printed["casc_error_mv"], "mV")])
-    header = ["Corner", "Wake-up", "Ready after en", "Ready after the envelope's last entry", "Gate at fc's fall",
-              "Casc at fc's fall"]
-    enable = single([deck_parameter(bench_folder(whole, "wake", corner) / "wake.sp", "enable_time")
-                     for corner in corners(whole)], f"the en times of the wake bench in {whole.folder}")
+    header = ["Corner", "Later trip after its clock edge", "Wake-up", "Ready after en",
+              "Ready after the envelope's last entry", "Gate at fc's fall", "Casc at fc's fall"]
     return table(header, rows) + (
         f"\n\nFrom the wake bench of run {whole.name} ({source(whole, 'wake', list(corners(whole)))}), with "
-        f"fc_cycles of {cycles}, the reference at en and en starting to rise at {round(enable * 1e9, 3):g} ns. The "
-        f"gate and casc errors are taken at fc's fall against the held copy's settled values.")
+        f"fc_cycles of {cycles} and the reference at en. The gate and casc errors are taken at fc's fall against "
+        f"the held copy's settled values.")
 
 
 # make wake-counts
@@ -911,20 +927,20 @@ def load_wake_counts(folder, commit):
         for name in names:
             part = folder / f"{kind}_{name}"
             for corner in WAKE_COUNT_CORNERS:
-                require_file(part / "spec" / "wake_count" / corner / "command.log")
+                require_file(part / "spec" / WAKE_COUNT_BENCHES[kind] / corner / "command.log")
             runs[(kind, name)] = Run(f"{kind}_{name}", part, "make wake-counts", commit)
     return Run("wake-counts", folder, "make wake-counts", commit), runs
 
 
-def count_figures(run):
+def count_figures(run, bench):
     names = ["wake_us", "ready_after_us", "ready_margin_us"]
-    return {corner: read_printed(bench_folder(run, "wake_count", corner) / "command.log", names)
+    return {corner: read_printed(bench_folder(run, bench, corner) / "command.log", names)
             for corner in WAKE_COUNT_CORNERS}
 
 
 def counts_source(runs):
-    return single([simulated_source(run, "wake_count", WAKE_COUNT_CORNERS) for run in runs.values()],
-                  "the sources of the wake-counts runs")
+    return single([simulated_source(run, WAKE_COUNT_BENCHES[kind], WAKE_COUNT_CORNERS)
+                   for (kind, _), run in runs.items()], "the sources of the wake-counts runs")
 
 
 def counts_table(counts_run, runs, counts, delays):
@@ -936,8 +952,8 @@ def counts_table(counts_run, runs, counts, delays):
         cycles = single([fast_charge_cycles(folder) for folder in folders], f"the fc_cycles of {run.folder}")
         if str(cycles) != name:
             raise DatasheetError(f"{run.folder} runs fc_cycles {cycles}, not {name}")
-        _, span = ready_cycles(counts, cycles)
-        figures = count_figures(run)
+        _, span = ready_edges(counts, cycles)
+        figures = count_figures(run, "wake_count")
         cells = [name]
         for corner, folder in zip(WAKE_COUNT_CORNERS, folders):
             printed = figures[corner]
@@ -950,9 +966,9 @@ def counts_table(counts_run, runs, counts, delays):
         header += [f"Wake-up, {corner}", f"Ready, {corner}", f"Ready after the last entry, {corner}"]
     header += ["Ready, computed", "Run"]
     return table(header, rows) + (
-        f"\n\nFrom the wake bench of run {counts_run.name} ({counts_source(runs)}) with en 1 ns before a clock edge "
-        f"and the reference at en. Each row's run is a folder of {counts_run.shown_folder()}. The computed span is "
-        f"that of the table above (model), before the detector's delay.")
+        f"\n\nFrom the wake bench of run {counts_run.name} ({counts_source(runs)}) with en placed as in the wake "
+        f"bench and the reference at en. Each row's run is a folder of {counts_run.shown_folder()}. The computed span "
+        f"is that of the table above (model), before the detector's delay.")
 
 
 def clock_edges(path):
@@ -988,7 +1004,7 @@ def phases_table(counts_run, runs):
     for (kind, name), run in runs.items():
         if kind != "enable":
             continue
-        folders = [bench_folder(run, "wake_count", corner) for corner in WAKE_COUNT_CORNERS]
+        folders = [bench_folder(run, "wake_phase", corner) for corner in WAKE_COUNT_CORNERS]
         for folder in folders:
             enable = deck_parameter(folder / "wake.sp", "enable_time")
             if not math.isclose(enable, spice_number(name), rel_tol=1e-9):
@@ -996,7 +1012,7 @@ def phases_table(counts_run, runs):
         offset, high = single([clock_phase(folder / "wake.sp") for folder in folders],
                               f"the clock phases of {run.folder}")
         side = "before" if offset < 0 else "after"
-        figures = count_figures(run)
+        figures = count_figures(run, "wake_phase")
         cells = [f"{round(spice_number(name) * 1e9, 3):g} ns", f"{number(round(abs(offset) * 1e9, 3), 3)} ns {side}",
                  "high" if high else "low"]
         for corner in WAKE_COUNT_CORNERS:
@@ -1006,7 +1022,7 @@ def phases_table(counts_run, runs):
     for corner in WAKE_COUNT_CORNERS:
         header += [f"Wake-up, {corner}", f"Ready, {corner}"]
     header.append("Run")
-    cycles = single([fast_charge_cycles(bench_folder(run, "wake_count", corner))
+    cycles = single([fast_charge_cycles(bench_folder(run, "wake_phase", corner))
                      for (kind, _), run in runs.items() if kind == "enable" for corner in WAKE_COUNT_CORNERS],
                     "the fc_cycles of the en-time runs")
     return table(header, rows) + (
@@ -1016,94 +1032,189 @@ def phases_table(counts_run, runs):
 
 # reference
 
-def case_description(path):
-    """The reference's timing in one bias deck."""
-    delay = deck_parameter(path, "reference_delay")
-    ramp = deck_parameter(path, "reference_ramp")
-    if ramp > 10e-9:
-        text = f"a {short_time(ramp)} ramp"
+def reference_shape(path):
+    """The reference's arrival in one bias deck, in words, and the length of its rise, s."""
+    delay, ramp, tau, share, level = (deck_parameter(path, name) for name in
+                                      ("reference_delay", "reference_ramp", "reference_tau", "linear_share",
+                                       "reference_level"))
+    if share == 1 and ramp <= STEP_EDGE:
+        text, rise = "a step", 0.0
+    elif share == 1:
+        text, rise = f"a linear rise over {short_time(ramp)}", ramp
+    elif share == 0:
+        text, rise = f"a first-order rise of time constant {short_time(tau)}", tau
     else:
-        text = "a step"
-    if ramp > 10e-9:
-        return text + (f" from {short_time(delay)} after en" if delay > 0 else " from en"), delay, ramp
-    return text + (f" {short_time(delay)} after en" if delay > 0 else " at en"), delay, ramp
+        raise DatasheetError(f"{path} rises {share:g} linearly and the rest as a first order")
+    text += f" {short_time(delay)} after en" if delay > 0 else " at en" if rise == 0 else " from en"
+    if level != 1:
+        text += f" to {level * 100:g}% of its value"
+    return text, rise
 
 
 def reference_cases(whole):
-    """Each reference case of the bias benches: its description, delay and ramp, the same at every corner."""
-    cases = {"settled": single([case_description(bench_folder(whole, "bias", corner) / "run.sp")
+    """Each reference case of the bias benches, the same at every corner."""
+    cases = {"settled": single([reference_shape(bench_folder(whole, "bias", corner) / "bias.sp")
                                 for corner in bench_corners(whole, "bias")], "the reference of the bias bench")}
-    for case in ("late", "short", "long"):
-        cases[case] = single([case_description(bench_folder(whole, "bias_reference", corner) / f"bias_{case}.sp")
+    for case in REFERENCE_CASES:
+        cases[case] = single([reference_shape(bench_folder(whole, "bias_reference", corner) / case /
+                                              f"bias_{case}.sp")
                               for corner in bench_corners(whole, "bias_reference")],
                              f"the reference of the bias_reference bench's {case} case")
     return cases
 
 
-def reference_timing(whole):
-    """The reference's timing that the IP needs: the short ramp's rise, and the late step's delay."""
-    cases = reference_cases(whole)
-    return {"reference_ramp": short_time(cases["short"][2]),
-            "reference_late": short_time(cases["late"][1]),
-            "reference_long_ramp": short_time(cases["long"][2])}
+def load_reference_limits(folder, commit):
+    """The runs that make reference-limits leaves, one for each shape of rise."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"the run folder {folder} is missing")
+    runs = {}
+    for shape in RISE_SHAPES:
+        part = folder / shape
+        require_file(part / "spec" / "values.csv")
+        for corner in REFERENCE_LIMIT_CORNERS:
+            require_file(part / "spec" / "reference_sweep" / corner / "command.log")
+        runs[shape] = Run(f"reference-limits {shape}", part, "make reference-limits", commit)
+    return runs
 
 
-def bias_table(whole):
-    cases = reference_cases(whole)
-    required = cases["short"][2]
-    settled = {corner: bench_figures(whole, "bias", corner, ["ready_ns", "gate_ready_mv", "casc_ready_mv"])
-               for corner in bench_corners(whole, "bias")}
-    names = [f"{case}_{name}" for case in ("late", "short", "long") for name in ("ready_ns", "gate_mv", "casc_mv")]
-    others = {corner: bench_figures(whole, "bias_reference", corner, names)
+def rise_sweep(run, shape):
+    """The errors at ready of each rise of one shape, by length and corner; a rise missing at a corner fails."""
+    found = {}
+    for corner in REFERENCE_LIMIT_CORNERS:
+        path = bench_folder(run, "reference_sweep", corner) / "command.log"
+        for name, value in read_printed(path).items():
+            match = re.fullmatch(rf"{shape}_(\w+?)_(ready_ns|gate_mv|casc_mv)", name)
+            if match:
+                length = spice_number(re.sub(r"(?<=\d)p(?=\d)", ".", match[1]))
+                found.setdefault(length, {}).setdefault(corner, {})[match[2]] = value
+    if not found:
+        raise DatasheetError(f"{run.folder} holds no {shape} rise")
+    for length, figures in found.items():
+        for corner in REFERENCE_LIMIT_CORNERS:
+            if set(figures.get(corner, {})) != {"ready_ns", "gate_mv", "casc_mv"}:
+                raise DatasheetError(f"{run.folder}: the {shape} rise of {short_time(length)} has no full set of "
+                                     f"figures at {corner}")
+    return dict(sorted(found.items()))
+
+
+def rise_limits(whole, limit_runs, cases):
+    """The longest rise of each shape that holds, the band above it that misses, and the slower rises that hold
+    again, each against the rows of the bias_reference case at the limit."""
+    rows, limits, every_bound = [], {}, []
+    for shape, label in RISE_SHAPES.items():
+        run = limit_runs[shape]
+        sweep = rise_sweep(run, shape)
+        bounds = {node: (limit_of(whole, f"{node}_at_ready_{shape}", "min"),
+                         limit_of(whole, f"{node}_at_ready_{shape}", "max")) for node in ("gate", "casc")}
+        every_bound.append(tuple(bounds.items()))
+
+        def least(lengths):
+            """The figure nearest its bounds, as a share of their span, over lengths, both nodes and the corners."""
+            return min((margin(figures[f"{node}_mv"], *bounds[node]) / (bounds[node][1] - bounds[node][0]), node,
+                        figures[f"{node}_mv"], length, corner)
+                       for length in lengths for corner, figures in sweep[length].items() for node in bounds)
+
+        def cell(lengths):
+            _, node, value, length, corner = least(lengths)
+            span = short_time(lengths[0]) + ("" if len(lengths) == 1 else f" to {short_time(lengths[-1])}")
+            at = "" if len(lengths) == 1 else f" at {short_time(length)}"
+            return f"{span} ({node} {quantity(value, 'mV')}{at}, {corner})"
+
+        lengths = list(sweep)
+        misses = [length for length in lengths if least([length])[0] < 0]
+        holding = [length for length in lengths if not misses or length < misses[0]]
+        if not holding:
+            raise DatasheetError(f"{run.folder}: no {shape} rise holds, down to {short_time(lengths[0])}")
+        band = [length for length in lengths if misses and misses[0] <= length <= misses[-1]]
+        if band != misses:
+            raise DatasheetError(f"{run.folder}: {shape} rises hold between those that miss, from "
+                                 f"{short_time(misses[0])} to {short_time(misses[-1])}")
+        again = [length for length in lengths if misses and length > misses[-1]]
+        limits[shape] = holding[-1]
+        if not math.isclose(cases[shape][1], holding[-1], rel_tol=1e-9):
+            raise DatasheetError(f"the bias_reference bench of run {whole.name} runs its {shape} case at "
+                                 f"{short_time(cases[shape][1])}, but the longest {shape} rise that holds in "
+                                 f"{run.folder} is {short_time(holding[-1])}")
+        rows.append([label, cell([holding[-1]]), cell(band) if band else f"none up to {short_time(lengths[-1])}",
+                     cell(again) if again else "none", run.name])
+    wheres = listing(REFERENCE_LIMIT_CORNERS)
+    bounds = dict(single(every_bound, "the bounds of the rows on the rise limits"))
+    sources = dict.fromkeys(simulated_source(run, "reference_sweep", REFERENCE_LIMIT_CORNERS)
+                            for run in limit_runs.values())
+    text = table(["Rise", "Holds up to", "Misses", "Holds again", "Run"], rows) + (
+        f"\n\nFrom the bias_reference bench over rises from en, in runs "
+        f"{listing([run.name for run in limit_runs.values()])} at {wheres} ({listing(sources)}), with en placed so "
+        f"that the later trip just catches a clock edge. A rise holds where the gate and casc at ready, against the "
+        f"settled values of the run with the reference at en, lie within the bounds of the rows on the cases at the "
+        f"limits, the gate within {bounds['gate'][1]:g} mV and casc within {bounds['casc'][1]:g} mV, at both. Each "
+        f"cell gives its rises and, among them, the figure nearest its bound for the span of the bounds.")
+    return text, limits
+
+
+def bias_table(whole, cases):
+    # the figures of each case, the bias bench's under its own names
+    keys = {"settled": ["ready_ns", "gate_ready_mv", "casc_ready_mv", "trip_to_edge_ns"]}
+    keys |= {case: [f"{case}_{name}" for name in ("ready_ns", "gate_mv", "casc_mv", "trip_to_edge_ns")]
+             for case in REFERENCE_CASES}
+    settled = {corner: bench_figures(whole, "bias", corner, keys["settled"]) for corner in bench_corners(whole, "bias")}
+    others = {corner: bench_figures(whole, "bias_reference", corner, [key for case in REFERENCE_CASES
+                                                                       for key in keys[case]])
               for corner in bench_corners(whole, "bias_reference")}
     rows = []
-    for case in ("settled", "late", "short", "long"):
-        description, _, ramp = cases[case]
-        within = "yes" if ramp <= required * (1 + 1e-9) else "no"
-        figures = settled if case == "settled" else others
+    for case, (description, _) in cases.items():
+        bench, figures = ("bias", settled) if case == "settled" else ("bias_reference", others)
         for corner, printed in figures.items():
-            if case == "settled":
-                values = printed["ready_ns"], printed["gate_ready_mv"], printed["casc_ready_mv"]
-            else:
-                values = printed[f"{case}_ready_ns"], printed[f"{case}_gate_mv"], printed[f"{case}_casc_mv"]
-            rows.append([description, corner, quantity(values[0] / 1e3, "us"), quantity(values[1], "mV"),
-                         quantity(values[2], "mV"), within])
-    header = ["Reference", "Corner", "Ready after en", "Gate at ready", "Casc at ready", "Within the timing"]
+            ready, gate, casc, offset = (printed[key] for key in keys[case])
+            rows.append([description, corner, quantity(ready / 1e3, "us"), quantity(gate, "mV"),
+                         quantity(casc, "mV"), trip_side(f"{bench_folder(whole, bench, corner)}, {case}", offset,
+                                                         catch=True)])
+    header = ["Reference", "Corner", "Ready after en", "Gate at ready", "Casc at ready",
+              "Later trip before its clock edge"]
     gate, casc = limit_of(whole, "gate_at_ready", "max"), limit_of(whole, "casc_at_ready", "max")
+    own = listing([cases[case][0] for case in bias_reference.OWN_SETTLING])
     sources = dict.fromkeys([source(whole, "bias", list(settled)), source(whole, "bias_reference", list(others))])
     return table(header, rows) + (
         f"\n\nThe reference at en comes from the bias bench, whose errors are against its own settled values, and "
         f"the other cases from the bias_reference bench, against the settled values of its run with the "
-        f"reference at en. Both are of run {whole.name} "
-        f"({listing(sources)}). "
-        f"The project's rows hold the gate within {gate:g} mV and casc within {casc:g} mV at ready.")
+        f"reference at en, except {own}, which is held against its own. Both are of run {whole.name} "
+        f"({listing(sources)}). The project's rows hold the gate within {gate:g} mV and casc within {casc:g} mV at "
+        f"ready.")
 
 
 def detector_table(whole):
     bench = "reference_detector"
-    names = ["trip_rise_percent", "trip_fall_percent", "hysteresis_mv", "delay_ns", "current_on_ua"]
+    names = ["trip_rise_percent", "trip_fall_percent", "high_rise_percent", "trip_ratio", "hysteresis_mv",
+             "ok_delay_ns", "high_delay_ns", "current_on_ua"]
     hot = float(spec_of(whole, "reference_detector_off_current").get("at", {}).get("temp", "nan"))
     if not math.isfinite(hot):
         raise DatasheetError("the row reference_detector_off_current gives no temperature")
-    rows, rises, falls = [], [], []
+    rows, spread = [], {name: [] for name in names[:4]}
     for corner in bench_corners(whole, bench):
         printed = bench_figures(whole, bench, corner, names)
         off = bench_figures(whole, bench, where_at(whole, bench, corner, hot), ["current_off_na"])["current_off_na"]
-        rises.append(printed["trip_rise_percent"])
-        falls.append(printed["trip_fall_percent"])
+        for name in spread:
+            spread[name].append(printed[name])
         rows.append([corner, f"{number(printed['trip_rise_percent'], 3)}%",
-                     f"{number(printed['trip_fall_percent'], 3)}%",
-                     quantity(printed["hysteresis_mv"], "mV"), quantity(printed["delay_ns"], "ns"),
+                     f"{number(printed['trip_fall_percent'], 3)}%", f"{number(printed['high_rise_percent'], 3)}%",
+                     number(printed["trip_ratio"], 3), quantity(printed["hysteresis_mv"], "mV"),
+                     quantity(printed["ok_delay_ns"], "ns"), quantity(printed["high_delay_ns"], "ns"),
                      quantity(printed["current_on_ua"], "uA"), quantity(off, "nA")])
-    header = ["Corner", "ref_ok rises at", "ref_ok falls at", "Hysteresis", "Delay", "Current, en high",
+    header = ["Corner", "ref_ok rises at", "ref_ok falls at", "ref_high rises at", "Trip ratio", "Hysteresis",
+              "Delay to ref_ok", "Delay to ref_high", "Current, en high",
               f"Current, en low and the reference on, {hot:g} C"]
     wheres = bench_wheres(whole, bench)
+
+    def extent(name, unit=""):
+        return f"{number(min(spread[name]), 3)}{unit} to {number(max(spread[name]), 3)}{unit}"
+
     return table(header, rows) + (
         f"\n\nFrom the reference_detector bench of run {whole.name} ({source(whole, bench, wheres)}). Over the "
-        f"corners ref_ok rises at {number(min(rises), 3)} to {number(max(rises), 3)}% of Iref and falls at "
-        f"{number(min(falls), 3)} to {number(max(falls), 3)}%. The trip levels come from 10 us ramps of the "
-        f"current into the iref port, the hysteresis is the step of the detector's node at its trip, and the delay "
-        f"runs from the middle of a 1 ns step of the full reference to ref_ok at vdd/2.")
+        f"corners ref_ok rises at {extent('trip_rise_percent', '%')} of the nominal Iref and falls at "
+        f"{extent('trip_fall_percent', '%')}, and ref_high rises at {extent('high_rise_percent', '%')}, "
+        f"{extent('trip_ratio')} times the current of the first trip. The trip levels come from 10 us ramps of the "
+        f"current into the iref port, the hysteresis is the step of the detector's node at its trip, and each delay "
+        f"runs from the middle of a 1 ns step of the full reference to its output at vdd/2.")
 
 
 def late_table(whole):
@@ -1156,17 +1267,24 @@ def supply_table(whole):
 
 def quiet_clock_table(whole):
     rows = []
-    names = ["clock_edges_after_ready", "inband_line_dbm"]
+    names = ["clock_edges_after_ready", "clock_pulses_after_request", "inband_line_dbm"]
     for where, corner, vdd, temperature, printed in supply_rows(whole, names):
         rows.append([corner, f"{vdd:.2f} V", f"{temperature:g} C", f"{printed['clock_edges_after_ready']:.0f}",
-                     quantity(printed["inband_line_dbm"], "dBm")])
+                     f"{printed['clock_pulses_after_request']:.0f}", quantity(printed["inband_line_dbm"], "dBm")])
     header = ["Corner", "vdd", "Temperature", "Flip-flop clock edges after ready",
-              "Largest in-band line, input-referred"]
+              "Clock pulses at clk after clock_request falls", "Largest in-band line, input-referred"]
+    where = where_at(whole, "supply", "tt", corners(whole)["tt"]["temp"])
+    line = bench_figures(whole, "supply", where, ["inband_line_dbm", "inband_line_running_dbm"])
+    lines = [["stopped at its source by clock_request", quantity(line["inband_line_dbm"], "dBm")],
+             ["running, the chip's gate held open", quantity(line["inband_line_running_dbm"], "dBm")]]
     return table(header, rows) + (
-        f"\n\nFrom the supply bench of run {whole.name}, {source(whole, 'supply', bench_wheres(whole, 'supply'))}. "
-        f"The edges are counted at every flip-flop's clock pin of the routed sequencer. The line is the sequencer's "
-        f"supply current at each clock harmonic in the band after ready, carried to rfout by the .ac transfer from "
-        f"the supply and referred to the input by the gain.")
+        f"\n\nFrom the supply bench of run {whole.name}, {source(whole, 'supply', bench_wheres(whole, 'supply'))}, "
+        f"with the chip's gate following clock_request from en on. The edges are counted at every flip-flop's clock "
+        f"pin of the routed sequencer, and the pulses at the IP's clk pin once the chip's gate has closed. The line "
+        f"is the sequencer's supply current at each clock harmonic in the band after ready, carried to rfout by the "
+        f".ac transfer from the supply and referred to the input by the gain.\n\n"
+        + table(["The chip's clock after ready", "Largest in-band line at tt, input-referred"], lines)
+        + f"\n\nFrom the supply bench of the same run at tt, with the chip's gate held open after ready.")
 
 
 def clock_power(whole):
@@ -1410,6 +1528,9 @@ def build(arguments):
     counts_run, count_runs = load_wake_counts(
         arguments.wake_counts,
         run_commit(arguments.wake_counts, arguments.wake_counts_commit or arguments.commit, checkout))
+    limit_runs = load_reference_limits(
+        arguments.reference_limits,
+        run_commit(arguments.reference_limits, arguments.reference_limits_commit or arguments.commit, checkout))
     pending = read_pending(ROOT / "signoff" / "pending")
     template_path = require_file(arguments.template)
     layout = require_file(ROOT / "doc" / "lna_core_layout.png")
@@ -1421,6 +1542,8 @@ def build(arguments):
     delays = detector_delays(whole)
     default_cycles = single([fast_charge_cycles(bench_folder(whole, "wake", corner)) for corner in corners(whole)],
                             f"the fc_cycles of the wake bench in {whole.folder}")
+    cases = reference_cases(whole)
+    limits_table, limits = rise_limits(whole, limit_runs, cases)
     fields = {
         "corners_table": corners_table(whole),
         "cells_note": cells_note([whole, core]),
@@ -1434,22 +1557,24 @@ def build(arguments):
         "wake_table": wake_table(whole, compare),
         "ready_table": ready_table(whole, counts, delays),
         "modes_table": modes_table(counts, delay_text(whole, delays)),
+        "limits_table": limits_table,
+        "linear_limit": short_time(limits["linear"]),
+        "first_order_limit": short_time(limits["first_order"]),
         "counts_table": counts_table(counts_run, count_runs, counts, delays),
         "phases_table": phases_table(counts_run, count_runs),
         "detector_table": detector_table(whole),
         "late_table": late_table(whole),
-        "bias_table": bias_table(whole),
+        "bias_table": bias_table(whole, cases),
         "supply_table": supply_table(whole),
         "quiet_clock_table": quiet_clock_table(whole),
         "clock_power": clock_power(whole),
         "reference_on_table": reference_on_table(whole),
         "model_table": model_table(whole),
     }
-    fields |= reference_timing(whole)
     fields |= {name.lower(): str(value) for name, value in counts.items()}
     listen, printed = listen_run(whole, checkout)
     fields["listen_table"] = listen_table(listen, printed, whole)
-    fields["runs_table"] = runs_table([whole, core, compare, counts_run, listen])
+    fields["runs_table"] = runs_table([whole, core, compare, counts_run, *limit_runs.values(), listen])
 
     # plots
     images = {
@@ -1471,7 +1596,8 @@ def build(arguments):
         os.path.relpath(layout, out.resolve()), "The drawn core lna_core, whose area is given above")
 
     # write
-    runs = listing([f"{run.shown_folder()} (commit {run.commit})" for run in (whole, core, compare, counts_run)])
+    runs = listing([f"{run.shown_folder()} (commit {run.commit})"
+                    for run in (whole, core, compare, counts_run, *limit_runs.values())])
     header = (f"<!-- Generated by doc/datasheet.py from doc/datasheet_template.md and the runs in {runs}; "
               f"edit the template or the script and run make datasheet, never this file. -->\n\n")
     document = header + fill(template_path.read_text(), fields)
@@ -1485,17 +1611,21 @@ def build(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/datasheet.py",
                                      description="Writes the datasheet and its plots from the runs that sign-off, "
-                                                 "make wake-compare and make wake-counts leave.")
+                                                 "make wake-compare, make wake-counts and make reference-limits "
+                                                 "leave.")
     parser.add_argument("--whole", default=ROOT / "build/signoff/simmer_wake",
                         help="signoff run of signoff/simmer_wake.toml")
     parser.add_argument("--core", default=ROOT / "build/signoff/lna_core", help="signoff run of signoff/lna_core.toml")
     parser.add_argument("--wake-compare", default=ROOT / "build/runs/wake_compare", help="run of make wake-compare")
     parser.add_argument("--wake-counts", default=ROOT / "build/runs/wake_counts", help="runs of make wake-counts")
+    parser.add_argument("--reference-limits", default=ROOT / "build/runs/reference_limits",
+                        help="runs of make reference-limits")
     parser.add_argument("--commit", help="commit that made the runs (default: this checkout's, for runs inside it)")
     parser.add_argument("--whole-commit", help="commit of the simmer_wake run, if it differs")
     parser.add_argument("--core-commit", help="commit of the lna_core run, if it differs")
     parser.add_argument("--wake-compare-commit", help="commit of the wake-compare run, if it differs")
     parser.add_argument("--wake-counts-commit", help="commit of the wake-counts runs, if it differs")
+    parser.add_argument("--reference-limits-commit", help="commit of the reference-limits runs, if it differs")
     parser.add_argument("--template", default=ROOT / "doc/datasheet_template.md")
     parser.add_argument("--out", default=ROOT / "doc", help="folder for datasheet.md and the plots")
     arguments = parser.parse_args(argv)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms. The signed-off IP was then reviewed with one input of the wake and supply decks changed at a time, and the plan that followed was reviewed before it was built, which gave the last eight rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
+The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms. The signed-off IP was then reviewed with one input of the wake and supply decks changed at a time, and the plan that followed was reviewed before it was built. The landing of the reference detector was reviewed from a clean-clone CI run, its extracted netlists and reruns of its decks with one input changed at a time, and the plan that closes the chip's terms was reviewed before it was built, which gave the last ten rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - doc/crossings.md, from make wake-compare.
    * - The reference current arrives 300 ns after en at ss_cold. The fast-charge count ran from en alone, so S1 tied the gate to a diode node with no current and released it near 0 V, to settle through Rb: a wake-up of 1.40 us, with ready at 0.418 us.
      - medium-high
-     - A reference detector (lna_reference_detector) copies Iref at a tenth into an rppd load and asserts ref_ok near half of Iref, with hysteresis. The sequencer synchronises ref_ok and starts the count only once bias_en is up and ref_ok has held for one more edge. A reference that drops out clears fc and ready at once.
+     - A reference detector (lna_reference_detector) copies Iref at a tenth into an rppd load and asserts ref_ok at 39 to 51% of Iref over the corners, with hysteresis, and ref_high at 1.27 to 1.33 times that current. The sequencer synchronises both and counts fast charge out only once the reference is qualified. A reference that drops out releases released and clears ready at once, so fc ties the gate again.
      - Bench wake_late with rows late_reference_wake and late_reference_ready at ss_cold and ff_hot, bench bias_reference, and the logic bench's reference cases.
    * - The sequencer's flip-flops kept toggling at 32 MHz after ready, so the supply current spiked at each edge and rfout carried lines at 2.432 and 2.464 GHz of about -111 and -119 dBm referred to the input.
      - low-medium
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - The supply bench's row with the reference on in power-down, and the headroom row on the copy.
    * - Ready within 0.2 us of en with fast charge sized from the gate's settling from fc's rise: the synchroniser, the detector and seven cycles need about 290 ns at the worst clock phase, and a bench at one phase can pass while the worst fails.
      - high
-     - fc plus the settle wait is four cycles (fc_cycles 3, one settle cycle), ready at most 0.25 us after en, with en 1 ns before a clock edge so that ref_ok misses it. S1 was widened to 8 um so that three cycles settle the gate at ss_cold.
+     - fc rises with en, and fc_cycles (2) and one settle cycle follow the qualification, so ready comes at most 0.25 us after en with en placed so that the later trip just misses a clock edge. S1 is 8 um.
      - Rows ready_after and ready_honest at every corner, gate_at_ready and casc_at_ready from the 1 dB window, and make wake-counts by count and clock phase.
    * - A detector at about half of Iref starts fast charge on a partial reference. With a 1 us ramp at ss_cold the gate sits near the 53% level at ready, the gain 3 to 5 dB low.
      - medium-high
-     - ref_ok must hold for an edge after its synchroniser before fc starts. The bias bench runs the reference as a step at en, a step 0.5 us late and ramps of 0.3 and 1 us with the sequencer co-simulated. The datasheet requires the reference to rise within 0.3 us, since no count can wait for the end of a 1 us ramp.
-     - Bench bias_reference with rows on the errors at ready. The 1 us ramp's rows stay unmet in signoff/pending (the note on the reference's ramp).
+     - The sequencer waits for the second trip and, on a ramp, for RAMP_MULTIPLE cycles for each cycle between the trips. The bias_reference bench runs the reference late, rising at the datasheet's limits in both shapes, over 1 us and at 80% with the sequencer co-simulated.
+     - Bench bias_reference with rows on the errors at ready at every corner.
    * - The in-band line read from a full supply transient at a 20 ps step adds about 700 CPU s a run and sits near the integration tolerance, and a third wake deck at five corners would pass CI's time.
      - medium
      - The line is computed from the supply current's harmonics after ready through the .ac transfer from the supply to rfout. The full transient is a make target. The late-reference deck runs at ss_cold and ff_hot only.
@@ -99,3 +99,43 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - low-medium
      - The series switch in the copy's drain, and the row subtracts the current measured at the iref port.
      - The supply bench's row with the reference on in power-down.
+   * - The fast-charge branch costs 0.38 dB of NF at tt on the extracted core (2.367 dB as drawn, 1.984 dB with the branch cut from the gate, 2.104 dB with the 5 kOhm on S1's diode side), because the charge node hangs S1's junctions, its dummies and their wiring on the gate. The worst corner reads 2.76 dB at ff_hot.
+     - medium
+     - The resistor moves to S1's diode side, S1 narrows again and the charge node's wiring keeps away from the diode net. Not built yet: fast charge from en, which lets S1 narrow, comes first.
+     - Open in signoff/pending as fast_charge_branch_noise, with a row planned on the difference of two .noise runs on the extracted core.
+   * - A 0.3 us linear reference ramp at the sf_hot crossing, with ref_ok just ahead of a clock edge, reads casc -21.35 mV at ready against 20 mV. The datasheet's 0.3 us limit was never taken at the worst phase and the lowest-trip crossing.
+     - medium
+     - The datasheet's rise limits, linear and first-order, come from sweeps at sf_hot and ff_hot with en placed so that the later trip just catches an edge (make reference-limits): 0.15 us and a 40 ns time constant. The band of rises that reads as a step is stated with them.
+     - Rows gate_at_ready_linear, casc_at_ready_linear, gate_at_ready_first_order and casc_at_ready_first_order at every corner; the note on the reference rising after en.
+   * - The 1 us ramp's rows stood as out of reach on three attempts that changed S1 and its resistor, while the cause was what ready waits for.
+     - medium
+     - A second comparator on a tap of the detector's load (ref_high, 1.27 to 1.33 times the first trip), and a wait of RAMP_MULTIPLE cycles for each cycle between the two synchronised trips.
+     - Rows gate_at_ready_long_ramp and casc_at_ready_long_ramp, met at every corner.
+   * - After ready the clock still reaches the IP's clk pin, and its charge through either bond wire gives -110.3 dBm (vss) and -109.9 dBm (vdd) in band, so a separate ground return does not remove the line.
+     - medium
+     - The sequencer's output clock_request (en, rst_n and not ready) lets the chip gate the clock at its source. The benches model the chip's side as a kit latch clock gate on the bench's supply (benches/chip_clock.inc).
+     - Rows inband_line at tt and clock_pulses_after_request in the supply bench; the line with the clock left running is printed for the datasheet.
+   * - Fast charge waited for both synchronisers and a hold edge, so the wake-up grew to 0.119 to 0.146 us. The README's figures came from another run than the one it named, and CI took 2092 s.
+     - medium
+     - bias_en and fc follow en at once (fc ends when released is set on the clock), and the hold gives way to the second trip. The README's table and the datasheet come from one CI run. CI runs the core's sign-off beside the whole one.
+     - Rows wake_worst_phase at every corner and late_reference_wake at ss_cold and ff_hot, both at 0.1 us; CI's wall time in the README.
+   * - A wait sized for a linear ramp leaves a first-order reference at 82 to 84% when qualified at ff_hot, and casc -32 to -51 mV at ready.
+     - high
+     - RAMP_MULTIPLE is 16, from a first-order rise at the sf_hot crossing (trips at 34 and 43%) to 94% of its value, where casc is within 20 mV.
+     - Rows on the first-order rise at every corner; make reference-limits.
+   * - A second trip sets a minimum reference: at 83% of nominal at ss_cold, a reference 20% low never qualifies, fast charge and clock_request stay on and ready never rises. The second trip was also past the 10 ns delay row.
+     - high
+     - The detector's load is 12% longer, so the second trip is at most 66.2% over the corners and 78.8% at ss_cold_bcs. A timeout of RAMP_TIMEOUT_CYCLES qualifies with the longest wait. The second comparator regenerates, for 5 to 7.5 ns.
+     - Rows reference_detector_high_trip, reference_detector_trip_ratio and reference_detector_delay (the later trip) at every corner; gate_at_ready_low_reference, casc_at_ready_low_reference and ready_low_reference with the reference at 80%; the logic bench's timeout cases.
+   * - The chip gets no time between clock_request and its first clock edge: a chip that takes a cycle to open its gate moves ready past 0.25 us, and a bench gate on a free-running clock cannot show it.
+     - medium
+     - The datasheet allows the chip one cycle (a latch gate on the running clock). The wake bench places en from a short run so that the later trip just misses an edge that the chip's gate passes, which makes ready latest for any chip latency up to one cycle, and a cycle is freed from the count.
+     - Row ready_after at every corner.
+   * - A per-device noise share of the fast-charge network would read about 0%, since off junctions make no thermal noise, while the branch costs NF by loading the gate.
+     - medium
+     - The row is the difference of two .noise runs, the extracted netlist as drawn and with the branch removed by net name. Not built yet.
+     - Open in signoff/pending as fast_charge_branch_noise.
+   * - A chip-side gate closed by clock_request in power-down would take the power-down row under another condition than the specification's clock running.
+     - low
+     - The bench holds the chip's gate open in the power-down windows.
+     - Row idd_off at every corner at 85 C.

@@ -4,7 +4,9 @@ module wake_seq #(
     parameter int unsigned FAST_CHARGE_MINIMUM = 2,
     parameter int unsigned SETTLE_CYCLES = 1,
     parameter int unsigned RESISTOR_WAIT_CYCLES = 256,
-    parameter int unsigned RAMP_MULTIPLE = 6,
+    // a first-order rise at the sf_hot crossing (trips at 34 and 43%) needs 16
+    // gaps after the second trip to reach 94%, where casc is within 20 mV
+    parameter int unsigned RAMP_MULTIPLE = 16,
     parameter int unsigned RAMP_TIMEOUT_CYCLES = 16
 ) (
     input  logic       clk,

@@ -10,7 +10,7 @@ module wake_seq_bench;
     localparam int FAST_CHARGE_MINIMUM = 2;
     localparam int SETTLE_CYCLES = 1;
     localparam int RESISTOR_WAIT_CYCLES = 256;
-    localparam int RAMP_MULTIPLE = 6;
+    localparam int RAMP_MULTIPLE = 16;
     localparam int RAMP_TIMEOUT_CYCLES = 16;
     localparam int NEVER = 1 << 24;
     localparam int LONGEST_WAKE = SYNCHRONISER_EDGES + RAMP_TIMEOUT_CYCLES * (RAMP_MULTIPLE + 1) +

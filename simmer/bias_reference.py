@@ -7,23 +7,23 @@ from concurrent.futures import ThreadPoolExecutor
 from . import MeasurementError, deck, phase, raw, report
 from .wake_bench import card, override
 
-# the reference's rise that the datasheet allows, in its two shapes
-LINEAR_LIMIT = "0.3u"
-FIRST_ORDER_LIMIT = "0.1u"
+# the reference's rise that the datasheet allows, in its two shapes, from make reference-limits at the
+# sf_hot crossing, whose trips are the lowest
+LINEAR_LIMIT = "0.15u"
+FIRST_ORDER_LIMIT = "40n"
 # the shortest run that places en finds the later trip, and lasts this long past it at most
 PROBE_ENABLE = 100e-9
 PROBE_SPAN = 80e-9
 
 # the reference at en gives the settled values; the others are late, slow or low
-# each run lasts past its ready, and the low reference past the longest wait of its timeout
+# each run lasts past its ready
 CASES = {
     "settled": {},
     "late": {"reference_delay": "0.5u", "stop_time": "1.5u", "settled_from": "1.45u"},
-    "linear": {"reference_ramp": LINEAR_LIMIT, "stop_time": "1.6u", "settled_from": "1.55u"},
-    "first_order": {"reference_tau": FIRST_ORDER_LIMIT, "linear_share": "0", "stop_time": "1.6u",
-                    "settled_from": "1.55u"},
+    "linear": {"reference_ramp": LINEAR_LIMIT},
+    "first_order": {"reference_tau": FIRST_ORDER_LIMIT, "linear_share": "0"},
     "long": {"reference_ramp": "1u", "stop_time": "4u", "settled_from": "3.95u"},
-    "low": {"reference_level": "0.8", "stop_time": "4.5u", "settled_from": "4.45u"},
+    "low": {"reference_level": "0.8", "stop_time": "1.5u", "settled_from": "1.45u"},
 }
 # the low reference settles elsewhere, so it is held against its own run's end
 OWN_SETTLING = ("low",)
@@ -112,8 +112,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m simmer.bias_reference",
                                      description="The bias bench with en placed against the clock, at a signoff "
                                                  "corner: alone, or with the reference late, slow or low.")
-    parser.add_argument("action", choices=["bias", "cases"])
+    parser.add_argument("action", choices=["bias", "cases", "sweep"],
+                        help="bias: the bias bench alone; cases: the reference late, slow or low; sweep: the "
+                             "reference rising in one shape over each of --lengths")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--shape", choices=["linear", "first_order"], default="linear")
+    parser.add_argument("--lengths", default="0.3u", help="ramp times or time constants, comma-separated")
     arguments = parser.parse_args(argv)
 
     def figures():
@@ -130,6 +134,18 @@ def main(argv=None):
             names = ["gate_settle_ns", "casc_settle_ns", "m1_ratio", "supply_ma", "ready_ns", "gate_ready_mv",
                      "casc_ready_mv"]
             return printed(log, names) | {"trip_to_edge_ns": offset * 1e9}
+        if arguments.action == "sweep":
+            for length in arguments.lengths.split(","):
+                # a run lasts past the longest wait that this rise can give, and six time constants
+                span = deck.number(length) * (7 if arguments.shape == "first_order" else 3) + 1e-6
+                stop = f"{span:.4g}"
+                settled = f"{span - 50e-9:.4g}"
+                key = f"{arguments.shape}_{length.replace('.', 'p')}"
+                CASES[key] = ({"reference_tau": length, "linear_share": "0"} if arguments.shape == "first_order"
+                              else {"reference_ramp": length}) | {"stop_time": stop, "settled_from": settled}
+            cases = ["settled"] + [case for case in CASES if case.startswith(arguments.shape + "_")]
+            runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, cases)
+            return errors(runs)
         runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, list(CASES))
         return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
 

@@ -108,7 +108,7 @@ def simulate(root, folder, header, netlist, vdd, settings=None, catch=False):
     # placing en
     delay = deck.number((settings or {}).get("reference_delay", "0"))
     probe = override({"wake": texts["wake"]}, {"stop_time": f"{PROBE_ENABLE + delay + PROBE_SPAN:.6g}",
-                                               "enable_time": f"{PROBE_ENABLE:.6g}"})["wake"]
+                                               "enable_time": f"{PROBE_ENABLE:.6g}", "max_step": "100p"})["wake"]
     deck.run(probe, folder, "wake_phase", minutes=20)
     found = phase.trip(raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS), vdd)
     texts = override(texts, {"enable_time": f"{phase.enable_time(found, catch):.6g}"})

@@ -1,8 +1,8 @@
 # simmer-wake
 
-simmer-wake is a 2.4 GHz low-noise amplifier IP in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It is an inductively degenerated cascode whose input gate is biased through a 130 kOhm rppd resistor behind the coupling capacitor, so the resistor adds almost no noise. It wakes from power-down to within 1 dB of its gain in well under 1 us. For a counted number of 32 MHz cycles, a fast-charge transmission gate ties the input gate to the replica's diode node through 5 kOhm, and a second one shorts the cascode bias filter, while four more copies of the cascode bias leg at half its scale run, so casc leads and both nodes settle within the fast-charge interval. Both switches then open, and the settled nodes need no current through the resistor or the filter.
+simmer-wake is a 2.4 GHz low-noise amplifier IP in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It is an inductively degenerated cascode whose input gate is biased through a 130 kOhm rppd resistor behind the coupling capacitor, so the resistor adds almost no noise. It wakes from power-down to within 1 dB of its gain in well under 1 us. From en until a counted number of 32 MHz cycles after the reference is seen, a fast-charge transmission gate ties the input gate to the replica's diode node through 5 kOhm, and a second one shorts the cascode bias filter, while four more copies of the cascode bias leg at half its scale run, so casc leads and both nodes follow the reference as it arrives. Both switches then open, and the settled nodes need no current through the resistor or the filter.
 
-The reference current may arrive after enable. A reference detector asserts ref_ok once the reference is near half its value, and the sequencer wake_seq starts the fast-charge count only once en and ref_ok have passed their synchronisers and ref_ok has held for one more clock edge. It raises ready one cycle after fast charge ends, within 0.25 us of en, and then stops its own clock through the kit's latch-based clock gate, so no flip-flop toggles while the receiver listens. The datasheet (doc/datasheet.md) is the reference for a user of the IP.
+The reference current may arrive after enable and may still be rising. A reference detector trips twice, at ref_ok (39 to 51% of the reference over the corners) and at ref_high (1.27 to 1.33 times that current). The sequencer wake_seq raises bias_en and fc with en, without the clock, and counts fast charge out once the reference is qualified: at once when the two synchronised trips come within one cycle, and otherwise after 16 cycles for each cycle between them. It raises ready one cycle after fast charge ends, within 0.25 us of en for a reference at en. Its output clock_request is high from en until ready, so the chip can stop the clock at its source while the receiver listens. The datasheet (doc/datasheet.md) is the reference for a user of the IP.
 
 ```
  50 ohm ─ Lg ─ pad ─ rfin ─ Cc ─ gate ─ M1 ─ src ─ Ls ─ vss
@@ -11,8 +11,8 @@ The reference current may arrive after enable. A reference detector asserts ref_
         diode ── S1 ── 5 kOhm ────┘                                └─ 150 fF mixer
  iref ─ NMOS diode ─ cut ─ PMOS mirror ─┬─ Iref ─ M3, M4 replica ─ diode
             │                           └─ Iref/2.5 (x3 during fc) ─ cascode bias leg ─ Rf ─ casc ─ Cbyp
-            └─ copy/10 ─ cut (en) ─ rppd load ─ comparator ─ ref_ok      S2 shorts Rf during fc
- clk ─ and2 (en) ─ lgcp (not ready) ─ wake_seq (en, ref_ok, rst_n, fc_cycles[3:0]) ─ bias_en, fc ─ kit buffers ─ switches; ready
+            └─ copy/10 ─ cut (en) ─ tapped rppd load ─ two comparators ─ ref_ok, ref_high      S2 shorts Rf during fc
+ clk ─ and2 (en) ─ lgcp (not ready) ─ wake_seq (en, ref_ok, ref_high, rst_n, fc_cycles[3:0]) ─ bias_en, fc ─ kit buffers ─ switches; ready, clock_request
 ```
 
 ## Results
@@ -50,7 +50,7 @@ Two commands do all set-up (a Python environment in build/venv with the packages
 | Command | What it does |
 |---|---|
 | `make typical` | runs every bench at the typical corner and prints its figures |
-| `make test` | runs the pytest cases (measurement code, model, layout rule script, datasheet) beside `signoff run` whole on signoff/lna_core.toml and then on signoff/simmer_wake.toml |
+| `make test` | runs the pytest cases (measurement code, model, layout rule script, datasheet) and `signoff run` whole on signoff/lna_core.toml beside `signoff run` whole on signoff/simmer_wake.toml |
 
 Longer runs stay outside CI, and their results are recorded in the documents below:
 
@@ -58,12 +58,13 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 |---|---|
 | `make size` | the particle swarm, 16 particles by 12 iterations, into sizing/record.json |
 | `make wake-compare` | the wake bench with fast charge on and off, at tt and ss_cold |
-| `make -j 2 wake-counts` | the wake bench for every fc_cycles from 1 to 15 and at four times of en against the clock, at tt and ss_cold |
+| `make -j 2 wake-counts` | the wake bench for every fc_cycles from 1 to 15 with en placed as in CI, and at four times of en set by hand, at tt and ss_cold |
 | `make supply-line` | the supply bench's full transient at a 20 ps step at tt, which reads the in-band line at rfout directly |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges |
+| `make reference-limits` | the bias_reference bench over rise times in both shapes at sf_hot and ff_hot, from which the datasheet's limits on the reference's rise come |
 | `make layout-png` | the picture of the drawn core in doc/lna_core_layout.png |
 | `make listen` | the envelope model fitted at tt, then 10,000 listen windows with fast charge on and off (LISTEN_INTERVAL, LISTEN_WINDOW and LISTEN_COUNT set them) |
-| `make datasheet` | doc/datasheet.md and its plots, from the runs that `make test`, `make wake-compare` and `make wake-counts` leave in build/ |
+| `make datasheet` | doc/datasheet.md and its plots, from the runs that `make test`, `make wake-compare`, `make wake-counts` and `make reference-limits` leave in build/ |
 | `make logic-bench` | the sequencer's testbench and reset test alone, into build/logic/bench |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.

@@ -2,9 +2,9 @@
 
 simmer-wake is a 2.4 GHz low-noise amplifier in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It wakes from power-down to within 1 dB of its settled gain in well under 1 us, so a receiver that listens for a few microseconds in every interval spends little of its energy waiting for the amplifier.
 
-The amplifier is an inductively degenerated cascode of 1.2 V (sg13_lv) devices. Its input gate is biased from a replica of the input device through a 130 kOhm rppd resistor behind the 2 pF coupling capacitor, so the resistor adds almost no noise. Through the resistor alone the gate would take close to a microsecond to settle, as the results with fast charge off show. For a counted number of 32 MHz clock cycles, a fast-charge switch ties the input gate to the replica's diode node through 5 kOhm, a second one shorts the cascode bias filter, and four more copies of the cascode bias leg run at half its scale. Both nodes settle within that interval. Both switches then open, and the settled nodes draw no current through the resistor or the filter.
+The amplifier is an inductively degenerated cascode of 1.2 V (sg13_lv) devices. Its input gate is biased from a replica of the input device through a 130 kOhm rppd resistor behind the 2 pF coupling capacitor, so the resistor adds almost no noise. Through the resistor alone the gate would take close to a microsecond to settle, as the results with fast charge off show. From en until a counted number of 32 MHz clock cycles after the reference is qualified, a fast-charge switch ties the input gate to the replica's diode node through 5 kOhm, a second one shorts the cascode bias filter, and four more copies of the cascode bias leg run at half its scale, so both nodes follow the reference as it arrives. Both switches then open, and the settled nodes draw no current through the resistor or the filter.
 
-The reference current need not arrive with enable. A reference detector copies Iref into an rppd load and asserts ref_ok once Iref passes about half its value. The sequencer wake_seq starts the fast-charge count only once it has seen ref_ok, raises ready shortly after fast charge ends, and then stops its own clock.
+The reference current need not arrive with enable, and may still be rising. A reference detector copies Iref into a tapped rppd load and trips twice, at ref_ok near half of Iref and at ref_high at about 1.3 times that current. The sequencer wake_seq raises bias_en and fc with en, without the clock, qualifies the reference from the time between the two trips, counts fast charge out and raises ready. Its output clock_request asks the chip for the clock from en until ready, so the chip can stop the clock at its source while the receiver listens.
 
 ```
  50 ohm ─ Lg ─ pad ─ rfin ─ Cc ─ gate ─ M1 ─ src ─ Ls ─ vss
@@ -14,8 +14,8 @@ The reference current need not arrive with enable. A reference detector copies I
  iref ─ NMOS diode ─ copy ─ cut ─ PMOS mirror ─┬─ M3, M4 replica ─ diode
                                                └─ cascode bias leg (five legs during fc) ─ Rf ─ casc ─ Cbyp
                                                                                 S2 shorts Rf during fc
- iref ─ reference detector (1/10 copy into rppd, powered by en) ─ kit buffer ─ ref_ok
- clk, en, rst_n, ref_ok, fc_cycles[3:0] ─ wake_seq ─ bias_en, fc ─ kit buffers ─ switches; ready
+ iref ─ reference detector (1/10 copy into tapped rppd, powered by en) ─ kit buffers ─ ref_ok, ref_high
+ clk, en, rst_n, ref_ok, ref_high, fc_cycles[3:0] ─ wake_seq ─ bias_en, fc ─ kit buffers ─ switches; ready, clock_request
 ```
 
 ## Blocks
@@ -25,7 +25,7 @@ The reference current need not arrive with enable. A reference detector copies I
 | lna_core | M1 and M2 (160 um at 0.13 um, 40 fingers), the replica mirror M3 and M4 at the centre of M1's and M2's finger arrays, Cc, Rb, the fast-charge switches S1 (a transmission gate of 8 um devices) and S2 | drawn, extracted by Magic with capacitance only |
 | lna_cascbias | Iref input and its copy, cut by bias_en in power-down, PMOS mirror, cascode bias leg and the four legs that fc switches in, Rf 20 kOhm, Cbyp 2.4 pF | schematic |
 | lna_pdswitch | pull-downs on gate, diode and casc, pull-up of the PMOS mirror gate | schematic |
-| lna_reference_detector | a 1/10 copy of Iref, cut by en, into an rppd load, a PMOS comparator on the load's drop, hysteresis by shorting part of the load once ref_ok is high | schematic |
+| lna_reference_detector | a 1/10 copy of Iref, cut by en, into an rppd load with a tap, a PMOS comparator on the load's drop for ref_ok and a second on the tap for ref_high, hysteresis by shorting part of the load once ref_ok is high | schematic |
 | simmer_wake | the four above, kit buffers and inverters to the switch gates and from the detector, Rload of 750 Ohm rppd across Ld | schematic around the extracted core |
 | wake_seq | the sequencer, SystemVerilog through the kit's standard cells and stock OpenROAD flow | RTL, gate netlist and routed layout |
 
@@ -41,14 +41,16 @@ Lg, Ls and Ld are not part of the IP. The results use lumped coils of 12.5 nH, 0
 | iref | simmer_wake | in | 125 uA reference current, on or off in power-down |
 | en_logic | simmer_wake | in | the raw en, which powers the reference detector through a kit buffer |
 | bias_en_logic, fc_logic | simmer_wake | in | bias_en and fc from wake_seq, buffered inside simmer_wake |
-| ref_ok | simmer_wake | out | the detector's output through a kit buffer, high while Iref is present and en is high |
+| ref_ok | simmer_wake | out | the detector's first trip through a kit buffer, high while Iref is present and en is high |
+| ref_high | simmer_wake | out | the detector's second trip through a kit buffer, high from the second trip until ref_ok falls |
 | en | wake_seq | in | enable, asynchronous, low for power-down |
 | rst_n | wake_seq | in | reset, asynchronous, active low |
-| ref_ok | wake_seq | in | from simmer_wake's ref_ok, asynchronous |
-| clk | wake_seq | in | 32 MHz clock |
-| fc_cycles[3:0] | wake_seq | in | fast-charge length in clock cycles, 0 for fast charge off; must change only while en is low |
-| bias_en, fc | wake_seq | out | to bias_en_logic and fc_logic |
+| ref_ok, ref_high | wake_seq | in | from simmer_wake's ref_ok and ref_high, asynchronous |
+| clk | wake_seq | in | 32 MHz clock, which the chip may stop while clock_request is low |
+| fc_cycles[3:0] | wake_seq | in | fast-charge count in clock cycles, 0 for fast charge off; must change only while en is low |
+| bias_en, fc | wake_seq | out | to bias_en_logic and fc_logic, without the clock |
 | ready | wake_seq | out | high once the output envelope has settled |
+| clock_request | wake_seq | out | high from en until ready, and again whenever ready is cleared while en stays high; the chip runs clk while it is high |
 | vdd, vss | both | supply | 1.08 to 1.32 V, shared by the amplifier and the sequencer |
 
 ## Operating conditions
@@ -60,11 +62,11 @@ Lg, Ls and Ld are not part of the IP. The results use lumped coils of 12.5 nH, 0
 | Load | the mixer, modelled as 150 fF on rfout, with a 50 Ohm port in parallel for S-parameters |
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
-| Clock | 32 MHz, also running in power-down for the power-down current |
-| Reference current | 125 uA, arriving at or after en and rising from zero to its full value within {{reference_ramp}} |
+| Clock | 32 MHz; the chip may stop it while clock_request is low, and its first full pulse at clk follows clock_request's rise by at most L, one cycle (31.25 ns) |
+| Reference current | 125 uA, arriving at or after en, rising from zero to its full value linearly within {{linear_limit}} or as a first order of time constant at most {{first_order_limit}}, or as one of the slower rises that hold again under Sequencer |
 | fc_cycles | {{default_fc_cycles}} in every result below unless a table says otherwise |
 
-The reference current may arrive at any time after en. bias_en rises with en alone, while fast charge waits for ref_ok, so ready and the wake-up then count from the reference's arrival. The wake-up is therefore counted from en or from the reference's arrival, whichever is later. The detector trips near half of Iref, so a reference that takes longer than {{reference_ramp}} to rise starts fast charge on a partial current, and the gate and casc are still off at ready. The results for a {{reference_long_ramp}} ramp under Reference at ready show what happens outside this timing. A reference that is on in power-down costs only its own current, since both of its copies are cut.
+The reference current may arrive at any time after en. bias_en and fc rise with en alone, so the gate follows the diode node as the reference arrives, while the count waits for the reference to be qualified. ready and the wake-up then count from the reference's arrival, so the wake-up is counted from en or from the reference's arrival, whichever is later. A reference whose rise lies in the band that misses under Sequencer is qualified as a step before it has risen far enough, and the gate and casc are still off at ready. A reference that is on in power-down costs only its own current, since both of its copies are cut. The power-down current is taken with the clock running, since the chip may ignore clock_request.
 
 The results are given at five corners of process, supply and temperature:
 
@@ -109,7 +111,7 @@ The headroom rows hold at the five corners, but the project's margins miss at tw
 
 {{other_pending}}
 
-The noise figure comes from .noise with the bias settled and fc low. The sequencer's clock is stopped after ready, and ngspice has no periodic noise analysis, so the clock's effect on the noise is not simulated.
+The noise figure comes from .noise with the bias settled and fc low. The clock is stopped after ready, and ngspice has no periodic noise analysis, so the clock's effect on the noise is not simulated.
 
 {{sparameters_plot}}
 
@@ -123,7 +125,7 @@ The noise figure comes from .noise with the bias settled and fc low. The sequenc
 
 ## Wake-up
 
-A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the reference. The wake-up time runs from en crossing vdd/2 to the last entry of the output envelope into 1 dB of its settled value in a copy of the circuit whose en is held high. The envelope is the amplitude of rfout in each period of the tone. With fast charge off (fc_cycles of 0), the input gate charges through Rb alone, as in the usual design.
+A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the reference. en is placed at each corner so that the detector's later trip just misses a clock edge at clk, which gives the latest ready. The wake-up time runs from en crossing vdd/2 to the last entry of the output envelope into 1 dB of its settled value in a copy of the circuit whose en is held high. The envelope is the amplitude of rfout in each period of the tone. With fast charge off (fc_cycles of 0), the input gate charges through Rb alone, as in the usual design.
 
 {{wake_table}}
 
@@ -131,17 +133,21 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the referenc
 
 ## Sequencer
 
-Every flip-flop of wake_seq is clocked through the kit's and2 of clk and en and then the kit's latch-based clock gate (sg13g2_lgcp_1), which is enabled by not ready. No flip-flop is clocked in power-down or after ready. en low clears the sequencer at once, so bias_en, fc and ready fall without a clock. en and ref_ok each pass a two-stage synchroniser.
+bias_en is en and rst_n, and fc is en and rst_n while fc_cycles is not 0 and released is low, so both rise and fall with en without the clock. clock_request is en and rst_n while ready is low. Every flip-flop of wake_seq is clocked through the kit's and2 of clk and en and then the kit's latch-based clock gate (sg13g2_lgcp_1), which is enabled by not ready, so no flip-flop is clocked in power-down or after ready. en, ref_ok and ref_high each pass a two-stage synchroniser on that gated clock, and ref_ok low clears the reference's synchronisers, its qualification, released and ready at once: clock_request rises again, fc too unless fc_cycles is 0, and bias_en stays high.
 
-bias_en rises on the second gated clock edge after en. The reference's first stage is set on the first gated edge after ref_ok, and ref_ok must then hold for REFERENCE_HOLD_CYCLES ({{reference_hold_cycles}}) more edges. fc rises on the edge after both bias_en and that hold, and stays high for fc_cycles cycles. ready rises SETTLE_CYCLES ({{settle_cycles}}) cycles after fc falls. A fast charge shorter than FAST_CHARGE_MINIMUM ({{fast_charge_minimum}}) cycles leaves the gate to settle through Rb, so with fc_cycles below it, 0 included, ready waits RESISTOR_WAIT_CYCLES ({{resistor_wait_cycles}}) cycles from the edge on which fc would rise. ref_ok falling clears fc and ready at once while bias_en stays high, and the count starts again when the reference returns. en and the reference are asynchronous to the clock, so each time after them spans a clock cycle.
+The reference is qualified from the gap between the two synchronised trips. A gap of at most one cycle is a step, and the edge that sets the later synchroniser qualifies it. A longer gap is a ramp, which waits RAMP_MULTIPLE ({{ramp_multiple}}) cycles for each cycle of the gap after the second trip. Without ref_high for RAMP_TIMEOUT_CYCLES ({{ramp_timeout_cycles}}) cycles, the reference is qualified after the longest wait, RAMP_MULTIPLE times RAMP_TIMEOUT_CYCLES cycles. released is set on the fc_cycles-th gated edge after qualification, and ready SETTLE_CYCLES ({{settle_cycles}}) edges later. A fast charge shorter than FAST_CHARGE_MINIMUM ({{fast_charge_minimum}}) cycles leaves the gate to settle through Rb, so with fc_cycles below it, 0 included, ready waits RESISTOR_WAIT_CYCLES ({{resistor_wait_cycles}}) cycles after qualification. The chip's clock reaches clk at most L after clock_request rises; E1 below is the first gated edge, and a reference that trips before E1 is qualified as a step on E2. en and the reference are asynchronous to the clock, so each time after them spans a clock cycle.
 
 {{modes_table}}
 
-In the transistor runs, en starts to rise 1 ns before a clock edge. ref_ok follows en by the detector's delay and misses that edge, which is the worst clock phase:
+A rise short enough is near its value at ready even when it is taken as a step, and a rise long enough spreads the two trips over a gap that sets a wait. Between the two lies a band that misses, since the gap is read in whole cycles and the second trip comes at only about 1.3 times the first:
+
+{{limits_table}}
+
+In the transistor runs the reference arrives at en, and en is placed at each corner so that the later detector trip lands just after a clock edge at clk and misses it, the latest phase:
 
 {{ready_table}}
 
-Wake-up and ready after en by fast-charge count, at the worst clock phase:
+Wake-up and ready after en by fast-charge count, at the latest phase:
 
 {{counts_table}}
 
@@ -155,17 +161,15 @@ Wake-up and ready after en by the clock's phase at en, with the default count:
 
 ## Late reference
 
-The wake bench's woken copy runs with its reference arriving late, against the same held copy.
+The wake bench's woken copy runs with its reference arriving late, against the same held copy, and en placed so that the later detector trip just catches a clock edge, the earliest ready.
 
 {{late_table}}
 
 ## Reference at ready
 
-The gate and casc at ready, against their settled values, in the bias bench with the sequencer co-simulated, for the reference arriving as a step at en, as a step {{reference_late}} after en, and as ramps from en:
+The gate and casc at ready, against their settled values, in the bias bench with the sequencer co-simulated, for the reference arriving as a step, late, rising in either shape at its limit and slower, and low. en is placed at each corner so that the later detector trip just catches a clock edge, which qualifies the reference earliest and leaves the bias least settled at ready.
 
 {{bias_table}}
-
-The {{reference_long_ramp}} ramp lies outside the reference's timing, and its rows stand open among the project's rows above.
 
 ## Supply current during wake-up
 
@@ -175,9 +179,11 @@ The supply current is averaged over each clock period from the end of the power-
 
 ## Clock after ready
 
+The chip stops the clock at its source once clock_request falls, and the sequencer's own clock gate stops its flip-flops after ready whether the chip does or not. A chip that keeps the clock running pays the larger in-band line below.
+
 {{quiet_clock_table}}
 
-The settled power with the sequencer's clock stopped after ready and with it running:
+The settled power with the sequencer's flip-flops stopped after ready and with them clocked:
 
 {{clock_power}}
 

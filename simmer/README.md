@@ -12,9 +12,11 @@ Each command prints its figures as lines of the form `name = value`. When a figu
 | `python3 -m simmer.noise FOLDER` | FOLDER/noise.raw, vectors frequency, inoise_spectrum | nf_db |
 | `python3 -m simmer.wake MEASURED.raw REFERENCE.raw --vdd V --incident-amplitude A` | both runs, vectors time, v(rfout), v(en), v(ready), v(fc), v(gate), v(casc) | wake_us, gain_db, gate_error_mv, casc_error_mv, ready_after_us, ready_margin_us |
 | `python3 -m simmer.iip3 FOLDER [--tone-dbm P]` | FOLDER/iip3.raw, vectors time, v(source), v(port2) | iip3_dbm (the worse side), iip3_lower_dbm, iip3_upper_dbm, the output powers of both tones and both third-order products, floor_dbm |
-| `python3 -m simmer.wake_bench run --incident-amplitude A [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp, then benches/wake.sp and benches/wake_held.sp side by side, at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam set anew in every wake deck that holds it (fc_cycles, enable_time, reference_delay, stop_time, held_stop_time), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures, wake_from_reference_us and small_signal_gain_db |
+| `python3 -m simmer.wake_bench run --incident-amplitude A [--catch] [--set NAME=VALUE ...]` | runs benches/wake_small_signal.sp, a short run of benches/wake.sp that finds the detector's later trip, then benches/wake.sp and benches/wake_held.sp side by side with en placed so that the later trip just misses a clock edge (`--catch`: just catches one), at the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD), with each named .param or .csparam set anew in every wake deck that holds it (fc_cycles, reference_delay, stop_time, held_stop_time; enable_time places en by hand), then measures; `--fast-charge-off` requires fc to stay low after en and leaves out the bias errors at its fall | the wake figures, wake_from_reference_us, small_signal_gain_db and trip_to_edge_ns |
 | `python3 -m simmer.wake_bench measure FOLDER --vdd V --incident-amplitude A` | FOLDER/wake.raw (the woken copy), FOLDER/wake_held.raw (the held copy) and FOLDER/small_signal.raw | the same |
-| `python3 -m simmer.bias_reference` | runs benches/bias.sp four times at the corner that signoff gives, each in its own ngspice: the reference at en, a step 0.5 us after en, and ramps of 0.3 and 1 us from en | late_, short_ and long_ ready_ns, gate_mv and casc_mv, the errors at ready against the reference-at-en run's settled values |
+| `python3 -m simmer.bias_reference bias` | a short run of benches/bias.sp that finds the detector's later trip, then the bench with en placed so that the trip just catches a clock edge, at the corner and sample that signoff gives | the bias bench's figures and trip_to_edge_ns |
+| `python3 -m simmer.bias_reference cases` | the same for each reference case, each in a folder and an ngspice of its own, two at once: the reference at en, a step 0.5 us after en, a linear rise and a first-order rise at the datasheet's limits, a linear rise over 1 us, and a step to 80% of its value | late_, linear_, first_order_, long_ and low_ ready_ns, gate_mv and casc_mv, the errors at ready against the reference-at-en run's settled values (the low reference against its own), and each case's trip_to_edge_ns |
+| `python3 -m simmer.bias_reference sweep --shape linear|first_order --lengths T1,T2,...` | the same for one shape of rise over each length | the errors at ready of each length |
 | `python3 -m simmer.model_bench envelope [--fc-cycles N]` | runs benches/model_blocks.sp and benches/model_bias.sp at the corner that signoff gives, fits the envelope model and writes $SIGNOFF_DIR/model_parameters.json | wake_us, ready_us, wake_late_us, wake_off_us, gain_db, gain_min_db, nf_db, s11_max_db, mismatch_loss_max_db, all from the model |
 | `python3 -m simmer.model_bench compare [--fc-cycles N]` | the same block runs and fit, then the wake bench's two decks | wake_error_us, model_wake_us, transistor_wake_us, model_cpu_s, transistor_cpu_s, speed_ratio |
 | `python3 -m simmer.model figures PARAMETERS` | a parameter file | the model's own figures, as the envelope bench prints them |
@@ -81,17 +83,18 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 | Resistive tee of hand-computed k in both port orders through ngspice, a transistor model against scikit-rf, Touchstone read by scikit-rf, worst values at either end of each span | test_sparam.py |
 | Pi pads of known loss by nodal analysis, the 6 dB pad deck in ngspice within 0.05 dB, the closest-point rule | test_noise.py |
 | Settling that leaves and re-enters the window (below and above), a slow tail common to both runs, an envelope that leaves at the end, ready before and after the last entry, a reference arriving late, on from the start or never, bias errors of both signs, runs with fast charge off | test_wake.py |
-| A known log's last printed values, a missing or garbled value, the errors of each reference case against the settled run in both directions | test_bias_reference.py |
+| A known log's last printed values, a missing or garbled value, the errors of each reference case against the settled run in both directions, the low reference against its own run | test_bias_reference.py |
+| The later of the two trips in either order, ref_ok standing in without a second trip, en placed to catch or miss an edge and the run that follows, a trip on the wrong side or behind an edge the chip did not pass, missing vectors, SPICE numbers | test_phase.py |
 | The wake bench's gain agreement, a missing small-signal file, the deck settings given once, never or twice | test_wake_bench.py |
-| A first-order settling of known time constant and its 1 dB time, fast charge off and the release path, gain against bias of either sign, the synchroniser's two edges with the clock high and low, the sequence with the reference at en, late, within the detector's delay of an edge and below the minimum count, the noise power of a known NF and its seed, the mismatch loss of a known S11, listen charge from known currents, the settling fit against two known time constants, garbled, missing and truncated parameter files | test_model.py |
+| A first-order settling of known time constant and its 1 dB time, fast charge off and the release path, gain against bias of either sign, the first edge that the chip's gate passes, the sequence with the reference at en, late, within the detector's delay of an edge and below the minimum count, the noise power of a known NF and its seed, the mismatch loss of a known S11, listen charge from known currents, the settling fit against two known time constants, garbled, missing and truncated parameter files | test_model.py |
 | The swarm on analytic minima, the cost's shortfalls of either sense and sign, failed evaluations, the position writer | test_swarm.py (the sizing package) |
 | LU.b and wide-line spacing cases in both drawing orders, missing files, layers and netlists | test_rules.py (layout/rules.py) |
 
 ## Wake bench
 
-The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken by en for 1.75 us (benches/wake.sp) and one with en held high for 1 us (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/sequencer_stimulus.inc, where en rises 1 ns before a clock edge, so that ref_ok, which follows en by the detector's delay, misses that edge and the reference's synchroniser takes two whole cycles. Each deck runs the Icarus image of four sequencers (rtl/wake_seq_bank_cosim.sv) and uses its first copy. The woken copy's reference arrives reference_delay after en (0 in the wake bench, 0.5 us in the wake_late bench, which sets stop_time to 2.25 us). The held copy is the reference run of the rules above. Over 0.5 to 1 us its envelope drifts by 0.02 dB at most at the five corners. A run with fast charge off sets held_stop_time as long as stop_time. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
+The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken by en for 1.75 us (benches/wake.sp) and one with en held high for 1 us (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/sequencer_stimulus.inc, and the clock passes the chip's latch clock gate (benches/chip_clock.inc), which clock_request opens. simmer.phase places en from a short run of the woken deck: the detector's later trip lands 0.5 ns after a rising edge at the sequencer's clk pin, so the reference's synchroniser loses that edge and ready comes latest; with --catch it lands 0.5 ns before one, and ready comes earliest. Each deck runs the Icarus image of one sequencer (rtl/wake_seq_cosim.sv). The woken copy's reference arrives reference_delay after en (0 in the wake bench, 0.5 us in the wake_late bench, which sets stop_time to 2.25 us). The held copy is the reference run of the rules above. Over 0.5 to 1 us its envelope drifts by 0.02 dB at most at the five corners. A run with fast charge off sets held_stop_time as long as stop_time. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
 
-The bias_reference bench runs each reference case in an ngspice of its own, since two copies of the circuit in one deck left no operating point (doc/notes/bias_bench_copies.md).
+The bias and bias_reference benches place en in the same way, with the trip just catching an edge: the reference is then qualified earliest, with the shortest gap between the two trips, so the bias is least settled at ready. The bias_reference bench runs each reference case in an ngspice of its own, since two copies of the circuit in one deck left no operating point (doc/notes/bias_bench_copies.md).
 
 `simmer.deck` builds each deck from the corner's header, the cells that signoff gives and the bench's own lines, with the kit's model lines and the bench's own `.param vdd` left out. It links the Icarus image into the run folder and fails on any error, time-out or non-zero exit of ngspice.
 
@@ -112,7 +115,7 @@ simmer.model carries what the receiver sees of the amplifier, as a complex envel
 
 The settling fit takes its two time constants from a grid of 240 from 0.2 ns to 10 us, at least a ratio of 1.5 apart, and the amplitudes by least squares weighted by 1/(\|e\| + 1 mV), so the tail near the window counts as much as the start. The dead time ends where the error first falls below 90% of its power-down value. A node whose two runs end more than 2 mV apart has not settled, and the bench gives no figure.
 
-The model's wake-up uses the fc count that the parameters were fitted at (3 in the benches), or none. With fast charge on, each node holds its power-down level until one block-run interval before fc rises, so a reference arriving after en delays the whole path; with it off, the nodes start once both bias_en and the reference are there. With en asynchronous to the clock, the listen command draws each window's phase from a seeded generator. A runt edge of the gated clock is counted as an edge. The parameter file is refused when it is not JSON, or when any parameter is missing, not a finite number, or of the wrong length or order.
+The model's wake-up uses the fc count that the parameters were fitted at (2 in the benches), or none. fc rises with en, so each node holds its power-down level until both en and the reference are there and then follows its fast path to the release, which the sequence times from the first clock edge that the chip's gate passes (the first rising edge 2 ns or more after en), the two synchronisers and the count; with fast charge off the nodes follow their slow path from the same instant. The reference is taken as a step at its arrival, and the detector's delay is that of its later trip. With en asynchronous to the clock, the listen command draws each window's phase from a seeded generator. The parameter file is refused when it is not JSON, or when any parameter is missing, not a finite number, or of the wrong length or order.
 
 ## Third-order intercept
 

@@ -4,4 +4,4 @@ With sg13g2_lgcp_1 in the clock path, clock tree synthesis inserted a dummy-load
 
 Cause: the stock flow's dummy-load insertion, and the DRC deck's thread count, which it takes from its density threshold option.
 
-Fix: flow/config.mk passes -dont_use_dummy_load to clock tree synthesis, and flow/run.py runs the DRC deck on one thread. The flow then ends with 0 violations, 14.39 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast corner.
+Fix: flow/config.mk passes -dont_use_dummy_load to clock tree synthesis, and flow/run.py runs the DRC deck on one thread. The flow then ends with 0 violations and no negative setup or hold slack at either corner; the README gives the figures of the last run.

@@ -1,9 +1,12 @@
-# Reference ramping over 1 us
+# Reference rising after en
 
-The bias_reference bench (`signoff sim signoff/simmer_wake.toml bias_reference`, extracted core) runs the reference as a step 0.5 us after en and as ramps of 0.3 and 1 us from en. With the 1 us ramp, ready rises 0.816 us after en at ss_cold and 0.628 us at ff_hot, and the gate reads -16.5 and -34.0 mV and casc -55.3 and -129.1 mV at ready against the settled values. The project's bounds from the 1 dB window are 10 mV on the gate and 20 mV on casc.
+The detector trips twice on a rising reference, at ref_ok and at ref_high, whose currents stand in the ratio of the load's tap (1.27 to 1.33). The sequencer counts the cycles between the two synchronised trips. A gap of at most one cycle is taken as a step, and a longer gap as a ramp, which adds RAMP_MULTIPLE (16) cycles of wait for each cycle of the gap before fast charge is counted out. With this, a reference rising linearly over 1 us meets the gate and casc bounds at ready at every corner (bias_reference bench, rows gate_at_ready_long_ramp and casc_at_ready_long_ramp), where the single trip left the gate 16.5 to 34 mV and casc 55 to 129 mV short.
 
-Cause: in these runs the detector had a single trip near half the reference (41 to 61% over the corners), and the sequencer started fast charge two edges later, so ready came while the ramp was at 82% of its value at ss_cold and 63% at ff_hot. The bias follows the reference that is there, and the rest arrives after ready through Rb and Rf. A single trip shows only that the reference has crossed its threshold, so no count can wait for the end of a ramp that it cannot see, and a longer hold would move ready past 0.25 us for a reference that arrives with en.
+A rise whose two trips come within one cycle is taken as a step, so ready comes about four cycles after the second trip. That is too early for a rise that still has most of its way to go. At the sf_hot crossing (trips at 33.8 and 43.0% of the nominal reference), with en placed so that the later trip just catches a clock edge, `make reference-limits` (extracted core, build/runs/reference_limits) gave:
 
-The detector has a second output, reference_high (ref_high at simmer_wake), from a second comparator on a tap of the same load. Its first trip comes at 39 to 51% of the nominal reference over the corners and the second at 1.28 to 1.32 times that current (50 to 66%). A step passes both within 6.4 ns, and a ramp passes them a time apart that grows with the ramp's length, from which the sequencer can size its wait.
+| Rise | Holds | Misses | Holds again from |
+|---|---|---|---|
+| linear, ramp time | 0.15 us (casc -0.9 mV) | 0.2 to 0.5 us (casc -24 to -119 mV) | 0.7 us |
+| first order, time constant | 40 ns (casc -12.9 mV) | 50 ns to 0.3 us (casc -22.5 mV and more) | 0.5 us (casc -15.1 mV) |
 
-Three attempts were recorded, each of which met the other reference cases: S1 of 6 um (-17.6 mV gate, -55.4 mV casc at ss_cold), S1 of 8 um (the figures above) and S1 of 6 um with a 3.8 kOhm series resistor (-16.4 and -55.7 mV, schematic core). The rows stay unmet in signoff/pending with these figures, and the datasheet requires the reference to rise from zero to its full value within 0.3 us, the ramp for which every row holds.
+The datasheet's limits are the last rise that holds below the band: 0.15 us linear and a 40 ns time constant. The band comes from the one-cycle resolution of the gap against the small ratio of the trips, which the 80% ceiling on the second trip and the spread of the first over the crossings (33.8 to 61.7%) set. A ramp's trips come (b - a) R apart, so at sf_hot every linear ramp shorter than about two cycles over 0.092 (0.68 us) can read as a step. A step's own trips come 1.6 to 3.3 ns apart, so a clock edge can fall between them, and a gap of one cycle must count as a step to keep ready within 0.25 us.

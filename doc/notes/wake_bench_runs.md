@@ -2,7 +2,7 @@
 
 Three faults met while the wake bench was built, and one limit met later.
 
-A second d_cosim instance in the same ngspice process stops the run ("This VVP simulation has already run and can not be reused"), because ngspice loads Icarus's library once. Every deck that co-simulates the sequencer therefore uses one image that holds four wake_seq instances (rtl/wake_seq_bank_cosim.sv), and each deck uses the copies it needs.
+A second d_cosim instance in the same ngspice process stops the run ("This VVP simulation has already run and can not be reused"), because ngspice loads Icarus's library once. Every deck that co-simulates the sequencer therefore holds one copy of the circuit and one sequencer (rtl/wake_seq_cosim.sv), and the held copy and each reference case run in ngspice processes of their own.
 
 An .ac analysis ahead of the transient used up the Icarus image, and the transient then ran with a sequencer of no inputs and no outputs. The small-signal gain that gain_db is held against comes from its own deck, benches/wake_small_signal.sp, in a second ngspice process, so the wake bench is a command bench.
 
