@@ -1,4 +1,4 @@
-simmer_wake supply current behind bond wires, sequencer as kit gates
+simmer_wake supply current behind bond wires, sequencer as kit gates, clock gated by the chip
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -6,21 +6,25 @@ simmer_wake supply current behind bond wires, sequencer as kit gates
 .include ../blocks/simmer_wake.sp
 .include fixture.inc
 .include supply_board.inc
+.include chip_clock.inc
 .include ../build/logic/wake_seq_gates.sp
 .param vdd=1.2
 
-* reference on at 140 ns in power-down, en at 270 ns, ready about 215 ns later
+* reference on at 140 ns in power-down, en at 270 ns, ready about five cycles later
 * simmer.supply holds the windows that these times allow
 .param reference_time=140n enable_time=270n
+* the chip's clock gate is held open until en, and after it when this is 1
+.param hold_after_enable=0
 .include supply_stimulus.inc
 
 * sequencer on the IP's supply, metered at both pins
 vsequencer_vdd vdd sequencer_vdd 0
 vsequencer_vss sequencer_vss vss 0
-xsequencer clk en rst_n ref_ok fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 bias_en fc ready sequencer_vdd sequencer_vss wake_seq_gates
+xsequencer clk en rst_n ref_ok ref_high fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 bias_en fc ready clock_request
++ sequencer_vdd sequencer_vss wake_seq_gates
 
 * amplifier and board
-xdut rfin src rfout iref en bias_en fc ref_ok vdd vss simmer_wake
+xdut rfin src rfout iref en bias_en fc ref_ok ref_high vdd vss simmer_wake
 xboard port1 rfin src rfout vdd vss supply_board
 
 * reference mirror on the IP's vdd
@@ -36,7 +40,7 @@ rport1 port1 0 50
 
 * simmer.supply adds the flip-flops' clock pins to the save line
 .control
-save i(v.xboard.vsupply) i(vreference_leg) i(vreference_port) i(vsequencer_vdd) i(vsequencer_vss) v(clk) v(en) v(bias_en) v(ready)
+save i(v.xboard.vsupply) i(vreference_leg) i(vreference_port) i(vsequencer_vdd) i(vsequencer_vss) v(clk) v(en) v(bias_en) v(ready) v(clock_request)
 tran 0.1n 726.5625n 0 0.2n
 write supply.raw
 .endc

@@ -1,4 +1,4 @@
-simmer_wake line at rfout after ready, full transient at a 20 ps step
+simmer_wake line at rfout after ready with the clock running, full transient at a 20 ps step
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -6,21 +6,26 @@ simmer_wake line at rfout after ready, full transient at a 20 ps step
 .include ../blocks/simmer_wake.sp
 .include fixture.inc
 .include supply_board.inc
+.include chip_clock.inc
 .include ../build/logic/wake_seq_gates.sp
 .param vdd=1.2
 
-* reference on at 20 ns and en at 40 ns, ready near 240 ns, so the last four
+* reference on at 20 ns and en at 40 ns, ready near 200 ns, so the last four
 * periods before 500 ns follow ready by more than 100 ns
 .param reference_time=20n enable_time=40n
+* the chip's clock gate held open after ready, since with the clock stopped the
+* line at rfout lies below what this transient resolves
+.param hold_after_enable=1
 .include supply_stimulus.inc
 
 * sequencer on the IP's supply, metered at both pins
 vsequencer_vdd vdd sequencer_vdd 0
 vsequencer_vss sequencer_vss vss 0
-xsequencer clk en rst_n ref_ok fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 bias_en fc ready sequencer_vdd sequencer_vss wake_seq_gates
+xsequencer clk en rst_n ref_ok ref_high fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 bias_en fc ready clock_request
++ sequencer_vdd sequencer_vss wake_seq_gates
 
 * amplifier and board
-xdut rfin src rfout iref en bias_en fc ref_ok vdd vss simmer_wake
+xdut rfin src rfout iref en bias_en fc ref_ok ref_high vdd vss simmer_wake
 xboard port1 rfin src rfout vdd vss supply_board
 
 * reference mirror on the IP's vdd

@@ -2,15 +2,17 @@
 vbench bench_supply 0 {vdd}
 
 * the default fast-charge count
-.param fc_cycles=3
+.param fc_cycles=2
 
-* clock, reset and enable through kit buffers
-* the clock enters through a buf_4, as from a clock tree, since behind a buf_1
-* the routed netlist stopped the transient at that buffer's inner node
+* the running clock through the chip's gate, which clock_request opens, or the hold
 vclock clock_source 0 pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)
+vhold hold_source 0 pwl(0 {vdd} {enable_time} {vdd} {enable_time+1n} {vdd*hold_after_enable})
+xbuffer_hold hold_open hold_source bench_supply 0 sg13g2_buf_1
+xchip_clock clock_source clock_request hold_open clk bench_supply chip_clock
+
+* reset and enable through kit buffers
 vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd})
-xbuffer_clock clk clock_source bench_supply 0 sg13g2_buf_4
 xbuffer_reset rst_n reset_source bench_supply 0 sg13g2_buf_1
 xbuffer_enable en enable_source bench_supply 0 sg13g2_buf_1
 

@@ -9,7 +9,7 @@ simmer_wake transfer to rfout from currents at vdd and vss and from the source
 .param vdd=1.2
 
 * amplifier on, its enables tied to its own rails
-xdut rfin src rfout iref vdd vdd vss ref_ok vdd vss simmer_wake
+xdut rfin src rfout iref vdd vdd vss ref_ok ref_high vdd vss simmer_wake
 xboard port1 rfin src rfout vdd vss supply_board
 xreference reference iref vdd reference_mirror
 ireference reference 0 {iref_value}

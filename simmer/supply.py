@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ CLOCK_PERIOD = 31.25e-9
 PERIOD_TOLERANCE = 1e-3
 
 # windows of whole clock periods in benches/supply.sp, each a quarter period after a falling clock edge
+# the chip's clock gate is held open until en, so the clock runs at the IP's pin in the first two
 OFF_WINDOW = (70.3125e-9, 132.8125e-9)
 REFERENCE_WINDOW = (195.3125e-9, 257.8125e-9)
 SETTLED_WINDOW = (601.5625e-9, 726.5625e-9)
@@ -28,6 +30,23 @@ LINE_PERIODS = 4
 SOURCE_RESISTANCE = 50.0
 # a harmonic's frequency and the sweep's closest point may differ by this share
 FREQUENCY_TOLERANCE = 1e-6
+# ngspice's own tolerances where the deck sets none
+DEFAULT_TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12}
+
+# the same deck with the chip's clock gate held open after en, the reference and en
+# early and the run short, so the last periods follow ready by READY_LEAD
+RUNNING_PARAMETERS = {"reference_time": "20n", "enable_time": "40n", "hold_after_enable": "1"}
+RUNNING_STOP = 445.3125e-9
+
+# the chip's gate alone, with clock_request rising near the clock's first rising
+# edge, first on a coarse grid and then on a fine one between the two requests
+# where the first full pulse moves to the next period
+LATENCY_EDGE = 15.625e-9
+LATENCY_COARSE = np.arange(-0.9e-9, 1.55e-9, 0.15e-9)
+LATENCY_FINE_POINTS = 11
+LATENCY_STOP = 67e-9
+# a full pulse is high for at least this share of the clock's half period
+FULL_PULSE_SHARE = 0.9
 
 SUPPLY = "i(v.xboard.vsupply)"
 REFERENCE_LEG = "i(vreference_leg)"
@@ -38,11 +57,13 @@ CLOCK = "v(clk)"
 ENABLE = "v(en)"
 BIAS_ENABLE = "v(bias_en)"
 READY = "v(ready)"
+CLOCK_REQUEST = "v(clock_request)"
 OUTPUT = "v(rfout)"
 GROUND = "v(vss)"
 SEQUENCER = "xsequencer"
 MAIN_VECTORS = [SUPPLY, REFERENCE_LEG, REFERENCE_PORT, SEQUENCER_SUPPLY, SEQUENCER_GROUND,
-                CLOCK, ENABLE, BIAS_ENABLE, READY]
+                CLOCK, ENABLE, BIAS_ENABLE, READY, CLOCK_REQUEST]
+RUNNING_VECTORS = [SEQUENCER_SUPPLY, SEQUENCER_GROUND, CLOCK, READY]
 TRANSFERS = ("source", "supply_injection", "ground_injection")
 GATES = Path("build/logic/wake_seq_gates.sp")
 CLOCK_PINS = "clock_pins.txt"
@@ -102,6 +123,19 @@ def one_rise(time, values, level, name):
             f"starting at {values[0]:.6g} V, where it must rise once from low"
         )
     return float(rises[0])
+
+
+def one_pulse(time, values, level, name):
+    """The times of the record's one rise and its one later fall through the level; it must start below."""
+    time, (values,) = _record(time, values)
+    rises = rising_crossings(time, values, level)
+    falls = rising_crossings(time, -values, -level)
+    if len(rises) != 1 or len(falls) != 1 or values[0] >= level or falls[0] < rises[0]:
+        raise MeasurementError(
+            f"{name} rises {len(rises)} times and falls {len(falls)} times through {level:.6g} V, "
+            f"starting at {values[0]:.6g} V, where it must rise once from low and then fall once"
+        )
+    return float(rises[0]), float(falls[0])
 
 
 def clock_period(time, clock, level, start, stop):
@@ -188,7 +222,75 @@ def lines(time, supply_current, ground_current, transfers, period=CLOCK_PERIOD, 
         if gain == 0:
             raise MeasurementError(f"the gain from the source is zero at {frequency / 1e9:.6g} GHz")
         output = from_supply * drawn + from_ground * returned
+        if output == 0:
+            raise MeasurementError(f"the pin currents give exactly nothing at {frequency / 1e9:.6g} GHz, "
+                                   f"which no simulated record does")
         result[order] = available_dbm(abs(output) / abs(gain))
+    return result
+
+
+def resolution(time, supply_current, ground_current, transfers, tolerances, period=CLOCK_PERIOD,
+               orders=HARMONICS, periods=LINE_PERIODS):
+    """Lines, dBm, that harmonics of both pin currents as large as the simulator's current tolerance would make.
+
+    Each pin's tolerance over the line's periods is reltol times its largest current
+    there plus abstol, and the two pins' outputs add in magnitude.
+    """
+    time, (supply_current, ground_current) = _record(time, supply_current, ground_current)
+    start = time[-1] - periods * period
+    if start < time[0]:
+        raise MeasurementError(
+            f"the record holds {(time[-1] - time[0]) / period:.3g} clock periods, fewer than the {periods} needed"
+        )
+    errors = [tolerances["reltol"] * np.max(abs(_span(time, current, start, time[-1])[1])) + tolerances["abstol"]
+              for current in (supply_current, ground_current)]
+    result = {}
+    for order in orders:
+        frequency = order / period
+        gain, from_supply, from_ground = (transfer_at(frequency, *transfers[name], name) for name in TRANSFERS)
+        if gain == 0:
+            raise MeasurementError(f"the gain from the source is zero at {frequency / 1e9:.6g} GHz")
+        result[order] = available_dbm((abs(from_supply) * errors[0] + abs(from_ground) * errors[1]) / abs(gain))
+    return result
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 1e-4, 10p or 2.5meg."""
+    match = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def option_lines(path, seen=None):
+    """The .option lines of a deck in order, its included files read in where they stand."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        include = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if include:
+            found += option_lines(path.parent / include[1], seen)
+        elif re.match(r"(?i)^\s*\.options?\s", line):
+            found.append(line)
+    return found
+
+
+def tolerances(lines):
+    """reltol and abstol as the .option lines leave them; a later setting replaces an earlier one."""
+    result = dict(DEFAULT_TOLERANCES)
+    for line in lines:
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            if name.lower() in result:
+                result[name.lower()] = spice_number(value)
     return result
 
 
@@ -253,6 +355,11 @@ def clock_edges_after(time, pins, level, after):
     return sum(int(np.sum(rising_crossings(time, values, level) > after)) for values in pins.values())
 
 
+def pulses_after(time, clock, level, after):
+    """Rising edges of the clock through the level after the given time."""
+    return int(np.sum(rising_crossings(time, clock, level) > after))
+
+
 def add_saved(text, names):
     """The deck with the names added to the one save line of its control block."""
     found = re.findall(r"(?im)^\s*save\s.*$", text)
@@ -277,11 +384,17 @@ def main_figures(record, vdd, clock_pins):
     port = np.asarray(record[REFERENCE_PORT], dtype=float)
 
     # the schedule that the windows assume
-    clock_period(time, record[CLOCK], half, 0, SETTLED_WINDOW[1])
     enable_at = one_rise(time, record[ENABLE], half, "en")
     if not REFERENCE_WINDOW[1] <= enable_at <= SETTLED_WINDOW[0]:
         raise MeasurementError(f"en rises at {enable_at * 1e9:.6g} ns, not between the reference window "
                                f"and the settled window")
+    clock_period(time, record[CLOCK], half, 0, enable_at)
+    edges = rising_crossings(time, record[CLOCK], half)
+    for window in (OFF_WINDOW, REFERENCE_WINDOW):
+        count = int(np.sum((edges > window[0]) & (edges < window[1])))
+        if count != round((window[1] - window[0]) / CLOCK_PERIOD):
+            raise MeasurementError(f"the clock at the IP's pin rises {count} times in the power-down window from "
+                                   f"{window[0] * 1e9:.6g} ns, where the chip's gate is held open")
     reference = leg[-1]
     off_times, off_leg = _span(time, leg, *OFF_WINDOW)
     on_times, on_leg = _span(time, leg, *REFERENCE_WINDOW)
@@ -296,6 +409,10 @@ def main_figures(record, vdd, clock_pins):
     if ready_at > SETTLED_WINDOW[0] - READY_LEAD:
         raise MeasurementError(f"ready rises at {ready_at * 1e9:.6g} ns, less than "
                                f"{READY_LEAD * 1e9:.6g} ns before the settled window")
+    request_at, request_ends = one_pulse(time, record[CLOCK_REQUEST], half, "clock_request")
+    if not enable_at <= request_at <= ready_at or abs(request_ends - ready_at) > CLOCK_PERIOD / 2:
+        raise MeasurementError(f"clock_request is high from {request_at * 1e9:.6g} to {request_ends * 1e9:.6g} ns, "
+                               f"not from en at {enable_at * 1e9:.6g} ns to ready at {ready_at * 1e9:.6g} ns")
 
     # greatest one-period average from the reference window's end to the settled window
     starts = np.arange(REFERENCE_WINDOW[1], SETTLED_WINDOW[0] - CLOCK_PERIOD / 2, CLOCK_PERIOD)
@@ -324,6 +441,7 @@ def main_figures(record, vdd, clock_pins):
         "peak_supply_ma": peak * 1e3,
         "ready_after_en_us": (ready_at - enable_at) * 1e6,
         "clock_edges_after_ready": clock_edges_after(time, pins, half, ready_at),
+        "clock_pulses_after_request": pulses_after(time, np.asarray(record[CLOCK], dtype=float), half, request_ends),
     }
 
 
@@ -336,12 +454,35 @@ def load_transfers(folder):
     return transfers
 
 
-def line_figures(time, supply_current, ground_current, transfers, after):
-    """The line figures, from the sequencer's currents in the record's last periods, all after ready."""
+def line_figures(time, supply_current, ground_current, transfers, after, simulator):
+    """The line figures, from the sequencer's currents in the record's last periods, all after ready.
+
+    simulator holds the run's reltol and abstol, from which the line that the
+    simulator's own current tolerance could hide is given beside the lines.
+    """
     if time[-1] - LINE_PERIODS * CLOCK_PERIOD < after:
         raise MeasurementError(f"ready rises at {after * 1e9:.6g} ns, inside the last {LINE_PERIODS} clock periods")
     line_dbm = lines(time, supply_current, ground_current, transfers)
-    return {"inband_line_dbm": inband(line_dbm)} | {f"line_{order}_dbm": power for order, power in line_dbm.items()}
+    hidden = resolution(time, supply_current, ground_current, transfers, simulator)
+    return {"inband_line_dbm": inband(line_dbm), "inband_line_resolution_dbm": inband(hidden)} | {
+        f"line_{order}_dbm": power for order, power in line_dbm.items()}
+
+
+def running_figures(record, vdd, transfers):
+    """The in-band line of the run with the chip's clock gate held open after ready."""
+    time = np.asarray(record["time"], dtype=float)
+    half = vdd / 2
+    _record(time, *(record[name] for name in RUNNING_VECTORS))
+    ready_at = one_rise(time, record[READY], half, "ready")
+    start = time[-1] - LINE_PERIODS * CLOCK_PERIOD
+    if start - ready_at < READY_LEAD:
+        raise MeasurementError(f"ready rises at {ready_at * 1e9:.6g} ns, less than {READY_LEAD * 1e9:.6g} ns "
+                               f"before the last {LINE_PERIODS} clock periods of the running clock's run")
+
+    # the clock must run at the IP's pin through the line's periods
+    clock_period(time, record[CLOCK], half, start - CLOCK_PERIOD, time[-1])
+    return {"inband_line_running_dbm": inband(lines(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND],
+                                                    transfers))}
 
 
 def read_clock_pins(path):
@@ -360,20 +501,58 @@ def read_clock_pins(path):
     return pins
 
 
-def measure(folder, vdd):
-    """Every figure of a supply run folder: supply.raw, its clock pins and the three transfer runs."""
+def measure(folder, vdd, running=None):
+    """Every figure of a supply run folder: supply.raw, its clock pins, its deck and the three transfer runs.
+
+    With running true, or None and the deck supply_running.sp in the folder, the
+    run with the chip's clock gate held open adds its line.
+    """
     folder = Path(folder)
     clock_pins = read_clock_pins(folder / CLOCK_PINS)
     record = raw.load(folder / "supply.raw", ["time", *MAIN_VECTORS, *sorted(set(clock_pins.values()))])
     figures = main_figures(record, vdd, clock_pins)
     time = np.asarray(record["time"], dtype=float)
     ready_at = one_rise(time, record[READY], vdd / 2, "ready")
-    return figures | line_figures(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND], load_transfers(folder),
-                                  ready_at)
+    transfers = load_transfers(folder)
+    figures |= line_figures(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND], transfers, ready_at,
+                            tolerances(option_lines(folder / "supply.sp")))
+    if running is None:
+        running = (folder / "supply_running.sp").is_file()
+    if running:
+        figures |= running_figures(raw.load(folder / "supply_running.raw", ["time", *RUNNING_VECTORS]), vdd,
+                                   transfers)
+    return figures
 
 
-def simulate(root, folder, header, netlist):
-    """The supply run and the transfer runs side by side, each a deck of its own."""
+def set_stop(text, stop):
+    """The deck with the stop time of its one tran line set anew."""
+    text, count = re.subn(r"(?im)^(\s*tran\s+\S+\s+)\S+", lambda match: match[1] + f"{stop:.10g}", text)
+    if count != 1:
+        raise MeasurementError(f"the deck has {count} tran lines, not one")
+    return text
+
+
+def set_written(text, old, new):
+    """The deck with the one write line that names old writing new in its place."""
+    text, count = re.subn(rf"(?im)^(\s*write\s+){re.escape(old)}(?=\s|$)", lambda match: match[1] + new, text)
+    if count != 1:
+        raise MeasurementError(f"the deck writes {old} {count} times, not once")
+    return text
+
+
+def running_deck(text):
+    """The composed supply deck made into the run with the chip's clock gate held open after en."""
+    for name, value in RUNNING_PARAMETERS.items():
+        text = deck.set_parameter(text, name, value)
+    return set_written(set_stop(text, RUNNING_STOP), "supply.raw", "supply_running.raw")
+
+
+def simulate(root, folder, header, netlist, running=False):
+    """The supply run and the transfer runs side by side, each a deck of its own.
+
+    With running, the run with the chip's clock gate held open follows the
+    transfer runs and shares them.
+    """
     root, folder = Path(root), Path(folder)
 
     def composed(name):
@@ -385,8 +564,11 @@ def simulate(root, folder, header, netlist):
     nets = flip_flop_clock_nets(gates.read_text(), Path(netlist).read_text())
     (folder / CLOCK_PINS).write_text(
         "".join(f"{instance} v({SEQUENCER}.{net})\n" for instance, net in sorted(nets.items())))
-    deck.run_together({"supply": add_saved(composed("supply"), clock_pin_vectors(nets)),
-                       "supply_transfer": composed("supply_transfer")}, folder, 60)
+    texts = {"supply": add_saved(composed("supply"), clock_pin_vectors(nets)),
+             "supply_transfer": composed("supply_transfer")}
+    if running:
+        texts["supply_running"] = running_deck(texts["supply"])
+    deck.run_together(texts, folder, 60)
 
 
 def measure_line(folder, vdd):
@@ -399,7 +581,8 @@ def measure_line(folder, vdd):
         raise MeasurementError("ready is not high over the whole saved record")
     clock_period(time, record[CLOCK], vdd / 2, time[0], time[-1])
     transfers = load_transfers(folder)
-    figures = line_figures(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND], transfers, time[0])
+    figures = line_figures(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND], transfers, time[0],
+                           tolerances(option_lines(folder / "supply_line.sp")))
     output = phasors(time, record[OUTPUT] - record[GROUND], CLOCK_PERIOD, HARMONICS)
     direct = {}
     for order, line in zip(HARMONICS, output):
@@ -416,14 +599,106 @@ def simulate_line(root, folder, header, netlist):
                        for name in ("supply_line", "supply_transfer")}, folder, 120)
 
 
+def first_full_pulses(time, clock, level, after, width):
+    """Rise times of the clock's first pulse after each given time whose width at the level is at least width.
+
+    Also returns how many narrower pulses rise after the earliest of the times.
+    """
+    time, (clock,) = _record(time, clock)
+    rises = rising_crossings(time, clock, level)
+    falls = rising_crossings(time, -clock, -level)
+    widths = np.array([falls[falls > rise][0] - rise if np.any(falls > rise) else 0.0 for rise in rises])
+    firsts = []
+    for start in np.atleast_1d(after):
+        full = rises[(rises > start) & (widths >= width)]
+        if not len(full):
+            raise MeasurementError(f"no full clock pulse follows {start * 1e9:.6g} ns")
+        firsts.append(float(full[0]))
+    runts = int(np.sum((rises > np.min(after)) & (widths < width)))
+    return np.array(firsts), runts
+
+
+def latency_deck(header, netlist, gate, requests):
+    """A deck of one chip_clock gate a request, each request rising through kit buffers at its own time."""
+    lines = ["chip clock gate latency from clock_request to the first full pulse", f'.include "{header}"',
+             f'.include "{netlist}"', f".include {gate}", "vbench bench_supply 0 {vdd}", "vlow low 0 0",
+             f"vclock clock_source 0 pulse(0 {{vdd}} {LATENCY_EDGE * 1e9:.10g}n 1n 1n 14.625n 31.25n)"]
+    for index, at in enumerate(requests):
+        lines += [f"vrequest{index} request_source{index} 0 pwl(0 0 {at * 1e9:.10g}n 0 {at * 1e9 + 1:.10g}n {{vdd}})",
+                  f"xrequest{index} clock_request{index} request_source{index} bench_supply 0 sg13g2_buf_1",
+                  f"xgate{index} clock_source clock_request{index} low clk{index} bench_supply chip_clock"]
+    names = " ".join(f"v(clock_request{index}) v(clk{index})" for index in range(len(requests)))
+    lines += [".control", f"save {names}", f"tran 10p {LATENCY_STOP * 1e9:.10g}n 0 10p", "write latency.raw",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def latencies(record, count, vdd):
+    """Each gate's latency from its clock_request to its first full pulse, and the narrow pulses among them."""
+    time = np.asarray(record["time"], dtype=float)
+    result, runts = [], 0
+    for index in range(count):
+        request = one_rise(time, record[f"v(clock_request{index})"], vdd / 2, f"clock_request{index}")
+        first, narrow = first_full_pulses(time, record[f"v(clk{index})"], vdd / 2, [request],
+                                          FULL_PULSE_SHARE * CLOCK_PERIOD / 2)
+        result.append(first[0] - request)
+        runts += narrow
+    return np.array(result), runts
+
+
+def boundary(requests, delays):
+    """The two neighbouring requests between which the first full pulse moves to the next period."""
+    jumps = np.flatnonzero(np.diff(delays) > CLOCK_PERIOD / 2)
+    if len(jumps) != 1:
+        raise MeasurementError(f"the latency jumps by a period {len(jumps)} times over the requests from "
+                               f"{requests[0] * 1e9:.6g} to {requests[-1] * 1e9:.6g} ns, not once")
+    return requests[jumps[0]], requests[jumps[0] + 1]
+
+
+def simulate_latency(root, folder, header, netlist, vdd):
+    """The chip's gate with clock_request rising on a coarse grid around a clock edge, then on a fine grid
+    between the two requests where the first full pulse moves to the next period."""
+    root, folder = Path(root), Path(folder)
+    gate = root / "benches" / "chip_clock.inc"
+    worst, runts = [], 0
+    grid = LATENCY_EDGE + LATENCY_COARSE
+    for name in ("coarse", "fine"):
+        deck.run(latency_deck(header, netlist, gate, grid), folder, f"latency_{name}")
+        (folder / "latency.raw").replace(folder / f"latency_{name}.raw")
+        names = [f"v({net}{index})" for index in range(len(grid)) for net in ("clock_request", "clk")]
+        delays, narrow = latencies(raw.load(folder / f"latency_{name}.raw", ["time", *names]), len(grid), vdd)
+        worst.append(np.max(delays))
+        runts += narrow
+        low, high = boundary(grid, delays)
+        if name == "coarse":
+            grid = np.linspace(low, high, LATENCY_FINE_POINTS)
+    return {"clock_latency_ns": max(worst) * 1e9, "clock_latency_step_ns": (grid[1] - grid[0]) * 1e9,
+            "clock_runt_pulses": runts}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m simmer.supply",
                                      description="Runs the supply bench at a signoff corner, or measures a run folder.")
-    parser.add_argument("action", choices=["run", "measure", "line", "measure-line"],
-                        help="run or measure the bench, or run or measure the full transient of the line")
+    parser.add_argument("action", choices=["run", "measure", "line", "measure-line", "latency"],
+                        help="run or measure the bench, run or measure the full transient of the line, "
+                             "or run the chip's clock gate alone for its latency")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None, help="supply voltage, V (default $SIGNOFF_VDD)")
+    parser.add_argument("--running-clock-corner", default=None,
+                        help="with run, the corner at which the run with the chip's clock gate held open is added")
+    parser.add_argument("--running-clock-temp", type=float, default=None,
+                        help="with run, the temperature, C, at which that run is added")
     arguments = parser.parse_args(argv)
+    if (arguments.running_clock_corner is None) != (arguments.running_clock_temp is None):
+        parser.error("give --running-clock-corner and --running-clock-temp together")
+
+    def running():
+        if arguments.running_clock_corner is None:
+            return False
+        corner, temperature = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
+        if not corner or not temperature:
+            raise MeasurementError("the running clock's corner needs SIGNOFF_CORNER and SIGNOFF_TEMP")
+        return corner == arguments.running_clock_corner and float(temperature) == arguments.running_clock_temp
 
     def figures():
         if not arguments.folder:
@@ -431,15 +706,25 @@ def main(argv=None):
         vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise MeasurementError("give --vdd or set SIGNOFF_VDD")
-        if arguments.action in ("run", "line"):
-            header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-            if not header or not netlist:
-                raise MeasurementError(f"{arguments.action} needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
-            simulation = simulate if arguments.action == "run" else simulate_line
-            simulation(os.getcwd(), arguments.folder, header, netlist)
-        if arguments.action in ("line", "measure-line"):
-            return measure_line(arguments.folder, vdd)
-        return measure(arguments.folder, vdd)
+        if arguments.action in ("measure", "measure-line"):
+            return (measure if arguments.action == "measure" else measure_line)(arguments.folder, vdd)
+
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise MeasurementError(f"{arguments.action} needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if arguments.action == "latency":
+            result = simulate_latency(os.getcwd(), arguments.folder, header, netlist, vdd)
+        elif arguments.action == "line":
+            simulate_line(os.getcwd(), arguments.folder, header, netlist)
+            result = measure_line(arguments.folder, vdd)
+        else:
+            added = running()
+            simulate(os.getcwd(), arguments.folder, header, netlist, added)
+            result = measure(arguments.folder, vdd, added)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        return result | {"simulation_cpu_minutes": spent / 60}
 
     return report("simmer.supply", figures)
 

@@ -116,10 +116,17 @@ def test_both_pins_add_with_their_phases():
     time = uneven_time(5 * PERIOD, step=(1e-12, 4e-12))
     current = 1e-6 * np.cos(2 * np.pi * 77 / PERIOD * time + 0.3)
     # a current drawn from vdd and returned into vss through equal and opposite transfers cancels
-    cancelled = supply.lines(time, current, current, flat_transfers(20, 10 + 5j, -10 - 5j))
+    # to the 0.1% by which the two currents differ
+    cancelled = supply.lines(time, current, 0.999 * current, flat_transfers(20, 10 + 5j, -10 - 5j))
     added = supply.lines(time, current, current, flat_transfers(20, 10 + 5j, 10 + 5j))
-    assert cancelled[77] < added[77] - 40
+    assert cancelled[77] == pytest.approx(supply.available_dbm(1e-3 * abs(10 + 5j) * 1e-6 / 20), abs=0.05)
     assert added[77] == pytest.approx(supply.available_dbm(2 * abs(10 + 5j) * 1e-6 / 20), abs=0.01)
+
+
+def test_a_line_of_exactly_nothing_fails():
+    time = uneven_time(5 * PERIOD, step=(1e-12, 4e-12))
+    with pytest.raises(MeasurementError, match="exactly nothing at 2.368 GHz"):
+        supply.lines(time, np.full(len(time), 1e-6), np.zeros(len(time)), flat_transfers(20, 0, 10))
 
 
 def test_transfer_without_the_harmonic_fails():
@@ -198,8 +205,18 @@ def step(time, at, low=0.0, high=1.2):
     return np.interp(time, [at, at + 1e-9], [low, high])
 
 
-def supply_record(ready_at=485e-9, gated=True, bias_en_at=330e-9, reference_at=140e-9, stop=726.5625e-9):
-    """A supply run with known currents: 0.3 uA off, 125.4 uA with the reference on, 3 mA after bias_en."""
+def pulse(time, rise, fall, high=1.2):
+    return np.interp(time, [rise, rise + 1e-9, fall, fall + 1e-9], [0, high, high, 0])
+
+
+def supply_record(ready_at=485e-9, gated=True, bias_en_at=270.5e-9, reference_at=140e-9, stop=726.5625e-9,
+                  clock_stops="closed", request_falls=None):
+    """A supply run with known currents: 0.3 uA off, 125.4 uA with the reference on, 3 mA after bias_en.
+
+    The IP's clock pin runs until clock_stops, by default 5 ns after ready, while the
+    chip's gate finishes the pulse in progress, and clock_request is high from en until
+    request_falls, by default 0.3 ns after ready.
+    """
     # fine over the last periods, where the line is read, and with the extra period's corners
     extra = 351.5625e-9 + np.array([0, 1e-9, PERIOD - 1e-9, PERIOD])
     time = np.union1d(uneven_time(stop, step=(0.05e-9, 0.2e-9), seed=3), extra)
@@ -210,7 +227,7 @@ def supply_record(ready_at=485e-9, gated=True, bias_en_at=330e-9, reference_at=1
     supply_current = 0.3e-6 + leg + port + 0.4e-6 * (leg > 0) + on
     # one period of extra current, 30.25 ns at 1 mA with its edges, in the fourth period after the reference window
     supply_current = supply_current + np.interp(time, extra, [0, 1e-3, 1e-3, 0])
-    clock = clock_edges(time)
+    clock = clock_edges(time, stop=ready_at + 5e-9 if clock_stops == "closed" else clock_stops)
     pin = clock_edges(time, stop=ready_at + 5e-9 if gated else None) * step(time, 280e-9, 0, 1)
     return {
         "time": time,
@@ -224,6 +241,7 @@ def supply_record(ready_at=485e-9, gated=True, bias_en_at=330e-9, reference_at=1
         supply.ENABLE: step(time, 270e-9),
         supply.BIAS_ENABLE: step(time, bias_en_at),
         supply.READY: step(time, ready_at),
+        supply.CLOCK_REQUEST: pulse(time, 270.2e-9, ready_at + 0.3e-9 if request_falls is None else request_falls),
         "v(xsequencer.leaf)": pin,
     }
 
@@ -240,6 +258,7 @@ def test_supply_figures():
     assert figures["power_mw"] == pytest.approx((3e-3 + 251.7e-6) * 1.2e3, rel=1e-4)
     assert figures["peak_supply_ma"] == pytest.approx(3.2517 + 30.25 / 31.25, rel=1e-5)
     assert figures["clock_edges_after_ready"] == 0
+    assert figures["clock_pulses_after_request"] == 0
     assert figures["power_clock_running_mw"] == pytest.approx(figures["power_mw"] + 20e-6 * 1.2e3, rel=1e-6)
 
 
@@ -249,10 +268,22 @@ def test_edges_after_ready_count_each_flip_flop():
     assert figures["clock_edges_after_ready"] == 14
 
 
+@pytest.mark.parametrize("clock_stops, pulses", [(None, 7), (520e-9, 1)])
+def test_pulses_after_request_count_rising_edges_at_the_pin(clock_stops, pulses):
+    # with the chip's gate open the pin rises at 516.1 ns and every period to 703.6 ns; cut
+    # at 520 ns it rises once and falls twice after clock_request falls
+    figures = supply.main_figures(supply_record(clock_stops=clock_stops), 1.2, PINS)
+    assert figures["clock_pulses_after_request"] == pulses
+    assert figures["clock_edges_after_ready"] == 0
+
+
 @pytest.mark.parametrize(
     "change, reason",
     [
         ({"ready_at": 510e-9}, "less than 100 ns before the settled window"),
+        ({"request_falls": 530e-9}, "clock_request is high from 270.7 to 530.5 ns"),
+        ({"request_falls": 800e-9}, "clock_request rises 1 times and falls 0 times"),
+        ({"clock_stops": 200e-9}, "rises 0 times in the power-down window from 195.312 ns"),
         ({"bias_en_at": 200e-9}, "bias_en is high in power-down"),
         ({"reference_at": 90e-9}, "reference is not off"),
         ({"reference_at": 200e-9}, "reference is not settled"),
@@ -271,7 +302,16 @@ def test_ready_that_never_rises_fails():
         supply.main_figures(record, 1.2, PINS)
 
 
+DECK = """supply
+.include "header.spice"
+.option vntol=1e-6 abstol=1e-12
+.end
+"""
+
+
 def write_folder(folder, record, pins=PINS):
+    (folder / "supply.sp").write_text(DECK)
+    (folder / "header.spice").write_text("* tt\n.option seed=1 reltol=1e-4 method=gear\n")
     write_raw(folder / "supply.raw", [("Transient Analysis", record)])
     (folder / supply.CLOCK_PINS).write_text("".join(f"{instance} {vector}\n" for instance, vector in pins.items()))
     for name, (frequency, response) in flat_transfers(20, 10, -10).items():
@@ -287,8 +327,12 @@ def test_measure_a_folder(tmp_path):
     result = run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2")
     assert result.returncode == 0, result.stderr
     assert "inband_line_dbm = " in result.stdout
-    assert supply.measure(tmp_path, 1.2)["inband_line_dbm"] == pytest.approx(
-        supply.available_dbm(10e-6 / 20), abs=0.01)
+    figures = supply.measure(tmp_path, 1.2)
+    assert figures["inband_line_dbm"] == pytest.approx(supply.available_dbm(10e-6 / 20), abs=0.01)
+    # 1 uA at most on the supply pin and none on the ground pin, each through 10 Ohm
+    hidden = (10 * (1e-4 * 1e-6 + 1e-12) + 10 * 1e-12) / 20
+    assert figures["inband_line_resolution_dbm"] == pytest.approx(supply.available_dbm(hidden), abs=0.01)
+    assert "inband_line_running_dbm" not in figures
 
 
 def test_missing_and_truncated_inputs_fail(tmp_path):
@@ -308,6 +352,14 @@ def test_missing_and_truncated_inputs_fail(tmp_path):
     write_folder(tmp_path, supply_record(), pins={})
     assert_no_figure(run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2"), "names no flip-flop")
 
+    write_folder(tmp_path, supply_record())
+    (tmp_path / "header.spice").unlink()
+    assert_no_figure(run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2"), "header.spice is missing")
+
+    write_folder(tmp_path, supply_record())
+    (tmp_path / "supply_running.sp").write_text(DECK)
+    assert_no_figure(run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2"), "supply_running.raw")
+
 
 @pytest.mark.ngspice
 def test_harmonics_through_the_transfer_match_a_transient(tmp_path, ngspice):
@@ -325,3 +377,113 @@ def test_harmonics_through_the_transfer_match_a_transient(tmp_path, ngspice):
     for order, direct in zip(supply.HARMONICS, output):
         gain = supply.transfer_at(order / PERIOD, *transfers["source"], "source")
         assert through[order] == pytest.approx(supply.available_dbm(abs(direct) / abs(gain)), abs=0.05)
+
+
+def test_tolerances_follow_the_deck_in_order(tmp_path):
+    (tmp_path / "header.spice").write_text(".option seed=1 reltol=1e-4 method=gear\n")
+    (tmp_path / "deck.sp").write_text('title\n.options abstol=10p\n.include "header.spice"\n.option reltol=2e-4\n')
+    assert supply.tolerances(supply.option_lines(tmp_path / "deck.sp")) == {"reltol": 2e-4, "abstol": 1e-11}
+    assert supply.tolerances([]) == {"reltol": 1e-3, "abstol": 1e-12}
+    assert supply.spice_number("2.5meg") == 2.5e6
+    assert supply.spice_number("3m") == 3e-3
+    with pytest.raises(MeasurementError, match="not a number"):
+        supply.tolerances([".option reltol=tight"])
+    (tmp_path / "header.spice").unlink()
+    with pytest.raises(MeasurementError, match="header.spice is missing"):
+        supply.option_lines(tmp_path / "deck.sp")
+
+
+def test_resolution_of_unequal_pins_in_both_orders():
+    time = uneven_time(5 * PERIOD, step=(0.05e-9, 0.2e-9))
+    small, large = np.full(len(time), 1e-6), np.full(len(time), 3e-6)
+    # the current 1 ns before the last four periods lies outside them and counts for nothing
+    large[np.argmin(abs(time - (time[-1] - 4 * PERIOD - 1e-9)))] = 1.0
+    tolerances = {"reltol": 1e-4, "abstol": 1e-12}
+    forward = supply.resolution(time, small, large, flat_transfers(20, 10, 30), tolerances)
+    backward = supply.resolution(time, large, small, flat_transfers(20, 10, 30), tolerances)
+    assert forward[77] == pytest.approx(supply.available_dbm((10 * 1.01e-10 + 30 * 3.01e-10) / 20), abs=0.01)
+    assert backward[77] == pytest.approx(supply.available_dbm((10 * 3.01e-10 + 30 * 1.01e-10) / 20), abs=0.01)
+
+
+def running_record(ready_at=200e-9, stop=supply.RUNNING_STOP, clock_stops=None):
+    time = uneven_time(stop, step=(1e-12, 8e-12), seed=5)
+    return {
+        "time": time,
+        supply.SEQUENCER_SUPPLY: 1e-6 + 2e-6 * np.cos(2 * np.pi * 77 / PERIOD * time),
+        supply.SEQUENCER_GROUND: np.zeros(len(time)),
+        supply.CLOCK: clock_edges(time, stop=clock_stops),
+        supply.READY: step(time, ready_at),
+    }
+
+
+def test_running_line():
+    figures = supply.running_figures(running_record(), 1.2, flat_transfers(20, 10, -10))
+    assert figures == {"inband_line_running_dbm": pytest.approx(supply.available_dbm(2e-6 * 10 / 20), abs=0.01)}
+
+
+@pytest.mark.parametrize(
+    "change, reason",
+    [
+        ({"ready_at": 230e-9}, "less than 100 ns before the last 4 clock periods"),
+        ({"clock_stops": 300e-9}, "the clock rises 1 times"),
+    ],
+)
+def test_running_line_needs_ready_early_and_the_clock_on(change, reason):
+    with pytest.raises(MeasurementError, match=reason):
+        supply.running_figures(running_record(**change), 1.2, flat_transfers(20, 10, -10))
+
+
+def test_running_deck():
+    text = """supply
+.param reference_time=140n enable_time=270n
+.param hold_after_enable=0
+.control
+save v(clk)
+tran 0.1n 726.5625n 0 0.2n
+write supply.raw
+.endc
+"""
+    running = supply.running_deck(text)
+    assert ".param reference_time=20n enable_time=40n\n.param hold_after_enable=1\n" in running
+    assert "tran 0.1n 4.453125e-07 0 0.2n\nwrite supply_running.raw\n" in running
+    with pytest.raises(MeasurementError, match="2 tran lines"):
+        supply.set_stop(text + "tran 1n 2n\n", 1e-6)
+    with pytest.raises(MeasurementError, match="writes supply.raw 0 times"):
+        supply.set_written(text.replace("supply.raw", "other.raw"), "supply.raw", "supply_running.raw")
+    with pytest.raises(MeasurementError, match="hold_after_enable is set 0 times"):
+        supply.running_deck(text.replace(".param hold_after_enable=0\n", ""))
+
+
+def test_first_full_pulses_skip_a_runt():
+    time = np.linspace(0, 100e-9, 100001)
+    clock = clock_edges(time)
+    # a 3 ns runt from 35 ns, then the full pulses at 46.875 and 78.125 ns
+    clock[(time > 35e-9) & (time < 38e-9)] = 1.2
+    firsts, runts = supply.first_full_pulses(time, clock, 0.6, [29e-9, 48e-9], 14e-9)
+    assert firsts == pytest.approx([47.375e-9, 78.625e-9], abs=2e-12)
+    assert runts == 1
+    with pytest.raises(MeasurementError, match="no full clock pulse follows 80 ns"):
+        supply.first_full_pulses(time, clock, 0.6, [80e-9], 14e-9)
+
+
+def gate_record(requests, boundary_at):
+    """Gates on the bench's clock that pass the edge at 15.625 ns only for a request before boundary_at."""
+    time = np.linspace(0, 67e-9, 67001)
+    record = {"time": time}
+    for index, at in enumerate(requests):
+        record[f"v(clock_request{index})"] = step(time, at)
+        clock = clock_edges(time)
+        clock[time < (15e-9 if at + 0.5e-9 < boundary_at else 40e-9)] = 0
+        record[f"v(clk{index})"] = clock
+    return record
+
+
+def test_latency_and_its_boundary():
+    requests = [10e-9, 14e-9, 15.4e-9, 15.8e-9]
+    delays, runts = supply.latencies(gate_record(requests, 16e-9), len(requests), 1.2)
+    # the pin crosses 0.6 V 0.5 ns into each edge, and so does each request
+    assert delays == pytest.approx([5.625e-9, 1.625e-9, 0.225e-9, 31.075e-9], abs=2e-12)
+    assert runts == 0
+    assert supply.boundary(np.array(requests), delays) == (15.4e-9, 15.8e-9)
+    with pytest.raises(MeasurementError, match="jumps by a period 0 times"):
+        supply.boundary(np.array(requests[:2]), delays[:2])
