@@ -13,8 +13,10 @@ simmer_wake supply current behind bond wires, sequencer as kit gates, clock gate
 * reference on at 140 ns in power-down, en at 270 ns, ready about five cycles later
 * simmer.supply holds the windows that these times allow
 .param reference_time=140n enable_time=270n
-* the chip's clock gate is held open until en, and after it when this is 1
-.param hold_after_enable=0
+* the chip's clock gate is held open until en, from en on where hold_after_enable
+* is 1, and again from reopen_time, which simmer.supply sets in the run that
+* reads the line with the clock running
+.param hold_after_enable=0 reopen_time=1
 .include supply_stimulus.inc
 
 * sequencer on the IP's supply, metered at both pins
@@ -41,7 +43,7 @@ rport1 port1 0 50
 * simmer.supply adds the flip-flops' clock pins to the save line
 .control
 save i(v.xboard.vsupply) i(vreference_leg) i(vreference_port) i(vsequencer_vdd) i(vsequencer_vss) v(clk) v(en) v(bias_en) v(ready) v(clock_request)
-tran 0.1n 726.5625n 0 0.2n
+tran 0.1n 664.0625n 0 0.2n
 write supply.raw
 .endc
 .end

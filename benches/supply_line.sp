@@ -15,7 +15,7 @@ simmer_wake line at rfout after ready with the clock running, full transient at 
 .param reference_time=20n enable_time=40n
 * the chip's clock gate held open after ready, since with the clock stopped the
 * line at rfout lies below what this transient resolves
-.param hold_after_enable=1
+.param hold_after_enable=1 reopen_time=1
 .include supply_stimulus.inc
 
 * sequencer on the IP's supply, metered at both pins

@@ -6,7 +6,8 @@ vbench bench_supply 0 {vdd}
 
 * the running clock through the chip's gate, which clock_request opens, or the hold
 vclock clock_source 0 pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)
-vhold hold_source 0 pwl(0 {vdd} {enable_time} {vdd} {enable_time+1n} {vdd*hold_after_enable})
+vhold hold_source 0 pwl(0 {vdd} {enable_time} {vdd} {enable_time+1n} {vdd*hold_after_enable}
++ {reopen_time} {vdd*hold_after_enable} {reopen_time+1n} {vdd})
 xbuffer_hold hold_open hold_source bench_supply 0 sg13g2_buf_1
 xchip_clock clock_source clock_request hold_open clk bench_supply chip_clock
 

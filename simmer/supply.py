@@ -17,9 +17,12 @@ PERIOD_TOLERANCE = 1e-3
 # the chip's clock gate is held open until en, so the clock runs at the IP's pin in the first two
 OFF_WINDOW = (70.3125e-9, 132.8125e-9)
 REFERENCE_WINDOW = (195.3125e-9, 257.8125e-9)
-SETTLED_WINDOW = (601.5625e-9, 726.5625e-9)
+SETTLED_WINDOW = (539.0625e-9, 664.0625e-9)
 # ready must rise this long before the settled window
 READY_LEAD = 100e-9
+# where the run goes on past the settled window, the chip's gate is held open again
+# at its end, and the line with the clock running is read a period later
+RUNNING_WINDOW = (695.3125e-9, 820.3125e-9)
 # the reference is off below this share of its value, and on within it
 REFERENCE_OFF_SHARE = 0.01
 REFERENCE_ON_SHARE = 0.01
@@ -32,11 +35,6 @@ SOURCE_RESISTANCE = 50.0
 FREQUENCY_TOLERANCE = 1e-6
 # ngspice's own tolerances where the deck sets none
 DEFAULT_TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12}
-
-# the same deck with the chip's clock gate held open after en, the reference and en
-# early and the run short, so the last periods follow ready by READY_LEAD
-RUNNING_PARAMETERS = {"reference_time": "20n", "enable_time": "40n", "hold_after_enable": "1"}
-RUNNING_STOP = 445.3125e-9
 
 # the chip's gate alone, with clock_request rising near the clock's first rising
 # edge, first on a coarse grid and then on a fine one between the two requests
@@ -63,7 +61,6 @@ GROUND = "v(vss)"
 SEQUENCER = "xsequencer"
 MAIN_VECTORS = [SUPPLY, REFERENCE_LEG, REFERENCE_PORT, SEQUENCER_SUPPLY, SEQUENCER_GROUND,
                 CLOCK, ENABLE, BIAS_ENABLE, READY, CLOCK_REQUEST]
-RUNNING_VECTORS = [SEQUENCER_SUPPLY, SEQUENCER_GROUND, CLOCK, READY]
 TRANSFERS = ("source", "supply_injection", "ground_injection")
 GATES = Path("build/logic/wake_seq_gates.sp")
 CLOCK_PINS = "clock_pins.txt"
@@ -441,7 +438,7 @@ def main_figures(record, vdd, clock_pins):
         "peak_supply_ma": peak * 1e3,
         "ready_after_en_us": (ready_at - enable_at) * 1e6,
         "clock_edges_after_ready": clock_edges_after(time, pins, half, ready_at),
-        "clock_pulses_after_request": pulses_after(time, np.asarray(record[CLOCK], dtype=float), half, request_ends),
+        "clock_pulses_after_request": pulses_after(*until(time, record[CLOCK], SETTLED_WINDOW[1]), half, request_ends),
     }
 
 
@@ -468,21 +465,23 @@ def line_figures(time, supply_current, ground_current, transfers, after, simulat
         f"line_{order}_dbm": power for order, power in line_dbm.items()}
 
 
-def running_figures(record, vdd, transfers):
-    """The in-band line of the run with the chip's clock gate held open after ready."""
-    time = np.asarray(record["time"], dtype=float)
-    half = vdd / 2
-    _record(time, *(record[name] for name in RUNNING_VECTORS))
-    ready_at = one_rise(time, record[READY], half, "ready")
-    start = time[-1] - LINE_PERIODS * CLOCK_PERIOD
-    if start - ready_at < READY_LEAD:
-        raise MeasurementError(f"ready rises at {ready_at * 1e9:.6g} ns, less than {READY_LEAD * 1e9:.6g} ns "
-                               f"before the last {LINE_PERIODS} clock periods of the running clock's run")
+def until(time, values, stop):
+    """The record's points up to stop, with the value there interpolated."""
+    time, (values,) = _record(time, values)
+    return _span(time, values, time[0], stop)
 
-    # the clock must run at the IP's pin through the line's periods
-    clock_period(time, record[CLOCK], half, start - CLOCK_PERIOD, time[-1])
-    return {"inband_line_running_dbm": inband(lines(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND],
-                                                    transfers))}
+
+def running_figures(record, vdd, transfers):
+    """The in-band line with the chip's clock gate held open again after the settled window."""
+    time = np.asarray(record["time"], dtype=float)
+    if time[-1] < RUNNING_WINDOW[1] * (1 - 1e-9):
+        raise MeasurementError(f"the run stops at {time[-1] * 1e9:.6g} ns, inside the running clock's window")
+
+    # the clock must run at the IP's pin through the line's periods and the one before them
+    clock_period(time, record[CLOCK], vdd / 2, RUNNING_WINDOW[0] - CLOCK_PERIOD, RUNNING_WINDOW[1])
+    supply_time, supply_current = until(time, record[SEQUENCER_SUPPLY], RUNNING_WINDOW[1])
+    ground_current = until(time, record[SEQUENCER_GROUND], RUNNING_WINDOW[1])[1]
+    return {"inband_line_running_dbm": inband(lines(supply_time, supply_current, ground_current, transfers))}
 
 
 def read_clock_pins(path):
@@ -504,8 +503,8 @@ def read_clock_pins(path):
 def measure(folder, vdd, running=None):
     """Every figure of a supply run folder: supply.raw, its clock pins, its deck and the three transfer runs.
 
-    With running true, or None and the deck supply_running.sp in the folder, the
-    run with the chip's clock gate held open adds its line.
+    With running true, or None and a run that goes on past the settled window,
+    the line with the chip's clock gate held open again is added.
     """
     folder = Path(folder)
     clock_pins = read_clock_pins(folder / CLOCK_PINS)
@@ -514,13 +513,14 @@ def measure(folder, vdd, running=None):
     time = np.asarray(record["time"], dtype=float)
     ready_at = one_rise(time, record[READY], vdd / 2, "ready")
     transfers = load_transfers(folder)
-    figures |= line_figures(time, record[SEQUENCER_SUPPLY], record[SEQUENCER_GROUND], transfers, ready_at,
+    settled_time, supply_current = until(time, record[SEQUENCER_SUPPLY], SETTLED_WINDOW[1])
+    ground_current = until(time, record[SEQUENCER_GROUND], SETTLED_WINDOW[1])[1]
+    figures |= line_figures(settled_time, supply_current, ground_current, transfers, ready_at,
                             tolerances(option_lines(folder / "supply.sp")))
     if running is None:
-        running = (folder / "supply_running.sp").is_file()
+        running = time[-1] > SETTLED_WINDOW[1] + CLOCK_PERIOD / 2
     if running:
-        figures |= running_figures(raw.load(folder / "supply_running.raw", ["time", *RUNNING_VECTORS]), vdd,
-                                   transfers)
+        figures |= running_figures(record, vdd, transfers)
     return figures
 
 
@@ -532,26 +532,18 @@ def set_stop(text, stop):
     return text
 
 
-def set_written(text, old, new):
-    """The deck with the one write line that names old writing new in its place."""
-    text, count = re.subn(rf"(?im)^(\s*write\s+){re.escape(old)}(?=\s|$)", lambda match: match[1] + new, text)
-    if count != 1:
-        raise MeasurementError(f"the deck writes {old} {count} times, not once")
-    return text
-
-
 def running_deck(text):
-    """The composed supply deck made into the run with the chip's clock gate held open after en."""
-    for name, value in RUNNING_PARAMETERS.items():
-        text = deck.set_parameter(text, name, value)
-    return set_written(set_stop(text, RUNNING_STOP), "supply.raw", "supply_running.raw")
+    """The composed supply deck, which holds the chip's gate open again from the settled window's end
+    and runs on to the running clock's window's end."""
+    text = deck.set_parameter(text, "reopen_time", f"{SETTLED_WINDOW[1]:.10g}")
+    return set_stop(text, RUNNING_WINDOW[1])
 
 
 def simulate(root, folder, header, netlist, running=False):
     """The supply run and the transfer runs side by side, each a deck of its own.
 
-    With running, the run with the chip's clock gate held open follows the
-    transfer runs and shares them.
+    With running, the supply run goes on with the chip's clock gate held open
+    again, for the line with the clock running.
     """
     root, folder = Path(root), Path(folder)
 
@@ -564,11 +556,9 @@ def simulate(root, folder, header, netlist, running=False):
     nets = flip_flop_clock_nets(gates.read_text(), Path(netlist).read_text())
     (folder / CLOCK_PINS).write_text(
         "".join(f"{instance} v({SEQUENCER}.{net})\n" for instance, net in sorted(nets.items())))
-    texts = {"supply": add_saved(composed("supply"), clock_pin_vectors(nets)),
-             "supply_transfer": composed("supply_transfer")}
-    if running:
-        texts["supply_running"] = running_deck(texts["supply"])
-    deck.run_together(texts, folder, 60)
+    supply = add_saved(composed("supply"), clock_pin_vectors(nets))
+    deck.run_together({"supply": running_deck(supply) if running else supply,
+                       "supply_transfer": composed("supply_transfer")}, folder, 90)
 
 
 def measure_line(folder, vdd):
@@ -619,18 +609,23 @@ def first_full_pulses(time, clock, level, after, width):
 
 
 def latency_deck(header, netlist, gate, requests):
-    """A deck of one chip_clock gate a request, each request rising through kit buffers at its own time."""
-    lines = ["chip clock gate latency from clock_request to the first full pulse", f'.include "{header}"',
-             f'.include "{netlist}"', f".include {gate}", "vbench bench_supply 0 {vdd}", "vlow low 0 0",
-             f"vclock clock_source 0 pulse(0 {{vdd}} {LATENCY_EDGE * 1e9:.10g}n 1n 1n 14.625n 31.25n)"]
+    """A deck of one chip_clock gate for each request, each request rising through kit buffers at its own time.
+
+    It takes the supply bench's tolerances and feeds the gates through 1 Ohm, since with
+    an ideal supply the run stopped on a clock edge at ss_cold.
+    """
+    text = ["chip clock gate latency from clock_request to the first full pulse", f'.include "{header}"',
+            f'.include "{netlist}"', f".include {gate}", ".option vntol=1e-6 abstol=1e-12",
+            "vbench bench_source 0 {vdd}", "rbench bench_source bench_supply 1", "vlow low 0 0",
+            f"vclock clock_source 0 pulse(0 {{vdd}} {LATENCY_EDGE * 1e9:.10g}n 1n 1n 14.625n 31.25n)"]
     for index, at in enumerate(requests):
-        lines += [f"vrequest{index} request_source{index} 0 pwl(0 0 {at * 1e9:.10g}n 0 {at * 1e9 + 1:.10g}n {{vdd}})",
-                  f"xrequest{index} clock_request{index} request_source{index} bench_supply 0 sg13g2_buf_1",
-                  f"xgate{index} clock_source clock_request{index} low clk{index} bench_supply chip_clock"]
+        text += [f"vrequest{index} request_source{index} 0 pwl(0 0 {at * 1e9:.10g}n 0 {at * 1e9 + 1:.10g}n {{vdd}})",
+                 f"xrequest{index} clock_request{index} request_source{index} bench_supply 0 sg13g2_buf_1",
+                 f"xgate{index} clock_source clock_request{index} low clk{index} bench_supply chip_clock"]
     names = " ".join(f"v(clock_request{index}) v(clk{index})" for index in range(len(requests)))
-    lines += [".control", f"save {names}", f"tran 10p {LATENCY_STOP * 1e9:.10g}n 0 10p", "write latency.raw",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    text += [".control", f"save {names}", f"tran 10p {LATENCY_STOP * 1e9:.10g}n 0 10p", "write latency.raw",
+             ".endc", ".end"]
+    return "\n".join(text) + "\n"
 
 
 def latencies(record, count, vdd):
@@ -685,9 +680,9 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=None, help="supply voltage, V (default $SIGNOFF_VDD)")
     parser.add_argument("--running-clock-corner", default=None,
-                        help="with run, the corner at which the run with the chip's clock gate held open is added")
+                        help="with run, the corner at which the run goes on with the chip's clock gate held open")
     parser.add_argument("--running-clock-temp", type=float, default=None,
-                        help="with run, the temperature, C, at which that run is added")
+                        help="with run, the temperature, C, at which it does")
     arguments = parser.parse_args(argv)
     if (arguments.running_clock_corner is None) != (arguments.running_clock_temp is None):
         parser.error("give --running-clock-corner and --running-clock-temp together")

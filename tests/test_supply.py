@@ -209,18 +209,22 @@ def pulse(time, rise, fall, high=1.2):
     return np.interp(time, [rise, rise + 1e-9, fall, fall + 1e-9], [0, high, high, 0])
 
 
-def supply_record(ready_at=485e-9, gated=True, bias_en_at=270.5e-9, reference_at=140e-9, stop=726.5625e-9,
-                  clock_stops="closed", request_falls=None):
+def supply_record(ready_at=422.6e-9, gated=True, bias_en_at=270.5e-9, reference_at=140e-9,
+                  stop=supply.SETTLED_WINDOW[1], clock_stops="closed", request_falls=None, reopens=False):
     """A supply run with known currents: 0.3 uA off, 125.4 uA with the reference on, 3 mA after bias_en.
 
     The IP's clock pin runs until clock_stops, by default 5 ns after ready, while the
     chip's gate finishes the pulse in progress, and clock_request is high from en until
-    request_falls, by default 0.3 ns after ready.
+    request_falls, by default 0.3 ns after ready. With reopens the run goes on to the
+    running clock's window, the pin's clock runs again from 665 ns and the sequencer
+    draws 2 uA at 77 times the clock from then on.
     """
-    # fine over the last periods, where the line is read, and with the extra period's corners
+    if reopens:
+        stop = supply.RUNNING_WINDOW[1]
+    # fine over the periods where the lines are read, and with the extra period's corners
     extra = 351.5625e-9 + np.array([0, 1e-9, PERIOD - 1e-9, PERIOD])
     time = np.union1d(uneven_time(stop, step=(0.05e-9, 0.2e-9), seed=3), extra)
-    time = np.union1d(time[time < 590e-9], 590e-9 + uneven_time(stop - 590e-9, step=(1e-12, 4e-12), seed=4))
+    time = np.union1d(time[time < 530e-9], 530e-9 + uneven_time(stop - 530e-9, step=(1e-12, 4e-12), seed=4))
     leg = step(time, reference_at, 0, 125e-6)
     port = step(time, reference_at, 0, 126e-6)
     on = step(time, bias_en_at, 0, 3e-3)
@@ -228,6 +232,10 @@ def supply_record(ready_at=485e-9, gated=True, bias_en_at=270.5e-9, reference_at
     # one period of extra current, 30.25 ns at 1 mA with its edges, in the fourth period after the reference window
     supply_current = supply_current + np.interp(time, extra, [0, 1e-3, 1e-3, 0])
     clock = clock_edges(time, stop=ready_at + 5e-9 if clock_stops == "closed" else clock_stops)
+    sequencer = 1e-6 + 20e-6 * ((time > 270e-9) & (time < ready_at))
+    if reopens:
+        clock = np.where(time > 665e-9, clock_edges(time), clock)
+        sequencer = sequencer + 2e-6 * np.cos(2 * np.pi * 77 / PERIOD * time) * (time > 665e-9)
     pin = clock_edges(time, stop=ready_at + 5e-9 if gated else None) * step(time, 280e-9, 0, 1)
     return {
         "time": time,
@@ -235,7 +243,7 @@ def supply_record(ready_at=485e-9, gated=True, bias_en_at=270.5e-9, reference_at
         supply.REFERENCE_LEG: leg,
         supply.REFERENCE_PORT: port,
         # the sequencer draws 21 uA while clocked and 1 uA once ready
-        supply.SEQUENCER_SUPPLY: 1e-6 + 20e-6 * ((time > 270e-9) & (time < ready_at)),
+        supply.SEQUENCER_SUPPLY: sequencer,
         supply.SEQUENCER_GROUND: np.zeros(len(time)),
         supply.CLOCK: clock,
         supply.ENABLE: step(time, 270e-9),
@@ -264,30 +272,36 @@ def test_supply_figures():
 
 def test_edges_after_ready_count_each_flip_flop():
     figures = supply.main_figures(supply_record(gated=False), 1.2, PINS)
-    # seven rising edges from 485 to 726.6 ns, at two flip-flops
+    # seven rising edges from 422.6 to 664.1 ns, at two flip-flops
     assert figures["clock_edges_after_ready"] == 14
 
 
-@pytest.mark.parametrize("clock_stops, pulses", [(None, 7), (520e-9, 1)])
+@pytest.mark.parametrize("clock_stops, pulses", [(None, 7), (460e-9, 1)])
 def test_pulses_after_request_count_rising_edges_at_the_pin(clock_stops, pulses):
-    # with the chip's gate open the pin rises at 516.1 ns and every period to 703.6 ns; cut
-    # at 520 ns it rises once and falls twice after clock_request falls
+    # with the chip's gate open the pin rises at 453.6 ns and every period to 641.1 ns; cut
+    # at 460 ns it rises once and falls twice after clock_request falls
     figures = supply.main_figures(supply_record(clock_stops=clock_stops), 1.2, PINS)
     assert figures["clock_pulses_after_request"] == pulses
     assert figures["clock_edges_after_ready"] == 0
 
 
+def test_pulses_after_request_stop_at_the_settled_window():
+    figures = supply.main_figures(supply_record(reopens=True), 1.2, PINS)
+    assert figures["clock_pulses_after_request"] == 0
+    assert figures["power_mw"] == pytest.approx((3e-3 + 251.7e-6) * 1.2e3, rel=1e-4)
+
+
 @pytest.mark.parametrize(
     "change, reason",
     [
-        ({"ready_at": 510e-9}, "less than 100 ns before the settled window"),
-        ({"request_falls": 530e-9}, "clock_request is high from 270.7 to 530.5 ns"),
+        ({"ready_at": 445e-9}, "less than 100 ns before the settled window"),
+        ({"request_falls": 450e-9}, "clock_request is high from 270.7 to 450.5 ns"),
         ({"request_falls": 800e-9}, "clock_request rises 1 times and falls 0 times"),
         ({"clock_stops": 200e-9}, "rises 0 times in the power-down window from 195.312 ns"),
         ({"bias_en_at": 200e-9}, "bias_en is high in power-down"),
         ({"reference_at": 90e-9}, "reference is not off"),
         ({"reference_at": 200e-9}, "reference is not settled"),
-        ({"stop": 720e-9}, "before the settled window ends"),
+        ({"stop": 660e-9}, "before the settled window ends"),
     ],
 )
 def test_broken_schedule_fails(change, reason):
@@ -335,6 +349,15 @@ def test_measure_a_folder(tmp_path):
     assert "inband_line_running_dbm" not in figures
 
 
+def test_measure_a_folder_with_the_clock_running_again(tmp_path):
+    write_folder(tmp_path, supply_record(reopens=True))
+    figures = supply.measure(tmp_path, 1.2)
+    # 2 uA through 10 Ohm over a gain of 20 with the clock running, and nothing at 77 times it before
+    assert figures["inband_line_running_dbm"] == pytest.approx(supply.available_dbm(2e-6 * 10 / 20), abs=0.01)
+    assert figures["line_77_dbm"] < figures["inband_line_running_dbm"] - 100
+    assert figures["clock_pulses_after_request"] == 0
+
+
 def test_missing_and_truncated_inputs_fail(tmp_path):
     write_folder(tmp_path, supply_record())
     (tmp_path / "ground_injection.raw").unlink()
@@ -356,9 +379,8 @@ def test_missing_and_truncated_inputs_fail(tmp_path):
     (tmp_path / "header.spice").unlink()
     assert_no_figure(run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2"), "header.spice is missing")
 
-    write_folder(tmp_path, supply_record())
-    (tmp_path / "supply_running.sp").write_text(DECK)
-    assert_no_figure(run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2"), "supply_running.raw")
+    write_folder(tmp_path, supply_record(stop=700e-9))
+    assert_no_figure(run_module("simmer.supply", "measure", tmp_path, "--vdd", "1.2"), "inside the running clock's")
 
 
 @pytest.mark.ngspice
@@ -405,53 +427,29 @@ def test_resolution_of_unequal_pins_in_both_orders():
     assert backward[77] == pytest.approx(supply.available_dbm((10 * 3.01e-10 + 30 * 1.01e-10) / 20), abs=0.01)
 
 
-def running_record(ready_at=200e-9, stop=supply.RUNNING_STOP, clock_stops=None):
-    time = uneven_time(stop, step=(1e-12, 8e-12), seed=5)
-    return {
-        "time": time,
-        supply.SEQUENCER_SUPPLY: 1e-6 + 2e-6 * np.cos(2 * np.pi * 77 / PERIOD * time),
-        supply.SEQUENCER_GROUND: np.zeros(len(time)),
-        supply.CLOCK: clock_edges(time, stop=clock_stops),
-        supply.READY: step(time, ready_at),
-    }
-
-
-def test_running_line():
-    figures = supply.running_figures(running_record(), 1.2, flat_transfers(20, 10, -10))
-    assert figures == {"inband_line_running_dbm": pytest.approx(supply.available_dbm(2e-6 * 10 / 20), abs=0.01)}
-
-
-@pytest.mark.parametrize(
-    "change, reason",
-    [
-        ({"ready_at": 230e-9}, "less than 100 ns before the last 4 clock periods"),
-        ({"clock_stops": 300e-9}, "the clock rises 1 times"),
-    ],
-)
-def test_running_line_needs_ready_early_and_the_clock_on(change, reason):
-    with pytest.raises(MeasurementError, match=reason):
-        supply.running_figures(running_record(**change), 1.2, flat_transfers(20, 10, -10))
+def test_running_line_needs_the_clock_on():
+    record = supply_record(reopens=True)
+    time = record["time"]
+    record[supply.CLOCK] = np.where(time > 700e-9, 0, record[supply.CLOCK])
+    with pytest.raises(MeasurementError, match="the clock rises 1 times"):
+        supply.running_figures(record, 1.2, flat_transfers(20, 10, -10))
 
 
 def test_running_deck():
     text = """supply
-.param reference_time=140n enable_time=270n
-.param hold_after_enable=0
+.param hold_after_enable=0 reopen_time=1
 .control
 save v(clk)
-tran 0.1n 726.5625n 0 0.2n
+tran 0.1n 664.0625n 0 0.2n
 write supply.raw
 .endc
 """
-    running = supply.running_deck(text)
-    assert ".param reference_time=20n enable_time=40n\n.param hold_after_enable=1\n" in running
-    assert "tran 0.1n 4.453125e-07 0 0.2n\nwrite supply_running.raw\n" in running
+    assert supply.running_deck(text) == text.replace("reopen_time=1", "reopen_time=6.640625e-07").replace(
+        "664.0625n", "8.203125e-07")
     with pytest.raises(MeasurementError, match="2 tran lines"):
         supply.set_stop(text + "tran 1n 2n\n", 1e-6)
-    with pytest.raises(MeasurementError, match="writes supply.raw 0 times"):
-        supply.set_written(text.replace("supply.raw", "other.raw"), "supply.raw", "supply_running.raw")
-    with pytest.raises(MeasurementError, match="hold_after_enable is set 0 times"):
-        supply.running_deck(text.replace(".param hold_after_enable=0\n", ""))
+    with pytest.raises(MeasurementError, match="reopen_time is set 0 times"):
+        supply.running_deck(text.replace(" reopen_time=1", ""))
 
 
 def test_first_full_pulses_skip_a_runt():
