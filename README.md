@@ -17,7 +17,7 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The table gives the main figures from single-bench runs (`signoff sim signoff/simmer_wake.toml BENCH`) of commit df90ca7's design, whose circuits, benches and logic commit 282bf23 keeps; each row names its bench. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, from the CI run of a clean clone of commit 282bf23, in which signoff/lna_core.toml ended in SIGNOFF PASS and signoff/simmer_wake.toml in SIGNOFF OPEN, open only on the rows of signoff/pending.
+The table gives each row's worst figure over the corners, and where it was taken, from the CI run of a clean clone of commit eeb124d with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec/values.csv); each row names its bench. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, but it has not been generated again for this design: its figures are those of commit 282bf23's design, since its generator also needs make wake-compare and make wake-counts, which were not run on this design.
 
 | Row | Limit | Figures | Bench |
 |---|---|---|---|
@@ -41,7 +41,7 @@ The table gives the main figures from single-bench runs (`signoff sim signoff/si
 | Sequencer testbench failures and reset test unknown outputs, RTL and routed netlist | none | 0 and 0 | logic |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 14.39 ns (slow), 0.128 ns (fast) | flow |
 
-Three rows stay unmet and stand in signoff/pending with their reasons. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). With the reference ramping over 1 us, the gate and casc at ready miss the project's bounds, since no count that keeps ready within 0.25 us can wait for the end of a ramp that the detector cannot see, so the IP requires the reference to rise within 0.3 us (doc/notes/reference_ramp.md). The in-band clock line after ready misses by 20 dB, because the 32 MHz clock still charges the clock gate's input after the flip-flops stop, and its charge returns through the IP's vss bond wire; no fix has been tried yet.
+Two items stand open in signoff/pending with their reasons. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). The fast-charge branch's cost in NF (0.38 dB at tt on the extracted core) has no row yet, and its fix, the charge resistor on S1's diode side with a narrower S1, is not built. The reference must rise within 0.15 us (linear) or with a time constant of at most 40 ns, or slowly enough that its two trips come two or more cycles apart; rises between the two read as a step and leave the bias short at ready (doc/notes/reference_ramp.md).
 
 ## Use
 
