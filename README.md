@@ -17,31 +17,31 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The table gives each row's worst figure over the corners, and where it was taken, from the CI run of a clean clone of commit eeb124d with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec/values.csv); each row names its bench. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, but it has not been generated again for this design: its figures are those of commit 282bf23's design, since its generator also needs make wake-compare and make wake-counts, which were not run on this design.
+The table gives each row's worst figure over the corners, with where it was taken. The sparam, noise and wake figures come from the CI run of a clean clone of commit eeb124d with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec), which had not finished its other benches when this table was written; the other figures come from single-bench runs (`signoff sim signoff/simmer_wake.toml BENCH --corner CORNER`) of the same circuits at the corners named, and the detector's from `signoff sim` at each corner, so they are not yet the worst over every corner. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, but it has not been generated again for this design: its figures are those of commit 282bf23's design, since its generator also needs make wake-compare and make wake-counts, which were not run on this design.
 
-| Row | Limit | Figures | Bench |
+| Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| S21 across 2.400 to 2.4835 GHz | at least 10 dB | 12.09 dB at tt, 12.27 dB at ss_cold | sparam |
-| S11 across the band | at most -8 dB | -13.7 dB at tt, -13.3 dB at ss_cold | sparam |
-| Rollett k, 0.1 to 10 GHz | above 1 | 3.03 at tt | sparam |
-| NF at 2.44 GHz | at most 4.5 dB | 2.24 dB at tt, 2.60 dB at ff_hot | noise |
-| Wake-up, sequencer co-simulated, en 1 ns before a clock edge | at most 1 us | 0.131 us at tt, 0.146 us at ss_cold | wake |
-| Ready after en (project row) | at most 0.25 us | 0.222 us at tt and ss_cold | wake |
-| Ready after the envelope's last entry into the window (project row) | at least 0 | 0.092 us at tt, 0.076 us at ss_cold | wake |
-| Wake-up from a reference 0.5 us after en (project row) | at most 0.2 us | 0.167 us at ss_cold, ready 0.054 us after the last entry | wake_late |
-| Gate at ready, reference at en, 0.5 us late, 0.3 us ramp (project rows) | within 10 mV | -1.5, -6.3 and -4.4 mV at ss_cold | bias, bias_reference |
-| Gate and casc at ready, reference ramping over 1 us (project rows) | within 10 and 20 mV | -16.5 and -55.3 mV at ss_cold, -34.0 and -129.1 mV at ff_hot, unmet | bias_reference |
-| Power-down current at 85 C, clock running | at most 2 uA | 0.198 uA at tt, 1.136 uA at ff_hot | supply |
-| Power-down current with the reference on, over the iref port's (project row) | at most 2 uA | 1.156 uA at ff_hot | supply |
+| S21 across 2.400 to 2.4835 GHz | at least 10 dB | 11.49 dB at ss_hot | sparam |
+| S11 across the band | at most -8 dB | -12.63 dB at ff_cold | sparam |
+| Rollett k, 0.1 to 10 GHz | above 1 | 2.95 at ss_hot | sparam |
+| NF at 2.44 GHz | at most 4.5 dB | 2.76 dB at ff_hot | noise |
+| Wake-up, sequencer co-simulated | at most 1 us | 0.133 us at ff_cold | wake |
+| Wake-up, en placed for the latest ready (project row) | at most 0.1 us | 0.133 us at ff_cold, unmet; 0.052 us at ss_cold | wake |
+| Ready after en, the chip's gate opened by clock_request (project row) | at most 0.25 us | 0.164 us at ss_cold | wake |
+| Ready after the envelope's last entry into the window (project row) | at least 0 | 0.031 us at ff_cold | wake |
+| Wake-up from a reference 0.5 us after en (project row) | at most 0.1 us | 0.049 us at ss_cold | wake_late |
+| Gate and casc at ready, reference at en (project rows) | within 10 and 20 mV | 0.29 and 1.91 mV at tt | bias |
+| Gate and casc at ready, linear rise over 0.15 us, first order of 40 ns, linear over 1 us, reference at 80% (project rows) | within 10 and 20 mV | 0.57 and 2.77, 0.29 and -4.95, -0.02 and 2.93, 8.34 and 0.74 mV at ss_cold | bias_reference |
+| Detector's later trip on a step (project row) | at most 10 ns | 7.52 ns at the ss_cold_bcs crossing, 6.33 ns at ss_cold | reference_detector |
+| Detector's second trip (project row) | at most 80% | 66.2% at ff_cold | reference_detector |
+| In-band clock line after ready, the chip gating its clock (project row) | at most -130 dBm | -234 dBm at tt (the run resolves -203 dBm); -108.9 dBm with the clock kept running | supply |
+| Clock pulses at clk after clock_request falls (project row) | none | 0 at tt | supply |
 | Power, reference included | at most 8 mW | 3.78 mW at tt | supply |
-| Flip-flop clock edges after ready (project row) | none | 0 | supply |
-| In-band clock line after ready, input-referred (project row) | at most -130 dBm | -109.6 dBm at tt, unmet | supply |
-| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.024 us at ss_cold | model |
-| Reference detector delay (project row) | at most 10 ns | 4.4 to 5.2 ns | reference_detector |
+| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.0003 us at tt | envelope, wake |
 | Sequencer testbench failures and reset test unknown outputs, RTL and routed netlist | none | 0 and 0 | logic |
-| Sequencer setup and hold slack, 5% derate | at least 0 ns | 14.39 ns (slow), 0.128 ns (fast) | flow |
+| Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.455 ns (slow), 0.120 ns (fast) | flow |
 
-Two items stand open in signoff/pending with their reasons. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). The fast-charge branch's cost in NF (0.38 dB at tt on the extracted core) has no row yet, and its fix, the charge resistor on S1's diode side with a narrower S1, is not built. The reference must rise within 0.15 us (linear) or with a time constant of at most 40 ns, or slowly enough that its two trips come two or more cycles apart; rises between the two read as a step and leave the bias short at ready (doc/notes/reference_ramp.md).
+Three items stand open in signoff/pending with their reasons. At ff_cold the release of fast charge takes the envelope out of the window last, so the wake-up reads 0.133 us against the project's 0.1 us. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). The fast-charge branch's cost in NF (0.38 dB at tt on the extracted core) has no row yet, and its fix, the charge resistor on S1's diode side with a narrower S1, is not built. The reference must rise within 0.15 us (linear) or with a time constant of at most 40 ns, or slowly enough that its two trips come two or more cycles apart; rises between the two read as a step and leave the bias short at ready (doc/notes/reference_ramp.md).
 
 ## Use
 
@@ -69,6 +69,6 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-The time of .ci/run is bound by CPU: ten runs of the wake bench's decks in the wake and model benches, two more in the wake_late bench, six supply runs of about seven CPU minutes each, and the bias bench with the sequencer co-simulated at 25 runs. On the 8-core machine, .ci/run took 2077 s of wall time on a clean clone of commit 282bf23 with an empty HOME, past the 20 minutes it aims at.
+The time of .ci/run is bound by CPU: the wake decks in the wake, model and wake_late benches, six supply runs, of which the typical one goes on with the clock kept running, and the bias and bias_reference benches, each run twice, first to place en against the clock. The CI run of a clean clone of commit eeb124d on the 8-core machine, with an empty HOME, had not finished after 40 minutes of wall time, beside other runs on the same machine, so CI is past the 20 minutes it aims at; the previous design took 2077 s.
 
 ## Documents
