@@ -93,12 +93,13 @@ def _setting(text, name):
 
 
 def simulate(root, folder, header, netlist, vdd, cases, workers=2):
-    """Each case in a folder of its own, since the deck's raw file has one name, two side by side."""
+    """Each case, by name and the settings of its deck, in a folder of its own, since the deck's raw file has one
+    name, two side by side."""
     def one(case):
         where = os.path.join(folder, case)
         os.makedirs(where, exist_ok=True)
         text = deck.compose(os.path.join(root, "benches", "bias.sp"), header, netlist, where, root)
-        text = override({case: text}, CASES[case])[case]
+        text = override({case: text}, cases[case])[case]
         log, offset = placed(text, where, f"bias_{case}", vdd)
         return printed(log, NAMES), offset
 
@@ -135,18 +136,17 @@ def main(argv=None):
                      "casc_ready_mv"]
             return printed(log, names) | {"trip_to_edge_ns": offset * 1e9}
         if arguments.action == "sweep":
+            cases = {"settled": CASES["settled"]}
             for length in arguments.lengths.split(","):
                 # a run lasts past the longest wait that this rise can give, and six time constants
                 span = deck.number(length) * (7 if arguments.shape == "first_order" else 3) + 1e-6
-                stop = f"{span:.4g}"
-                settled = f"{span - 50e-9:.4g}"
-                key = f"{arguments.shape}_{length.replace('.', 'p')}"
-                CASES[key] = ({"reference_tau": length, "linear_share": "0"} if arguments.shape == "first_order"
-                              else {"reference_ramp": length}) | {"stop_time": stop, "settled_from": settled}
-            cases = ["settled"] + [case for case in CASES if case.startswith(arguments.shape + "_")]
-            runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, cases)
+                rise = ({"reference_tau": length, "linear_share": "0"} if arguments.shape == "first_order"
+                        else {"reference_ramp": length})
+                cases[f"{arguments.shape}_{length.replace('.', 'p')}"] = rise | {
+                    "stop_time": f"{span:.4g}", "settled_from": f"{span - 50e-9:.4g}"}
+            runs, _ = simulate(root, arguments.folder, header, netlist, vdd, cases)
             return errors(runs)
-        runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, list(CASES))
+        runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, CASES)
         return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
 
     return report("simmer.bias_reference", figures)
