@@ -17,7 +17,7 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The table gives each row's worst figure over the corners, with where it was taken. The sparam, noise and wake figures come from the CI run of a clean clone of commit eeb124d with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec), which had not finished its other benches when this table was written; the other figures come from single-bench runs (`signoff sim signoff/simmer_wake.toml BENCH --corner CORNER`) of the same circuits at the corners named, and the detector's from `signoff sim` at each corner, so they are not yet the worst over every corner. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, but it has not been generated again for this design: its figures are those of commit 282bf23's design, since its generator also needs make wake-compare and make wake-counts, which were not run on this design.
+The table gives each row's worst figure over the corners, with where it was taken, from the CI run of a clean clone of commit eeb124d with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec/values.csv). That run ended in SIGNOFF FAIL: the supply bench's runs at ff and 85 C (the ff_hot and ff_cold rows at 85 C) stopped with 'timestep too small' at 359.8 ns, so the supply figures below leave out those corners, and the wake-up row of 0.1 us missed at ff_cold. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, but it has not been generated again for this design: its figures are those of commit 282bf23's design, since its generator also needs make wake-compare and make wake-counts, which were not run on this design.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
@@ -30,14 +30,18 @@ The table gives each row's worst figure over the corners, with where it was take
 | Ready after en, the chip's gate opened by clock_request (project row) | at most 0.25 us | 0.164 us at ss_cold | wake |
 | Ready after the envelope's last entry into the window (project row) | at least 0 | 0.031 us at ff_cold | wake |
 | Wake-up from a reference 0.5 us after en (project row) | at most 0.1 us | 0.049 us at ss_cold | wake_late |
-| Gate and casc at ready, reference at en (project rows) | within 10 and 20 mV | 0.29 and 1.91 mV at tt | bias |
-| Gate and casc at ready, linear rise over 0.15 us, first order of 40 ns, linear over 1 us, reference at 80% (project rows) | within 10 and 20 mV | 0.57 and 2.77, 0.29 and -4.95, -0.02 and 2.93, 8.34 and 0.74 mV at ss_cold | bias_reference |
-| Detector's later trip on a step (project row) | at most 10 ns | 7.52 ns at the ss_cold_bcs crossing, 6.33 ns at ss_cold | reference_detector |
+| Gate and casc at ready, reference at en (project rows) | within 10 and 20 mV | 5.05 mV at ss_cold, 2.46 mV at ss_hot | bias |
+| Gate and casc at ready, linear rise over 0.15 us (project rows) | within 10 and 20 mV | 0.57 and 2.77 mV at ss_cold | bias_reference |
+| Gate and casc at ready, first-order rise of 40 ns (project rows) | within 10 and 20 mV | -2.78 and -12.04 mV at ff_hot | bias_reference |
+| Gate and casc at ready, linear rise over 1 us (project rows) | within 10 and 20 mV | 0.53 mV at ff_hot, 3.35 mV at ss_hot | bias_reference |
+| Gate and casc at ready, reference at 80% (project rows, ss_cold) | within 10 and 20 mV | 8.34 and 0.74 mV | bias_reference |
+| Detector's later trip on a step (project row) | at most 10 ns | 6.33 ns at ss_cold | reference_detector |
 | Detector's second trip (project row) | at most 80% | 66.2% at ff_cold | reference_detector |
-| In-band clock line after ready, the chip gating its clock (project row) | at most -130 dBm | -234 dBm at tt (the run resolves -203 dBm); -108.9 dBm with the clock kept running | supply |
-| Clock pulses at clk after clock_request falls (project row) | none | 0 at tt | supply |
+| Power-down current at 85 C, clock running | at most 2 uA | 0.32 uA at tt; ff not measured | supply |
+| In-band clock line after ready, the chip gating its clock (project row) | at most -130 dBm | -234 dBm at tt (the run resolves -202 dBm); -108.9 dBm with the clock kept running | supply |
+| Clock pulses at clk after clock_request falls (project row) | none | 0 at tt, ss_cold and ss_hot; ff not measured | supply |
 | Power, reference included | at most 8 mW | 3.78 mW at tt | supply |
-| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.0003 us at tt | envelope, wake |
+| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.098 us at ff_cold | model |
 | Sequencer testbench failures and reset test unknown outputs, RTL and routed netlist | none | 0 and 0 | logic |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.455 ns (slow), 0.120 ns (fast) | flow |
 
@@ -69,6 +73,6 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-The time of .ci/run is bound by CPU: the wake decks in the wake, model and wake_late benches, six supply runs, of which the typical one goes on with the clock kept running, and the bias and bias_reference benches, each run twice, first to place en against the clock. The CI run of a clean clone of commit eeb124d on the 8-core machine, with an empty HOME, had not finished after 40 minutes of wall time, beside other runs on the same machine, so CI is past the 20 minutes it aims at; the previous design took 2077 s.
+The time of .ci/run is bound by CPU: the wake decks in the wake, model and wake_late benches, six supply runs, of which the typical one goes on with the clock kept running, and the bias and bias_reference benches, each run twice, first to place en against the clock. On the 8-core machine, .ci/run took 5979 s of wall time on a clean clone of commit eeb124d with an empty HOME, beside other runs for its first 40 minutes; the supply runs, each over 35 CPU minutes, set it, and the previous design took 2077 s. CI is well past the 20 minutes it aims at.
 
 ## Documents
