@@ -43,7 +43,9 @@ rport1 port1 0 50
 * simmer.supply adds the flip-flops' clock pins to the save line
 .control
 save i(v.xboard.vsupply) i(vreference_leg) i(vreference_port) i(vsequencer_vdd) i(vsequencer_vss) v(clk) v(en) v(bias_en) v(ready) v(clock_request)
-tran 0.1n 664.0625n 0 0.2n
+* steps of at most 0.1 ns, since at 0.2 ns the run at ff and 85 C stopped with 'timestep too small'
+* at a clock edge at 359.8 ns
+tran 0.1n 664.0625n 0 0.1n
 write supply.raw
 .endc
 .end
