@@ -57,11 +57,11 @@ With the chip's gate closed nothing at 32 MHz reaches the IP, and the phasors ho
 
 | Run (tt, 27 C) | inband_line_dbm | inband_line_resolution_dbm | inband_line_running_dbm |
 |---|---|---|---|
-RESULT_ROWS
+| CI run of eeb124d, extracted core | -234.1 dBm | -202.0 dBm | -108.9 dBm |
 
 ## Numerical settings
 
-With reltol of 1e-3, or a maximum step above 0.2 ns, the gate-level sequencer stopped the bench with 'Timestep too small' at a clock edge, and a looser run read the power-down current 20% high. The bench keeps reltol 1e-4 with a 0.2 ns step, and vntol of 1e-6 with abstol of 1e-12, which cleared the same stop at ff and 85 C without moving idd_off by 0.1%. The clock enters the IP through a sg13g2_buf_4, as from a clock tree, since behind a sg13g2_buf_1 the routed netlist stopped the transient at that buffer's inner node.
+With reltol of 1e-3, or a maximum step above 0.2 ns, the gate-level sequencer stopped the bench with 'Timestep too small' at a clock edge, and a looser run read the power-down current 20% high. The bench keeps reltol 1e-4, and vntol of 1e-6 with abstol of 1e-12, which cleared the same stop at ff and 85 C without moving idd_off by 0.1%. With the routed sequencer of 242 cells, the runs at ff and 85 C in the CI run of eeb124d stopped again at 359.8 ns with a 0.2 ns maximum step. The first 380 ns of that deck, rerun by hand at ff and 85 C, stopped there once more at 0.2 ns and ran through at 0.1 ns, with abstol of 10 pA, and with trapezoidal integration, so the bench takes steps of at most 0.1 ns. The clock enters the IP through a sg13g2_buf_4, as from a clock tree, since behind a sg13g2_buf_1 the routed netlist stopped the transient at that buffer's inner node.
 
 The IP's vdd and vss each come through a bond wire of 1 nH and 0.2 Ohm. With the wires alone, the supply resonance fell inside the band and lifted the gain from the source to rfout by 11 dB, a clocked sequencer rang the rails by 130 mV peak to peak, and the run took about three times as long. The bench therefore places 100 pF of decoupling between the IP's vdd and vss, as an estimate of the rest of the chip, and the in-band line depends on that value.
 
@@ -69,6 +69,11 @@ The IP's vdd and vss each come through a bond wire of 1 nH and 0.2 Ohm. With the
 
 | Run | Corner | CPU minutes | Wall minutes |
 |---|---|---|---|
-CPU_ROWS
+| tt, 27 C, with the running window | tt | 40.4 | taken beside other runs |
+| tt at 85 C | tt | 37.3 | |
+| ss_cold at 85 C | ss_cold | 36.8 | |
+| ss_hot at 85 C | ss_hot | 37.1 | |
+| ff_hot and ff_cold at 85 C | ff | not measured: the runs stopped at 359.8 ns (see Numerical settings) | |
 
-The sequencer's leakage dominates the power-down current at ff_hot.
+The figures are the bench's simulation_cpu_minutes in the CI run of eeb124d (build/signoff/simmer_wake/spec/supply), at a maximum step of 0.2 ns.
+
