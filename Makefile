@@ -52,7 +52,7 @@ WAKE_PHASES := 108.375n 110.375n 101.375n 126n
 wake-counts: $(addprefix wake-count-,$(WAKE_COUNTS)) $(addprefix wake-phase-,$(WAKE_PHASES))
 
 wake-count-%: all
-	signoff sim benches/counts.toml wake_count -D count=$* $(if $(filter 1,$*),-D stop=9u -D held_stop=9u) \
+	signoff sim benches/counts.toml wake_count -D count=$* $(if $(filter 1,$*),-D stop=9u) \
 		--corner tt,ss_cold -j 2 --out build/runs/wake_counts/count_$*
 
 wake-phase-%: all

@@ -1,4 +1,4 @@
-simmer_wake supply current behind bond wires, sequencer as kit gates, clock gated by the chip
+simmer_wake supply current on stiff rails, sequencer as kit gates, clock gated by the chip
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -27,7 +27,7 @@ xsequencer clk en rst_n ref_ok ref_high fc_cycles3 fc_cycles2 fc_cycles1 fc_cycl
 
 * amplifier and board
 xdut rfin src rfout iref en bias_en fc ref_ok ref_high vdd vss simmer_wake
-xboard port1 rfin src rfout vdd vss supply_board
+xboard port1 rfin src rfout vdd vss supply_board_stiff
 
 * reference mirror on the IP's vdd
 * the diode leg is the bench's own, and its copy is metered at the iref port,
@@ -44,7 +44,7 @@ rport1 port1 0 50
 .control
 save i(v.xboard.vsupply) i(vreference_leg) i(vreference_port) i(vsequencer_vdd) i(vsequencer_vss) v(clk) v(en) v(bias_en) v(ready) v(clock_request)
 * steps of at most 0.1 ns, since at 0.2 ns the run at ff and 85 C stopped with 'timestep too small'
-* at a clock edge at 359.8 ns
+* at a clock edge at 359.8 ns, and at 0.5 ns on stiff rails at 406.6 ns
 tran 0.1n 664.0625n 0 0.1n
 write supply.raw
 .endc

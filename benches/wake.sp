@@ -8,9 +8,9 @@ simmer_wake wake-up from power-down, sequencer co-simulated
 .include wake_seq_cosim.inc
 .include wake_stimulus.inc
 .param vdd=1.2
-* the default run length; a run with fast charge off sets stop_time past ready's 256 cycles,
-* and a run with a late reference sets it 1.6 us past the reference
-.csparam stop_time=1.75u
+* the default run length, 1.1 us past en at its latest place; a run with fast charge off
+* sets stop_time past ready's 256 cycles, and a run with a late reference 1.1 us past the reference
+.csparam stop_time=1.25u
 * the short run that places en only finds the trips, so it may take longer steps
 .csparam max_step=20p
 

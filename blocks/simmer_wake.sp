@@ -15,11 +15,18 @@ xbuffer_ref_ok ref_ok reference_present vdd vss sg13g2_buf_1
 xbuffer_ref_high ref_high reference_high vdd vss sg13g2_buf_1
 
 * kit cells between the sequencer and the switch gates
-* each complement comes from the buffered signal, so the two gates of a switch cross within one inverter delay
+* bias_en_b lags bias_en by half an edge, which the power-down switches may
+* take, since they let go at en, long before the gain settles
 xbuffer_bias_en bias_en bias_en_logic vdd vss sg13g2_buf_1
 xinvert_bias_en bias_en_b bias_en vdd vss sg13g2_inv_1
-xbuffer_fc fc fc_logic vdd vss sg13g2_buf_1
-xinvert_fc fc_b fc vdd vss sg13g2_inv_1
+
+* fc and fc_b both from a sharpened copy
+* an inverter on the slow fc itself switched only at its middle, so S1's and S2's
+* NMOS let go 0.4 ns before their PMOS and the unbalanced charge kicked rfout
+* by +1.1 dB for one period at ff_cold
+xsharpen_fc fc_sharp fc_logic vdd vss sg13g2_buf_1
+xbuffer_fc fc fc_sharp vdd vss sg13g2_buf_1
+xinvert_fc fc_b fc_sharp vdd vss sg13g2_inv_1
 
 * load resistor across Ld, 750 Ohm of rppd, sets the voltage gain into the mixer
 xrload rfout vdd vss rppd w=2u l=5.8u

@@ -1,3 +1,4 @@
+import resource
 import sys
 
 
@@ -15,3 +16,9 @@ def report(program, compute):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def simulation_cpu_minutes():
+    """CPU time of every finished child process, which for a bench is its ngspice runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

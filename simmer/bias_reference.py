@@ -4,7 +4,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import MeasurementError, deck, phase, raw, report
+from . import MeasurementError, deck, phase, raw, report, simulation_cpu_minutes
 from .wake_bench import card, override
 
 # the reference's rise that the datasheet allows, in its two shapes, from make reference-limits at the
@@ -134,7 +134,8 @@ def main(argv=None):
             log, offset = placed(text, arguments.folder, "bias", vdd)
             names = ["gate_settle_ns", "casc_settle_ns", "m1_ratio", "supply_ma", "ready_ns", "gate_ready_mv",
                      "casc_ready_mv"]
-            return printed(log, names) | {"trip_to_edge_ns": offset * 1e9}
+            return printed(log, names) | {"trip_to_edge_ns": offset * 1e9,
+                                          "simulation_cpu_minutes": simulation_cpu_minutes()}
         if arguments.action == "sweep":
             cases = {"settled": CASES["settled"]}
             for length in arguments.lengths.split(","):
@@ -145,9 +146,10 @@ def main(argv=None):
                 cases[f"{arguments.shape}_{length.replace('.', 'p')}"] = rise | {
                     "stop_time": f"{span:.4g}", "settled_from": f"{span - 50e-9:.4g}"}
             runs, _ = simulate(root, arguments.folder, header, netlist, vdd, cases)
-            return errors(runs)
+            return errors(runs) | {"simulation_cpu_minutes": simulation_cpu_minutes()}
         runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, CASES)
-        return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
+        return (errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
+                | {"simulation_cpu_minutes": simulation_cpu_minutes()})
 
     return report("simmer.bias_reference", figures)
 

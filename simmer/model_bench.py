@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simmer import MeasurementError, deck, model, raw, report, wake_bench
+from simmer import MeasurementError, deck, model, raw, report, simulation_cpu_minutes, wake_bench
 from simmer.wake import first_crossing
 
 LAW_POINTS = 18
@@ -27,6 +27,9 @@ SEQUENCE_PARAMETERS = {
 CLOCK_LINE = "pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)"
 CLOCK_PERIOD = 31.25e-9
 CLOCK_FIRST_EDGE = 16.125e-9
+# the transistors' run, 0.6 us past en at its latest place
+TRANSISTOR_STOP = "0.75u"
+TRANSISTOR_RUN_AFTER_ENABLE = 0.6e-6
 
 # error floor of the settling fit, so that the tail weighs as much as the start
 FIT_FLOOR = 1e-3
@@ -271,12 +274,14 @@ def compare(folder, fast_charge_cycles, incident):
     """The model's wake-up against the transistors' at the same corner, and their speeds."""
     parameters = parameters_at_corner(folder, fast_charge_cycles)
 
+    # the wake bench runs on to 1.1 us after en, while the comparison needs only the
+    # last entry into the window, well inside 0.6 us at every corner
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     wake_bench.simulate(os.getcwd(), folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                        parameters.vdd, {"fc_cycles": str(fast_charge_cycles)})
+                        parameters.vdd, {"fc_cycles": str(fast_charge_cycles), "stop_time": TRANSISTOR_STOP})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     transistor_seconds = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
-    transistor = wake_bench.evaluate(folder, parameters.vdd, incident)
+    transistor = wake_bench.evaluate(folder, parameters.vdd, incident, run_after=TRANSISTOR_RUN_AFTER_ENABLE)
 
     # the model at the en that the transistors' run placed
     woken = raw.load(os.path.join(folder, "wake.raw"), ["time", "v(en)"])
@@ -311,9 +316,10 @@ def main(argv=None):
         if not arguments.folder:
             raise MeasurementError("give a run folder or set SIGNOFF_DIR")
         if arguments.action == "compare":
-            return compare(arguments.folder, arguments.fc_cycles, arguments.incident_amplitude)
-        parameters = parameters_at_corner(arguments.folder, arguments.fc_cycles)
-        return model.figures(parameters)
+            figures = compare(arguments.folder, arguments.fc_cycles, arguments.incident_amplitude)
+        else:
+            figures = model.figures(parameters_at_corner(arguments.folder, arguments.fc_cycles))
+        return figures | {"simulation_cpu_minutes": simulation_cpu_minutes()}
 
     return report("simmer.model_bench", compute)
 

@@ -11,9 +11,11 @@ FREQUENCY = 2.44e9
 POINTS_PER_PERIOD = 64
 WINDOW_DB = 1.0
 REFERENCE_PERIODS = 50
-DRIFT_SPAN = 0.5e-6
+# the held copy starts at its operating point, so its drift is the tone's alone
+DRIFT_SPAN = 0.2e-6
 DRIFT_LIMIT_DB = 0.1
-RUN_AFTER_ENABLE = 1.6e-6
+# the specification's 1 us, and the last 100 ns in which every period must lie in the window
+RUN_AFTER_ENABLE = 1.1e-6
 FINAL_SPAN = 100e-9
 
 
@@ -142,10 +144,10 @@ def decibels(ratio):
 
 
 def reference_level(time, output, frequency=FREQUENCY, points=POINTS_PER_PERIOD):
-    """Mean envelope over the last 50 periods and its drift over the last 0.5 us.
+    """Mean envelope over the last 50 periods and its drift over the last 0.2 us.
 
     The drift is the largest departure, in dB, of the 50-period running mean
-    from that number over the last 0.5 us.
+    from that number over the last 0.2 us.
     """
     trace = envelope(time, output, frequency, points)
     drift_periods = int(round(DRIFT_SPAN * frequency))
@@ -197,11 +199,13 @@ def measure(
     names=VectorNames(),
     points=POINTS_PER_PERIOD,
     fast_charge=True,
+    run_after=RUN_AFTER_ENABLE,
 ):
     """Wake-up figures from the measured run (en rising) and the reference run (en held high).
 
     measured and reference map vector names to arrays. With fast_charge false, fc must stay low
-    after en, and the bias errors at its fall are not given.
+    after en, and the bias errors at its fall are not given. The measured run must go on run_after past en,
+    or past the reference's arrival where it is later.
     """
     if not vdd > 0:
         raise MeasurementError(f"vdd {vdd} is not positive")
@@ -239,10 +243,10 @@ def measure(
     if names.reference:
         arrival_time = arrival(time, measured[names.reference])
     start = enable_time if arrival_time is None else max(enable_time, arrival_time)
-    if time[-1] - start < RUN_AFTER_ENABLE:
+    if time[-1] - start < run_after:
         raise MeasurementError(
             f"the measured run ends {(time[-1] - start) * 1e6:.4g} us after en rises or the reference "
-            f"arrives, short of {RUN_AFTER_ENABLE * 1e6:g} us"
+            f"arrives, short of {run_after * 1e6:g} us"
         )
 
     # window of the output envelope

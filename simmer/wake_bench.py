@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, deck, phase, raw, report
-from .wake import FREQUENCY, VectorNames, measure
+from . import MeasurementError, deck, phase, raw, report, simulation_cpu_minutes
+from .wake import FREQUENCY, RUN_AFTER_ENABLE, VectorNames, measure
 
 AGREEMENT_DB = 1.0
 # the short run that finds the detector's later trip
@@ -27,8 +27,6 @@ HELD = {
     "time": "time",
     "output": "v(rfout_held)",
     "enable": "v(held_enable)",
-    "ready": "v(ready_held)",
-    "fast_charge": "v(fc_held)",
     "gate": "v(xheld.gate)",
     "cascode": "v(xheld.casc)",
 }
@@ -41,7 +39,7 @@ def small_signal_gain_db(path):
     return float(20 * np.log10(abs(gain[0])))
 
 
-def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=True):
+def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=True, run_after=RUN_AFTER_ENABLE):
     """Wake-up figures of the woken copy in wake.raw against the held copy in wake_held.raw, and the small-signal
     gain that gain_db must agree with."""
     names = VectorNames(reference="reference")
@@ -50,7 +48,8 @@ def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=T
         loaded = raw.load(os.path.join(folder, f"{run}.raw"), list(vectors.values()))
         runs[run] = {getattr(names, field): loaded[name] for field, name in vectors.items()}
     measured, held = runs["wake"], runs["wake_held"]
-    result = measure(measured, held, vdd, incident_amplitude, frequency, names, fast_charge=fast_charge)
+    result = measure(measured, held, vdd, incident_amplitude, frequency, names, fast_charge=fast_charge,
+                     run_after=run_after)
 
     # A nearly unbiased amplifier settles to a steady envelope too, so the settled
     # gain must match the small-signal gain of the S-parameter bench's bias.
@@ -150,7 +149,7 @@ def main(argv=None):
             offset = simulate(os.getcwd(), arguments.folder, header, netlist, vdd, settings, arguments.catch)
             figures = evaluate(arguments.folder, vdd, arguments.incident_amplitude,
                                fast_charge=not arguments.fast_charge_off)
-            return figures | {"trip_to_edge_ns": offset * 1e9}
+            return figures | {"trip_to_edge_ns": offset * 1e9, "simulation_cpu_minutes": simulation_cpu_minutes()}
         return evaluate(arguments.folder, vdd, arguments.incident_amplitude, fast_charge=not arguments.fast_charge_off)
 
     return report("simmer.wake_bench", figures)

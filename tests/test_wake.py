@@ -187,7 +187,7 @@ def test_common_slow_tail_gives_its_true_time_when_the_run_is_long():
 
 @pytest.mark.parametrize("drift_db, passes", [(0.15, False), (-0.15, False), (0.05, True), (-0.05, True)])
 def test_reference_drift_in_both_signs(drift_db, passes):
-    law = settling([(0, -60), (20 * NS, -60), (200 * NS, 0), (1.5 * US, 0), (2.0 * US, drift_db)])
+    law = settling([(0, -60), (20 * NS, -60), (200 * NS, 0), (1.8 * US, 0), (2.0 * US, drift_db)])
     reference = reference_run(2.0 * US, law)
     measured = make_run(1.8 * US, settling(DIP))
     if passes:
@@ -237,11 +237,11 @@ def test_reference_that_is_on_from_the_start_or_never_fails():
             measure(dict(run, **{"i(reference)": current}), names=names)
 
 
-def test_run_shorter_than_1_6_us_after_a_late_reference_fails():
+def test_run_shorter_than_1_1_us_after_a_late_reference_fails():
     names = VectorNames(reference="i(reference)")
-    run = make_run(1.8 * US, settling(DIP))
+    run = make_run(1.45 * US, settling(DIP))
     run["i(reference)"] = 125e-6 * edge(run["time"], 400 * NS)
-    with pytest.raises(MeasurementError, match="short of 1.6 us"):
+    with pytest.raises(MeasurementError, match="short of 1.1 us"):
         measure(run, names=names)
 
 
@@ -251,8 +251,8 @@ def test_ready_that_never_rises_fails():
 
 
 def test_short_run_fails():
-    with pytest.raises(MeasurementError, match="short of 1.6 us"):
-        measure(make_run(1.65 * US, settling(DIP)))
+    with pytest.raises(MeasurementError, match="short of 1.1 us"):
+        measure(make_run(1.15 * US, settling(DIP)))
 
 
 def test_swapped_runs_fail():

@@ -97,7 +97,7 @@ def test_override_sets_each_name_in_every_deck_that_holds_it():
 
 
 def test_held_run_too_short_for_its_drift_window_fails(tmp_path):
-    write_folder(tmp_path, GAIN_DB, held_duration=0.5 * US)
+    write_folder(tmp_path, GAIN_DB, held_duration=0.2 * US)
     with pytest.raises(MeasurementError, match="reference run is shorter"):
         wake_bench.evaluate(tmp_path, VDD, INCIDENT_AMPLITUDE)
 

@@ -92,7 +92,7 @@ Because gate and casc carry the RF tone, each of their values is the mean over o
 
 ## Wake bench
 
-The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken by en for 1.75 us (benches/wake.sp) and one with en held high for 1 us (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/sequencer_stimulus.inc, and the clock passes the chip's latch clock gate (benches/chip_clock.inc), which clock_request opens. simmer.phase places en from a short run of the woken deck: the detector's later trip lands 0.5 ns after a rising edge at the sequencer's clk pin, so the reference's synchroniser loses that edge and ready comes latest; with --catch it lands 0.5 ns before one, and ready comes earliest. Each deck runs the Icarus image of one sequencer (rtl/wake_seq_cosim.sv). The woken copy's reference arrives reference_delay after en (0 in the wake bench, 0.5 us in the wake_late bench, which sets stop_time to 2.25 us). The held copy is the reference run of the rules above. Over 0.5 to 1 us its envelope drifts by 0.02 dB at most at the five corners. A run with fast charge off sets held_stop_time as long as stop_time. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis.
+The wake bench runs two copies of the circuit, each in a deck of its own and both at once: one woken by en, 1.25 us long (benches/wake.sp), and one held at its operating point with en and bias_en high and fc low, 0.3 us long, with no sequencer (benches/wake_held.sp). Both take their clock, reset, en and counts from benches/sequencer_stimulus.inc, and the woken copy's clock passes the chip's latch clock gate (benches/chip_clock.inc), which clock_request opens. simmer.phase places en from a short run of the woken deck: the detector's later trip lands 0.5 ns after a rising edge at the sequencer's clk pin, so the reference's synchroniser loses that edge and ready comes latest; with --catch it lands 0.5 ns before one, and ready comes earliest. The woken deck runs the Icarus image of one sequencer (rtl/wake_seq_cosim.sv). The woken copy's reference arrives reference_delay after en (0 in the wake bench, 0.5 us in the wake_late bench, which sets stop_time to 1.75 us), and the run must go on 1.1 us past en or the reference, whichever is later. The held copy is the reference run of the rules above, and its drift is taken over its last 0.2 us. gain_db is given only when it lies within 1 dB of small_signal_gain_db, the .ac gain of a third copy biased by static enables as in the S-parameter bench, which runs in a deck of its own because d_cosim can't restart its image for a second analysis. Every command bench of simmer prints simulation_cpu_minutes, the CPU time of its ngspice runs.
 
 The bias and bias_reference benches place en in the same way, with the trip just catching an edge: the reference is then qualified earliest, with the shortest gap between the two trips, so the bias is least settled at ready. The bias_reference bench runs each reference case in an ngspice of its own, since two copies of the circuit in one deck left no operating point (doc/notes/bias_bench_copies.md).
 

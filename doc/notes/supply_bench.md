@@ -1,6 +1,6 @@
 # Supply bench
 
-The supply bench (benches/supply.sp, run by `python3 -m simmer.supply run`) simulates the whole IP on transistors with the sequencer as its routed netlist on the kit's cell SPICE, behind bond wires, and with the chip's clock gate of benches/chip_clock.inc between the running 32 MHz clock and the IP's clk pin. Three .ac runs beside it (benches/supply_transfer.sp) give the transfers to rfout from the source and from currents drawn at vdd and returned at vss, through which the sequencer's pin currents after ready become input-referred lines.
+The supply bench (benches/supply.sp, run by `python3 -m simmer.supply run`) simulates the whole IP on transistors with the sequencer as its routed netlist on the kit's cell SPICE, on stiff rails at the IP's pins, and with the chip's clock gate of benches/chip_clock.inc between the running 32 MHz clock and the IP's clk pin. Three .ac runs beside it (benches/supply_transfer.sp) give the transfers to rfout from the source and from currents drawn at vdd and returned at vss, behind the bond wires and the chip's decoupling, through which the sequencer's pin currents after ready become input-referred lines.
 
 ## The chip's clock gate
 
@@ -63,7 +63,9 @@ With the chip's gate closed nothing at 32 MHz reaches the IP, and the phasors ho
 
 With reltol of 1e-3, or a maximum step above 0.2 ns, the gate-level sequencer stopped the bench with 'Timestep too small' at a clock edge, and a looser run read the power-down current 20% high. The bench keeps reltol 1e-4, and vntol of 1e-6 with abstol of 1e-12, which cleared the same stop at ff and 85 C without moving idd_off by 0.1%. With the routed sequencer of 242 cells, the runs at ff and 85 C in the CI run of eeb124d stopped again at 359.8 ns with a 0.2 ns maximum step. The first 380 ns of that deck, rerun by hand at ff and 85 C, stopped there once more at 0.2 ns and ran through at 0.1 ns, with abstol of 10 pA, and with trapezoidal integration, so the bench takes steps of at most 0.1 ns. The clock enters the IP through a sg13g2_buf_4, as from a clock tree, since behind a sg13g2_buf_1 the routed netlist stopped the transient at that buffer's inner node.
 
-The IP's vdd and vss each come through a bond wire of 1 nH and 0.2 Ohm. With the wires alone, the supply resonance fell inside the band and lifted the gain from the source to rfout by 11 dB, a clocked sequencer rang the rails by 130 mV peak to peak, and the run took about three times as long. The bench therefore places 100 pF of decoupling between the IP's vdd and vss, as an estimate of the rest of the chip, and the in-band line depends on that value.
+In the .ac transfers and in the full transient of `make supply-line`, the IP's vdd and vss each come through a bond wire of 1 nH and 0.2 Ohm (supply_board in benches/supply_board.inc). With the wires alone, the supply resonance fell inside the band and lifted the gain from the source to rfout by 11 dB, and a clocked sequencer rang the rails by 130 mV peak to peak, so the bench places 100 pF of decoupling between the IP's vdd and vss, as an estimate of the rest of the chip, and the in-band line depends on that value.
+
+The transient itself runs on stiff rails (supply_board_stiff), and the wires reach the line through the transfers, as in a supply-noise analysis that takes a block's current signature from an ideal supply. Behind the wires, every clock edge rang the rails and the decoupling at about 500 MHz for longer than a half period, and the step control followed the ring: the first 150 ns of the run at tt and 85 C took 7520 steps and 631 s behind the wires, and 1793 steps and 115 s on stiff rails. On stiff rails the run at tt and 27 C reads the line with the clock kept running at -109.1 dBm, against -108.9 dBm behind the wires in the CI run of eeb124d, and the power-down current at tt and 85 C at 0.322 uA, against 0.32 uA there (`signoff sim signoff/simmer_wake.toml supply --corner tt`, extracted core). A 0.5 ns maximum step on stiff rails stopped the run at ff_hot with 'Timestep too small' at 406.6 ns in the chip's clock gate, so the step stays at 0.1 ns.
 
 ## CPU time
 
