@@ -17,7 +17,7 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The table gives each row's worst figure over the corners, with where it was taken, from the CI run of a clean clone of commit eeb124d with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec/values.csv). That run ended in SIGNOFF FAIL: the supply bench's runs at ff and 85 C (the ff_hot and ff_cold rows at 85 C) stopped with 'timestep too small' at 359.8 ns, so the supply figures below leave out those corners, and the wake-up row of 0.1 us missed at ff_cold. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots, but it has not been generated again for this design: its figures are those of commit 282bf23's design, since its generator also needs make wake-compare and make wake-counts, which were not run on this design.
+The table gives each row's worst figure over the corners, with where it was taken, from the CI run of a clean clone of commit 0314e68 with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec/values.csv), which ended in SIGNOFF PASS for signoff/simmer_wake.toml and signoff/lna_core.toml and 429 passed pytest cases. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
@@ -25,27 +25,27 @@ The table gives each row's worst figure over the corners, with where it was take
 | S11 across the band | at most -8 dB | -12.63 dB at ff_cold | sparam |
 | Rollett k, 0.1 to 10 GHz | above 1 | 2.95 at ss_hot | sparam |
 | NF at 2.44 GHz | at most 4.5 dB | 2.76 dB at ff_hot | noise |
-| Wake-up, sequencer co-simulated | at most 1 us | 0.133 us at ff_cold | wake |
-| Wake-up, en placed for the latest ready (project row) | at most 0.1 us | 0.133 us at ff_cold, unmet; 0.052 us at ss_cold | wake |
+| Wake-up, sequencer co-simulated, en placed for the latest ready (and project row) | at most 1 us (project 0.1 us) | 0.051 us at ss_cold | wake |
 | Ready after en, the chip's gate opened by clock_request (project row) | at most 0.25 us | 0.164 us at ss_cold | wake |
-| Ready after the envelope's last entry into the window (project row) | at least 0 | 0.031 us at ff_cold | wake |
+| Ready after the envelope's last entry into the window (project row) | at least 0 | 0.113 us at ss_cold | wake |
 | Wake-up from a reference 0.5 us after en (project row) | at most 0.1 us | 0.049 us at ss_cold | wake_late |
-| Gate and casc at ready, reference at en (project rows) | within 10 and 20 mV | 5.05 mV at ss_cold, 2.46 mV at ss_hot | bias |
-| Gate and casc at ready, linear rise over 0.15 us (project rows) | within 10 and 20 mV | 0.57 and 2.77 mV at ss_cold | bias_reference |
-| Gate and casc at ready, first-order rise of 40 ns (project rows) | within 10 and 20 mV | -2.78 and -12.04 mV at ff_hot | bias_reference |
-| Gate and casc at ready, linear rise over 1 us (project rows) | within 10 and 20 mV | 0.53 mV at ff_hot, 3.35 mV at ss_hot | bias_reference |
-| Gate and casc at ready, reference at 80% (project rows, ss_cold) | within 10 and 20 mV | 8.34 and 0.74 mV | bias_reference |
-| Detector's later trip on a step (project row) | at most 10 ns | 6.33 ns at ss_cold | reference_detector |
+| Gate and casc at ready, reference at en (project rows) | within 10 and 20 mV | 4.16 and 0.72 mV at ss_cold | bias |
+| Gate and casc at ready, linear rise over 0.15 us (project rows) | within 10 and 20 mV | -1.35 mV at ss_hot, 1.14 mV at ss_cold | bias_reference |
+| Gate and casc at ready, first-order rise of 40 ns (project rows) | within 10 and 20 mV | -3.72 and -13.27 mV at ff_hot | bias_reference |
+| Gate and casc at ready, linear rise over 1 us (project rows) | within 10 and 20 mV | -0.90 mV at ss_cold, 1.62 mV at ss_hot | bias_reference |
+| Gate and casc at ready, reference at 80% (project rows, ss_cold) | within 10 and 20 mV | 7.52 and -0.74 mV | bias_reference |
+| Detector's later trip on a step (project row) | at most 10 ns | 6.34 ns at ss_cold | reference_detector |
 | Detector's second trip (project row) | at most 80% | 66.2% at ff_cold | reference_detector |
-| Power-down current at 85 C, clock running | at most 2 uA | 0.32 uA at tt; ff not measured | supply |
-| In-band clock line after ready, the chip gating its clock (project row) | at most -130 dBm | -234 dBm at tt (the run resolves -202 dBm); -108.9 dBm with the clock kept running | supply |
-| Clock pulses at clk after clock_request falls (project row) | none | 0 at tt, ss_cold and ss_hot; ff not measured | supply |
-| Power, reference included | at most 8 mW | 3.78 mW at tt | supply |
-| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.098 us at ff_cold | model |
+| Power-down current at 85 C, clock running | at most 2 uA | 1.978 uA at ff_hot | supply |
+| Power-down current with the reference on, over the iref port's (project row) | at most 2 uA | 1.998 uA at ff_hot | supply |
+| In-band clock line after ready, the chip gating its clock (project row) | at most -130 dBm | -230.6 dBm at tt (the run resolves -202.0 dBm); -109.1 dBm with the clock kept running | supply |
+| Clock pulses at clk after clock_request falls, flip-flop clock edges after ready (project rows) | none | 0 and 0 | supply |
+| Power, reference included | at most 8 mW | 3.76 mW at tt | supply |
+| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.0096 us at ss_cold | model |
 | Sequencer testbench failures and reset test unknown outputs, RTL and routed netlist | none | 0 and 0 | logic |
 | Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.455 ns (slow), 0.120 ns (fast) | flow |
 
-Three items stand open in signoff/pending with their reasons. At ff_cold the release of fast charge takes the envelope out of the window last, so the wake-up reads 0.133 us against the project's 0.1 us. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). The fast-charge branch's cost in NF (0.38 dB at tt on the extracted core) has no row yet, and its fix, the charge resistor on S1's diode side with a narrower S1, is not built. The reference must rise within 0.15 us (linear) or with a time constant of at most 40 ns, or slowly enough that its two trips come two or more cycles apart; rises between the two read as a step and leave the bias short at ready (doc/notes/reference_ramp.md).
+The power-down current at ff and 85 C is the thinnest margin: of its 1.98 uA, the routed sequencer's 242 cells draw 1.63 uA (supply bench at ff_hot, `signoff sim signoff/simmer_wake.toml supply --corner ff_hot`). Two items stand open in signoff/pending with their reasons. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). The fast-charge branch's cost in NF (0.38 dB at tt on the extracted core) has no row yet, and its fix, the charge resistor on S1's diode side with a narrower S1, is not built. The reference must rise within 0.15 us (linear) or with a time constant of at most 40 ns, or slowly enough that its two trips come two or more cycles apart; rises between the two read as a step and leave the bias short at ready (doc/notes/reference_ramp.md).
 
 ## Use
 
@@ -73,6 +73,34 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-The time of .ci/run is bound by CPU: the wake decks in the wake, model and wake_late benches, six supply runs, of which the typical one goes on with the clock kept running, and the bias and bias_reference benches, each run twice, first to place en against the clock. On the 8-core machine, .ci/run took 5979 s of wall time on a clean clone of commit eeb124d with an empty HOME, beside other runs for its first 40 minutes; the supply runs, each over 35 CPU minutes, set it, and the previous design took 2077 s. CI is well past the 20 minutes it aims at.
+The time of .ci/run is bound by CPU. On the 8-core machine it took 3137 s of wall time and 362 CPU minutes on a clean clone of commit 0314e68 with an empty HOME: about 4 minutes to build, 2661 s for the spec check of signoff/simmer_wake.toml, and 250 s for its faults. CI is past the 20 minutes it aims at, since the supply, bias_reference, wake, model and wake_late benches alone hold 281 CPU minutes, against the 160 that 8 cores give in 20 minutes. Each bench's CPU time in that run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| supply | 6 | 82.7 |
+| bias_reference | 5 | 77.9 |
+| wake | 5 | 46.8 |
+| model | 5 | 40.2 |
+| wake_late | 2 | 33.8 |
+| bias | 25 (5 corners, 20 mismatch samples) | 33.3 |
+| reference_detector | 10 | 11.5 (wall) |
+| envelope | 5 | 6.5 |
+| iip3 | 1 | 6.2 (wall) |
+| flow | 1 | 4.7 (wall) |
+| logic | 1 | 3.7 (wall) |
+| sparam, noise, headroom | 35 | 1.4 (wall) |
+
+The command benches print simulation_cpu_minutes, the CPU time of their ngspice runs. The deck benches, and the flow and logic benches, print none, so their figure is the wall time from each run folder's first file to its last, taken beside the other runs.
 
 ## Documents
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.md | the datasheet, generated by doc/datasheet.py from doc/datasheet_template.md and the runs it names |
+| doc/design_review.rst | the reviews' failing cases, their fixes and the runs that cover them |
+| doc/crossings.md | the crossings of the ranges, and the wake-up with fast charge on and off |
+| doc/lna_core_layout.png | the drawn core |
+| doc/notes/ | one note for each design failure met, with its cause and fix |
+| simmer/README.md | the measurement code and its rules |
+| sizing/README.md | the particle swarm, its cost and its recorded run |
+| layout/README.md | the layout script and the project's own rule script |

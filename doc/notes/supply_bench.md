@@ -69,13 +69,13 @@ The transient itself runs on stiff rails (supply_board_stiff), and the wires rea
 
 ## CPU time
 
-| Run | Corner | CPU minutes | Wall minutes |
-|---|---|---|---|
-| tt, 27 C, with the running window | tt | 40.4 | taken beside other runs |
-| tt at 85 C | tt | 37.3 | |
-| ss_cold at 85 C | ss_cold | 36.8 | |
-| ss_hot at 85 C | ss_hot | 37.1 | |
-| ff_hot and ff_cold at 85 C | ff | not measured: the runs stopped at 359.8 ns (see Numerical settings) | |
+| Run | CPU minutes |
+|---|---|
+| tt, 27 C, with the running window | 15.8 |
+| tt at 85 C | 14.2 |
+| ss_cold at 85 C | 13.0 |
+| ss_hot at 85 C | 13.2 |
+| ff_hot at 85 C | 13.4 |
+| ff_cold at 85 C | 13.1 |
 
-The figures are the bench's simulation_cpu_minutes in the CI run of eeb124d (build/signoff/simmer_wake/spec/supply), at a maximum step of 0.2 ns.
-
+The figures are the bench's simulation_cpu_minutes in the CI run of 0314e68 (build/signoff/simmer_wake/spec/supply), on stiff rails at a maximum step of 0.1 ns, each taken beside other runs. Behind the bond wires at 0.2 ns the same runs took 37 to 40 minutes in the CI run of eeb124d.
