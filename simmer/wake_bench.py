@@ -9,6 +9,8 @@ from . import MeasurementError, deck, phase, raw, report, simulation_cpu_minutes
 from .wake import FREQUENCY, RUN_AFTER_ENABLE, VectorNames, measure
 
 AGREEMENT_DB = 1.0
+# the 9 us runs with fast charge off take about 45 CPU minutes, and far longer beside other runs
+RUN_MINUTES = 150
 # the short run that finds the detector's later trip
 PROBE_ENABLE = 100e-9
 PROBE_SPAN = 80e-9
@@ -100,7 +102,7 @@ def simulate(root, folder, header, netlist, vdd, settings=None, catch=False):
 
     # en set by hand, where a sweep of phases asks for it
     if "enable_time" in (settings or {}):
-        deck.run_together(texts, folder, 60)
+        deck.run_together(texts, folder, RUN_MINUTES)
         woken = raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS)
         return phase.trip_to_edge(woken, vdd, phase.trip(woken, vdd).output)
 
@@ -112,7 +114,7 @@ def simulate(root, folder, header, netlist, vdd, settings=None, catch=False):
     found = phase.trip(raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS), vdd)
     texts = override(texts, {"enable_time": f"{phase.enable_time(found, catch):.6g}"})
 
-    deck.run_together(texts, folder, 60)
+    deck.run_together(texts, folder, RUN_MINUTES)
     return phase.check(raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS), vdd, found.output, catch)
 
 

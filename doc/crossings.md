@@ -24,11 +24,11 @@ Every row of the specification holds at every crossing, and so does the NF stret
 
 ## Fast charge on and off
 
-`make wake-compare` runs the wake bench at tt and ss_cold with the default fc_cycles of 3 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both use the extracted core, with en 1 ns before a clock edge. With fast charge off, ready waits 256 cycles, so that run lasts 9 us for the woken copy and for the held copy. The table is from `make wake-compare` on the circuits and benches of commit df90ca7.
+`make wake-compare` runs the wake bench at tt and ss_cold with the default fc_cycles of 2 and with fc_cycles of 0, which leaves fast charge off, as in the usual design biased through Rb alone, on the same transistors. Both use the extracted core, with en placed so that the detector's later trip just misses a clock edge, as in the wake bench. With fast charge off, ready waits 256 cycles, so that run lasts 9 us. The table is from `make wake-compare` on the circuits and benches of commit 0314e68.
 
 | Corner | wake-up, fast charge on | wake-up, fast charge off | ratio | settled gain, on and off |
 |---|---|---|---|---|
-| tt | 0.131 us | 0.872 us | 6.7 | 31.63 and 31.63 dB |
-| ss_cold | 0.146 us | 1.154 us | 7.9 | 32.53 and 32.52 dB |
+| tt | 0.041 us | 0.837 us | 20.3 | 31.61 and 31.61 dB |
+| ss_cold | 0.051 us | 1.114 us | 21.7 | 32.50 and 32.50 dB |
 
-Fast charge off misses the specification's 1 us at ss_cold, which the fast-charge network is there to meet. With it on, most of the wake-up is the sequencer's own wait for en and the reference to pass their synchronisers, which puts fc's rise on the fourth clock edge after en at this phase.
+Fast charge off misses the specification's 1 us at ss_cold, which the fast-charge network is there to meet. With it on, the gate follows the diode node from en, so the envelope is in the window before the reference has been qualified.

@@ -62,7 +62,7 @@ Lg, Ls and Ld are not part of the IP. The results use lumped coils of 12.5 nH, 0
 | Load | the mixer, modelled as 150 fF on rfout, with a 50 Ohm port in parallel for S-parameters |
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
-| Clock | 32 MHz; the chip may stop it while clock_request is low, and its first full pulse at clk follows clock_request's rise by at most L, one cycle (31.25 ns) |
+| Clock | 32 MHz; the chip may stop it while clock_request is low, and its first full pulse at clk follows clock_request's rise by at most L: one cycle and the delay of the chip's gate and clock path, 31.93 ns for a latch gate like the benches' at ss_cold (schematic, `signoff sim benches/supply_line.toml chip_clock_latency`, 31.56 to 31.93 ns over the corners); ready's figures below are taken through that gate |
 | Reference current | 125 uA, arriving at or after en, rising from zero to its full value linearly within {{linear_limit}} or as a first order of time constant at most {{first_order_limit}}, or as one of the slower rises that hold again under Sequencer |
 | fc_cycles | {{default_fc_cycles}} in every result below unless a table says otherwise |
 
@@ -161,7 +161,7 @@ Wake-up and ready after en by the clock's phase at en, with the default count:
 
 ## Late reference
 
-The wake bench's woken copy runs with its reference arriving late, against the same held copy, and en placed so that the later detector trip just catches a clock edge, the earliest ready.
+The wake bench's woken copy runs with its reference arriving late, against the same held copy at its operating point, and en placed so that the later detector trip just catches a clock edge, the earliest ready.
 
 {{late_table}}
 
@@ -173,7 +173,7 @@ The gate and casc at ready, against their settled values, in the bias bench with
 
 ## Supply current during wake-up
 
-The supply current is averaged over each clock period from the end of the power-down windows to the settled window, with no tone at the input. The peak is the greatest of those averages, and it has no limit in the specification. vdd and vss reach the IP through bond wires, with the chip's decoupling between them.
+The supply current is averaged over each clock period from the end of the power-down windows to the settled window, with no tone at the input. The peak is the greatest of those averages, and it has no limit in the specification. The transient runs on stiff rails at the IP's pins, and the bond wires and the chip's decoupling enter the in-band lines through the .ac transfers from vdd and vss to rfout.
 
 {{supply_table}}
 
