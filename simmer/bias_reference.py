@@ -134,8 +134,7 @@ def main(argv=None):
             log, offset = placed(text, arguments.folder, "bias", vdd)
             names = ["gate_settle_ns", "casc_settle_ns", "m1_ratio", "supply_ma", "ready_ns", "gate_ready_mv",
                      "casc_ready_mv"]
-            return printed(log, names) | {"trip_to_edge_ns": offset * 1e9,
-                                          "simulation_cpu_minutes": simulation_cpu_minutes()}
+            return printed(log, names) | {"trip_to_edge_ns": offset * 1e9}
         if arguments.action == "sweep":
             cases = {"settled": CASES["settled"]}
             for length in arguments.lengths.split(","):
@@ -146,12 +145,11 @@ def main(argv=None):
                 cases[f"{arguments.shape}_{length.replace('.', 'p')}"] = rise | {
                     "stop_time": f"{span:.4g}", "settled_from": f"{span - 50e-9:.4g}"}
             runs, _ = simulate(root, arguments.folder, header, netlist, vdd, cases)
-            return errors(runs) | {"simulation_cpu_minutes": simulation_cpu_minutes()}
+            return errors(runs)
         runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, CASES)
-        return (errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
-                | {"simulation_cpu_minutes": simulation_cpu_minutes()})
+        return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
 
-    return report("simmer.bias_reference", figures)
+    return report("simmer.bias_reference", lambda: figures() | {"simulation_cpu_minutes": simulation_cpu_minutes()})
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -276,11 +275,10 @@ def compare(folder, fast_charge_cycles, incident):
 
     # the wake bench runs on to 1.1 us after en, while the comparison needs only the
     # last entry into the window, well inside 0.6 us at every corner
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = simulation_cpu_minutes()
     wake_bench.simulate(os.getcwd(), folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                         parameters.vdd, {"fc_cycles": str(fast_charge_cycles), "stop_time": TRANSISTOR_STOP})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    transistor_seconds = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
+    transistor_seconds = (simulation_cpu_minutes() - before) * 60
     transistor = wake_bench.evaluate(folder, parameters.vdd, incident, run_after=TRANSISTOR_RUN_AFTER_ENABLE)
 
     # the model at the en that the transistors' run placed

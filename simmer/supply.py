@@ -1,13 +1,12 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, deck, raw, report
+from . import MeasurementError, deck, raw, report, simulation_cpu_minutes
 
 CLOCK_PERIOD = 31.25e-9
 # the clock's period may differ from CLOCK_PERIOD by this share
@@ -707,7 +706,7 @@ def main(argv=None):
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             raise MeasurementError(f"{arguments.action} needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = simulation_cpu_minutes()
         if arguments.action == "latency":
             result = simulate_latency(os.getcwd(), arguments.folder, header, netlist, vdd)
         elif arguments.action == "line":
@@ -717,9 +716,7 @@ def main(argv=None):
             added = running()
             simulate(os.getcwd(), arguments.folder, header, netlist, added)
             result = measure(arguments.folder, vdd, added)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        return result | {"simulation_cpu_minutes": spent / 60}
+        return result | {"simulation_cpu_minutes": simulation_cpu_minutes() - before}
 
     return report("simmer.supply", figures)
 
