@@ -59,18 +59,55 @@ def set_parameter(text, name, value, card=".param"):
     return text
 
 
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+MERGED_NAME = "cells_merged.spice"
+MISMATCH_LIB = re.compile(r"(?im)^\s*\.lib\s+\S+\s+\w+_mismatch\s*$")
+
+
+def merge_fingers(text):
+    """The netlist with each subcircuit's identical MOS instances in parallel as one instance with m.
+
+    Two instances merge only where their nets, model and every parameter are the same, so the
+    merged netlist is the same circuit. The extracted core lists each finger as its own device,
+    and merging its fingers cuts a transient's device evaluations by about a third.
+    """
+    lines, groups = [], None
+    for line in text.splitlines():
+        words = line.split()
+        lowered = line.strip().lower()
+        if lowered.startswith(".subckt"):
+            groups = {}
+        elif lowered.startswith(".ends") and groups is not None:
+            lines.extend(first + (f" m={count}" if count > 1 else "") for first, count in groups.values())
+            groups = None
+        elif (groups is not None and len(words) > 5 and words[0][:1] in "xX" and words[5].lower() in MOS_MODELS
+              and not any(word.lower().startswith("m=") for word in words[6:])):
+            key = (tuple(words[1:6]), tuple(sorted(words[6:])))
+            first, count = groups.get(key, (line, 0))
+            groups[key] = (first, count + 1)
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def compose(deck, header, netlist, folder, root):
     """One deck for a signoff command bench: the corner's header, then the cells, then the bench.
 
     The cells come before the bench's own copies, since ngspice keeps a subcircuit's first definition.
+    Their parallel fingers are merged into a copy in the run folder, except in a mismatch sample,
+    where copies made with m would share one draw.
     """
     deck, header, netlist, folder, root = map(Path, (deck, header, netlist, folder, root))
     for needed in (deck, header, netlist):
         if not needed.is_file():
             raise MeasurementError(f"{needed} is missing")
+    cells = netlist
+    if not MISMATCH_LIB.search(header.read_text()):
+        cells = (folder / MERGED_NAME).resolve()
+        cells.write_text(merge_fingers(netlist.read_text()))
     title, *body = _lines(deck.resolve(), root.resolve(), folder, set())
     body = [line for line in body if line.strip().lower() != ".end"]
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]) + "\n"
+    return "\n".join([title, f'.include "{header}"', f'.include "{cells}"', *body, ".end"]) + "\n"
 
 
 def run(text, folder, name, minutes=30):

@@ -63,11 +63,37 @@ def test_composed_deck(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
     lines = deck.compose(bench, header, netlist, folder, tmp_path).splitlines()
-    assert lines[:3] == ["bench title", f'.include "{header}"', f'.include "{netlist}"']
+    assert lines[:3] == ["bench title", f'.include "{header}"', f'.include "{(folder / deck.MERGED_NAME).resolve()}"']
+    assert (folder / deck.MERGED_NAME).read_text() == "* cells\n"
+
+    # a mismatch sample reads the cells as they are
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.temp 27\n")
+    lines = deck.compose(bench, header, netlist, folder, tmp_path).splitlines()
+    assert lines[2] == f'.include "{netlist}"'
     assert lines[-1] == ".end" and lines.count(".end") == 1
     assert not any(line.startswith(".lib") or "PDK_ROOT" in line or "vdd=1.2" in line for line in lines)
     assert 'sim_args=["./image.vvp"]' in "\n".join(lines)
     assert (folder / "image.vvp").resolve() == (tmp_path / "Image.vvp").resolve()
+
+
+def test_merged_fingers_keep_the_circuit():
+    netlist = ("* core\n.subckt core a b vss\n"
+               "X0 a b vss vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u\n"
+               "X1 vss b a vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u\n"
+               "X2 a b vss vss sg13_lv_nmos w=4u ps=4.38u as=0.76p pd=4.38u ad=0.76p l=0.13u\n"
+               "X3 a b vss vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u\n"
+               "X4 a b vss vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u m=2\n"
+               "X5 a b vss vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u\n"
+               "C0 a vss 1f\n.ends core\n")
+    merged = deck.merge_fingers(netlist).splitlines()
+    assert merged[:2] == ["* core", ".subckt core a b vss"]
+    assert "C0 a vss 1f" in merged and merged[-1] == ".ends core"
+    # same nets and parameters in any order merge, swapped drain and source or other areas do not
+    assert "X0 a b vss vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u m=3" in merged
+    assert any(line.startswith("X1 ") and "m=" not in line for line in merged)
+    assert any(line.startswith("X3 ") and "m=" not in line for line in merged)
+    assert any(line.endswith(" m=2") and line.startswith("X4 ") for line in merged)
+    assert len(merged) == 8
 
 
 def test_composed_deck_needs_its_header(tmp_path):
