@@ -18,7 +18,7 @@ $(VENV)/ready: requirements.txt
 
 # every bench at the typical corner
 typical: all
-	signoff sim signoff/simmer_wake.toml sparam noise bias bias_reference headroom reference_detector supply wake iip3 envelope model logic flow --corner tt
+	signoff sim signoff/simmer_wake.toml sparam noise branch_noise bias bias_reference headroom reference_detector supply wake wake_late iip3 envelope model logic flow --corner tt
 
 # tests of the measurement code and the whole sign-off of both configurations
 # each runs even when another fails, so that one CI run shows every verdict

@@ -14,9 +14,7 @@ CASCODE_REPLICA_FINGER_WIDTH = 6.0   # M4
 CASCODE_REPLICA_FINGERS = 2
 GATE_LENGTH = 0.13                   # every transistor
 CHARGE_SWITCH_WIDTH = 2.0            # S1, xs1n and xs1p, per finger
-CHARGE_SWITCH_FINGERS = 4
-CHARGE_DUMMY_WIDTH = 2.0             # xdummy1n and xdummy1p, per finger
-CHARGE_DUMMY_FINGERS = 2
+CHARGE_SWITCH_FINGERS = 2
 FILTER_SWITCH_WIDTH = 2.0            # S2, xs2n and xs2p
 COUPLING_SIDE = 36.5                 # Cc, square cap_cmim
 BIAS_RESISTOR_WIDTH = 0.5            # Rb, rppd
@@ -95,6 +93,11 @@ def pin(metal, net, x0, y0, x1, y1):
     top.shapes(layout.layer(number, 2)).insert(db.DBox(x0, y0, x1, y1))
     for datatype in (2, 25):
         top.shapes(layout.layer(number, datatype)).insert(db.DText(net, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+def label(metal, net, x, y):
+    """A net's name on the metal's text layer, with no pin."""
+    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(net, x, y))
 
 
 def place(kind, params, x, y):
@@ -343,9 +346,9 @@ def put_resistor(width, length, segments, x_ends, y_end, anchor_top):
     return [b.moved(dx, dy) for b in (ends[0], ends[-1])]
 
 
-# xrcharge: its lower end on the gate, its upper end on charge
+# xrcharge: its lower end on diode, its upper end on charge, both clear of the gate's metal two
 charge_ends = put_resistor(CHARGE_RESISTOR_WIDTH, CHARGE_RESISTOR_LENGTH, CHARGE_RESISTOR_SEGMENTS,
-                           resistor_x, gate_y, False)
+                           resistor_x, gate_y + 1.5, False)
 # Rb: its upper end on the gate, its lower end on diode
 bias_ends = put_resistor(BIAS_RESISTOR_WIDTH, BIAS_RESISTOR_LENGTH, BIAS_RESISTOR_SEGMENTS,
                          resistor_x, gate_y - 2.5, True)
@@ -354,9 +357,9 @@ bias_ends = put_resistor(BIAS_RESISTOR_WIDTH, BIAS_RESISTOR_LENGTH, BIAS_RESISTO
 rect("Metal2", gate_right - 1.0, gate_y - 0.25, resistor_x + 0.15, gate_y + 0.25)
 vias("Via1", gate_right - 1.0, gate_y - 0.25, gate_right, gate_y + 0.25)
 rect("Metal2", resistor_x - 0.25, bias_ends[0].bottom, resistor_x + 0.25, gate_y + 0.25)
-for end in (charge_ends[1], bias_ends[0]):
-    vias("Via1", end.left, end.bottom, end.right, end.top)
-    rect("Metal2", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
+end = bias_ends[0]
+vias("Via1", end.left, end.bottom, end.right, end.top)
+rect("Metal2", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 
 # diode: metal three from the line between the rows down to Rb's lower end
 rect("Metal3", diode_x[0], bias_ends[1].bottom - 0.05, diode_x[1], diode_line[1])
@@ -364,16 +367,21 @@ end = bias_ends[1]
 rect("Metal3", diode_x[0], end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 stack("Metal1", "Metal3", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 pin("Metal3", "diode", diode_x[0], diode_line[0] - 1.0, diode_x[1], diode_line[0])
+# xrcharge's lower end: metal three across to the diode column, below the tracks
+end = charge_ends[1]
+stack("Metal1", "Metal3", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
+rect("Metal3", diode_x[0], end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 
 # fast-charge switches
 # Each switch terminal rises on metal two to its own track on metal three; the
 # NMOS sit below the tracks and the PMOS above them, in one well.
+# The gate's track lies between fc and fc_b, whose couplings cancel, and starts
+# past the end of the diode line, so no wire of the gate runs beside diode.
 TRACK_PITCH = 0.8
-tracks = ["charge", "fc", "diode", "fc_b", "casc", "casc_bias"]
+tracks = ["charge", "fc", "gate", "fc_b", "casc", "casc_bias"]
 track_y = {net: (diode_line[0] + diode_line[1]) / 2 + (k - 2) * TRACK_PITCH for k, net in enumerate(tracks)}
 switches = [  # (gate, source, drain) of the nmos and of the pmos, finger width, fingers
-    (("fc", "charge", "diode"), ("fc_b", "charge", "diode"), CHARGE_SWITCH_WIDTH, CHARGE_SWITCH_FINGERS),
-    (("fc_b", "charge", "charge"), ("fc", "charge", "charge"), CHARGE_DUMMY_WIDTH, CHARGE_DUMMY_FINGERS),
+    (("fc", "charge", "gate"), ("fc_b", "charge", "gate"), CHARGE_SWITCH_WIDTH, CHARGE_SWITCH_FINGERS),
     (("fc", "casc_bias", "casc"), ("fc_b", "casc_bias", "casc"), FILTER_SWITCH_WIDTH, 1),
 ]
 switch_pitch = 4.6
@@ -429,20 +437,32 @@ rect("Metal2", right_edge - 0.9, tie_y[0], switch_left - 0.5, tie_y[1])
 stack("Metal1", "Metal2", right_edge - 0.9, tie_y[0], right_edge - 0.1, tie_y[1])
 stack("Metal1", "Metal2", switch_left - 1.3, tie_y[0], switch_left - 0.5, tie_y[1])
 
+# diode: the line between the rows, out to its column
+rect("Metal3", xa - 1.27, diode_line[0], diode_x[1], diode_line[1])
+
+# gate: metal two on from Rb's end, then metal four up to its track
+gate_riser = (switch_left - 2.25, switch_left - 1.75)
+rect("Metal2", resistor_x + 0.15, gate_y - 0.25, gate_riser[1], gate_y + 0.25)
+stack("Metal2", "Metal4", gate_riser[0], gate_y - 0.25, gate_riser[1], gate_y + 0.25)
+rect("Metal4", gate_riser[0], gate_y - 0.25, gate_riser[1], track_y["gate"] + 0.2)
+vias("Via3", gate_riser[0], track_y["gate"] - 0.2, gate_riser[1], track_y["gate"] + 0.2)
+
 # tracks, with their ends at the core and at the block's right side
-track_left = {"charge": resistor_x - 0.25, "diode": xa - 1.27, "casc": casc_x[0]}
+track_left = {"charge": resistor_x - 0.25, "gate": gate_riser[0], "casc": casc_x[0]}
 for net in tracks:
     y = track_y[net]
-    x0 = track_left.get(net, min(span[net]) - 0.145)
-    x1 = switch_right + 1.0 if net in ("fc", "fc_b", "casc_bias") else max(span[net]) + 0.145
+    x0 = track_left[net] if net in track_left else min(span[net]) - 0.145
+    x1 = switch_right + 1.0 if net in ("fc", "fc_b", "casc_bias") else max(span[net], default=x0) + 0.145
     rect("Metal3", x0, y - 0.2, x1, y + 0.2)
     if net in ("fc", "fc_b", "casc_bias"):
         pin("Metal3", net, x1 - 1.0, y - 0.2, x1, y + 0.2)
 
 # charge: metal three from xrcharge's upper end up to its track
+# the label names the net for the bench that cuts the branch from the extracted core
 end = charge_ends[0]
 stack("Metal1", "Metal3", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 rect("Metal3", resistor_x - 0.25, end.bottom, resistor_x + 0.25, track_y["charge"])
+label("Metal3", "charge", resistor_x, track_y["charge"])
 
 # casc: metal four from its track up to the bus over row B
 casc_y = (casc_bus[0] + casc_bus[1]) / 2
