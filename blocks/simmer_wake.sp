@@ -8,26 +8,26 @@ xcore rfin src rfout gate diode casc_bias casc fc fc_b vdd vss lna_core
 xcascbias iref diode mirror_gate casc_bias casc fc fc_b bias_en bias_en_b vdd vss lna_cascbias
 xpdswitch gate diode casc_bias casc mirror_gate bias_en bias_en_b vdd vss lna_pdswitch
 
-* reference detector, powered from the raw en
+* detector on the raw en
 xbuffer_enable enable en_logic vdd vss sg13g2_buf_1
 xdetector iref enable reference_present reference_high vdd vss lna_reference_detector
 xbuffer_ref_ok ref_ok reference_present vdd vss sg13g2_buf_1
 xbuffer_ref_high ref_high reference_high vdd vss sg13g2_buf_1
 
-* kit cells between the sequencer and the switch gates
-* bias_en_b lags bias_en by half an edge, which the power-down switches may
-* take, since they let go at en, long before the gain settles
+* switch drivers
+* bias_en_b lags bias_en by half an edge, which the power-down switches may take, since
+* they let go at en, long before the gain settles
 xbuffer_bias_en bias_en bias_en_logic vdd vss sg13g2_buf_1
 xinvert_bias_en bias_en_b bias_en vdd vss sg13g2_inv_1
 
-* fc and fc_b both from a sharpened copy
-* an inverter on the slow fc itself switched only at its middle, so S1's and S2's
-* NMOS let go 0.4 ns before their PMOS and the unbalanced charge kicked rfout
-* by +1.1 dB for one period at ff_cold
+* fc and fc_b, sharpened
+* both come from a sharpened copy, since an inverter on the slow fc switched only at its
+* middle, so S1's and S2's NMOS let go 0.4 ns before their PMOS and the unbalanced charge
+* kicked rfout by +1.1 dB for one period at ff_cold
 xsharpen_fc fc_sharp fc_logic vdd vss sg13g2_buf_1
 xbuffer_fc fc fc_sharp vdd vss sg13g2_buf_1
 xinvert_fc fc_b fc_sharp vdd vss sg13g2_inv_1
 
-* load resistor across Ld, 750 Ohm of rppd, sets the voltage gain into the mixer
+* 750 Ohm load across Ld
 xrload rfout vdd vss rppd w=2u l=5.8u
 .ends simmer_wake
