@@ -9,22 +9,23 @@ simmer_wake bias chain from power-down, sequencer co-simulated, no tone
 .include wake_seq_cosim.inc
 .param vdd=1.2
 
-* M1's fingers over the replica M3's
+* M1 over replica fingers
 .csparam mirror_ratio=20
-* each band moves the gain by about 0.1 dB at typical: 2 mV on the gate through gm,
-* and 20 mV on casc through M1's output conductance
+* settling bands
+* each moves the gain by about 0.1 dB at typical, the gate's through gm and casc's
+* through M1's output conductance
 .csparam gate_band=2m casc_band=20m
-* the settled values are the means over the last 50 ns
+* settled window, last 50 ns
 .csparam stop_time=1u settled_from=0.95u
 
-* the reference rises from reference_delay after en to reference_level of its value, the linear
-* share over reference_ramp and the rest as a first order with reference_tau
+* reference rise after en
+* the linear share rises over reference_ramp and the rest as a first order with reference_tau
 .param reference_delay=0 reference_ramp=1n reference_tau=1n linear_share=1 reference_level=1
 .param reference_start={enable_time+reference_delay} reference_final={reference_level*iref_value}
-* a run that only places en against the clock stops early and measures nothing
+* en placing run
 .csparam placing=0
 
-* M1's current leaves through src
+* amplifier, M1 sensed at src
 xdut rfin src_dut rfout iref en bias_en fc ref_ok ref_high vdd 0 simmer_wake
 vsense src_dut src 0
 xboard port1 rfin src rfout vdd board
@@ -37,9 +38,9 @@ rport1 port1 0 50
 xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_high
 + bias_en fc ready clock_request logic_supply 0 wake_seq_cosim
 
-* gate and casc through a 5 ns low-pass
-* the release edge's sub-nanosecond step, which the tone's envelope never sees,
-* is then not taken for settling
+* gate and casc low-pass
+* 5 ns, so that the release edge's sub-nanosecond step, which the tone's envelope never
+* sees, is not taken for settling
 egate_copy gate_copy 0 xdut.gate 0 1
 rgate_filter gate_copy gate_filtered 1k
 cgate_filter gate_filtered 0 5p
@@ -65,7 +66,7 @@ meas tran supply_current avg i(v.xboard.vsupply) from=$&settled_from to=$&stop_t
 meas tran gate_at_ready find v(gate_filtered) when v(ready)=half_supply rise=1
 meas tran casc_at_ready find v(casc_filtered) when v(ready)=half_supply rise=1
 
-* last exit from the band, then time from en
+* last band exit from en
 let gate_error = abs(v(gate_filtered) - gate_final)
 let casc_error = abs(v(casc_filtered) - casc_final)
 meas tran gate_last when gate_error=$&gate_band cross=last
@@ -76,7 +77,7 @@ let m1_ratio = m1_current/(abs(feed_current)*$&mirror_ratio)
 let supply_ma = -supply_current*1e3
 print gate_settle_ns casc_settle_ns m1_ratio supply_ma
 
-* errors at ready against the settled values
+* errors at ready
 let ready_ns = (ready_at - enable_at)*1e9
 let gate_ready_mv = (gate_at_ready - gate_final)*1e3
 let casc_ready_mv = (casc_at_ready - casc_final)*1e3

@@ -1,4 +1,4 @@
-* coils are lumped with Q = 10 at 2.44 GHz, so each has a series resistance of 2 pi f0 L / 10
+* coils and reference current
 .param f0=2.44g coil_q=10
 .param lg=12.5n ls=0.34n ld=15.3n
 .param iref_value=125u
@@ -16,14 +16,14 @@ rsource ls_loss 0 {6.2832*f0*ls/coil_q}
 ldrain vdd ld_loss {ld}
 rdrain ld_loss rfout {6.2832*f0*ld/coil_q}
 
-* estimated bond pad and ESD at rfin
+* pad and ESD estimate
 cpad rfin 0 80f
 
 * mixer input
 cmixer rfout 0 150f
 .ends board
 
-* reference current through a kit PMOS mirror, so its compliance is the supply's
+* a kit PMOS mirror gives the reference the supply's compliance
 .subckt reference_mirror reference iref vdd
 xdiode reference reference vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xout iref reference vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u

@@ -14,10 +14,10 @@ venable bias_en 0 {vdd}
 ireference reference 0 {iref_value}
 rport1 port1 0 50
 
-* Device probes don't survive extraction, so each core device's Vdsat is read
-* from a one-finger copy in the bench whose terminals follow the core's nodes.
-* Vdsat depends on the terminal voltages and the finger, not on the finger count.
-* mid and replica are nets of lna_core itself, so they keep their names in the extracted netlist.
+* one-finger Vdsat probes
+* device probes don't survive extraction, so each core device's Vdsat is read from a
+* one-finger copy on the core's nodes, since it does not depend on the finger count
+* mid and replica are nets of lna_core itself, so they keep their names when extracted
 ecopy_gate copy_gate 0 xdut.gate 0 1
 ecopy_src copy_src 0 src 0 1
 ecopy_mid copy_mid 0 xdut.xcore.mid 0 1
@@ -36,10 +36,10 @@ let margin_m1_mv = 1e3*(v(xdut.xcore.mid) - v(src) - @n.xprobe1.nsg13_lv_nmos[vd
 let margin_m2_mv = 1e3*(v(rfout) - v(xdut.xcore.mid) - @n.xprobe2.nsg13_lv_nmos[vdss])
 let margin_m3_mv = 1e3*(v(xdut.xcore.replica) - @n.xprobe3.nsg13_lv_nmos[vdss])
 let margin_m4_mv = 1e3*(v(xdut.diode) - v(xdut.xcore.replica) - @n.xprobe4.nsg13_lv_nmos[vdss])
-* the PMOS copies feeding the cascode leg and the replica
+* PMOS copies
 let margin_copy_mv = 1e3*(@n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vds] - @n.xdut.xcascbias.xmsource0.nsg13_lv_pmos[vdss])
 let margin_feed_mv = 1e3*(@n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[vds] - @n.xdut.xcascbias.xmpfeed.nsg13_lv_pmos[vdss])
-* the NMOS copy of the reference behind its power-down cut
+* NMOS reference copy
 let margin_reference_copy_mv = 1e3*(@n.xdut.xcascbias.xmcopy.nsg13_lv_nmos[vds] - @n.xdut.xcascbias.xmcopy.nsg13_lv_nmos[vdss])
 print margin_m1_mv margin_m2_mv margin_m3_mv margin_m4_mv margin_copy_mv margin_feed_mv margin_reference_copy_mv
 print v(xdut.gate) v(src) v(xdut.xcore.mid) v(xdut.casc) v(xdut.diode) v(xdut.xcore.replica) v(xdut.casc_bias)

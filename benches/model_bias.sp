@@ -7,13 +7,14 @@ simmer_wake envelope model block runs, bias chain from power-down with fast char
 .include fixture.inc
 .param vdd=1.2
 
-* en rises at 100 ns and fc with it, and fc lasts the two synchroniser cycles, fc_cycles and the
-* chip's latency of one cycle, as the sequencer gives them with the reference at en; fast_level 0
-* holds fc low. both runs last 4 us, so that a node still settling after the release is seen to its end
+* en and fc timing
+* fc lasts the two synchroniser cycles, fc_cycles and the chip's one-cycle latency, as the
+* sequencer gives them with the reference at en
+* both runs last 4 us, so that a node still settling after the release is seen to its end
 .param enable_time=100n fc_cycles=2 fast_level=1 clock_period=31.25n
 .param fast_start={enable_time} fast_end={enable_time+(3+fc_cycles)*clock_period}
 
-* bias_en and fc as the sequencer gives them, through kit buffers
+* bias_en and fc buffers
 vbench bench_supply 0 {vdd}
 venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd})
 vfast fast_source 0 pwl(0 0 {fast_start} 0 {fast_start+1n} {fast_level*vdd}

@@ -7,19 +7,19 @@ simmer_wake envelope model block runs, band gain and match, noise, gain against 
 .include fixture.inc
 .param vdd=1.2
 
-* biased as in the S-parameter bench, output into the mixer load alone
+* sparam bias, no port 2
 xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}
 ireference reference 0 {iref_value}
 
-* source resistor at 290 K as in the noise bench, incident wave half the open-circuit drive
+* port 1 at 290 K as in the noise bench
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50 temp=-10.15
 
 .control
-* band
+* band sweep
 ac lin 18 2.4g 2.4835g
 let gain = v(rfout)/0.5
 let reflection = 2*v(port1) - 1
@@ -29,8 +29,8 @@ noise v(rfout) vport1 lin 1 2.44g 2.44g
 setplot noise1
 write model_noise.raw inoise_spectrum
 
-* Gain against each bias node alone. The replica's feed sets the gate while casc
-* stays put, and the always-on cascode leg's source sets casc while the gate stays put.
+* gain against each bias node
+* the replica's feed moves the gate alone, and the main cascode leg's source casc alone
 setplot const
 compose scales values 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 1 1.05 1.1 1.2 1.3
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17

@@ -13,17 +13,18 @@ xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}
 ireference reference 0 {iref_value}
 
-* source resistor held at 290 K, so the noise figure follows the standard definition at every corner
-* ngspice-45 adds tnom (27 C) to a resistor's instance temp in its noise, so -10.15 gives 16.85 C
+* port 1 at 290 K
+* this keeps the standard noise figure at every corner, and ngspice-45 adds tnom (27 C) to
+* a resistor's instance temp in its noise, so -10.15 gives 16.85 C
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50 temp=-10.15
 
-* the load's own noise is not the amplifier's
+* noiseless port 2
 cblock rfout port2 10n
 rport2 port2 0 50 noisy=0
 
 .control
-* 10 MHz steps from 1 to 4 GHz, so that 2.44 GHz is a point of the sweep
+* 10 MHz steps put 2.44 GHz on a point
 noise v(port2) vport1 lin 301 1g 4g
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum

@@ -7,9 +7,7 @@ simmer_wake reference detector, both trip levels, hysteresis, delays and current
 .include fixture.inc
 .param vdd=1.2
 
-* the reference steps on at 0.2 us in power-down and en rises at 1.6 us
-* it then ramps down over 10 us from 2.6 us and up over 10 us from 13 us,
-* steps off at 23.5 us and steps on again at 24.5 us, each edge 1 ns
+* en and reference stimulus
 .param ramp_down=2.6u ramp_up=13u step_off=23.5u step_on=24.5u
 .csparam step_on_at={step_on}
 .csparam full_reference={iref_value}
@@ -20,15 +18,15 @@ ireference reference 0 pwl(0 0 0.2u 0 0.201u {iref_value} {ramp_down} {iref_valu
 + {ramp_up} 0 {ramp_up+10u} {iref_value} {step_off} {iref_value} {step_off+1n} 0
 + {step_on} 0 {step_on+1n} {iref_value})
 
-* amplifier powered with en, as the sequencer does once the reference is seen
+* amplifier powered with en
 xdut rfin src rfout iref en en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref_source vdd reference_mirror
 vport iref_source iref 0
 rport1 port1 0 50
 
-* a second detector on the same reference node, on a supply of its own, for its current
-* its enable and output cells sit on the bench supply, as in simmer_wake on the same vdd
+* second detector for its current
+* its enable and output cells sit on the bench supply
 vdetector detector_supply 0 {vdd}
 xbuffer_alone enable_alone en bench_supply 0 sg13g2_buf_1
 xalone iref enable_alone present_alone high_alone detector_supply 0 lna_reference_detector
@@ -40,13 +38,13 @@ save v(ref_ok) v(ref_high) v(xdut.xdetector.sense) i(vport) i(vdetector)
 tran 2n 25.5u 0 2n
 let half_supply = @v.xboard.vsupply[dc]/2
 
-* current in power-down with the reference on, then with en high
+* detector current, off then on
 meas tran current_off avg i(vdetector) from=1.0u to=1.5u
 meas tran current_on avg i(vdetector) from=2.0u to=2.5u
 meas tran ok_in_power_down max v(ref_ok) from=0.2u to=1.5u
 meas tran high_in_power_down max v(ref_high) from=0.2u to=1.5u
 
-* trip levels from the slow ramps, at the current into the iref port
+* trip levels on the ramps
 meas tran fall_at when v(ref_ok)=$&half_supply fall=1
 meas tran rise_at when v(ref_ok)=$&half_supply rise=2
 meas tran reference_at_fall find i(vport) at=$&fall_at
@@ -64,7 +62,8 @@ meas tran reference_at_high_rise find i(vport) at=$&high_rise_at
 let high_rise_percent = 100*reference_at_high_rise/$&full_reference
 let trip_ratio = reference_at_high_rise/reference_at_rise
 
-* step of the node at each trip, less the ramp's own slope over the same 40 ns
+* hysteresis step at each trip
+* the ramp's own slope over the same 40 ns is taken out
 let rise_early = rise_at - 40e-9
 let rise_before = rise_at - 20e-9
 let rise_after = rise_at + 20e-9
@@ -84,7 +83,7 @@ if step_at_fall < step_at_rise
   let hysteresis_mv = 1e3*step_at_fall
 end
 
-* delays from the middle of the step's edge, the later one is the detector's
+* delays from the step
 meas tran step_rise_at when v(ref_ok)=$&half_supply rise=3
 let ok_delay_ns = (step_rise_at - $&step_on_at - 0.5e-9)*1e9
 let high_delay_ns = (high_step_rise_at - $&step_on_at - 0.5e-9)*1e9
@@ -93,7 +92,7 @@ if high_delay_ns > ok_delay_ns
   let delay_ns = high_delay_ns
 end
 
-* a figure only where both outputs stayed low in power-down and fell after the step off
+* figures where outputs stayed low
 meas tran ok_before_step max v(ref_ok) from=24.3u to=24.5u
 meas tran high_before_step max v(ref_high) from=24.3u to=24.5u
 if ok_in_power_down < half_supply

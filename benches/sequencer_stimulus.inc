@@ -1,27 +1,27 @@
 .include chip_clock.inc
 
-* en's rise, which simmer.phase places against the clock at each corner
+* simmer.phase places en against the clock at each corner
 .param enable_time=100n
-* the default fast-charge count
+* default fast-charge count
 .param fc_cycles=2
 
-* logic supply, clock, reset and fast-charge count through kit buffers
+* logic supply, clock and reset
 vlogic logic_source 0 {vdd}
 rlogic logic_source logic_supply 1
 vclock clock_source 0 pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)
 vreset reset_source 0 pwl(0 0 20n 0 21n {vdd})
 venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time+1n} {vdd})
-* en of the held copies
+* held copies' en
 vheld held_source 0 {vdd}
 xbuffer_reset rst_n reset_source logic_supply 0 sg13g2_buf_1
 xbuffer_enable en enable_source logic_supply 0 sg13g2_buf_1
 xbuffer_held held_enable held_source logic_supply 0 sg13g2_buf_1
 xbuffer_low logic_low 0 logic_supply 0 sg13g2_buf_1
 
-* the chip's clock gate, opened by clock_request
+* chip clock gate
 xchip clock_source clock_request logic_low clk logic_supply chip_clock
 
-* fast-charge count, a bit each
+* fast-charge count bits
 vcount3 count3_source 0 {vdd*floor(fc_cycles/8)}
 vcount2 count2_source 0 {vdd*(floor(fc_cycles/4) - 2*floor(fc_cycles/8))}
 vcount1 count1_source 0 {vdd*(floor(fc_cycles/2) - 2*floor(fc_cycles/4))}

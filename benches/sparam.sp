@@ -13,11 +13,11 @@ xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}
 ireference reference 0 {iref_value}
 
-* port 1, driven through 50 Ohm
+* port 1 through 50 Ohm
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50
 
-* port 2 beside the mixer load, through a DC block
+* DC-blocked port 2
 cblock rfout port2 10n
 rport2 port2 drive2 50
 vport2 drive2 0 dc 0 ac 0

@@ -10,15 +10,15 @@ simmer_wake line at rfout after ready with the clock running, full transient at 
 .include ../build/logic/wake_seq_gates.sp
 .param vdd=1.2
 
-* reference on at 20 ns and en at 40 ns, ready near 200 ns, so the last four
-* periods before 500 ns follow ready by more than 100 ns
+* reference and en times
+* ready comes near 200 ns, so the last four periods before 500 ns follow it by over 100 ns
 .param reference_time=20n enable_time=40n
-* the chip's clock gate held open after ready, since with the clock stopped the
-* line at rfout lies below what this transient resolves
+* the chip's clock gate stays open after ready, since with the clock stopped the line at
+* rfout lies below what this transient resolves
 .param hold_after_enable=1 reopen_time=1
 .include supply_stimulus.inc
 
-* sequencer on the IP's supply, metered at both pins
+* sequencer, metered at both pins
 vsequencer_vdd vdd sequencer_vdd 0
 vsequencer_vss sequencer_vss vss 0
 xsequencer clk en rst_n ref_ok ref_high fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 bias_en fc ready clock_request
@@ -28,11 +28,11 @@ xsequencer clk en rst_n ref_ok ref_high fc_cycles3 fc_cycles2 fc_cycles1 fc_cycl
 xdut rfin src rfout iref en bias_en fc ref_ok ref_high vdd vss simmer_wake
 xboard port1 rfin src rfout vdd vss supply_board
 
-* reference mirror on the IP's vdd
+* reference mirror on vdd
 xreference reference iref vdd reference_mirror
 ireference reference 0 pwl(0 0 {reference_time} 0 {reference_time+1n} {iref_value})
 
-* input through 50 Ohm, no tone
+* input terminated, no tone
 rport1 port1 0 50
 
 * trapezoidal integration, since gear's damping of the 2.44 GHz tank at this step

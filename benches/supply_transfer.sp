@@ -8,20 +8,20 @@ simmer_wake transfer to rfout from currents at vdd and vss and from the source
 .include supply_board.inc
 .param vdd=1.2
 
-* amplifier on, its enables tied to its own rails
+* amplifier held on
 xdut rfin src rfout iref vdd vdd vss ref_ok ref_high vdd vss simmer_wake
 xboard port1 rfin src rfout vdd vss supply_board
 xreference reference iref vdd reference_mirror
 ireference reference 0 {iref_value}
 
-* currents drawn from vdd and returned into vss, and the source through 50 Ohm
-* the sequencer is left out, since its currents at both pins are taken in place
+* injections at vdd and vss
+* the sequencer is left out, since its pin currents stand in for it
 isupply_injection vdd 0 dc 0 ac 0
 iground_injection 0 vss dc 0 ac 0
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50
 
-* the harmonics of 32 MHz from 74 to 78
+* 32 MHz harmonics 74 to 78
 .control
 save v(rfout) v(vss)
 ac lin 5 2.368g 2.496g

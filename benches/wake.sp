@@ -8,13 +8,13 @@ simmer_wake wake-up from power-down, sequencer co-simulated
 .include wake_seq_cosim.inc
 .include wake_stimulus.inc
 .param vdd=1.2
-* the default run length, 1.1 us past en at its latest place; a run with fast charge off
-* sets stop_time past ready's 256 cycles, and a run with a late reference 1.1 us past the reference
+* run length 1.1 us past en at its latest place, set past ready's 256 cycles with fast
+* charge off and 1.1 us past a late reference
 .csparam stop_time=1.25u
 * the short run that places en only finds the trips, so it may take longer steps
 .csparam max_step=20p
 
-* woken copy, its reference current arriving reference_delay after en
+* woken copy
 .param reference_delay=0
 rtone_measured tone port_measured 50
 xmeasured rfin_m src_m rfout iref_m en bias_en fc ref_ok ref_high vdd_m 0 simmer_wake
@@ -23,7 +23,7 @@ xreference_measured reference_m iref_sense vdd_m reference_mirror
 vreference_sense iref_sense iref_m 0
 ireference_measured reference_m 0 pwl(0 0 {enable_time+reference_delay} 0 {enable_time+reference_delay+1n} {iref_value})
 
-* its sequencer
+* woken copy's sequencer
 xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_high
 + bias_en fc ready clock_request logic_supply 0 wake_seq_cosim
 

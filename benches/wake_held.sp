@@ -7,19 +7,19 @@ simmer_wake reference for the wake-up, biased from its operating point
 .include fixture.inc
 .include wake_stimulus.inc
 .param vdd=1.2
-* the copy starts at its operating point with en and bias_en high and fc low, the
-* state that the sequencer leaves after ready, so it needs only the tone's start
-* and the 0.2 us drift window that simmer.wake checks
+* the copy starts at its operating point with en and bias_en high and fc low, as the
+* sequencer leaves them after ready, so it needs only the tone's start and the 0.2 us
+* drift window that simmer.wake checks
 .csparam held_stop_time=0.3u
 
-* copy with en and the reference held high
+* held copy
 rtone_held tone port_held 50
 xheld rfin_h src_h rfout_held iref_h held_enable held_enable logic_low ref_ok_held ref_high_held vdd_h 0 simmer_wake
 xboard_held port_held rfin_h src_h rfout_held vdd_h board
 xreference_held reference_h iref_h vdd_h reference_mirror
 ireference_held reference_h 0 {iref_value}
 
-* no sequencer, so the chip's clock gate stays closed
+* chip clock gate closed
 vrequest clock_request 0 0
 
 .control

@@ -1,10 +1,3 @@
-* ngspice lower-cases sim_args, so simmer.deck links the image named here under
-* $ROOT into the run folder under a lower-case name.
-* the first node of each bracket list is the most significant bit of the
-* image's vector: inputs[8] is clk, inputs[7] rst_n, inputs[6:3] fc_cycles,
-* then en, ref_ok and ref_high. outputs[3:0] are bias_en, fc, ready and
-* clock_request.
-
 .subckt wake_seq_cosim clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_high
 + bias_en fc ready clock_request vdd vss
 
@@ -16,11 +9,16 @@ ainputs [%vd(clk vss) %vd(rst_n vss)
 .model sequencer_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * sequencer
+* each bracket list starts at the most significant bit of the image's vector, so clk is
+* inputs[8] and bias_en outputs[3]
 asequencer [clk_d rst_n_d fc_cycles3_d fc_cycles2_d fc_cycles1_d fc_cycles0_d en_d ref_ok_d ref_high_d]
 + [bias_en_d fc_d ready_d clock_request_d] sequencer_icarus
+* ngspice lowers the case of sim_args, so simmer.deck links the image under $ROOT into the
+* run folder under a lower-case name
 .model sequencer_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/wake_seq.vvp"]
 
-* output levels, unknown at mid-rail so that it shows
+* output levels
+* an unknown output sits at mid-rail, so that it shows
 aoutputs [bias_en_d fc_d ready_d clock_request_d]
 + [%vd(bias_en vss) %vd(fc vss) %vd(ready vss) %vd(clock_request vss)] sequencer_level
 .model sequencer_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}

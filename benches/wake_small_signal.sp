@@ -13,7 +13,7 @@ xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}
 ireference reference 0 {iref_value}
 
-* the incident wave is half of the open-circuit source
+* port 1 through 50 Ohm
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50
 
