@@ -7,7 +7,6 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/wake_seq.sv
 export SDC_FILE = $(FLOW_DIR)/wake_seq.sdc
 
 # synthesis
-# the flow's Yosys reads SystemVerilog through its built-in slang frontend.
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1
 
@@ -25,7 +24,7 @@ export DIE_AREA = 0 0 100 104
 export CORE_AREA = 20.16 22.68 80.16 83.16
 
 # clock tree
-# Liberty's fanout limit of 8 holds on the tree too. CTS_ARGS replaces the
+# the Liberty fanout limit of 8 holds on the tree too. CTS_ARGS replaces the
 # stock arguments whole, so they are repeated here. no dummy loads are
 # inserted, since the final report's worst-path image stops on the unrouted
 # output of one and the flow never ends.

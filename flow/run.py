@@ -14,13 +14,14 @@ SDC = ROOT / "flow" / "wake_seq.sdc"
 DESIGN = "wake_seq"
 FLOW_CORES = 2
 
+# parasitics by corner
 # the flow's extraction rules are nominal, and the kit's minimum and maximum
-# Magic rule sets lie about 12% below and above them, so the slow corner takes
-# the high side and the fast corner the low side.
+# Magic rule sets lie about 12% below and above them.
 CAPACITANCE_SCALE = {"slow": 1.12, "fast": 0.88}
 
-# the platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows).
-# these sit on it and cut routing time by about two thirds.
+# tracks on the cell grid
+# the platform's own tracks miss the 0.48 um sites and 3.78 um rows, and these
+# cut routing time by about two thirds.
 TRACKS = """\
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
@@ -29,7 +30,7 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 """
 
-# one corner loaded, the committed SDC, clocks propagated
+# timing at one corner
 # fc and clock_request follow ref_ok only through the clears of released and
 # ready, and OpenSTA times no path through a clear arc unless told to.
 TIMING = """\
@@ -57,7 +58,7 @@ foreach delay {max min} {
 }
 """
 
-# cell area without fill, die and core
+# cell, die and core area
 AREA = """\
 read_db $::env(ODB)
 set block [ord::get_db_block]
@@ -136,7 +137,7 @@ def corner_slack(folder, results, corner, liberty):
     if max(abs(setup), abs(hold)) > 1e6:
         raise FlowError(f"no timed path at {corner}, see {log}")
 
-    # the latch of sg13g2_lgcp_1 must keep its gating check against ready
+    # clock gate enable check
     if re.search(r"^clock gate \w+ untimed$", text, re.M):
         raise FlowError(f"the clock gate's enable is untimed at {corner}, see {log}")
     gate = tuple(read_number(text, rf"^clock gate {delay} (\S+)$", log) for delay in ("max", "min"))
@@ -197,7 +198,7 @@ def main():
     antenna = metric(logs / "5_2_route.json", "detailedroute__antenna__violating__nets")
     drc = kit_drc(folder, results / "6_final.gds")
 
-    # timing, one corner at a time
+    # timing at each corner
     libraries = {}
     for corner in CAPACITANCE_SCALE:
         printed = subprocess.run(make + [f"print-{corner.upper()}_LIB_FILES"], cwd=folder, capture_output=True, text=True,
@@ -208,12 +209,12 @@ def main():
         libraries[corner] = files[0]
     slack = {corner: corner_slack(folder, results, corner, liberty) for corner, liberty in libraries.items()}
 
-    # area
+    # cell and core area
     text = openroad(AREA, folder / "area.log", {"ODB": str(results / "6_final.odb")})
     area = {name: read_number(text, rf"^{name} (\S+)$", folder / "area.log")
             for name in ("cells", "cell_area", "die_area", "core_area")}
 
-    # the netlist leaves out only fill, which holds no devices
+    # every placed cell but fill
     netlist = (results / "6_final.v").read_text()
     if len(re.findall(r"^\s*sg13g2_\w+\s+\S+\s*\(", netlist, re.M)) != area["cells"]:
         raise FlowError("6_final.v does not hold every placed cell but fill")

@@ -57,7 +57,7 @@ def convert(netlist_text, cell_pins, subckt, port_order=None):
         else:
             declared[name] = [name]
 
-    # a placed netlist lists its ports in its own order.
+    # ports in the given order
     if port_order is not None:
         if sorted(port_order) != sorted(declared):
             raise ValueError(f"ports {sorted(declared)} differ from the order given, {port_order}")

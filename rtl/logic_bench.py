@@ -41,8 +41,8 @@ def compile_image(folder, bench, design, label, models):
     except subprocess.TimeoutExpired:
         raise BenchError(f"iverilog took over {MINUTES} minutes on {top} with {design}")
 
-    # the kit's cell models draw one "sorry" per edge path with ifnone, which
-    # Icarus ignores, so those lines are left out of the log.
+    # the kit's cell models draw one "sorry" per ifnone edge path, which Icarus
+    # ignores, so those lines are left out of the log.
     text = "".join(line for line in result.stderr.splitlines(keepends=True) if "sorry: ifnone" not in line)
     log.write_text(result.stdout + text)
     if result.returncode != 0 or not image.is_file():

@@ -73,18 +73,18 @@ module wake_seq #(
     assign reference_clear_n = clear_n & ref_ok;
 
     // outputs without the clock
-    // each is an and of inputs that change one at a time: a clear that
-    // follows en, rst_n or ref_ok reaches released and ready after the input
-    // itself, so fc and clock_request are glitch-free. the chip's clock may be
-    // stopped while clock_request is low, so nothing here waits for an edge.
+    // each ands inputs that change one at a time, since a clear reaches released
+    // and ready only after the input that caused it, so fc and clock_request are
+    // glitch-free. the chip's clock may be stopped while clock_request is low,
+    // so nothing here waits for an edge.
     assign bias_en = clear_n;
     assign fc = clear_n & (fc_cycles != '0) & ~released;
     assign clock_request = clear_n & ~ready;
 
     // enable synchroniser
-    // en rising while clk is high passes a runt edge to every flip-flop at the
-    // instant its clear releases. only the first stages have an input unlike
-    // their cleared state, and the second stages absorb it.
+    // en rising while clk is high passes a runt edge as the clears release.
+    // only the first stages see an input unlike their cleared state, so the
+    // second stages absorb it.
     always_ff @(posedge gated_clock or negedge clear_n) begin
         if (!clear_n) begin
             enable_first_stage <= 1'b0;
@@ -96,8 +96,8 @@ module wake_seq #(
     end
 
     // reference synchronisers
-    // ref_ok low clears both. the second comparator's first stage keeps what
-    // it has seen, so a chattering ref_high cannot restart the gap count.
+    // the second comparator's first stage keeps what it has seen, so a
+    // chattering ref_high cannot restart the gap count.
     always_ff @(posedge gated_clock or negedge reference_clear_n) begin
         if (!reference_clear_n) begin
             reference_first_stage <= 1'b0;
@@ -113,11 +113,10 @@ module wake_seq #(
     end
 
     // reference qualification
-    // a gap of at most one cycle is a step and qualifies at once, on the edge
-    // that sets the later synchroniser. a longer gap is a ramp, whose wait of
-    // RAMP_MULTIPLE cycles per gap cycle is built up during the gap and then
-    // counted down. the flip-flops below hold their cleared state until both
-    // synchronisers are set, so their asynchronous release needs none.
+    // a gap of at most one cycle is a step and qualifies at once, and a longer
+    // gap is a ramp that waits RAMP_MULTIPLE cycles for each of its own. the
+    // flip-flops below hold their cleared state until both synchronisers are
+    // set, so their asynchronous release needs no synchroniser.
     assign reference_seen = enable_synchronised & reference_synchronised;
     assign timed_out = gap == GAP_WIDTH'(RAMP_TIMEOUT_CYCLES);
     assign counting_down = high_synchronised | timed_out;
@@ -137,11 +136,10 @@ module wake_seq #(
     end
 
     // fast charge and settle count
-    // count holds the edges since qualification. with fc_cycles = 2 and a step
-    // qualified on E2, released is set on E4 and ready on E5. a count below
-    // FAST_CHARGE_MINIMUM leaves the gate to settle through the bias resistor,
-    // so ready then waits as if fc were off. fc_cycles has no synchroniser and
-    // must only change while en is low.
+    // with fc_cycles = 2 and a step qualified on E2, released is set on E4 and
+    // ready on E5. a count below FAST_CHARGE_MINIMUM leaves the gate to settle
+    // through the bias resistor, so ready waits as if fc were off. fc_cycles
+    // has no synchroniser and must only change while en is low.
     assign long_wait = fc_cycles == '0 || fc_cycles < FAST_CHARGE_MINIMUM;
     assign ready_last = long_wait ? COUNT_WIDTH'(RESISTOR_WAIT_CYCLES - 1)
                                   : COUNT_WIDTH'(fc_cycles) + COUNT_WIDTH'(SETTLE_CYCLES - 1);

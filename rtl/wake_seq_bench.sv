@@ -5,7 +5,7 @@ module wake_seq_bench;
     localparam realtime PERIOD = 31.25;
     localparam realtime LIMIT = 4.0e6;
 
-    // sequence in clock edges, as the architecture gives it
+    // sequence in clock edges
     localparam int SYNCHRONISER_EDGES = 2;
     localparam int FAST_CHARGE_MINIMUM = 2;
     localparam int SETTLE_CYCLES = 1;
@@ -45,10 +45,9 @@ module wake_seq_bench;
     );
 
     // clock
-    // the source only ever toggles on its 15.625 ns grid, so stopping it holds
-    // its level and restarting it keeps the phase. with chip_gate set, clk
-    // passes the chip's latch gate, open from the first low phase after
-    // clock_request rises until the first low phase after it falls.
+    // the source toggles only on its 15.625 ns grid, so stopping it holds its
+    // level and restarting it keeps the phase. with chip_gate set, clk passes
+    // a model of the chip's latch gate.
     bit clock_running = 1'b1;
     bit chip_gate = 1'b0;
     logic chip_open = 1'b0;
@@ -111,14 +110,10 @@ module wake_seq_bench;
     endtask
 
     // reference model
-    // the sequence is a function of the rising clk edges counted since en and
-    // rst_n were last both found high, of the edge count at which ref_ok was
-    // last found high, and of the first edge after it at which ref_high was
-    // high. en rising with clk high passes a runt edge that each first stage
-    // whose input is high may or may not take, so every such choice stays
-    // open until the outputs tell them apart, and every later check holds to
-    // the survivors. a choice's bit 0 is the enable stage's runt, bit 1 the
-    // reference stage's and bit 2 the second comparator's.
+    // en rising with clk high passes a runt edge that each first stage with a
+    // high input may or may not take, so every such choice stays open until
+    // the outputs tell them apart. a choice's bit 0 is the enable stage's
+    // runt, bit 1 the reference stage's and bit 2 the second comparator's.
     bit awake = 1'b0;
     bit reference_present = 1'b0;
     int edges = 0;
@@ -260,8 +255,8 @@ module wake_seq_bench;
         end
 
     // changes without the clock
-    // every change of en, rst_n or ref_ok is followed by a look 0.1 ns later,
-    // well before the next clock edge, so no edge can have made the change.
+    // each change of en, rst_n or ref_ok is looked at 0.1 ns later, well before
+    // the next clock edge, so no edge can have made the change.
     task automatic check_now(input string when);
         logic [3:0] expected;
         expected = expected_outputs();
@@ -330,8 +325,7 @@ module wake_seq_bench;
             fail($sformatf("an output or the gated clock changed with the clock stopped (bias_en %b fc %b ready %b clock_request %b gated clock %b)",
                            bias_en, fc, ready, clock_request, gated_clock));
 
-    // stimulus timing
-    // inputs change 5 ns after an edge of the source, never on one.
+    // stimulus off the clock edges
     task automatic after_rise();
         @(posedge source);
         #5;
@@ -409,7 +403,6 @@ module wake_seq_bench;
     endtask
 
     // reference ramps
-    // ref_ok rises with en and ref_high some cycles later, each off the edges.
     task automatic ramp(input int cycles_of_fast_charge, input int gap_cycles, input bit with_clock_high);
         wake_with(cycles_of_fast_charge, 1'b0, 1'b1, gap_cycles == 0);
         if (gap_cycles > 0) begin
@@ -419,8 +412,8 @@ module wake_seq_bench;
         end
     endtask
 
-    // a comparator toggling off the clock's edges, with high spans that hold
-    // none, one and two edges, before it stays high
+    // comparator chatter
+    // its high spans hold none, one and two clock edges before it stays high
     task automatic chatter(input bit second);
         realtime spans[8] = '{7, 11, 23, 4, 41, 13, 66, 6};
         after_rise();
@@ -437,7 +430,7 @@ module wake_seq_bench;
             ref_ok = 1'b1;
     endtask
 
-    // reference loss and return, both comparators with it
+    // reference loss and return
     task automatic drop_reference(input int cycles_in, input bit with_clock_high, input int cycles_out);
         cycles(cycles_in);
         align(with_clock_high);
@@ -448,6 +441,7 @@ module wake_seq_bench;
         ref_high = 1'b1;
     endtask
 
+    // stopped clock
     // the hold starts 1 ns late, so that whatever the last input change set
     // off has settled. the gate passes the clock only while ready has been
     // low since the clock was last low.
@@ -478,7 +472,7 @@ module wake_seq_bench;
         #20;
     endtask
 
-    // clk edges at the pin once clock_request has fallen
+    // pin edges after the request
     int pin_edges_after_request = 0;
     bit request_low_seen = 1'b0;
 
@@ -784,7 +778,7 @@ module wake_seq_bench;
         ref_ok = 1'b1;
         finish_wake();
 
-        // en low during fc, then a full restart
+        // en low, then a restart
         begin_case("en low during fc, clock high");
         wake(15, 1'b0);
         cycles(8);
@@ -834,7 +828,7 @@ module wake_seq_bench;
         wake(0, 1'b0);
         finish_wake();
 
-        // en pulses shorter than a clock period
+        // short en pulses
         begin_case("en low for 5 ns during fc, clock high");
         wake(8, 1'b0);
         cycles(5);
@@ -922,7 +916,7 @@ module wake_seq_bench;
         start_clock();
         cycles(4);
 
-        // bias_en and fc follow en with no clock edge at all
+        // en with the clock stopped
         begin_case("en with the clock stopped low");
         fc_cycles = 4'd3;
         stop_clock(1'b0);
@@ -1000,7 +994,7 @@ module wake_seq_bench;
         ref_high = 1'b0;
         cycles(2);
 
-        // the chip's clock gated by clock_request
+        // chip clock gate
         begin_case("chip clock, fc_cycles 2");
         chip_gate = 1'b1;
         pin_edges_after_request = 0;

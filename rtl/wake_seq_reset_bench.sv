@@ -8,11 +8,10 @@ module wake_seq_reset_bench;
 
     // every start that matters
     // en, ref_ok and clk each start at 0, 1 or x, and ref_high steps through
-    // the three with the count setting, so that every start of the four
-    // meets each other. fc_cycles starts all 0, all 1, all x, at 8 and 7,
-    // with each bit x alone among zeros or ones, and mixed. rst_n is x or 1
-    // before it is asserted, and en and ref_ok are each 0 or 1 once the inputs
-    // are known, with ref_high 0 or 1 as the count setting is even or odd.
+    // the three with the count setting, so that every start of the four meets
+    // each other. rst_n is x or 1 before it is asserted, and once the inputs
+    // are known en and ref_ok are each 0 or 1 and ref_high follows the count
+    // setting's parity.
     localparam int LEVELS = 3;
     localparam int COUNT_SETTINGS = 14;
     localparam int STARTS = LEVELS * LEVELS * LEVELS * COUNT_SETTINGS * 2 * 4;
@@ -58,8 +57,7 @@ module wake_seq_reset_bench;
     int finished = 0;
     bit seen [STARTS][PHASES][4];
 
-    // an output bit is counted once for each start and phase in which it is
-    // ever found x or z
+    // unknowns once a phase
     task automatic look(input int index, input string start, input int phase, input logic [3:0] outputs);
         string names [4];
         names = '{"clock_request", "ready", "fc", "bias_en"};
@@ -141,7 +139,7 @@ module wake_seq_reset_bench;
             #40;
             look(index, name, 0, {bias_en, fc, ready, clock_request});
 
-            // clock running, en, ref_ok and fc_cycles unchanged
+            // clock running, inputs unchanged
             clk = 1'b0;
             repeat (8) half_period(1);
 
