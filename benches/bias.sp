@@ -19,7 +19,6 @@ simmer_wake bias chain from power-down, sequencer co-simulated, no tone
 .csparam stop_time=1u settled_from=0.95u
 
 * reference rise after en
-* the linear share rises over reference_ramp and the rest as a first order with reference_tau
 .param reference_delay=0 reference_ramp=1n reference_tau=1n linear_share=1 reference_level=1
 .param reference_start={enable_time+reference_delay} reference_final={reference_level*iref_value}
 * en placing run
@@ -34,7 +33,7 @@ ireference reference 0 pwl(0 0 {reference_start} 0 {reference_start+reference_ra
 ireference_first_order reference 0 exp(0 {(1-linear_share)*reference_final} {reference_start} {reference_tau} 1 1)
 rport1 port1 0 50
 
-* sequencer
+* co-simulated sequencer
 xsequencer clk rst_n fc_cycles3 fc_cycles2 fc_cycles1 fc_cycles0 en ref_ok ref_high
 + bias_en fc ready clock_request logic_supply 0 wake_seq_cosim
 

@@ -7,6 +7,7 @@ simmer_wake headroom, margin of Vds over Vdsat at the operating point
 .include fixture.inc
 .param vdd=1.2
 
+* amplifier biased on
 xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
@@ -32,6 +33,8 @@ xprobe4 copy_diode copy_casc copy_replica 0 sg13_lv_nmos w=6u l=0.13u ng=1
 
 .control
 op
+
+* core device margins
 let margin_m1_mv = 1e3*(v(xdut.xcore.mid) - v(src) - @n.xprobe1.nsg13_lv_nmos[vdss])
 let margin_m2_mv = 1e3*(v(rfout) - v(xdut.xcore.mid) - @n.xprobe2.nsg13_lv_nmos[vdss])
 let margin_m3_mv = 1e3*(v(xdut.xcore.replica) - @n.xprobe3.nsg13_lv_nmos[vdss])

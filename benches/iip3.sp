@@ -10,6 +10,7 @@ simmer_wake input third-order intercept, two tones at 2.44 and 2.45 GHz
 * open-circuit tone amplitude
 .param tone_amplitude={sqrt(8*50*1e-3*pow(10, tone_dbm/10))}
 
+* amplifier biased on
 xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror

@@ -22,6 +22,7 @@ vfast fast_source 0 pwl(0 0 {fast_start} 0 {fast_start+1n} {fast_level*vdd}
 xbuffer_enable bias_en enable_source bench_supply 0 sg13g2_buf_1
 xbuffer_fast fc fast_source bench_supply 0 sg13g2_buf_1
 
+* amplifier and board
 xdut rfin src rfout iref bias_en bias_en fc ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
@@ -30,6 +31,8 @@ rport1 port1 0 50
 
 .control
 save v(bias_en) v(fc) v(ref_ok) v(ref_high) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
+
+* fast charge on
 tran 0.5n 4u 0 0.5n
 write model_fast.raw v(bias_en) v(fc) v(ref_ok) v(ref_high) v(xdut.gate) v(xdut.casc) i(v.xboard.vsupply)
 

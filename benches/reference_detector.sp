@@ -26,7 +26,6 @@ vport iref_source iref 0
 rport1 port1 0 50
 
 * second detector for its current
-* its enable and output cells sit on the bench supply
 vdetector detector_supply 0 {vdd}
 xbuffer_alone enable_alone en bench_supply 0 sg13g2_buf_1
 xalone iref enable_alone present_alone high_alone detector_supply 0 lna_reference_detector
@@ -52,7 +51,7 @@ meas tran reference_at_rise find i(vport) at=$&rise_at
 let trip_fall_percent = 100*reference_at_fall/$&full_reference
 let trip_rise_percent = 100*reference_at_rise/$&full_reference
 
-* second trip on the rising ramp
+* second trip on the ramp
 * a third rise of ref_high before the step would mean it switched more than once on the ramps
 let high_rise_at = 0
 let high_step_rise_at = 0

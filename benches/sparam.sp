@@ -7,6 +7,7 @@ simmer_wake S-parameters, two 50 Ohm ports
 .include fixture.inc
 .param vdd=1.2
 
+* amplifier biased on
 xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
@@ -23,8 +24,11 @@ rport2 port2 drive2 50
 vport2 drive2 0 dc 0 ac 0
 
 .control
+* port 1 driven
 ac lin 991 0.1g 10g
 write port1.raw v(port1) v(port2)
+
+* port 2 driven
 alter @vport1[acmag] = 0
 alter @vport2[acmag] = 1
 ac lin 991 0.1g 10g

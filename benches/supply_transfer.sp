@@ -21,15 +21,21 @@ iground_injection 0 vss dc 0 ac 0
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50
 
-* 32 MHz harmonics 74 to 78
+* harmonics 74 to 78
 .control
 save v(rfout) v(vss)
+
+* from the source
 ac lin 5 2.368g 2.496g
 write source.raw v(rfout) v(vss)
+
+* drawn from vdd
 alter @vport1[acmag] = 0
 alter @isupply_injection[acmag] = 1
 ac lin 5 2.368g 2.496g
 write supply_injection.raw v(rfout) v(vss)
+
+* returned into vss
 alter @isupply_injection[acmag] = 0
 alter @iground_injection[acmag] = 1
 ac lin 5 2.368g 2.496g

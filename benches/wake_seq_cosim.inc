@@ -8,7 +8,7 @@ ainputs [%vd(clk vss) %vd(rst_n vss)
 + [clk_d rst_n_d fc_cycles3_d fc_cycles2_d fc_cycles1_d fc_cycles0_d en_d ref_ok_d ref_high_d] sequencer_threshold
 .model sequencer_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-* sequencer
+* sequencer image
 * each bracket list starts at the most significant bit of the image's vector, so clk is
 * inputs[8] and bias_en outputs[3]
 asequencer [clk_d rst_n_d fc_cycles3_d fc_cycles2_d fc_cycles1_d fc_cycles0_d en_d ref_ok_d ref_high_d]

@@ -7,6 +7,7 @@ simmer_wake small-signal gain into the mixer load, biased as in the S-parameter 
 .include fixture.inc
 .param vdd=1.2
 
+* amplifier biased on
 xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror

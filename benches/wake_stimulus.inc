@@ -1,6 +1,6 @@
 .include sequencer_stimulus.inc
 
-* -40 dBm tone at 2.44 GHz
+* -40 dBm tone
 .param tone_amplitude=6.3246m
 vtone tone 0 sin(0 {tone_amplitude} 2.44g)
 

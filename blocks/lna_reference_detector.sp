@@ -4,7 +4,7 @@
 * 7 to 11 uA at most
 xmcopy copy iref vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* copy cut, short to drop little
+* short copy cut
 xmswitch sense enable copy vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tapped load, 104 kOhm plus 15%

@@ -6,17 +6,17 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/wake_seq.sv
 export SDC_FILE = $(FLOW_DIR)/wake_seq.sdc
 
-# synthesis
+# synthesis options
 export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1
 
-# corners
+# timing corners
 # the flow repairs each corner only with both loaded.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# floorplan
+# die and core
 # the power grid's TopMetal1 stripes need a core about 54 um wide, and its
 # ring sits in the 20 um between core and die edge. the core's corners lie on
 # the 0.48 um site and the 3.78 um row.
@@ -36,7 +36,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_b
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 
-# routing
+# routing options
 # flow/run.py passes MAKE_TRACKS, tracks on the cells' grid.
 export FASTROUTE_TCL =
 export ROUTING_LAYER_ADJUSTMENT = 0.3

@@ -5,10 +5,10 @@ LAYOUT_PYTHON ?= python3
 layout: $(LAYOUT_BUILD)/lna_core.gds
 layout-png: doc/lna_core_layout.png
 
-# lna_core from the kit's pcells; needs the klayout module
+# lna_core from the kit's pcells
 $(LAYOUT_BUILD)/lna_core.gds: layout/lna_core.py $(VENV)/ready
 	$(LAYOUT_PYTHON) layout/lna_core.py
 
-# picture for the documents, rendered from the same run
+# picture for the documents
 doc/lna_core_layout.png: layout/lna_core.py $(VENV)/ready
 	$(LAYOUT_PYTHON) layout/lna_core.py --png $@

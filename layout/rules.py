@@ -6,8 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# (layer, datatype) from the kit's libs.tech/klayout/tech/sg13g2.lyp,
-# the same numbers as drc/rule_decks/layers_def.drc
+# (layer, datatype) as in the kit's sg13g2.lyp and layers_def.drc
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
@@ -27,12 +26,12 @@ LAYERS = {
 # LU_b in drc/rule_decks/sg13g2_tech_default.json
 LATCHUP_REACH = 20.0
 
-# the reach is a polygon inscribed in a circle of LATCHUP_REACH; 256 sides
-# fall short of the circle by at most 20 um * (1 - cos(pi / 256)) = 1.5 nm
+# the reach is an inscribed polygon, whose 256 sides fall short of the circle
+# by at most 20 um * (1 - cos(pi / 256)) = 1.5 nm
 CIRCLE_SIDES = 256
 
-# (rule, minimum space, wider than, parallel run above) in um, from
-# sg13g2_tech_default.json: M1_e, M1_f, Mn_e, Mn_f and TM2_bR with their _w and _cr
+# (rule, minimum space, wider than, parallel run above) in um, from M1_e, M1_f,
+# Mn_e, Mn_f and TM2_bR in sg13g2_tech_default.json with their _w and _cr
 WIDE_RULES = {
     "Metal1": [("M1.e", 0.22, 0.3, 1.0), ("M1.f", 0.6, 10.0, 10.0)],
     **{
@@ -105,10 +104,7 @@ def circle(radius):
 
 
 def latchup_violations(regions, dbu):
-    """N+ regions with some part beyond LATCHUP_REACH of every substrate tie.
-
-    Returns the substrate ties and (region, part beyond reach) pairs.
-    """
+    """The substrate ties, and N+ regions with the part beyond LATCHUP_REACH of every tie."""
     if regions["Activ"].is_empty():
         raise LayoutError("no Activ (1/0) is drawn, so LU.b cannot be measured")
 
@@ -154,11 +150,11 @@ def wide_spacing_violations(regions, dbu):
             distance = to_units(space, dbu)
             longer = to_units(run, dbu) + 1
 
-            # wide parts as in the kit deck: a line of exactly the width vanishes
+            # wide parts as in the kit deck, where a line of exactly the width vanishes
             wide_edges = source.sized(-half).sized(half).edges()
 
             # the kit's metal.sep(wide) misses the gap between two wide lines and
-            # sees through a line between; instead, every facing gap of the metal
+            # sees through a line between them, so every facing gap of the metal
             # counts where one of its sides runs along a wide part for the run
             gaps = metal.space_check(distance, False, db.Region.Projection, None, longer, None, True)
             for pair in gaps.each():
@@ -196,6 +192,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="a netlist extracted from this layout, whose subcircuit must be the cell measured")
     arguments = parser.parse_args(argv)
 
+    # layout checks
     try:
         layout, cell = load(arguments.gds, arguments.cell)
         if arguments.netlist:
@@ -208,6 +205,7 @@ def main(argv=None):
         print(f"rules: {error}", file=sys.stderr)
         return 1
 
+    # violation report
     print(f"lu_b: {ties.count()} substrate ties in {cell.name}", file=sys.stderr)
     for polygon, beyond in latchup:
         print(

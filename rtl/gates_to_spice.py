@@ -48,7 +48,7 @@ def convert(netlist_text, cell_pins, subckt, port_order=None):
     if re.search(r"\bassign\b|\d+'[bhdo]", body):
         raise ValueError("assign or constant in the gate netlist; map it to cells first")
 
-    # ports, buses most significant bit first
+    # ports, MSB first
     declared = {}
     for _, msb, lsb, name in PORT_DECLARATION.findall(body):
         if msb:

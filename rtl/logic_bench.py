@@ -61,6 +61,7 @@ def run_image(image, bench, label):
     if result.returncode != 0:
         raise BenchError(f"{top} on the {label} exited with {result.returncode} (log in {log})")
 
+    # printed counts
     lines = result.stdout.splitlines()
     values = {}
     for name in ("checks", figure):

@@ -44,7 +44,7 @@ module wake_seq_bench;
         .clock_request(clock_request)
     );
 
-    // clock
+    // clock source
     // the source toggles only on its 15.625 ns grid, so stopping it holds its
     // level and restarting it keeps the phase. with chip_gate set, clk passes
     // a model of the chip's latch gate.
@@ -64,7 +64,7 @@ module wake_seq_bench;
 
     assign clk = source & (chip_open | ~chip_gate);
 
-    // bookkeeping
+    // check bookkeeping
     string case_name = "power-up";
     int checks = 0;
     int failures = 0;
@@ -504,7 +504,7 @@ module wake_seq_bench;
         rst_n = 1'b1;
         cycles(2);
 
-        // every fast-charge count, a step at en
+        // each fast-charge count
         for (int count = 0; count < 16; count++) begin
             begin_case($sformatf("fc_cycles %0d", count));
             wake(count, 1'b0);
@@ -894,7 +894,7 @@ module wake_seq_bench;
         rst_n = 1'b1;
         finish_wake();
 
-        // power-down
+        // power-down cases
         begin_case("power-down, clock running");
         fc_cycles = 4'd8;
         ref_ok = 1'b1;

@@ -57,7 +57,7 @@ module wake_seq_reset_bench;
     int finished = 0;
     bit seen [STARTS][PHASES][4];
 
-    // unknowns once a phase
+    // unknown outputs, once a phase
     task automatic look(input int index, input string start, input int phase, input logic [3:0] outputs);
         string names [4];
         names = '{"clock_request", "ready", "fc", "bias_en"};
@@ -129,7 +129,7 @@ module wake_seq_reset_bench;
             fc_cycles = count_setting(COUNT_INDEX);
             rst_n = RESET_INDEX ? 1'b1 : 1'bx;
 
-            // assertion with the inputs as they are
+            // reset with inputs unchanged
             #49;
             rst_n = 1'b0;
             #0.1;

@@ -3,11 +3,11 @@ import sys
 
 
 class MeasurementError(Exception):
-    """A result that cannot give a figure: a bad input or a broken rule."""
+    """No figure, from a bad input or a broken rule."""
 
 
 def report(program, compute):
-    """Print the figures that compute returns, or the reason there are none, and give the exit status."""
+    """Print the figures, or why there are none, and return the exit status."""
     try:
         figures = compute()
     except (MeasurementError, OSError) as error:
@@ -19,6 +19,6 @@ def report(program, compute):
 
 
 def simulation_cpu_minutes():
-    """CPU time of every finished child process, which for a bench is its ngspice runs."""
+    """CPU minutes of the finished child processes, for a bench its ngspice runs."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60

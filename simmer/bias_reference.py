@@ -7,16 +7,16 @@ from concurrent.futures import ThreadPoolExecutor
 from . import MeasurementError, deck, phase, raw, report, simulation_cpu_minutes
 from .wake_bench import card, override
 
-# the reference's rise that the datasheet allows, in its two shapes, from make reference-limits at the
-# sf_hot crossing, whose trips are the lowest
+# datasheet rise limits
+# from make reference-limits at the sf_hot crossing, whose trips are the lowest
 LINEAR_LIMIT = "0.15u"
 FIRST_ORDER_LIMIT = "40n"
-# the shortest run that places en finds the later trip, and lasts this long past it at most
+# en placing run
 PROBE_ENABLE = 100e-9
 PROBE_SPAN = 80e-9
 
-# the reference at en gives the settled values; the others are late, slow or low
-# each run lasts past its ready
+# reference cases
+# the reference at en gives the settled values, and each run lasts past its ready
 CASES = {
     "settled": {},
     "late": {"reference_delay": "0.5u", "stop_time": "1.5u", "settled_from": "1.45u"},
@@ -32,7 +32,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def printed(log_text, names):
-    """The last value printed under each name; a name never printed, or printed garbled, fails."""
+    """The last value printed under each name."""
     values = {}
     for name in names:
         found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log_text)
@@ -45,10 +45,7 @@ def printed(log_text, names):
 
 
 def errors(runs):
-    """Ready and the gate and casc errors at ready of each case, against the reference-at-en run's settled values.
-
-    A case in OWN_SETTLING is held against its own run's settled values.
-    """
+    """Ready and the gate and casc errors at ready of each case."""
     settled = runs["settled"]
     figures = {}
     for case, run in runs.items():
@@ -64,12 +61,7 @@ def errors(runs):
 
 
 def placed(text, folder, name, vdd, catch=True):
-    """One run of the bias deck with en placed against the clock by a short run before it.
-
-    The later trip just catches a clock edge with catch, which qualifies the reference earliest and with the
-    shortest gap between the two trips, and so leaves the bias least settled at ready.
-    Returns the run's log text and the trip's place against its edge, s.
-    """
+    """The log of a bias run with en placed by a short run first, and the trip's offset from its edge, s."""
     for needed in ("reference_delay", "reference_ramp", "reference_tau", "stop_time", "placing"):
         if not card(text, needed):
             raise MeasurementError(f"the bias deck sets no {needed}")
@@ -93,8 +85,8 @@ def _setting(text, name):
 
 
 def simulate(root, folder, header, netlist, vdd, cases, workers=2):
-    """Each case, by name and the settings of its deck, in a folder of its own, since the deck's raw file has one
-    name, two side by side."""
+    """Runs of each case, two side by side."""
+    # a folder each, since the deck's raw file has one name
     def one(case):
         where = os.path.join(folder, case)
         os.makedirs(where, exist_ok=True)
@@ -129,12 +121,16 @@ def main(argv=None):
         if not vdd > 0:
             raise MeasurementError("the bench needs SIGNOFF_VDD")
         root = os.getcwd()
+
+        # bias bench alone
         if arguments.action == "bias":
             text = deck.compose(os.path.join(root, "benches", "bias.sp"), header, netlist, arguments.folder, root)
             log, offset = placed(text, arguments.folder, "bias", vdd)
             names = ["gate_settle_ns", "casc_settle_ns", "m1_ratio", "supply_ma", "ready_ns", "gate_ready_mv",
                      "casc_ready_mv"]
             return printed(log, names) | {"trip_to_edge_ns": offset * 1e9}
+
+        # reference sweep
         if arguments.action == "sweep":
             cases = {"settled": CASES["settled"]}
             for length in arguments.lengths.split(","):
@@ -146,6 +142,8 @@ def main(argv=None):
                     "stop_time": f"{span:.4g}", "settled_from": f"{span - 50e-9:.4g}"}
             runs, _ = simulate(root, arguments.folder, header, netlist, vdd, cases)
             return errors(runs)
+
+        # reference cases
         runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, CASES)
         return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
 

@@ -15,22 +15,22 @@ RAW_NAME = "iip3.raw"
 SOURCE_VECTOR = "v(source)"
 OUTPUT_VECTOR = "v(port2)"
 
-# the record is resampled at 1 THz, far above every harmonic that matters
+# resampling step, 1 THz
 RESAMPLE_STEP = 1e-12
-# The bias drifts for hundreds of nanoseconds after the tones start, which
-# leaks each tone into the bins beside it. A Hann taper over two or more beats
-# keeps most of that leakage out of the third-order bins, two bins from the tones.
+# the bias drifts for hundreds of nanoseconds after the tones start and leaks each tone
+# into the bins beside it, so a Hann taper over two or more beats keeps most of that out
+# of the third-order bins, two bins from the tones
 LEAST_PERIODS = 2
-# cubic interpolation needs the simulator's points this dense in the upper tone's period
+# record density for cubic interpolation
 POINTS_PER_PERIOD = 20
-# bins of products of this order or more, within this span of the tones, make the numerical floor
+# numerical floor bins
 FLOOR_ORDER = 11
 FLOOR_SPAN = 250e6
-# each third-order product must stand this far above the floor
+# third-order margin over the floor
 FLOOR_MARGIN_DB = 30.0
-# the source's available power must agree with the stated tone power
+# source power tolerance
 SOURCE_TOLERANCE_DB = 0.05
-# a tone this close to a whole multiple of the spacing counts as one
+# tone bin tolerance
 BIN_TOLERANCE = 1e-6
 
 
@@ -41,12 +41,12 @@ def dbm(amplitude, resistance):
 
 
 def available_dbm(amplitude, resistance=SOURCE_RESISTANCE):
-    """Available power in dBm of a source of this open-circuit peak amplitude behind the resistance."""
+    """Available power in dBm behind the resistance, from the open-circuit peak amplitude."""
     return dbm(amplitude / 2, resistance)
 
 
 def beat_window(time, spacing, settle=SETTLE):
-    """Start and stop of the longest whole number of beat periods that ends with the record and starts after settle."""
+    """Start and stop of the most whole beat periods that end with the record and start after settle."""
     period = 1 / spacing
     stop = time[-1]
     start = max(settle, time[0])
@@ -60,7 +60,7 @@ def beat_window(time, spacing, settle=SETTLE):
 
 
 def resample(time, values, grid):
-    """Values at the grid times by cubic Lagrange interpolation through the four nearest record points."""
+    """Cubic Lagrange interpolation at the grid times through the four nearest points."""
     index = np.searchsorted(time, grid, side="right") - 1
     index = np.clip(index, 1, len(time) - 3)
     neighbours = index[:, None] + np.arange(-1, 3)
@@ -86,12 +86,7 @@ def amplitudes(time, values, start, stop):
 
 
 def analyse(time, source, output, tones=TONES, tone_dbm=TONE_DBM, settle=SETTLE):
-    """IIP3 and output powers of a two-tone record.
-
-    source is the open-circuit voltage behind the 50 ohm source resistor and
-    output the voltage across the 50 ohm load. The tones may be given in
-    either order.
-    """
+    """IIP3 and output powers from the open-circuit source voltage and the voltage across the load."""
     time = np.asarray(time, dtype=float)
     source = np.asarray(source, dtype=float)
     output = np.asarray(output, dtype=float)
@@ -102,7 +97,7 @@ def analyse(time, source, output, tones=TONES, tone_dbm=TONE_DBM, settle=SETTLE)
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not rise strictly")
 
-    # tones on bins of their spacing
+    # tones on spacing bins
     lower, upper = sorted(float(tone) for tone in tones)
     spacing = upper - lower
     if not spacing > 0:
@@ -126,7 +121,7 @@ def analyse(time, source, output, tones=TONES, tone_dbm=TONE_DBM, settle=SETTLE)
     def at(spectrum, frequency):
         return spectrum[int(round(frequency / width))]
 
-    # source against the stated tone power
+    # source power check
     for tone in (lower, upper):
         given = available_dbm(at(source_spectrum, tone))
         if not abs(given - tone_dbm) <= SOURCE_TOLERANCE_DB:
@@ -134,7 +129,7 @@ def analyse(time, source, output, tones=TONES, tone_dbm=TONE_DBM, settle=SETTLE)
                 f"the source offers {given:.4g} dBm at {tone / 1e9:.6g} GHz, not the {tone_dbm:.4g} dBm stated"
             )
 
-    # numerical floor, clear of the products below FLOOR_ORDER and the bins beside them
+    # numerical floor away from products
     bins = np.arange(len(output_spectrum))
     near = (bins * width >= lower - FLOOR_SPAN) & (bins * width <= upper + FLOOR_SPAN)
     clear = np.ones(len(bins), dtype=bool)
@@ -144,7 +139,7 @@ def analyse(time, source, output, tones=TONES, tone_dbm=TONE_DBM, settle=SETTLE)
             clear[max(product - 1, 0) : product + 2] = False
     floor = float(np.sqrt(np.mean(output_spectrum[near & clear] ** 2)))
 
-    # both sides
+    # both third-order sides
     figures = {}
     sides = {"lower": (lower, 2 * lower - upper), "upper": (upper, 2 * upper - lower)}
     intercepts = []

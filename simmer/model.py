@@ -16,19 +16,16 @@ REFERENCE_TEMPERATURE = 290.0
 REFERENCE_IMPEDANCE = 50.0
 TONE_DBM = -40.0
 SLOW_MODEL_STOP = 6e-6
-# en's crossing in the wake deck, and its late-reference case
+# wake deck's en crossing
 WAKE_ENABLE_TIME = 100.5e-9
-# clock_request's path from en through the sequencer and the chip's gate to its latch
+# en to the chip's latch
 REQUEST_DELAY = 2e-9
 LATE_REFERENCE = 0.5e-6
 
 
 @dataclass(frozen=True)
 class Settling:
-    """A bias node's error from its settled value, against time from the start of a path.
-
-    The node holds its start error for a dead time, then follows two exponentials.
-    """
+    """A bias node's error against time, held for a dead time and then two exponentials."""
 
     final: float
     start_error: float
@@ -45,7 +42,7 @@ class Settling:
 
 @dataclass(frozen=True)
 class Node:
-    """One bias node after bias_en: through fast charge and its release, or with fast charge off."""
+    """One bias node after bias_en, with fast charge and its release or without."""
 
     fast: Settling
     release: Settling
@@ -129,11 +126,7 @@ def incident_amplitude(power_dbm, impedance=REFERENCE_IMPEDANCE):
 
 
 def input_noise(count, bandwidth, noise_figure_db, seed):
-    """The amplifier's own noise referred to its input, as complex incident-wave samples.
-
-    Each sample carries (F - 1) k T0 B into the reference impedance on average, so the
-    source's own k T0 B is left to the signal. The sequence is fixed by its seed.
-    """
+    """Input-referred noise as complex incident-wave samples of (F - 1) k T0 B each on average."""
     factor = 10 ** (noise_figure_db / 10)
     if factor < 1:
         raise MeasurementError(f"a noise figure of {noise_figure_db} dB is below 0 dB")
@@ -148,7 +141,7 @@ def noise_power(samples):
     return float(np.mean(np.abs(samples) ** 2) / (2 * REFERENCE_IMPEDANCE))
 
 
-# wake-up
+# wake-up model
 
 def next_clock_edge(instant, clock_period, clock_first_edge):
     """The first rising clock edge after an instant."""
@@ -156,10 +149,7 @@ def next_clock_edge(instant, clock_period, clock_first_edge):
 
 
 def first_gated_edge(enable_time, clock_period, clock_first_edge):
-    """The first clock edge that the chip's gate passes after en.
-
-    clock_request follows en, and the chip's latch gate passes the first rising edge after it reaches the latch.
-    """
+    """The first clock edge that the chip's gate passes after en."""
     return next_clock_edge(enable_time + REQUEST_DELAY, clock_period, clock_first_edge)
 
 
@@ -172,18 +162,13 @@ class Sequence(NamedTuple):
 
 
 def sequence(parameters, enable_time, reference_time, fast_charge=True, fast_charge_cycles=None):
-    """The sequencer's edges for en and the reference's arrival, as the RTL times them.
-
-    bias_en and fc follow en. en's synchroniser is through on the second gated edge, and the reference's on the
-    second edge after its later trip, the detector's delay after the reference arrives; the reference is qualified
-    once both are (a step, so no ramp wait). released is set fc_cycles edges later and ready the settle count after
-    it. With fast charge off, or a count below the minimum, fc stays low or ends as counted and ready waits the
-    resistor's count from the qualification.
-    """
+    """The sequencer's edges for en and the reference's arrival, as the RTL times them."""
     period, first_edge = parameters.clock_period, parameters.clock_first_edge
     first = first_gated_edge(enable_time, period, first_edge)
     tripped = max(reference_time, enable_time) + parameters.detector_delay
     reference_seen = first if tripped <= first else next_clock_edge(tripped, period, first_edge)
+
+    # step qualification, no ramp wait
     start = max(first, reference_seen) + period
     cycles = parameters.fast_charge_cycles if fast_charge_cycles is None else fast_charge_cycles
     cycles = cycles if fast_charge else 0
@@ -209,24 +194,21 @@ def settled_amplitude(parameters, incident, frequency=FREQUENCY):
 
 def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, frequency=FREQUENCY,
                   reference_time=None):
-    """Output envelope at the tone, one value for each whole period from time zero.
-
-    fc rises with en, so with fast charge on or off each node starts on its path once both en and the reference
-    are there, and a late reference holds the nodes at their power-down levels until it arrives. With fast charge
-    on, the fast path lasts until the release.
-    """
+    """Output envelope at the tone, one value a period from time zero."""
     period = 1 / frequency
     count = int(np.floor(stop_time / period + 1e-9))
     time = (np.arange(count) + 0.5) * period
     reference_time = enable_time if reference_time is None else reference_time
     timing = sequence(parameters, enable_time, reference_time, fast_charge)
+
+    # fc rises with en, so each path starts once both en and the reference are there
     anchor = max(timing.bias, reference_time) + (parameters.fast_charge_start if fast_charge else 0.0)
     fast_charge_length = timing.release - anchor if fast_charge else 0.0
     since_bias = time - anchor
     gate = parameters.gate.voltage(since_bias, fast_charge_length)
     cascode = parameters.cascode.voltage(since_bias, fast_charge_length)
 
-    # power-down levels before the paths start
+    # power-down levels first
     off = since_bias < 0
     gate = np.where(off, parameters.gate.final + parameters.gate.fast.start_error, gate)
     cascode = np.where(off, parameters.cascode.final + parameters.cascode.fast.start_error, cascode)
@@ -237,11 +219,7 @@ def wake_envelope(parameters, incident, enable_time, fast_charge, stop_time, fre
 
 def wake_time(parameters, incident, fast_charge, enable_time=WAKE_ENABLE_TIME, stop_time=None, frequency=FREQUENCY,
               reference_time=None):
-    """Wake-up from en to the envelope's last entry into 1 dB of its settled value, s.
-
-    With fast charge on, fc lasts the count that the parameters were fitted at.
-    reference_time is the reference's arrival, at en when not given.
-    """
+    """Wake-up from en to the envelope's last entry into 1 dB of its settled value, s."""
     start = enable_time if reference_time is None else max(enable_time, reference_time)
     if stop_time is None:
         stop_time = start + (RUN_AFTER_ENABLE + 0.15e-6 if fast_charge else SLOW_MODEL_STOP)
@@ -252,22 +230,16 @@ def wake_time(parameters, incident, fast_charge, enable_time=WAKE_ENABLE_TIME, s
     return entry - enable_time
 
 
-# supply
+# supply current
 
 def listen(parameters, interval, window, count, fast_charge, seed=1, incident=None):
-    """A sequence of listen windows, each woken at a random phase of the clock.
-
-    en rises at the start of each interval and falls once the gain has been settled
-    for the window, so the amplifier is on for its wake-up and the window. Returns
-    the energy a window, the mean supply current and the share of each on-time
-    spent waking.
-    """
+    """Energy, mean current and waking share of listen windows, each on for its wake-up and the window."""
     if not window > 0 or count < 1:
         raise MeasurementError("give a positive window and at least one window")
     incident = incident_amplitude(TONE_DBM) if incident is None else incident
     generator = np.random.default_rng(seed)
 
-    # en is asynchronous to the clock, so each window wakes at its own phase
+    # random clock phases
     phases = generator.uniform(0, parameters.clock_period, count)
     enable_times = parameters.clock_first_edge + 100e-9 + phases
     wake_times = np.array([wake_time(parameters, incident, fast_charge, enable_time=enable_time)
@@ -343,7 +315,7 @@ def _law(table, key):
 
 
 def load_parameters(path):
-    """The model's parameters from the file that a model bench run writes; any gap fails."""
+    """The model's parameters from a model bench run's file."""
     try:
         table = json.loads(Path(path).read_text())
     except OSError as error:
@@ -408,7 +380,7 @@ def load_parameters(path):
 
 
 def figures(parameters, frequency=FREQUENCY):
-    """The model's own figures: wake-up with fast charge on and off, settled gain, NF and match."""
+    """Wake-up with fast charge on and off, settled gain, NF and match."""
     incident = incident_amplitude(TONE_DBM)
     reflection = band_reflection(parameters, parameters.band_frequency)
     enable = WAKE_ENABLE_TIME

@@ -22,19 +22,19 @@ SEQUENCE_PARAMETERS = {
     "resistor_wait_cycles": "RESISTOR_WAIT_CYCLES",
 }
 
-# the wake deck's clock, which the model's wake-up repeats; en is read from the transistors' run
+# wake deck clock
 CLOCK_LINE = "pulse(0 {vdd} 15.625n 1n 1n 14.625n 31.25n)"
 CLOCK_PERIOD = 31.25e-9
 CLOCK_FIRST_EDGE = 16.125e-9
-# the transistors' run, 0.6 us past en at its latest place
+# transistor run length
 TRANSISTOR_STOP = "0.75u"
 TRANSISTOR_RUN_AFTER_ENABLE = 0.6e-6
 
-# error floor of the settling fit, so that the tail weighs as much as the start
+# settling fit error floor
 FIT_FLOOR = 1e-3
 TIME_CONSTANTS = np.geomspace(0.2e-9, 10e-6, 240)
-# Two time constants closer than this make a near-degenerate pair whose amplitudes
-# grow to cancel, so the grid keeps them apart.
+# two time constants closer than this make a near-degenerate pair whose amplitudes
+# grow to cancel, so the grid keeps them apart
 TIME_CONSTANT_RATIO = 1.5
 
 
@@ -54,7 +54,7 @@ def sequencer_counts(path=RTL):
 
 
 def run_blocks(root, folder, header, netlist, fast_charge_cycles):
-    """The block runs at the corner: band, noise and gain laws, then the bias transients."""
+    """Band, noise, gain-law and bias transient block runs at the corner."""
     for name in ("model_blocks", "model_bias"):
         text = deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
         if name == "model_bias":
@@ -77,11 +77,7 @@ def mean_over(time, signal, start, stop):
 
 
 def fit_exponentials(since, error):
-    """Two exponentials fitted to an error against time from zero.
-
-    The time constants are taken from a grid and the amplitudes by weighted least
-    squares, with weights that make the fit relative down to 1 mV.
-    """
+    """Two exponentials fitted to an error against time from zero, relative down to FIT_FLOOR."""
     span = since[-1]
     if span <= 0:
         raise MeasurementError("the node moves only at the end of its fit span")
@@ -108,10 +104,7 @@ def fit_exponentials(since, error):
 
 
 def fit_settling(time, node, final, bias_time, end_time):
-    """A dead time and two exponentials fitted to a node's error after bias_en.
-
-    The dead time runs until the error first falls below 90% of its power-down value.
-    """
+    """A dead time and two exponentials fitted to a node's error after bias_en."""
     before = float(np.interp(bias_time, time, node)) - final
     select = (time >= bias_time) & (time <= end_time)
     since = time[select] - bias_time
@@ -126,10 +119,8 @@ def fit_settling(time, node, final, bias_time, end_time):
 
 
 def fit_release(time, node, final, release_time):
-    """Two exponentials fitted to a node's error from the fall of fc to the end of the run.
-
-    The error is often below a millivolt here, where the fit only has to stay small.
-    """
+    """Two exponentials fitted to a node's error from the fall of fc."""
+    # the error is often below a millivolt here, where the fit only has to stay small
     select = time >= release_time
     since = time[select] - release_time
     amplitudes, time_constants = fit_exponentials(since, node[select] - final)
@@ -161,8 +152,8 @@ def fit(folder, corner, vdd, fast_charge_cycles):
     if factor < 1:
         raise MeasurementError(f"the noise run gives a noise factor of {factor:.3g}, below 1")
 
-    # gain laws, each referred to the point where every bias is nominal
-    # The sweeps' scale of 1 is their fourteenth point, which must give the band's gain at 2.44 GHz.
+    # gain laws about the nominal point
+    # the sweeps' scale of 1 is their fourteenth point, which must give the band's gain at 2.44 GHz
     nominal = 13
     gate_volts, _, gate_gain = gain_law(folder, "gate")
     band_db = 20 * np.log10(abs(np.interp(model.FREQUENCY, frequency, band["gain"].real)
@@ -179,7 +170,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
         if np.any(np.diff(volts) <= 0):
             raise MeasurementError(f"the {name} voltage does not rise along its sweep")
 
-    # bias transients, fast charge on and off
+    # bias transients
     fast = raw.load(os.path.join(folder, "model_fast.raw"), BIAS_VECTORS)
     slow = raw.load(os.path.join(folder, "model_slow.raw"), BIAS_VECTORS)
     half = vdd / 2
@@ -187,7 +178,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
     # fc rises with bias_en, through a buffer of its own, so it may cross a little before it
     fast_start = crossing(fast["time"], fast["v(fc)"], half, True, fast_bias - 5e-9)
     release = crossing(fast["time"], fast["v(fc)"], half, False, fast_start)
-    # the reference and the detector's enable step with bias_en in the block run, and the later trip counts
+    # detector delay, later trip
     detector_delay = max(crossing(fast["time"], fast[name], half, True, fast_bias)
                          for name in ("v(ref_ok)", "v(ref_high)")) - fast_bias
     slow_bias = crossing(slow["time"], slow["v(bias_en)"], half, True)
@@ -195,6 +186,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
         raise MeasurementError("fc rises in the run with fast charge off")
     fast_end, slow_end = fast["time"][-1], slow["time"][-1]
 
+    # settling fits
     nodes = {}
     for key, vector in (("gate", "v(xdut.gate)"), ("cascode", "v(xdut.casc)")):
         final = mean_over(slow["time"], slow[vector], slow_end - 50e-9, slow_end)
@@ -207,7 +199,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
             "slow": fit_settling(slow["time"], slow[vector], final, slow_bias, slow_end),
         }
 
-    # supply charge of a wake-up beyond the settled current
+    # wake-up charge over settled current
     current_fast = -fast["i(v.xboard.vsupply)"]
     current_slow = -slow["i(v.xboard.vsupply)"]
     on_current = mean_over(slow["time"], current_slow, slow_end - 100e-9, slow_end)
@@ -246,7 +238,7 @@ def fit(folder, corner, vdd, fast_charge_cycles):
 
 
 def check_stimulus(root):
-    """The model repeats the wake deck's clock, so a change there must reach it."""
+    """Fail where the wake deck's clock is no longer the one the model repeats."""
     text = Path(root, "benches", "sequencer_stimulus.inc").read_text()
     if CLOCK_LINE not in text:
         raise MeasurementError(f"the wake deck no longer holds '{CLOCK_LINE}', which the model repeats")
@@ -273,15 +265,15 @@ def compare(folder, fast_charge_cycles, incident):
     """The model's wake-up against the transistors' at the same corner, and their speeds."""
     parameters = parameters_at_corner(folder, fast_charge_cycles)
 
-    # the wake bench runs on to 1.1 us after en, while the comparison needs only the
-    # last entry into the window, well inside 0.6 us at every corner
+    # 0.6 us after en rather than the wake bench's 1.1 us, since the comparison needs only
+    # the last entry into the window, well inside 0.6 us at every corner
     before = simulation_cpu_minutes()
     wake_bench.simulate(os.getcwd(), folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                         parameters.vdd, {"fc_cycles": str(fast_charge_cycles), "stop_time": TRANSISTOR_STOP})
     transistor_seconds = (simulation_cpu_minutes() - before) * 60
     transistor = wake_bench.evaluate(folder, parameters.vdd, incident, run_after=TRANSISTOR_RUN_AFTER_ENABLE)
 
-    # the model at the en that the transistors' run placed
+    # model at the transistors' en
     woken = raw.load(os.path.join(folder, "wake.raw"), ["time", "v(en)"])
     enable_time = first_crossing(woken["time"], woken["v(en)"], parameters.vdd / 2, True, woken["time"][0])
     if enable_time is None:

@@ -20,11 +20,7 @@ def noise_figure_db(
     tolerance=FREQUENCY_TOLERANCE,
     resistance=SOURCE_RESISTANCE,
 ):
-    """Noise figure from the input-referred noise density (V/sqrt(Hz)) of ngspice .noise.
-
-    The source resistor must be noisy and held at 290 K, so that its own
-    4kTR is part of the input-referred noise.
-    """
+    """Noise figure from the .noise input density, V/sqrt(Hz), with a noisy source resistor at 290 K."""
     frequency = np.asarray(frequency, dtype=float)
     inoise = np.asarray(inoise, dtype=float)
     if frequency.shape != inoise.shape or frequency.size == 0:
@@ -38,7 +34,7 @@ def noise_figure_db(
 
     factor = inoise[index] ** 2 / (4 * BOLTZMANN * REFERENCE_TEMPERATURE * resistance)
     if not factor >= 1:
-        # below the source resistor's own noise: the source is noiseless or not at 290 K
+        # below the source's own noise, so the source is noiseless or not at 290 K
         raise MeasurementError(f"noise factor {factor:.6g} is below 1")
     return float(10 * np.log10(factor))
 

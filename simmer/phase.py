@@ -6,15 +6,14 @@ from . import MeasurementError
 from .wake import crossings, first_crossing
 
 CLOCK_PERIOD = 31.25e-9
-# the clock source's first rising edge crosses vdd/2 halfway up its 1 ns edge
+# first clock edge at vdd/2
 CLOCK_FIRST_EDGE = 16.125e-9
-# en's source rises over 1 ns from enable_time, so it crosses vdd/2 0.5 ns later
+# en's crossing after enable_time
 ENABLE_EDGE_MIDDLE = 0.5e-9
-# the later trip lands this far before or after the clock edge at the sequencer's pins
+# trip margin and its tolerance
 MARGIN = 0.5e-9
-# and the run that follows must show it there within this
 TOLERANCE = 1.5e-9
-# en is never placed before the logic's reset has been released
+# en after reset release
 EARLIEST_ENABLE = 60e-9
 
 VECTORS = ["time", "v(enable_source)", "v(clock_source)", "v(clk)", "v(ref_ok)", "v(ref_high)"]
@@ -29,10 +28,7 @@ class Trip(NamedTuple):
 
 
 def trip(run, vdd):
-    """The later of the two detector trips after en, and the clock pin's lag behind its source.
-
-    ref_high is the later trip wherever it rises, and ref_ok stands in where ref_high never rises within the run.
-    """
+    """The later detector trip after en, and the clock pin's lag behind its source."""
     for name in VECTORS:
         if name not in run:
             raise MeasurementError(f"the run holds no {name}")
@@ -46,6 +42,7 @@ def trip(run, vdd):
         found[name] = first_crossing(time, run[name], half, True, enable)
     if found["v(ref_ok)"] is None:
         raise MeasurementError("ref_ok never rises after en in the run")
+    # ref_ok stands in where ref_high never rises
     output = "v(ref_high)" if found["v(ref_high)"] is not None else "v(ref_ok)"
     later = max(value for value in found.values() if value is not None)
 
@@ -59,13 +56,11 @@ def trip(run, vdd):
 
 
 def enable_time(found, catch, earliest=EARLIEST_ENABLE):
-    """The enable_time that puts the later trip just before (catch) or just after a clock edge at the pins.
-
-    Catching the edge gives the earliest qualification, and so the shortest fast charge and the least settled bias at
-    ready. Missing it costs a whole cycle, and so gives the latest ready.
-    """
+    """The enable_time that puts the later trip just before (catch) or just after a clock edge at the pins."""
+    # catching the edge gives the earliest qualification and the least settled bias at ready,
+    # and missing it costs a whole cycle, the latest ready
     offset = -MARGIN if catch else MARGIN
-    # en's source crossing, for the clock source's edge k
+    # clock source edge k
     k = int(np.ceil((earliest + ENABLE_EDGE_MIDDLE + found.delay - found.clock_delay - offset - CLOCK_FIRST_EDGE)
                     / CLOCK_PERIOD))
     edge = CLOCK_FIRST_EDGE + max(k, 0) * CLOCK_PERIOD
@@ -73,7 +68,7 @@ def enable_time(found, catch, earliest=EARLIEST_ENABLE):
 
 
 def trip_to_edge(run, vdd, output):
-    """Time from the clk pin's nearest rising edge to the named trip, after en; positive where the trip comes later."""
+    """Time from the clk pin's nearest rising edge to the named trip, positive where the trip is later."""
     time = np.asarray(run["time"], dtype=float)
     half = vdd / 2
     enable = first_crossing(time, run["v(enable_source)"], half, True, time[0])

@@ -45,7 +45,7 @@ def read(path):
 
 
 def load(path, names, plot_name=None):
-    """Return the named vectors from the one plot in the file that holds them all."""
+    """The named vectors from the one plot that holds them all."""
     plots = read(path)
     if plot_name is not None:
         plots = [plot for plot in plots if plot.name.lower().startswith(plot_name.lower())]
@@ -124,7 +124,7 @@ def _parse_plot(content, text, position, source, number):
         if dimensions is not None and int(np.prod(dimensions)) != points:
             raise RawFileError(f"{where}: vector {name} is shorter than the plot's {points} points")
 
-    # values
+    # point values
     width = len(variables)
     if binary:
         data, position = _parse_binary(content, position, points, width, is_complex, where)
@@ -134,7 +134,7 @@ def _parse_plot(content, text, position, source, number):
         raise RawFileError(f"{where}: {len(content) - position} bytes after the declared {points} points")
 
     # ngspice leaves the scale's imaginary part uninitialised in complex plots
-    # (values such as 4.7e-310), so only its real part is kept.
+    # (values such as 4.7e-310), so only its real part is kept
     columns = [data[:, 0].real.copy() if is_complex else data[:, 0]]
     columns += [data[:, index] for index in range(1, width)]
 

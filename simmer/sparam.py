@@ -13,16 +13,12 @@ REFERENCE_IMPEDANCE = 50.0
 PORT_VECTORS = ("v(port1)", "v(port2)")
 TOUCHSTONE_NAME = "simmer_wake.s2p"
 
-# a sweep edge this close to a span edge counts as reaching it
+# sweep edge tolerance
 EDGE_TOLERANCE = 1e-6
 
 
 def scattering(port1_run, port2_run, source_amplitude=1.0):
-    """S-matrices (points, 2, 2) from the port voltages of the two driven runs.
-
-    Each run is a pair (v(port1), v(port2)) taken with that port driven
-    through 50 ohm and the other port terminated in 50 ohm.
-    """
+    """S-matrices (points, 2, 2) from (v(port1), v(port2)) of the runs with each port driven in turn."""
     if not source_amplitude > 0:
         raise MeasurementError(f"source amplitude {source_amplitude} is not positive")
     runs = [[np.asarray(vector, dtype=complex) for vector in run] for run in (port1_run, port2_run)]

@@ -9,20 +9,21 @@ import numpy as np
 from . import MeasurementError, deck, raw, report, simulation_cpu_minutes
 
 CLOCK_PERIOD = 31.25e-9
-# the clock's period may differ from CLOCK_PERIOD by this share
+# clock period tolerance
 PERIOD_TOLERANCE = 1e-3
 
-# windows of whole clock periods in benches/supply.sp, each a quarter period after a falling clock edge
-# the chip's clock gate is held open until en, so the clock runs at the IP's pin in the first two
+# windows in benches/supply.sp
+# each spans whole clock periods from a quarter period after a falling edge, and the clock runs at
+# the IP's pin in the first two, since the chip's gate is held open until en
 OFF_WINDOW = (70.3125e-9, 132.8125e-9)
 REFERENCE_WINDOW = (195.3125e-9, 257.8125e-9)
 SETTLED_WINDOW = (539.0625e-9, 664.0625e-9)
-# ready must rise this long before the settled window
+# ready lead before settling
 READY_LEAD = 100e-9
-# where the run goes on past the settled window, the chip's gate is held open again
-# at its end, and the line with the clock running is read a period later
+# running clock window
+# the chip's gate is held open again at the settled window's end, and the line is read a period later
 RUNNING_WINDOW = (695.3125e-9, 820.3125e-9)
-# the reference is off below this share of its value, and on within it
+# reference off and on shares
 REFERENCE_OFF_SHARE = 0.01
 REFERENCE_ON_SHARE = 0.01
 
@@ -30,19 +31,17 @@ BAND = (2.400e9, 2.4835e9)
 HARMONICS = tuple(range(74, 79))
 LINE_PERIODS = 4
 SOURCE_RESISTANCE = 50.0
-# a harmonic's frequency and the sweep's closest point may differ by this share
+# sweep point tolerance
 FREQUENCY_TOLERANCE = 1e-6
-# ngspice's own tolerances where the deck sets none
+# ngspice default tolerances
 DEFAULT_TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12}
 
-# the chip's gate alone, with clock_request rising near the clock's first rising
-# edge, first on a coarse grid and then on a fine one between the two requests
-# where the first full pulse moves to the next period
+# chip gate latency grids
 LATENCY_EDGE = 15.625e-9
 LATENCY_COARSE = np.arange(-0.9e-9, 1.55e-9, 0.15e-9)
 LATENCY_FINE_POINTS = 11
 LATENCY_STOP = 67e-9
-# a full pulse is high for at least this share of the clock's half period
+# full pulse width share
 FULL_PULSE_SHARE = 0.9
 
 SUPPLY = "i(v.xboard.vsupply)"
@@ -152,14 +151,7 @@ def clock_period(time, clock, level, start, stop):
 
 
 def phasors(time, values, period, orders, periods=LINE_PERIODS):
-    """Complex amplitudes of the harmonics of the period over the record's last whole periods.
-
-    Each is 2/T of the integral of the piecewise-linear record against exp(-j w t),
-    taken exactly on every segment, so a value x(t) holds the term
-    Re(X exp(j w t)). A slow drift leaks into the harmonics through the
-    difference of the window's ends, so the straight line between them is
-    taken out first.
-    """
+    """Harmonic amplitudes X over the record's last whole periods, x(t) holding Re(X exp(j w t))."""
     time, (values,) = _record(time, values)
     stop = float(time[-1])
     start = stop - periods * period
@@ -168,6 +160,9 @@ def phasors(time, values, period, orders, periods=LINE_PERIODS):
             f"the record holds {(stop - time[0]) / period:.3g} clock periods, fewer than the {periods} needed"
         )
     times, samples = _span(time, values, start, stop)
+
+    # a slow drift leaks into the harmonics through the difference of the window's ends, so the
+    # straight line between them is taken out first
     samples = samples - (samples[-1] - samples[0]) * (times - start) / (stop - start)
 
     width = np.diff(times)
@@ -175,6 +170,8 @@ def phasors(time, values, period, orders, periods=LINE_PERIODS):
     left, right = samples[:-1][keep], samples[1:][keep]
     begin, width = times[:-1][keep], width[keep]
     slope = (right - left) / width
+
+    # exact segment integrals
     result = []
     for order in orders:
         omega = 2 * np.pi * order / period
@@ -202,18 +199,13 @@ def transfer_at(frequency, sweep, response, name):
 
 def lines(time, supply_current, ground_current, transfers, period=CLOCK_PERIOD, orders=HARMONICS,
           periods=LINE_PERIODS):
-    """Input-referred lines, dBm, at each harmonic of the clock, from the sequencer's currents.
-
-    supply_current is drawn from vdd and ground_current returned into vss.
-    transfers maps "source", "supply_injection" and "ground_injection" to a
-    (frequency, response) pair: the output for a 1 V source behind 50 ohm,
-    for 1 A drawn from vdd and for 1 A returned into vss.
-    """
+    """Input-referred lines, dBm, at each clock harmonic, from the sequencer's pin currents."""
     supply = phasors(time, supply_current, period, orders, periods)
     ground = phasors(time, ground_current, period, orders, periods)
     result = {}
     for order, drawn, returned in zip(orders, supply, ground):
         frequency = order / period
+        # outputs for 1 V behind 50 ohm, for 1 A drawn from vdd and for 1 A returned into vss
         gain, from_supply, from_ground = (transfer_at(frequency, *transfers[name], name) for name in TRANSFERS)
         if gain == 0:
             raise MeasurementError(f"the gain from the source is zero at {frequency / 1e9:.6g} GHz")
@@ -227,11 +219,7 @@ def lines(time, supply_current, ground_current, transfers, period=CLOCK_PERIOD, 
 
 def resolution(time, supply_current, ground_current, transfers, tolerances, period=CLOCK_PERIOD,
                orders=HARMONICS, periods=LINE_PERIODS):
-    """Lines, dBm, that harmonics of both pin currents as large as the simulator's current tolerance would make.
-
-    Each pin's tolerance over the line's periods is reltol times its largest current
-    there plus abstol, and the two pins' outputs add in magnitude.
-    """
+    """Lines, dBm, that pin-current harmonics as large as the simulator's tolerance would make."""
     time, (supply_current, ground_current) = _record(time, supply_current, ground_current)
     start = time[-1] - periods * period
     if start < time[0]:
@@ -281,7 +269,7 @@ def option_lines(path, seen=None):
 
 
 def tolerances(lines):
-    """reltol and abstol as the .option lines leave them; a later setting replaces an earlier one."""
+    """reltol and abstol as the .option lines leave them, the last setting winning."""
     result = dict(DEFAULT_TOLERANCES)
     for line in lines:
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
@@ -308,10 +296,7 @@ def subcircuit_ports(text):
 
 
 def flip_flop_clock_nets(gates, cells, subcircuit="wake_seq_gates"):
-    """The net on each flip-flop's CLK pin in the routed netlist, by instance.
-
-    A flip-flop is a cell with both a CLK and a Q pin, which leaves out the clock gate.
-    """
+    """The net on each flip-flop's CLK pin in the routed netlist, by instance."""
     definitions = subcircuit_ports(cells) | subcircuit_ports(gates)
     joined = re.sub(r"\n\+", " ", gates)
     body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(subcircuit)}\b[^\n]*\n(.*?)^\s*\.ends\b", joined)
@@ -329,6 +314,7 @@ def flip_flop_clock_nets(gates, cells, subcircuit="wake_seq_gates"):
         ports = definitions[cell]
         if len(ports) != len(connections):
             raise MeasurementError(f"{instance} has {len(connections)} connections, and {cell} has {len(ports)} pins")
+        # a flip-flop has both CLK and Q, which leaves out the clock gate
         if "clk" in ports and "q" in ports:
             net = connections[ports.index("clk")]
             if net in own_ports:
@@ -344,10 +330,7 @@ def clock_pin_vectors(nets, sequencer=SEQUENCER):
 
 
 def clock_edges_after(time, pins, level, after):
-    """Rising edges through the level after the given time, summed over the flip-flops' clock pins.
-
-    pins maps each flip-flop to its clock pin's record, so flip-flops sharing a net count once each.
-    """
+    """Rising edges through the level after the given time, summed over every flip-flop's clock pin."""
     return sum(int(np.sum(rising_crossings(time, values, level) > after)) for values in pins.values())
 
 
@@ -365,11 +348,7 @@ def add_saved(text, names):
 
 
 def main_figures(record, vdd, clock_pins):
-    """Figures of the supply run.
-
-    record holds the run's vectors by name, clock_pins each flip-flop's clock
-    pin vector name by instance.
-    """
+    """Figures of the supply run."""
     time = np.asarray(record["time"], dtype=float)
     half = vdd / 2
     _record(time, *(record[name] for name in MAIN_VECTORS), *(record[name] for name in clock_pins.values()))
@@ -379,7 +358,7 @@ def main_figures(record, vdd, clock_pins):
     leg = np.asarray(record[REFERENCE_LEG], dtype=float)
     port = np.asarray(record[REFERENCE_PORT], dtype=float)
 
-    # the schedule that the windows assume
+    # window schedule check
     enable_at = one_rise(time, record[ENABLE], half, "en")
     if not REFERENCE_WINDOW[1] <= enable_at <= SETTLED_WINDOW[0]:
         raise MeasurementError(f"en rises at {enable_at * 1e9:.6g} ns, not between the reference window "
@@ -410,12 +389,12 @@ def main_figures(record, vdd, clock_pins):
         raise MeasurementError(f"clock_request is high from {request_at * 1e9:.6g} to {request_ends * 1e9:.6g} ns, "
                                f"not from en at {enable_at * 1e9:.6g} ns to ready at {ready_at * 1e9:.6g} ns")
 
-    # greatest one-period average from the reference window's end to the settled window
+    # peak one-period supply current
     starts = np.arange(REFERENCE_WINDOW[1], SETTLED_WINDOW[0] - CLOCK_PERIOD / 2, CLOCK_PERIOD)
     peak = max(average(time, supply, start, start + CLOCK_PERIOD) for start in starts)
 
-    # the settled power had the clock run on: the sequencer's current while clocked, in the whole
-    # periods from a period after en to ready, in place of its current in the settled window
+    # power with the clock running
+    # the sequencer's clocked current between en and ready replaces its current in the settled window
     sequencer = np.asarray(record[SEQUENCER_SUPPLY], dtype=float)
     clocked = [start for start in starts if start >= enable_at + CLOCK_PERIOD and start + CLOCK_PERIOD <= ready_at]
     if not clocked:
@@ -451,11 +430,7 @@ def load_transfers(folder):
 
 
 def line_figures(time, supply_current, ground_current, transfers, after, simulator):
-    """The line figures, from the sequencer's currents in the record's last periods, all after ready.
-
-    simulator holds the run's reltol and abstol, from which the line that the
-    simulator's own current tolerance could hide is given beside the lines.
-    """
+    """Lines from the sequencer's currents in the last periods after ready, and what tolerance could hide."""
     if time[-1] - LINE_PERIODS * CLOCK_PERIOD < after:
         raise MeasurementError(f"ready rises at {after * 1e9:.6g} ns, inside the last {LINE_PERIODS} clock periods")
     line_dbm = lines(time, supply_current, ground_current, transfers)
@@ -476,7 +451,7 @@ def running_figures(record, vdd, transfers):
     if time[-1] < RUNNING_WINDOW[1] * (1 - 1e-9):
         raise MeasurementError(f"the run stops at {time[-1] * 1e9:.6g} ns, inside the running clock's window")
 
-    # the clock must run at the IP's pin through the line's periods and the one before them
+    # clock running through the line
     clock_period(time, record[CLOCK], vdd / 2, RUNNING_WINDOW[0] - CLOCK_PERIOD, RUNNING_WINDOW[1])
     supply_time, supply_current = until(time, record[SEQUENCER_SUPPLY], RUNNING_WINDOW[1])
     ground_current = until(time, record[SEQUENCER_GROUND], RUNNING_WINDOW[1])[1]
@@ -500,11 +475,7 @@ def read_clock_pins(path):
 
 
 def measure(folder, vdd, running=None):
-    """Every figure of a supply run folder: supply.raw, its clock pins, its deck and the three transfer runs.
-
-    With running true, or None and a run that goes on past the settled window,
-    the line with the chip's clock gate held open again is added.
-    """
+    """Every figure of a supply run folder."""
     folder = Path(folder)
     clock_pins = read_clock_pins(folder / CLOCK_PINS)
     record = raw.load(folder / "supply.raw", ["time", *MAIN_VECTORS, *sorted(set(clock_pins.values()))])
@@ -532,18 +503,13 @@ def set_stop(text, stop):
 
 
 def running_deck(text):
-    """The composed supply deck, which holds the chip's gate open again from the settled window's end
-    and runs on to the running clock's window's end."""
+    """The supply deck with the chip's gate open again from the settled window to the running window's end."""
     text = deck.set_parameter(text, "reopen_time", f"{SETTLED_WINDOW[1]:.10g}")
     return set_stop(text, RUNNING_WINDOW[1])
 
 
 def simulate(root, folder, header, netlist, running=False):
-    """The supply run and the transfer runs side by side, each a deck of its own.
-
-    With running, the supply run goes on with the chip's clock gate held open
-    again, for the line with the clock running.
-    """
+    """The supply run and the transfer runs side by side, each a deck of its own."""
     root, folder = Path(root), Path(folder)
 
     def composed(name):
@@ -589,10 +555,7 @@ def simulate_line(root, folder, header, netlist):
 
 
 def first_full_pulses(time, clock, level, after, width):
-    """Rise times of the clock's first pulse after each given time whose width at the level is at least width.
-
-    Also returns how many narrower pulses rise after the earliest of the times.
-    """
+    """Rises of the first pulse of at least width after each time, and the count of narrower pulses."""
     time, (clock,) = _record(time, clock)
     rises = rising_crossings(time, clock, level)
     falls = rising_crossings(time, -clock, -level)
@@ -608,11 +571,9 @@ def first_full_pulses(time, clock, level, after, width):
 
 
 def latency_deck(header, netlist, gate, requests):
-    """A deck of one chip_clock gate for each request, each request rising through kit buffers at its own time.
-
-    It takes the supply bench's tolerances and feeds the gates through 1 Ohm, since with
-    an ideal supply the run stopped on a clock edge at ss_cold.
-    """
+    """A deck of one chip_clock gate for each request, each rising through a kit buffer at its own time."""
+    # the supply bench's tolerances and a 1 Ohm feed, since with an ideal supply the run stopped
+    # on a clock edge at ss_cold
     text = ["chip clock gate latency from clock_request to the first full pulse", f'.include "{header}"',
             f'.include "{netlist}"', f".include {gate}", ".option vntol=1e-6 abstol=1e-12",
             "vbench bench_source 0 {vdd}", "rbench bench_source bench_supply 1", "vlow low 0 0",
@@ -650,8 +611,7 @@ def boundary(requests, delays):
 
 
 def simulate_latency(root, folder, header, netlist, vdd):
-    """The chip's gate with clock_request rising on a coarse grid around a clock edge, then on a fine grid
-    between the two requests where the first full pulse moves to the next period."""
+    """Latency of the chip's gate over a coarse grid of requests around a clock edge, then a fine one."""
     root, folder = Path(root), Path(folder)
     gate = root / "benches" / "chip_clock.inc"
     worst, runts = [], 0

@@ -11,10 +11,10 @@ FREQUENCY = 2.44e9
 POINTS_PER_PERIOD = 64
 WINDOW_DB = 1.0
 REFERENCE_PERIODS = 50
-# the held copy starts at its operating point, so its drift is the tone's alone
+# held copy drift
 DRIFT_SPAN = 0.2e-6
 DRIFT_LIMIT_DB = 0.1
-# the specification's 1 us, and the last 100 ns in which every period must lie in the window
+# 1 us plus final span
 RUN_AFTER_ENABLE = 1.1e-6
 FINAL_SPAN = 100e-9
 
@@ -121,7 +121,7 @@ def first_crossing(time, signal, level, rising, after):
 
 
 def arrival(time, current):
-    """When a stepped or ramped current first reaches half its final value, which is the mean of the run's last 1%."""
+    """When a current first reaches half its final value, the mean of the run's last 1%."""
     current = np.abs(np.asarray(current, dtype=float))
     final = float(current[time >= time[0] + 0.99 * (time[-1] - time[0])].mean())
     if not final > 0:
@@ -144,11 +144,7 @@ def decibels(ratio):
 
 
 def reference_level(time, output, frequency=FREQUENCY, points=POINTS_PER_PERIOD):
-    """Mean envelope over the last 50 periods and its drift over the last 0.2 us.
-
-    The drift is the largest departure, in dB, of the 50-period running mean
-    from that number over the last 0.2 us.
-    """
+    """Mean envelope of the last 50 periods, and its running mean's largest dB departure over 0.2 us."""
     trace = envelope(time, output, frequency, points)
     drift_periods = int(round(DRIFT_SPAN * frequency))
     if len(trace.amplitude) < drift_periods + REFERENCE_PERIODS:
@@ -165,11 +161,7 @@ def reference_level(time, output, frequency=FREQUENCY, points=POINTS_PER_PERIOD)
 
 
 def last_entry(trace, level, end_time, period):
-    """Time of the envelope's last entry into +-1 dB of level, interpolated between periods.
-
-    Every period within the last 100 ns before end_time must lie inside the window, and
-    the envelope must have been outside it at least once.
-    """
+    """Time of the envelope's last entry into +-1 dB of level, interpolated between periods."""
     offset = decibels(trace.amplitude / level)
     outside = np.abs(offset) > WINDOW_DB
     final = trace.time + period / 2 > end_time - FINAL_SPAN
@@ -201,12 +193,7 @@ def measure(
     fast_charge=True,
     run_after=RUN_AFTER_ENABLE,
 ):
-    """Wake-up figures from the measured run (en rising) and the reference run (en held high).
-
-    measured and reference map vector names to arrays. With fast_charge false, fc must stay low
-    after en, and the bias errors at its fall are not given. The measured run must go on run_after past en,
-    or past the reference's arrival where it is later.
-    """
+    """Wake-up figures from the measured run (en rising) and the reference run (en held high)."""
     if not vdd > 0:
         raise MeasurementError(f"vdd {vdd} is not positive")
     if not incident_amplitude > 0:
@@ -238,7 +225,7 @@ def measure(
     if first_crossing(time, enable, threshold, False, enable_time) is not None:
         raise MeasurementError("en falls again in the measured run")
 
-    # reference arrival, where the run records the reference current
+    # reference arrival, if recorded
     arrival_time = None
     if names.reference:
         arrival_time = arrival(time, measured[names.reference])
@@ -249,7 +236,7 @@ def measure(
             f"arrives, short of {run_after * 1e6:g} us"
         )
 
-    # window of the output envelope
+    # output envelope window
     trace = envelope(time, measured[names.output], frequency, points)
     entry_time = last_entry(trace, level, time[-1], period)
     if entry_time < enable_time:
@@ -264,7 +251,7 @@ def measure(
     if first_crossing(time, measured[names.ready], threshold, False, ready_time) is not None:
         raise MeasurementError("ready falls again after rising")
 
-    # bias errors when fast charge ends
+    # bias errors at fc's fall
     fast_charge_signal = np.asarray(measured[names.fast_charge], dtype=float)
     rise = first_crossing(time, fast_charge_signal, threshold, True, enable_time)
     errors = [None, None]

@@ -11,7 +11,7 @@ from .wake import FREQUENCY, RUN_AFTER_ENABLE, VectorNames, measure
 AGREEMENT_DB = 1.0
 # the 9 us runs with fast charge off take about 45 CPU minutes, and far longer beside other runs
 RUN_MINUTES = 150
-# the short run that finds the detector's later trip
+# en placing run
 PROBE_ENABLE = 100e-9
 PROBE_SPAN = 80e-9
 
@@ -42,8 +42,7 @@ def small_signal_gain_db(path):
 
 
 def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=True, run_after=RUN_AFTER_ENABLE):
-    """Wake-up figures of the woken copy in wake.raw against the held copy in wake_held.raw, and the small-signal
-    gain that gain_db must agree with."""
+    """Wake-up figures of the woken copy against the held copy, and the small-signal gain."""
     names = VectorNames(reference="reference")
     runs = {}
     for run, vectors in (("wake", MEASURED), ("wake_held", HELD)):
@@ -53,8 +52,8 @@ def evaluate(folder, vdd, incident_amplitude, frequency=FREQUENCY, fast_charge=T
     result = measure(measured, held, vdd, incident_amplitude, frequency, names, fast_charge=fast_charge,
                      run_after=run_after)
 
-    # A nearly unbiased amplifier settles to a steady envelope too, so the settled
-    # gain must match the small-signal gain of the S-parameter bench's bias.
+    # a nearly unbiased amplifier settles to a steady envelope too, so the settled
+    # gain must match the small-signal gain of the S-parameter bench's bias
     expected = small_signal_gain_db(os.path.join(folder, "small_signal.raw"))
     if abs(result.gain_db - expected) > AGREEMENT_DB:
         raise MeasurementError(
@@ -71,10 +70,7 @@ def card(text, name):
 
 
 def override(texts, settings):
-    """The decks with each named .param or .csparam set anew in every deck that holds it.
-
-    A name that no deck holds, or that a deck sets more than once, fails.
-    """
+    """The decks with each named .param or .csparam set anew in every deck that holds it."""
     texts = dict(texts)
     for name, value in settings.items():
         holding = [run for run, text in texts.items() if card(text, name)]
@@ -86,21 +82,15 @@ def override(texts, settings):
 
 
 def simulate(root, folder, header, netlist, vdd, settings=None, catch=False):
-    """The small-signal run, then the woken copy and the held copy side by side, each a deck of its own.
-
-    A short run of the woken copy first finds the later detector trip, and en is then placed so that the trip just
-    misses a clock edge at the sequencer's pins (the latest ready), or just catches one with catch (the earliest).
-    A setting of enable_time places en by hand instead.
-    d_cosim can't restart its Icarus image for a second analysis, so each run is an ngspice of its own.
-    Returns the trip's place against its clock edge in the woken run, s.
-    """
+    """The small-signal run, then the woken and held copies side by side, and the trip's offset from its edge, s."""
     def composed(name):
         return deck.compose(os.path.join(root, "benches", f"{name}.sp"), header, netlist, folder, root)
 
+    # d_cosim can't restart its Icarus image for a second analysis, so each run is an ngspice of its own
     deck.run(composed("wake_small_signal"), folder, "wake_small_signal", minutes=60)
     texts = override({run: composed(run) for run in ("wake", "wake_held")}, settings or {})
 
-    # en set by hand, where a sweep of phases asks for it
+    # en set by hand
     if "enable_time" in (settings or {}):
         deck.run_together(texts, folder, RUN_MINUTES)
         woken = raw.load(os.path.join(folder, "wake.raw"), phase.VECTORS)
