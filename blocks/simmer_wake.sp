@@ -20,8 +20,8 @@ xbuffer_ref_high ref_high reference_high vdd vss sg13g2_buf_1
 xbuffer_bias_en bias_en bias_en_logic vdd vss sg13g2_buf_1
 xinvert_bias_en bias_en_b bias_en vdd vss sg13g2_inv_1
 
-* fc and fc_b, sharpened
-* both come from a sharpened copy, since an inverter on the slow fc switched only at its
+* fast-charge drivers
+* fc and fc_b both come from a sharpened copy, since an inverter on the slow fc switched only at its
 * middle, so S1's and S2's NMOS let go 0.4 ns before their PMOS and the unbalanced charge
 * kicked rfout by +1.1 dB for one period at ff_cold
 xsharpen_fc fc_sharp fc_logic vdd vss sg13g2_buf_1
