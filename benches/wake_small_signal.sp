@@ -7,13 +7,14 @@ simmer_wake small-signal gain into the mixer load, biased as in the S-parameter 
 .include fixture.inc
 .param vdd=1.2
 
+* amplifier biased on
 xdut rfin src rfout iref bias_en bias_en 0 ref_ok ref_high vdd 0 simmer_wake
 xboard port1 rfin src rfout vdd board
 xreference reference iref vdd reference_mirror
 venable bias_en 0 {vdd}
 ireference reference 0 {iref_value}
 
-* the incident wave is half of the open-circuit source
+* port 1 through 50 Ohm
 vport1 drive1 0 dc 0 ac 1
 rport1 drive1 port1 50
 

@@ -41,8 +41,8 @@ def compile_image(folder, bench, design, label, models):
     except subprocess.TimeoutExpired:
         raise BenchError(f"iverilog took over {MINUTES} minutes on {top} with {design}")
 
-    # the kit's cell models draw one "sorry" per edge path with ifnone, which
-    # Icarus ignores, so those lines are left out of the log.
+    # the kit's cell models draw one "sorry" per ifnone edge path, which Icarus
+    # ignores, so those lines are left out of the log.
     text = "".join(line for line in result.stderr.splitlines(keepends=True) if "sorry: ifnone" not in line)
     log.write_text(result.stdout + text)
     if result.returncode != 0 or not image.is_file():
@@ -61,6 +61,7 @@ def run_image(image, bench, label):
     if result.returncode != 0:
         raise BenchError(f"{top} on the {label} exited with {result.returncode} (log in {log})")
 
+    # printed counts
     lines = result.stdout.splitlines()
     values = {}
     for name in ("checks", figure):
