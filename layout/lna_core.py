@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# device sizes in um, as in blocks/lna_stage.sp, lna_mirror.sp and lna_fastcharge.sp
+# device sizes in um, as in the blocks
 MAIN_FINGER_WIDTH = 4.0              # M1 and M2, per finger
 MAIN_FINGERS = 40                    # M1 and M2 each, drawn as two halves
 INPUT_REPLICA_FINGER_WIDTH = 4.0     # M3
@@ -24,7 +24,7 @@ CHARGE_RESISTOR_WIDTH = 0.5          # xrcharge, rppd
 CHARGE_RESISTOR_LENGTH = 9.5
 CHARGE_RESISTOR_SEGMENTS = 2         # even, so both ends face the core
 
-# the replicas sit one above the other and M1 and M2 split in equal halves
+# replicas stacked, main devices halved
 assert MAIN_FINGERS % 2 == 0 and INPUT_REPLICA_FINGERS == CASCODE_REPLICA_FINGERS
 
 parser = argparse.ArgumentParser()
@@ -35,7 +35,7 @@ arguments = parser.parse_args()
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "layout" / "lna_core.gds"
 
-# the kit's pcells without the KLayout application
+# kit pcells without the application
 sys.modules["pya"] = db
 KLAYOUT_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 os.environ["KLAYOUT_PATH"] = str(KLAYOUT_TECH)
@@ -147,7 +147,7 @@ def stripe_vias(stripes, y0, y1):
         vias("Via1", x - 0.145, y0, x + 0.145, y1)
 
 
-# dummy: every terminal on one metal frame, tied to vss
+# row end dummy on vss
 def dummy(x, y, width):
     device = mos("nmos", width, 2, x, y)
     top_edge = y + width
@@ -159,10 +159,8 @@ def dummy(x, y, width):
 
 
 # core rows
-# Row A holds M1 in two halves with M3 between them, row B holds M2 and M4 the
-# same way above it, so the centroid of M3 is that of M1 and the centroid of
-# M4 that of M2 (the row centre line, x = centre below). Each row ends in a
-# two-finger dummy on both sides, shorted to vss.
+# M3 sits between M1's halves in row A and M4 between M2's in row B, so each
+# replica shares its main device's centroid on the row centre line
 PTAP_GAP = 1.0
 DUMMY_GAP = 0.8
 CENTRE_GAP = 2.6
@@ -194,7 +192,7 @@ row_b_devices = row(row_b, CASCODE_REPLICA_FINGER_WIDTH, CASCODE_REPLICA_FINGERS
 centre = row_a["replica"]["active"].center().x
 right_edge = row_a["dummy_right"]["active"].right + PTAP_GAP + 1.0
 
-# substrate ties at both row ends, joined over row B on metal two
+# row end substrate ties
 for x in (0.0, right_edge - 1.0):
     place("ptap1", {"w": "1u", "l": um(ptap_top - ptap_bottom)}, x, ptap_bottom)
 vss_link = ptap_top - 0.6
@@ -208,7 +206,7 @@ for name in ("dummy_left", "dummy_right"):
         rect("Metal1", x_tie, y + W + 0.1, d["stripes"][0 if name == "dummy_left" else -1], y + W + 0.6)
 pin("Metal1", "vss", 0.1, ptap_bottom + 0.5, 0.9, ptap_bottom + 1.5)
 
-# row A: M1 sources on the lower half, drains on the upper half, gate below
+# row A, M1
 src_low, src_high = 0.1, W / 2 - 0.2
 mid_low = W / 2 + 0.2
 for half in ("left", "right"):
@@ -227,7 +225,7 @@ gate_right = row_a["right"]["stripes"][-1] + 0.145
 rect("Metal1", gate_left, -1.25, gate_right, -0.25)
 pin("Metal1", "gate", gate_left, -1.25, gate_left + 1.0, -0.25)
 
-# src on metal three and four across the row, out on the left
+# src bus
 for metal in ("Metal3", "Metal4"):
     rect(metal, -2.0, src_low, row_a["right"]["stripes"][-1] + 0.2, src_high)
 # the exits are taller than the buses, for M1's 2.7 mA beside the row
@@ -237,7 +235,7 @@ for metal in ("Metal3", "Metal4"):
 vias("Via3", -2.0, -1.2, exit_right, src_high)
 pin("Metal3", "src", -2.0, src_low, -1.0, src_high)
 
-# M3: source stripes to vss, drain stripes to replica, gate above via a side pad
+# M3 replica
 m3 = row_a["replica"]
 widen(m3["stripes"], 0.0, INPUT_REPLICA_FINGER_WIDTH)
 m3_top = INPUT_REPLICA_FINGER_WIDTH
@@ -250,7 +248,7 @@ rect("Cont", xa - 1.2, row_a_height + 0.27, xa - 1.04, row_a_height + 0.43)
 rect("Metal1", xa - 1.37, row_a_height + 0.1, xa - 0.87, row_a_height + 0.6)
 vias("Via1", xa - 1.37, row_a_height + 0.1, xa - 0.87, row_a_height + 0.6)
 
-# between the rows: vss and diode on metal three, mid on metal one under row B
+# lines between the rows
 vss_line = (row_a_height + 0.9, row_a_height + 1.3)
 diode_line = (row_a_height + 1.7, row_a_height + 2.1)
 mid_bus = (row_b - 1.5, row_b - 0.3)
@@ -272,7 +270,7 @@ mid_left = row_b_devices["left"]["stripes"][0] - 0.145
 mid_right = row_b_devices["right"]["stripes"][-1] + 0.145
 rect("Metal1", mid_left, mid_bus[0], mid_right, mid_bus[1])
 
-# row B: M2 sources down to the mid bus, drains to rfout on metal two to four
+# row B, M2
 rfout_low, rfout_high = row_b + W / 2 + 0.2, row_b + W - 0.1
 for half in ("left", "right"):
     d = row_b_devices[half]
@@ -291,7 +289,7 @@ for metal in ("Metal3", "Metal4"):
 vias("Via3", -2.0, row_b + 0.1, exit_right, rfout_high)
 pin("Metal3", "rfout", -2.0, rfout_low, -1.0, rfout_high)
 
-# M4: drain stripes to diode, source stripes to replica, both down on metal two
+# M4 replica
 m4 = row_b_devices["replica"]
 widen(m4["stripes"], row_b, row_b + CASCODE_REPLICA_FINGER_WIDTH)
 stripe_vias(m4["stripes"], row_b + 0.1, row_b + 1.0)
@@ -301,7 +299,7 @@ for x in m4["stripes"][0::2]:
 for x in m4["stripes"][1::2]:
     rect("Metal2", x - 0.145, m3_top - 1.1, x + 0.145, row_b + 1.1)
 
-# casc: one poly bar over M2 and M4, metal one above it
+# casc bar
 casc_fingers = row_b_devices["left"]["gates"] + m4["gates"] + row_b_devices["right"]["gates"]
 gate_bar(casc_fingers, row_b + row_b_height, True)
 casc_bus = (row_b + row_b_height + 0.25, row_b + row_b_height + 1.2)
@@ -312,11 +310,11 @@ pin("Metal1", "casc", mid_left, casc_bus[0], mid_left + 1.0, casc_bus[1])
 cap_top = -2.9
 cap_left = centre - COUPLING_SIDE / 2
 place("cmim", {"w": um(COUPLING_SIDE), "l": um(COUPLING_SIDE)}, cap_left, cap_top - COUPLING_SIDE)
-# gate: metal one bus up to the top plate, beside the bottom plate's edge
+# gate to top plate
 stack("Metal1", "Metal5", centre - 0.8, -1.25, centre + 0.8, -0.25)
 vias("TopVia1", centre - 1.05, -1.38, centre + 1.05, -0.12)
 rect("TopMetal1", centre - 1.05, cap_top - 0.5, centre + 1.05, -0.12)
-# rfin: the bottom plate, out at the bottom
+# rfin from bottom plate
 rfin_bottom = cap_top - COUPLING_SIDE - 2.6
 rect("Metal5", centre - 2.0, rfin_bottom, centre + 2.0, cap_top - COUPLING_SIDE)
 pin("Metal5", "rfin", centre - 2.0, rfin_bottom, centre + 2.0, rfin_bottom + 1.0)
@@ -330,7 +328,7 @@ gate_y = -0.75
 
 def put_resistor(width, length, segments, x_ends, y_end, anchor_top):
     """An rppd turned so its segments run along x and both ends face left; returns its ends, top first."""
-    # The pcell's l is the length of one segment, not of the resistor.
+    # the pcell's l is the length of one segment, not of the resistor
     params = {"w": um(width), "l": um(length / segments), "NumberOfSegments": segments,
               "SegmentConnection": "Serial"}
     cell = layout.create_cell("rppd", "SG13_dev", params)
@@ -346,14 +344,14 @@ def put_resistor(width, length, segments, x_ends, y_end, anchor_top):
     return [b.moved(dx, dy) for b in (ends[0], ends[-1])]
 
 
-# xrcharge: its lower end on diode, its upper end on charge, both clear of the gate's metal two
+# xrcharge, diode to charge
 charge_ends = put_resistor(CHARGE_RESISTOR_WIDTH, CHARGE_RESISTOR_LENGTH, CHARGE_RESISTOR_SEGMENTS,
                            resistor_x, gate_y + 1.5, False)
-# Rb: its upper end on the gate, its lower end on diode
+# Rb, gate to diode
 bias_ends = put_resistor(BIAS_RESISTOR_WIDTH, BIAS_RESISTOR_LENGTH, BIAS_RESISTOR_SEGMENTS,
                          resistor_x, gate_y - 2.5, True)
 
-# gate: metal two from the bus end to both resistor ends
+# gate to Rb
 rect("Metal2", gate_right - 1.0, gate_y - 0.25, resistor_x + 0.15, gate_y + 0.25)
 vias("Via1", gate_right - 1.0, gate_y - 0.25, gate_right, gate_y + 0.25)
 rect("Metal2", resistor_x - 0.25, bias_ends[0].bottom, resistor_x + 0.25, gate_y + 0.25)
@@ -361,22 +359,20 @@ end = bias_ends[0]
 vias("Via1", end.left, end.bottom, end.right, end.top)
 rect("Metal2", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 
-# diode: metal three from the line between the rows down to Rb's lower end
+# diode column to Rb
 rect("Metal3", diode_x[0], bias_ends[1].bottom - 0.05, diode_x[1], diode_line[1])
 end = bias_ends[1]
 rect("Metal3", diode_x[0], end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 stack("Metal1", "Metal3", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 pin("Metal3", "diode", diode_x[0], diode_line[0] - 1.0, diode_x[1], diode_line[0])
-# xrcharge's lower end: metal three across to the diode column, below the tracks
+# xrcharge to diode column
 end = charge_ends[1]
 stack("Metal1", "Metal3", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 rect("Metal3", diode_x[0], end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 
 # fast-charge switches
-# Each switch terminal rises on metal two to its own track on metal three; the
-# NMOS sit below the tracks and the PMOS above them, in one well.
-# The gate's track lies between fc and fc_b, whose couplings cancel, and starts
-# past the end of the diode line, so no wire of the gate runs beside diode.
+# the gate's track lies between fc and fc_b, whose couplings cancel, and starts
+# past the end of the diode line, so no wire of the gate runs beside diode
 TRACK_PITCH = 0.8
 tracks = ["charge", "fc", "gate", "fc_b", "casc", "casc_bias"]
 track_y = {net: (diode_line[0] + diode_line[1]) / 2 + (k - 2) * TRACK_PITCH for k, net in enumerate(tracks)}
@@ -419,35 +415,35 @@ for k, (nets_n, nets_p, width, fingers) in enumerate(switches):
         rect("Metal1", pad - 0.25, edge + sign * 0.1, pad + 0.25, edge + sign * 0.6)
         vias("Via1", pad - 0.25, edge + sign * 0.1, pad + 0.25, edge + sign * 0.6)
         terminal(pad, edge + sign * 0.1, nets[0], upward)
-        # sources on the even stripes, drains on the odd
+        # sources even, drains odd
         for index, stripe in enumerate(d["stripes"]):
             terminal(stripe, min(via_y) if upward else max(via_y), nets[1 + index % 2], upward)
 
 switch_right = switch_left + len(switches) * switch_pitch
-# ties: ptap under the nmos, ntap above the pmos, one well over the pmos
+# switch ties and well
 nmos_low = nmos_top - max(w for _, _, w, _ in switches)
 place("ptap1", {"w": um(switch_right - switch_left + 1.0), "l": "1u"}, switch_left - 1.5, nmos_low - 1.5)
 pmos_high = pmos_bottom + max(w for _, _, w, _ in switches)
 place("ntap1", {"w": um(switch_right - switch_left + 1.0), "l": "1u"}, switch_left - 1.5, pmos_high + 0.8)
 rect("NWell", switch_left - 1.8, pmos_bottom - 1.2, switch_right - 0.2, pmos_high + 2.1)
 pin("Metal1", "vdd", switch_left - 1.3, pmos_high + 1.0, switch_left - 0.3, pmos_high + 1.6)
-# the switch ptap joins the row ties on metal two
+# switch ptap to row ties
 tie_y = (gate_y + 0.25 + 0.3, nmos_low - 0.6)
 rect("Metal2", right_edge - 0.9, tie_y[0], switch_left - 0.5, tie_y[1])
 stack("Metal1", "Metal2", right_edge - 0.9, tie_y[0], right_edge - 0.1, tie_y[1])
 stack("Metal1", "Metal2", switch_left - 1.3, tie_y[0], switch_left - 0.5, tie_y[1])
 
-# diode: the line between the rows, out to its column
+# diode line to its column
 rect("Metal3", xa - 1.27, diode_line[0], diode_x[1], diode_line[1])
 
-# gate: metal two on from Rb's end, then metal four up to its track
+# gate riser to its track
 gate_riser = (switch_left - 2.25, switch_left - 1.75)
 rect("Metal2", resistor_x + 0.15, gate_y - 0.25, gate_riser[1], gate_y + 0.25)
 stack("Metal2", "Metal4", gate_riser[0], gate_y - 0.25, gate_riser[1], gate_y + 0.25)
 rect("Metal4", gate_riser[0], gate_y - 0.25, gate_riser[1], track_y["gate"] + 0.2)
 vias("Via3", gate_riser[0], track_y["gate"] - 0.2, gate_riser[1], track_y["gate"] + 0.2)
 
-# tracks, with their ends at the core and at the block's right side
+# switch tracks
 track_left = {"charge": resistor_x - 0.25, "gate": gate_riser[0], "casc": casc_x[0]}
 for net in tracks:
     y = track_y[net]
@@ -457,14 +453,14 @@ for net in tracks:
     if net in ("fc", "fc_b", "casc_bias"):
         pin("Metal3", net, x1 - 1.0, y - 0.2, x1, y + 0.2)
 
-# charge: metal three from xrcharge's upper end up to its track
-# the label names the net for the bench that cuts the branch from the extracted core
+# charge riser and label
+# the label names the net that the branch noise bench cuts from the extracted core
 end = charge_ends[0]
 stack("Metal1", "Metal3", end.left - 0.05, end.bottom - 0.05, end.right + 0.05, end.top + 0.05)
 rect("Metal3", resistor_x - 0.25, end.bottom, resistor_x + 0.25, track_y["charge"])
 label("Metal3", "charge", resistor_x, track_y["charge"])
 
-# casc: metal four from its track up to the bus over row B
+# casc riser to row B
 casc_y = (casc_bus[0] + casc_bus[1]) / 2
 rect("Metal4", casc_x[0], track_y["casc"] - 0.25, casc_x[1], casc_y + 0.3)
 vias("Via3", casc_x[0] - 0.05, track_y["casc"] - 0.2, casc_x[1] + 0.05, track_y["casc"] + 0.2)
@@ -477,7 +473,7 @@ options.write_context_info = False
 options.gds2_write_timestamps = False
 layout.write(str(OUTPUT), options)
 
-# picture with the kit's layer colours
+# picture in kit colours
 if arguments.png:
     import klayout.lay as lay
 
