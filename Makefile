@@ -74,12 +74,14 @@ crossings: all
 	signoff sim benches/crossings.toml sparam noise bias bias_reference headroom --samples 0 \
 		--corner ss_cold,ff_hot_low,ss_cold_bcs,ff_cold_wcs,fs_cold,sf_hot -j 4 --out build/runs/crossings
 
-# doc/datasheet.md and its plots from the runs that make test, make wake-compare,
-# make wake-counts and make reference-limits leave, which it does not rerun; the
-# runs' commit is taken to be the checkout's
+# doc/datasheet.md, its plots and the README's results from the runs that make test,
+# make wake-compare, make wake-counts and make reference-limits leave, which it does
+# not rerun; the runs' commit is taken to be the checkout's unless DATASHEET_OPTIONS
+# gives others, as in DATASHEET_OPTIONS="--whole DIR --core DIR --runs DIR --commit X"
+DATASHEET_OPTIONS ?=
 .PHONY: datasheet
 datasheet: $(VENV)/ready
-	python3 doc/datasheet.py
+	python3 doc/datasheet.py $(DATASHEET_OPTIONS)
 
 # the clock line at rfout after ready from a full transient at a 20 ps step, at tt,
 # beside the same run's line through the .ac transfer

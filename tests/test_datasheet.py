@@ -10,6 +10,12 @@ datasheet = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(datasheet)
 
 HEADER = "row,where,value,unit,netlist\n"
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+CORE_TABLE = TABLE_HEADER + (
+    "| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 | 11.489 | dB | ss_hot | 11.489 | "
+    "12.691 | met |\n"
+    "| N+ areas outside NWell farther than 20 um from a substrate tie (LU.b), the project's own script | at most 0 | 0 "
+    "|  | tt | 0 | 0 | met |\n")
 COUNTS = {"FAST_CHARGE_MINIMUM": 2, "SETTLE_CYCLES": 1, "RESISTOR_WAIT_CYCLES": 256, "RAMP_MULTIPLE": 16,
           "RAMP_TIMEOUT_CYCLES": 16}
 PERIOD = 31.25e-9
@@ -35,25 +41,24 @@ venable enable_source 0 pwl(0 0 {{enable_time}} 0 {{enable_time+1n}} {{vdd}})
 """
 
 
-def write_run(folder, values_text):
+def write_run(folder, values_text, table_text=CORE_TABLE, name="lna_core"):
     (folder / "spec").mkdir(parents=True)
-    (folder / "report.json").write_text('{"name": "simmer_wake", "verdict": "PASS"}\n')
+    (folder / "report.json").write_text(f'{{"name": "{name}", "verdict": "PASS"}}\n')
     (folder / "spec" / "values.csv").write_text(values_text)
+    (folder / "spec" / "table.md").write_text(table_text)
     return folder
 
 
-def values(*numbers):
-    return [datasheet.Value("row", f"corner_{index}", number, "dB", "schematic")
-            for index, number in enumerate(numbers)]
+def table_row(label, spec, worst="1", where="tt", status="met", unit="dB", limit="at least 0"):
+    return {"label": label, "limit": limit, "worst": worst, "unit": unit, "where": where, "least": worst,
+            "greatest": worst, "status": status, "spec": spec}
 
 
-def signoff_run(folder, benches, specs, run_values, items=(), figures=None):
+def signoff_run(folder, benches, specs, run_values, rows=()):
     configuration = {"corner": CORNERS, "bench": benches,
                      "spec": [dict(spec, origin=spec.get("origin", "simmer_wake.toml")) for spec in specs]}
-    report = {"name": "simmer_wake", "verdict": "OPEN", "figures": figures or {},
-              "checks": {"spec": {"items": list(items)}}}
-    return datasheet.SignoffRun("simmer_wake sign-off", folder, "signoff run", "0000000", configuration, report,
-                                run_values)
+    return datasheet.Run("simmer_wake sign-off", folder, "signoff run", "0000000", configuration,
+                         {"name": "simmer_wake", "verdict": "OPEN"}, run_values, list(rows))
 
 
 def write_bench(run, bench, where, filename, text, cells=EXTRACTED):
@@ -91,7 +96,8 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_whole_command_fails_on_a_missing_folder(tmp_path, capsys):
-    status = datasheet.main(["--whole", str(tmp_path / "absent"), "--out", str(tmp_path / "out")])
+    status = datasheet.main(["--whole", str(tmp_path / "absent"), "--out", str(tmp_path / "out"),
+                             "--readme", str(tmp_path / "README.md")])
     assert status == 1
     assert "absent is missing" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
@@ -124,6 +130,29 @@ def test_parsed_values(tmp_path):
                       datasheet.Value("idd_off", "ff_hot temp=85", 0.99, "uA", "schematic")]
 
 
+def test_table_rows_keep_signoff_words_and_escaped_bars(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE_HEADER + "| \\|delta\\|, greatest | at most 1 | 0.90678 |  | ss_cold | 0.88395 | 0.90678 | "
+                    "met on the schematic |\n")
+    assert datasheet.read_table(path) == [{"label": "|delta|, greatest", "limit": "at most 1", "worst": "0.90678",
+                                           "unit": "", "where": "ss_cold", "least": "0.88395",
+                                           "greatest": "0.90678", "status": "met on the schematic"}]
+    path.write_text(TABLE_HEADER + "| S21 | at least 10 | 11.489 | dB | ss_hot |\n")
+    with pytest.raises(datasheet.DatasheetError, match="5 cells, not 8"):
+        datasheet.read_table(path)
+
+
+def test_table_rows_are_named_by_their_about(tmp_path):
+    folder = write_run(tmp_path / "run", HEADER + "core_s21,ss_hot,11.4889,dB,layout\nlu_b,tt,0.0,,layout\n")
+    run = datasheet.load_signoff_run(folder, "lna_core sign-off", "0000000")
+    assert [row["spec"]["name"] for row in run.rows] == ["core_s21", "lu_b"]
+    assert run.command == "signoff run signoff/lna_core.toml"
+    (folder / "spec" / "table.md").write_text(CORE_TABLE + "| a row of no configuration | at most 1 | 0 |  | tt | 0 | 0 "
+                                              "| met |\n")
+    with pytest.raises(datasheet.DatasheetError, match="a row of no configuration"):
+        datasheet.load_signoff_run(folder, "lna_core sign-off", "0000000")
+
+
 @pytest.mark.parametrize("text", ["wake_us = 0.1x\n", "wake_us = nan\n", "wake_us = 0.1\nwake_us = 0.2\n"])
 def test_garbled_figure_fails(tmp_path, text):
     (tmp_path / "command.log").write_text(text)
@@ -150,6 +179,15 @@ def test_deck_parameter_set_twice_fails(tmp_path):
         datasheet.deck_parameter(deck, "reference_delay")
 
 
+@pytest.mark.parametrize("value", [11.4889, 0.0514019, -230.555, 0.0, 0.1, 1.2793, 25.13013])
+def test_numbers_as_signoff_prints_them(value):
+    assert datasheet.number(value) == f"{value:.5g}"
+
+
+def test_large_numbers_in_no_exponent_form():
+    assert datasheet.number(231141.4) == "231141"
+
+
 # paths
 
 def test_path_of_another_checkout_is_shown_from_its_root(tmp_path):
@@ -167,89 +205,122 @@ def test_path_outside_any_checkout_is_shown_from_build(tmp_path):
         datasheet.shown_path(tmp_path / "elsewhere")
 
 
-# worst values
+# sources
 
-@pytest.mark.parametrize("numbers", [(11.8, 12.9), (12.9, 11.8)])
-def test_worst_of_a_min_row_is_the_least(numbers):
-    assert datasheet.worst(values(*numbers), minimum=10).value == 11.8
-
-
-@pytest.mark.parametrize("numbers", [(-12.0, -13.9), (-13.9, -12.0)])
-def test_worst_of_a_max_row_is_the_greatest(numbers):
-    assert datasheet.worst(values(*numbers), maximum=-8).value == -12.0
-
-
-@pytest.mark.parametrize("numbers", [(0.89, 1.04), (1.04, 0.89), (1.13, 0.95), (0.95, 1.13)])
-def test_worst_of_a_range_is_nearest_either_limit(numbers):
-    expected = 0.89 if 0.89 in numbers else 1.13
-    assert datasheet.worst(values(*numbers), minimum=0.85, maximum=1.15).value == expected
+@pytest.mark.parametrize("cells, expected", [
+    (EXTRACTED, "lna_core extracted"),
+    ("* lna_core, extracted by Magic\n* sg13g2_buf_1, extracted by Magic\n", "extracted layout"),
+    ("* lna_core\n* lna_cascbias\n", "schematic"),
+])
+def test_source_names_the_extracted_cells(tmp_path, cells, expected):
+    run = signoff_run(tmp_path / "run", [{"name": "sparam", "deck": "benches/sparam.sp"}], [], [])
+    write_bench(run, "sparam", "tt", "run.log", "", cells=cells)
+    assert datasheet.source(run, "sparam") == expected
+    assert run.text() == f"run simmer_wake sign-off at commit 0000000 ({expected})"
 
 
-def test_worst_names_its_corner():
-    picked = datasheet.worst(values(12.5, 11.7, 12.1), minimum=10)
-    assert (picked.where, picked.value) == ("corner_1", 11.7)
+def test_runs_of_two_sources_fail(tmp_path):
+    run = signoff_run(tmp_path / "run", [], [], [])
+    write_bench(run, "sparam", "tt", "run.log", "")
+    write_bench(run, "noise", "tt", "run.log", "", cells="* lna_core\n")
+    with pytest.raises(datasheet.DatasheetError, match="differ"):
+        run.text()
 
 
-# pending list
+# rows
+
+def test_rows_in_the_words_of_signoff(tmp_path):
+    benches = [{"name": "flow", "command": "python3 flow/run.py", "no_corners": "its own corners"},
+               {"name": "sparam", "deck": "benches/sparam.sp"}]
+    specs = [
+        {"name": "flow_hold", "figure": "flow.hold_slack_ns", "origin": "simmer_wake.limits.toml"},
+        {"name": "headroom_m1", "figure": "sparam.margin_m1_mv"},
+        {"name": "long_gate", "figure": "sparam.long_gate_mv"},
+    ]
+    rows = [table_row("sequencer worst hold slack", specs[0], "0.11951", "tt", "met", "ns", "at least 0"),
+            table_row("M1 headroom", specs[1], "61.829", "ff_hot", "met on the schematic", "mV", "at least 50"),
+            table_row("gate at ready, 1 us ramp", specs[2], "-34", "ff_hot", "missed on the schematic, pending", "mV",
+                      "at least -10, at most 10")]
+    run = signoff_run(tmp_path / "run", benches, specs, [], [dict(row, spec=dict(row["spec"], origin=origin))
+                                                             for row, origin in zip(rows, ["simmer_wake.limits.toml",
+                                                                                           "simmer_wake.toml",
+                                                                                           "simmer_wake.toml"])])
+    write_bench(run, "sparam", "tt", "run.log", "")
+    tables = datasheet.row_tables([run])
+    assert ("| Sequencer worst hold slack | at least 0 ns | 0.11951 ns | no corner | 0.11951 to 0.11951 ns | "
+            "routed layout | simmer_wake sign-off | met |") in tables["specification_table"]
+    assert ("| M1 headroom | at least 50 mV | 61.829 mV | ff_hot | 61.829 to 61.829 mV | lna_core extracted | "
+            "simmer_wake sign-off | met |") in tables["headroom_table"]
+    assert ("| Gate at ready, 1 us ramp | at least -10, at most 10 mV | -34 mV | ff_hot | -34 to -34 mV | "
+            "lna_core extracted | simmer_wake sign-off | missed, pending |") in tables["project_table"]
+
+
+def test_readme_rows_agree_with_the_datasheet_to_the_digit(tmp_path):
+    folder = write_run(tmp_path / "build" / "signoff" / "lna_core",
+                       HEADER + "core_s21,ss_hot,11.4889,dB,layout\nlu_b,tt,0.0,,layout\n")
+    run = datasheet.load_signoff_run(folder, "lna_core sign-off", "0314e68")
+    write_bench(run, "core", "ss_hot", "run.log", "", cells="* lna_core, extracted by Magic\n")
+    readme = datasheet.readme_results([run])
+    assert "build/signoff/lna_core (SIGNOFF PASS) at commit 0314e68" in readme
+    assert ("| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.489 dB | ss_hot | "
+            "extracted layout | met |") in readme
+    assert "N+ areas" not in readme
+    assert ("| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.489 dB | ss_hot | "
+            "11.489 to 12.691 dB | extracted layout | lna_core sign-off | met |") in datasheet.row_tables([run])[
+        "specification_table"]
+
 
 def test_pending_key_without_reason_fails(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("crossing_headroom   out of reach; M1 at 42.9 mV\nsimmer_wake:spec:long_gate\n")
-    with pytest.raises(datasheet.DatasheetError, match="line 2"):
+    path.write_text("# open items\ncrossing_headroom   out of reach; M1 at 42.9 mV\nsimmer_wake:spec:long_gate\n")
+    with pytest.raises(datasheet.DatasheetError, match="simmer_wake:spec:long_gate give no reason"):
         datasheet.read_pending(path)
+    path.write_text("# open items\ncrossing_headroom   out of reach; M1 at 42.9 mV\n")
+    assert datasheet.read_pending(path) == [["crossing_headroom", "out of reach; M1 at 42.9 mV"]]
 
 
-def test_headroom_note_quotes_the_pending_row():
-    pending = {"crossing_headroom": "out of reach (the note); at ff, 1.08 V M1 is 42.9 mV; every device saturates"}
-    assert datasheet.headroom_note(pending) == (
-        "- Out of reach (the note).\n- At ff, 1.08 V M1 is 42.9 mV.\n- Every device saturates.")
-    with pytest.raises(datasheet.DatasheetError, match="crossing_headroom"):
-        datasheet.headroom_note({})
+def test_cpu_minutes_of_command_benches_alone(tmp_path):
+    benches = [{"name": "wake", "command": "python3 -m simmer.wake_bench run"},
+               {"name": "sparam", "deck": "benches/sparam.sp"}]
+    run = signoff_run(tmp_path / "run", benches, [], [])
+    write_bench(run, "wake", "tt", "command.log", "wake_us = 0.04\nsimulation_cpu_minutes = 8.25\n")
+    write_bench(run, "wake", "ff_hot", "command.log", "simulation_cpu_minutes = 10.5\n")
+    write_bench(run, "sparam", "tt", "run.log", "s21_db = 12\n")
+    lines = datasheet.cpu_table([run]).splitlines()
+    assert lines[2:] == ["| wake | simmer_wake sign-off | 2 | 18.8 |", "| sparam | simmer_wake sign-off | 1 | none printed |"]
 
 
-def test_rows_with_flow_corners_and_an_open_row(tmp_path):
-    benches = [{"name": "flow", "command": "python3 flow/run.py", "no_corners": "its own corners"},
-               {"name": "envelope", "command": "python3 -m simmer.model_bench envelope"}]
-    specs = [
-        {"name": "flow_hold", "figure": "flow.hold_slack_ns", "min": 0, "unit": "ns", "corners": ["tt"],
-         "about": "sequencer worst hold slack", "origin": "simmer_wake.limits.toml"},
-        {"name": "headroom_m1", "figure": "envelope.margin_m1_mv", "min": 50, "unit": "mV", "about": "M1 headroom"},
-        {"name": "long_gate", "figure": "envelope.long_gate_mv", "min": -10, "max": 10, "unit": "mV",
-         "about": "gate at ready, 1 us ramp", "out_of_reach": ["a", "b", "c"]},
-    ]
-    run_values = [
-        datasheet.Value("flow_hold", "tt", 0.128256, "ns", "routed"),
-        datasheet.Value("headroom_m1", "tt", 78.5, "mV", "extracted"),
-        datasheet.Value("headroom_m1", "ff_hot", 66.3, "mV", "extracted"),
-        datasheet.Value("long_gate", "tt", -9.0, "mV", "extracted"),
-        datasheet.Value("long_gate", "ff_hot", -34.0, "mV", "extracted"),
-    ]
-    items = [{"name": "flow_hold", "status": "pass"}, {"name": "headroom_m1", "status": "pass"},
-             {"name": "long_gate", "status": "fail", "pending": "out of reach", "may_stand": True}]
-    figures = {"spec.flow_hold": 0.128256, "spec.headroom_m1": 66.3, "spec.long_gate": -34.0}
-    run = signoff_run(tmp_path / "run", benches, specs, run_values, items, figures)
-    write_bench(run, "flow", "tt", "command.log",
-                "hold_slack_ns = 0.128256\nhold_slack_slow_ns = 0.307532\nhold_slack_fast_ns = 0.128256\n")
-    pending = {"simmer_wake:spec:long_gate": "the ramp outlasts the count", "crossing_headroom": "two crossings"}
-
-    specification_table, project_table, headroom_table = datasheet.row_tables([run], pending)
-
-    assert ("| Sequencer worst hold slack | at least 0 ns |  | 0.1283 ns | fast corner | routed layout | "
-            "simmer_wake sign-off | met |") in specification_table
-    assert "| M1 headroom | at least 50 mV | 78.50 mV | 66.30 mV | ff_hot | model |" in headroom_table
-    assert ("| Gate at ready, 1 us ramp | -10 to 10 mV | -9.000 mV | -34.00 mV | ff_hot | model | "
-            "simmer_wake sign-off | unmet, out of reach |") in project_table
-    assert ("| Gate at ready, 1 us ramp | -34.00 mV at ff_hot | simmer_wake sign-off | "
-            "the ramp outlasts the count |") in project_table
-    assert datasheet.unmatched_pending(pending, [run]) == []
-    with pytest.raises(datasheet.DatasheetError, match="neither run"):
-        datasheet.unmatched_pending({"simmer_wake:spec:absent_row": "why"}, [run])
+def test_figures_from_values_and_from_logs(tmp_path):
+    benches = [{"name": "reference_detector", "deck": "benches/reference_detector.sp"}]
+    run_values = [datasheet.Value("reference_detector_off_current", "tt temp=85", 2.734, "nA", "schematic"),
+                  datasheet.Value("reference_detector_off_current", "ff_hot temp=85", 15.98, "nA", "schematic")]
+    run = signoff_run(tmp_path / "run", benches, [], run_values)
+    write_bench(run, "reference_detector", "tt", "run.log", "current_off  =  -7.5e-10 from=  1e-06\nok_delay_ns = 4.72\n")
+    write_bench(run, "reference_detector", "ff_hot", "run.log", "ok_delay_ns = 4.51\n")
+    columns = [("Delay to ref_ok", "reference_detector.ok_delay_ns", "ns"),
+               ("Current at 85 C", "reference_detector_off_current temp=85", "nA")]
+    assert datasheet.figure_table(run, ["tt", "ff_hot"], columns).splitlines()[2:] == [
+        "| tt | 4.72 ns | 2.734 nA |", "| ff_hot | 4.51 ns | 15.98 nA |"]
+    with pytest.raises(datasheet.DatasheetError, match="0 values of reference_detector_off_current at tt"):
+        datasheet.value_at(run, "reference_detector_off_current", "tt")
 
 
-def test_failed_row_that_is_not_pending_fails_open(tmp_path):
-    run = signoff_run(tmp_path / "run", [], [], [], [{"name": "wake", "status": "pass", "pending": "why"}])
-    with pytest.raises(datasheet.DatasheetError, match="no reason"):
-        datasheet.status(run, {"name": "wake"}, None)
+def test_detector_table(tmp_path):
+    benches = [{"name": "reference_detector", "deck": "benches/reference_detector.sp"}]
+    rows = {"reference_detector_high_trip": 58.0, "reference_detector_trip_ratio": 1.30,
+            "reference_detector_hysteresis": 57.62}
+    run_values = [datasheet.Value(row, where, value + (where == "ff_hot"), "", "schematic")
+                  for row, value in rows.items() for where in ("tt", "ff_hot")]
+    run_values += [datasheet.Value("reference_detector_off_current", f"{where} temp=85", value, "nA", "schematic")
+                   for where, value in (("tt", 2.734), ("ff_hot", 15.98))]
+    run = signoff_run(tmp_path / "run", benches, [], run_values)
+    names = ["current_on_ua", "trip_rise_percent", "trip_fall_percent", "ok_delay_ns", "high_delay_ns"]
+    for where, numbers in {"tt": (9.569, 44.6, 38.6, 4.72, 5.1), "ff_hot": (11.21, 39.4, 34.1, 4.51, 4.9)}.items():
+        write_bench(run, "reference_detector", where, "run.log",
+                    "".join(f"{name} = {value}\n" for name, value in zip(names, numbers)))
+    lines = datasheet.figure_table(run, datasheet.corners(run), datasheet.DETECTOR_COLUMNS).splitlines()
+    assert lines[2] == "| tt | 44.6 % | 38.6 % | 58 % | 1.3 | 57.62 mV | 4.72 ns | 5.1 ns | 9.569 uA | 2.734 nA |"
+    assert lines[3] == "| ff_hot | 39.4 % | 34.1 % | 59 % | 2.3 | 58.62 mV | 4.51 ns | 4.9 ns | 11.21 uA | 15.98 nA |"
 
 
 # sequencer
@@ -282,105 +353,77 @@ def test_settle_count_moves_ready_alone():
 
 
 def test_modes_table():
-    text = datasheet.modes_table(COUNTS, "4.5 to 5.2 ns")
-    lines = text.splitlines()
+    lines = datasheet.modes_table(COUNTS).splitlines()
     assert lines[0] == "| fc_cycles | fc falls on | ready rises on | Ready after en, or after a later reference |"
     assert lines[2] == "| 0 | stays low | E258 | 8.03125 to 8.0645 us |"
     assert lines[3] == "| 1 | E3, then the gate settles through Rb | E258 | 8.03125 to 8.0645 us |"
     assert lines[4] == "| 2 | E4 | E5 | 0.125 to 0.15825 us |"
     assert lines[17] == "| 15 | E17 | E18 | 0.53125 to 0.5645 us |"
     assert len([line for line in lines if line.startswith("| ")]) == 17
-    assert "(4.5 to 5.2 ns)" in text
-
-
-@pytest.mark.parametrize("ready_us", [0.120, 0.172])
-def test_ready_outside_the_span_fails(ready_us):
-    with pytest.raises(datasheet.DatasheetError, match="outside"):
-        datasheet.check_ready("run", ready_us, (125e-9, 158.25e-9), 6.5e-9 + datasheet.READY_PATH_TOLERANCE)
-
-
-def test_ready_at_the_latest_phase_is_inside_the_span():
-    datasheet.check_ready("run", 0.162885, (125e-9, 158.25e-9), 6.5e-9 + datasheet.READY_PATH_TOLERANCE)
-
-
-@pytest.mark.parametrize("offset, catch", [(0.502, False), (-0.501, True)])
-def test_trip_on_its_side(offset, catch):
-    assert datasheet.trip_side("run", offset, catch) == datasheet.quantity(offset, "ns")
-
-
-@pytest.mark.parametrize("offset, catch, word", [(-0.5, False, "catches"), (0.5, True, "misses")])
-def test_trip_on_the_wrong_side_fails(offset, catch, word):
-    with pytest.raises(datasheet.DatasheetError, match=word):
-        datasheet.trip_side("run", offset, catch)
 
 
 # make wake-counts
 
+def count_figures(corners=datasheet.WAKE_COUNT_CORNERS):
+    return {corner: {"wake_us": 0.04, "ready_after_us": 0.16, "ready_margin_us": 0.1} for corner in corners}
+
+
 def test_missing_wake_counts_run_fails(tmp_path):
     folder = tmp_path / "wake_counts"
-    figures = {corner: {"wake_us": 0.04, "ready_after_us": 0.16, "ready_margin_us": 0.1}
-               for corner in datasheet.WAKE_COUNT_CORNERS}
-    for count in datasheet.makefile_list("WAKE_COUNTS"):
-        if count != "7":
-            write_count_run(folder / f"count_{count}", count, "60n", figures)
-    for enable in datasheet.makefile_list("WAKE_PHASES"):
-        write_count_run(folder / f"enable_{enable}", 2, enable, figures, bench="wake_phase")
+    runs = datasheet.wake_count_runs(folder, "0000000")
+    assert [name for kind, name in runs if kind == "count"] == [str(count) for count in range(1, 16)]
+    for (kind, name), run in runs.items():
+        if name != "7":
+            write_count_run(run.folder, name if kind == "count" else 2, "60n" if kind == "count" else name,
+                            count_figures(), bench={"count": "wake_count", "enable": "wake_phase"}[kind])
     with pytest.raises(datasheet.DatasheetError, match="count_7"):
-        datasheet.load_wake_counts(folder, "0000000")
-    with pytest.raises(datasheet.DatasheetError, match="missing"):
-        datasheet.load_wake_counts(tmp_path / "absent", "0000000")
+        datasheet.counts_table(runs, COUNTS)
+    with pytest.raises(datasheet.DatasheetError, match="holds no bench runs"):
+        datasheet.Run("wake-counts", tmp_path / "absent", "make wake-counts", "0000000").text()
 
 
 def test_en_time_run_under_the_count_bench_fails(tmp_path):
-    folder = tmp_path / "wake_counts"
-    figures = {corner: {"wake_us": 0.04, "ready_after_us": 0.16, "ready_margin_us": 0.1}
-               for corner in datasheet.WAKE_COUNT_CORNERS}
-    for count in datasheet.makefile_list("WAKE_COUNTS"):
-        write_count_run(folder / f"count_{count}", count, "60n", figures)
-    for enable in datasheet.makefile_list("WAKE_PHASES"):
-        write_count_run(folder / f"enable_{enable}", 2, enable, figures)
+    runs = datasheet.wake_count_runs(tmp_path / "wake_counts", "0000000")
+    for (kind, name), run in runs.items():
+        write_count_run(run.folder, name if kind == "count" else 2, "60n" if kind == "count" else name,
+                        count_figures())
     with pytest.raises(datasheet.DatasheetError, match="wake_phase"):
-        datasheet.load_wake_counts(folder, "0000000")
+        datasheet.phases_table(runs)
 
 
 def test_wake_counts_run_of_one_corner_fails(tmp_path):
-    folder = tmp_path / "wake_counts"
-    figures = {"tt": {"wake_us": 0.04, "ready_after_us": 0.16, "ready_margin_us": 0.1}}
-    for count in datasheet.makefile_list("WAKE_COUNTS"):
-        write_count_run(folder / f"count_{count}", count, "60n", figures, corners=["tt"])
+    runs = datasheet.wake_count_runs(tmp_path / "wake_counts", "0000000")
+    for (kind, name), run in runs.items():
+        if kind == "count":
+            write_count_run(run.folder, name, "60n", count_figures(["tt"]), corners=["tt"])
     with pytest.raises(datasheet.DatasheetError, match="ss_cold"):
-        datasheet.load_wake_counts(folder, "0000000")
+        datasheet.counts_table(runs, COUNTS)
 
 
 def test_counts_table(tmp_path):
-    counts_run = datasheet.Run("wake-counts", tmp_path / "build" / "runs" / "wake_counts", "make wake-counts", "0")
+    folder = tmp_path / "build" / "runs" / "wake_counts"
     runs = {
-        ("count", "1"): write_count_run(counts_run.folder / "count_1", 1, "65n", {
+        ("count", "1"): write_count_run(folder / "count_1", 1, "65n", {
             "tt": {"wake_us": 0.9, "ready_after_us": 8.0700, "ready_margin_us": 7.17},
             "ss_cold": {"wake_us": 1.2, "ready_after_us": 8.0702, "ready_margin_us": 6.87}}),
-        ("count", "2"): write_count_run(counts_run.folder / "count_2", 2, "65n", {
+        ("count", "2"): write_count_run(folder / "count_2", 2, "65n", {
             "tt": {"wake_us": 0.0412, "ready_after_us": 0.1629, "ready_margin_us": 0.1217},
             "ss_cold": {"wake_us": 0.0551, "ready_after_us": 0.1641, "ready_margin_us": 0.109}}),
     }
-    text = datasheet.counts_table(counts_run, runs, COUNTS, {"tt": 6.5e-9, "ss_cold": 7.7e-9})
-    lines = text.splitlines()
+    lines = datasheet.counts_table(runs, COUNTS).splitlines()
     assert lines[0] == ("| fc_cycles | Wake-up, tt | Ready, tt | Ready after the last entry, tt | Wake-up, ss_cold | "
                         "Ready, ss_cold | Ready after the last entry, ss_cold | Ready, computed | Run |")
-    assert lines[2] == ("| 1 | 0.9000 us | 8.070 us | 7.170 us | 1.200 us | 8.070 us | 6.870 us | "
-                        "8.03125 to 8.0645 us | count_1 |")
-    assert lines[3] == ("| 2 | 0.04120 us | 0.1629 us | 0.1217 us | 0.05510 us | 0.1641 us | 0.1090 us | "
+    assert lines[2] == "| 1 | 0.9 us | 8.07 us | 7.17 us | 1.2 us | 8.0702 us | 6.87 us | 8.03125 to 8.0645 us | count_1 |"
+    assert lines[3] == ("| 2 | 0.0412 us | 0.1629 us | 0.1217 us | 0.0551 us | 0.1641 us | 0.109 us | "
                         "0.125 to 0.15825 us | count_2 |")
-    assert "folder of build/runs/wake_counts" in text
-    assert "(extracted layout)" in text
+    counts_run = datasheet.Run("wake-counts", folder, "make wake-counts", "0314e68")
+    assert counts_run.text() == "run wake-counts at commit 0314e68 (lna_core extracted)"
 
 
 def test_counts_run_of_another_count_fails(tmp_path):
-    counts_run = datasheet.Run("wake-counts", tmp_path / "build" / "wake_counts", "make wake-counts", "0")
-    figures = {corner: {"wake_us": 0.04, "ready_after_us": 0.16, "ready_margin_us": 0.1}
-               for corner in datasheet.WAKE_COUNT_CORNERS}
-    runs = {("count", "4"): write_count_run(counts_run.folder / "count_4", 2, "65n", figures)}
+    runs = {("count", "4"): write_count_run(tmp_path / "count_4", 2, "65n", count_figures())}
     with pytest.raises(datasheet.DatasheetError, match="not 4"):
-        datasheet.counts_table(counts_run, runs, COUNTS, {"tt": 5e-9, "ss_cold": 5e-9})
+        datasheet.counts_table(runs, COUNTS)
 
 
 @pytest.mark.parametrize("enable, offset, clock", [
@@ -390,15 +433,12 @@ def test_counts_run_of_another_count_fails(tmp_path):
     ("126n", "14.6 ns before", "low"),
 ])
 def test_phases_table(tmp_path, enable, offset, clock):
-    counts_run = datasheet.Run("wake-counts", tmp_path / "build" / "wake_counts", "make wake-counts", "0")
     figures = {corner: {"wake_us": 0.1, "ready_after_us": 0.2, "ready_margin_us": 0.1}
                for corner in datasheet.WAKE_COUNT_CORNERS}
-    runs = {("enable", enable): write_count_run(counts_run.folder / f"enable_{enable}", 2, enable, figures,
-                                                bench="wake_phase")}
-    row = datasheet.phases_table(counts_run, runs).splitlines()[2]
+    runs = {("enable", enable): write_count_run(tmp_path / f"enable_{enable}", 2, enable, figures, bench="wake_phase")}
+    row = datasheet.phases_table(runs).splitlines()[2]
     start = enable.removesuffix("n")
-    assert row == (f"| {start} ns | {offset} | {clock} | 0.1000 us | 0.2000 us | 0.1000 us | 0.2000 us | "
-                   f"enable_{enable} |")
+    assert row == f"| {start} ns | {offset} | {clock} | 0.1 us | 0.2 us | 0.1 us | 0.2 us | enable_{enable} |"
 
 
 # reference
@@ -470,14 +510,12 @@ def test_rise_limits(tmp_path):
     assert limits == {"linear": pytest.approx(0.15e-6), "first_order": pytest.approx(40e-9)}
     lines = text.splitlines()
     assert lines[0] == "| Rise | Holds up to | Misses | Holds again | Run |"
-    assert lines[2] == ("| linear, ramp time | 0.15 us (casc 12.50 mV, ff_hot) | 0.2 us to 0.5 us (casc -118.8 mV "
-                        "at 0.5 us, sf_hot) | 0.7 us to 2 us (casc 3.470 mV at 0.7 us, sf_hot) | "
-                        "reference-limits linear |")
-    assert lines[3] == ("| first order, time constant | 40 ns (casc -12.90 mV, sf_hot) | 50 ns to 0.3 us (casc "
-                        "-131.8 mV at 0.3 us, sf_hot) | 0.5 us (casc -19.50 mV, ff_hot) | "
-                        "reference-limits first_order |")
-    assert "sf_hot and ff_hot (extracted layout)" in text
-    assert "the gate within 10 mV and casc within 20 mV" in text
+    assert lines[2] == ("| linear, ramp time | 0.15 us (casc 12.5 mV, ff_hot) | 0.2 us to 0.5 us (casc -118.8 mV "
+                        "at 0.5 us, sf_hot) | 0.7 us to 2 us (casc 3.47 mV at 0.7 us, sf_hot) | "
+                        "reference-limits linear at commit 0 |")
+    assert lines[3] == ("| first order, time constant | 40 ns (casc -12.9 mV, sf_hot) | 50 ns to 0.3 us (casc "
+                        "-131.8 mV at 0.3 us, sf_hot) | 0.5 us (casc -19.5 mV, ff_hot) | "
+                        "reference-limits first_order at commit 0 |")
 
 
 def test_limit_unlike_the_bench_case_fails(tmp_path):
@@ -490,7 +528,7 @@ def test_limit_unlike_the_bench_case_fails(tmp_path):
 def test_rise_holding_inside_the_band_fails(tmp_path):
     linear = {corner: dict(lengths) for corner, lengths in LINEAR_SWEEP.items()}
     linear["sf_hot"]["0.3u"], linear["ff_hot"]["0.3u"] = (-5.0, -15.0), (0.5, 0.6)
-    with pytest.raises(datasheet.DatasheetError, match="hold between those that miss"):
+    with pytest.raises(datasheet.DatasheetError, match="holds between those that miss"):
         datasheet.rise_limits(*limits_setting(tmp_path, linear=linear))
 
 
@@ -504,77 +542,40 @@ def test_no_rise_holding_fails(tmp_path):
 def test_rise_missing_at_a_corner_fails(tmp_path):
     linear = {corner: dict(lengths) for corner, lengths in LINEAR_SWEEP.items()}
     del linear["ff_hot"]["0.7u"]
-    with pytest.raises(datasheet.DatasheetError, match="0.7 us has no full set of figures at ff_hot"):
+    with pytest.raises(datasheet.DatasheetError, match="rise of 0.7 us lacks figures at a corner"):
         datasheet.rise_limits(*limits_setting(tmp_path, linear=linear))
 
 
-def test_reference_limits_runs_of_both_shapes_and_corners(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="missing"):
-        datasheet.load_reference_limits(tmp_path / "limits", "0000000")
-    write_sweep(tmp_path / "limits" / "linear", "linear", LINEAR_SWEEP)
-    write_sweep(tmp_path / "limits" / "first_order", "first_order", {"sf_hot": FIRST_ORDER_SWEEP["sf_hot"]})
-    with pytest.raises(datasheet.DatasheetError, match="first_order/spec/reference_sweep/ff_hot"):
-        datasheet.load_reference_limits(tmp_path / "limits", "0000000")
-    write_sweep(tmp_path / "limits" / "first_order", "first_order", {"ff_hot": FIRST_ORDER_SWEEP["ff_hot"]})
-    runs = datasheet.load_reference_limits(tmp_path / "limits", "0000000")
-    assert {shape: run.name for shape, run in runs.items()} == {"linear": "reference-limits linear",
-                                                                "first_order": "reference-limits first_order"}
-
-
-# reference detector
-
-def test_detector_table(tmp_path):
-    benches = [{"name": "reference_detector", "deck": "benches/reference_detector.sp"}]
-    specs = [{"name": "reference_detector_delay", "figure": "reference_detector.delay_ns", "max": 10},
-             {"name": "reference_detector_off_current", "figure": "reference_detector.current_off_na", "max": 100,
-              "at": {"temp": 85}}]
-    run_values = [datasheet.Value("reference_detector_delay", "tt", 5.1, "ns", "schematic"),
-                  datasheet.Value("reference_detector_delay", "ff_hot", 4.9, "ns", "schematic"),
-                  datasheet.Value("reference_detector_off_current", "tt temp=85", 2.73, "nA", "schematic"),
-                  datasheet.Value("reference_detector_off_current", "ff_hot temp=85", 15.98, "nA", "schematic")]
-    run = signoff_run(tmp_path / "run", benches, specs, run_values)
-    names = ["current_off_na", "current_on_ua", "trip_rise_percent", "trip_fall_percent", "hysteresis_mv",
-             "high_rise_percent", "trip_ratio", "ok_delay_ns", "high_delay_ns", "delay_ns"]
-    printed = {"tt": (0.754, 9.569, 44.6, 38.6, 57.62, 58.0, 1.30, 4.72, 5.1, 5.1),
-               "tt temp=85": (2.734, 9.557, 40.1, 34.6, 53.62, 51.7, 1.29, 4.76, 5.2, 5.2),
-               "ff_hot temp=85": (15.98, 11.21, 39.4, 34.1, 53.33, 52.4, 1.33, 4.51, 4.9, 4.9),
-               "ff_hot": (15.98, 11.21, 39.4, 34.1, 53.33, 52.4, 1.33, 4.51, 4.9, 4.9)}
-    for where, numbers in printed.items():
-        write_bench(run, "reference_detector", where, "run.log",
-                    "current_off  =  -7.5e-10 from=  1e-06 to=  1.5e-06\n"
-                    + "".join(f"{name} = {value}\n" for name, value in zip(names, numbers)))
-    lines = datasheet.detector_table(run).splitlines()
-    assert lines[2] == ("| tt | 44.6% | 38.6% | 58.0% | 1.30 | 57.62 mV | 4.720 ns | 5.100 ns | 9.569 uA | "
-                        "2.734 nA |")
-    assert lines[3] == ("| ff_hot | 39.4% | 34.1% | 52.4% | 1.33 | 53.33 mV | 4.510 ns | 4.900 ns | 11.21 uA | "
-                        "15.98 nA |")
-    assert ("ref_ok rises at 39.4% to 44.6% of the nominal Iref and falls at 34.1% to 38.6%, and ref_high rises at "
-            "52.4% to 58.0%, 1.30 to 1.33 times") in lines[-1]
+def test_reference_limits_run_of_one_corner_fails(tmp_path):
+    run = write_sweep(tmp_path / "limits" / "first_order", "first_order", {"sf_hot": FIRST_ORDER_SWEEP["sf_hot"]})
+    with pytest.raises(datasheet.DatasheetError, match="first_order/spec/reference_sweep/ff_hot/command.log is missing"):
+        datasheet.rise_sweep(run, "first_order")
 
 
 # supply
 
-def test_quiet_clock_table(tmp_path):
+def test_supply_wheres_and_a_missing_figure(tmp_path):
     benches = [{"name": "supply", "command": "python3 -m simmer.supply run"}]
     specs = [{"name": "clock_edges_after_ready", "figure": "supply.clock_edges_after_ready", "max": 0,
-              "at": {"temp": 85}}]
+              "at": {"temp": 85}},
+             {"name": "inband_line", "figure": "supply.inband_line_dbm", "max": -130, "corners": ["tt"]}]
     run_values = [datasheet.Value("clock_edges_after_ready", "tt temp=85", 0, "", "schematic"),
-                  datasheet.Value("clock_edges_after_ready", "ff_hot", 0, "", "schematic")]
+                  datasheet.Value("clock_edges_after_ready", "ff_hot", 0, "", "schematic"),
+                  datasheet.Value("clock_edges_after_ready", "tt sample 1", 0, "", "schematic")]
     run = signoff_run(tmp_path / "run", benches, specs, run_values)
     common = "clock_edges_after_ready = 0\nclock_pulses_after_request = {pulses}\ninband_line_dbm = {line}\n"
     write_bench(run, "supply", "tt temp=85", "command.log", common.format(pulses=0, line=-131.2))
     write_bench(run, "supply", "ff_hot", "command.log", common.format(pulses=1, line=-133.0))
-    with pytest.raises(datasheet.DatasheetError, match="tt at 27 C"):
-        datasheet.quiet_clock_table(run)
-    write_bench(run, "supply", "tt", "command.log",
-                common.format(pulses=0, line=-131.5) + "inband_line_running_dbm = -110.1\n")
-    lines = datasheet.quiet_clock_table(run).splitlines()
-    assert lines[2] == "| tt | 1.20 V | 85 C | 0 | 0 | -131.2 dBm |"
-    assert lines[3] == "| ff_hot | 1.32 V | 85 C | 0 | 1 | -133.0 dBm |"
-    assert "| stopped at its source by clock_request | -131.5 dBm |" in lines
-    assert "| running, the chip's gate held open | -110.1 dBm |" in lines
+    wheres = datasheet.bench_wheres(run, "supply")
+    assert wheres == ["tt temp=85", "ff_hot"]
+    lines = datasheet.figure_table(run, wheres, datasheet.QUIET_CLOCK_COLUMNS).splitlines()
+    assert lines[2:] == ["| tt temp=85 | 0 | 0 | -131.2 dBm |", "| ff_hot | 0 | 1 | -133 dBm |"]
+    with pytest.raises(datasheet.DatasheetError, match="0 values of inband_line at tt"):
+        datasheet.figure_table(run, ["tt"], datasheet.CLOCK_COLUMNS)
 
 
 def test_template_with_an_unfilled_field_fails():
     with pytest.raises(datasheet.DatasheetError, match="absent"):
         datasheet.fill("{{present}} and {{absent}}", {"present": "x"})
+    with pytest.raises(datasheet.DatasheetError, match="leaves out unused"):
+        datasheet.fill("{{present}}", {"present": "x", "unused": "y"})

@@ -68,29 +68,12 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 | `make reference-limits` | the bias_reference bench over rise times in both shapes at sf_hot and ff_hot, from which the datasheet's limits on the reference's rise come |
 | `make layout-png` | the picture of the drawn core in doc/lna_core_layout.png |
 | `make listen` | the envelope model fitted at tt, then 10,000 listen windows with fast charge on and off (LISTEN_INTERVAL, LISTEN_WINDOW and LISTEN_COUNT set them) |
-| `make datasheet` | doc/datasheet.md and its plots, from the runs that `make test`, `make wake-compare`, `make wake-counts` and `make reference-limits` leave in build/ |
+| `make datasheet` | doc/datasheet.md, its plots and the table under Results above, from the runs that `make test`, `make wake-compare`, `make wake-counts` and `make reference-limits` leave in build/ (DATASHEET_OPTIONS passes other runs and their commits) |
 | `make logic-bench` | the sequencer's testbench and reset test alone, into build/logic/bench |
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-The time of .ci/run is bound by CPU. On the 8-core machine it took 3137 s of wall time and 362 CPU minutes on a clean clone of commit 0314e68 with an empty HOME: about 4 minutes to build, 2661 s for the spec check of signoff/simmer_wake.toml, and 250 s for its faults. CI is past the 20 minutes it aims at, since the supply, bias_reference, wake, model and wake_late benches alone hold 281 CPU minutes, against the 160 that 8 cores give in 20 minutes. Each bench's CPU time in that run:
-
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| supply | 6 | 82.7 |
-| bias_reference | 5 | 77.9 |
-| wake | 5 | 46.8 |
-| model | 5 | 40.2 |
-| wake_late | 2 | 33.8 |
-| bias | 25 (5 corners, 20 mismatch samples) | 33.3 |
-| reference_detector | 10 | 11.5 (wall) |
-| envelope | 5 | 6.5 |
-| iip3 | 1 | 6.2 (wall) |
-| flow | 1 | 4.7 (wall) |
-| logic | 1 | 3.7 (wall) |
-| sparam, noise, headroom | 35 | 1.4 (wall) |
-
-The command benches print simulation_cpu_minutes, the CPU time of their ngspice runs. The deck benches, and the flow and logic benches, print none, so their figure is the wall time from each run folder's first file to its last, taken beside the other runs.
+The time of .ci/run is bound by CPU. On the 8-core machine it took 3137 s of wall time and 362 CPU minutes on a clean clone of commit 0314e68 with an empty HOME: about 4 minutes to build, 2661 s for the spec check of signoff/simmer_wake.toml, and 250 s for its faults. CI is past the 20 minutes it aims at, since the supply, bias_reference, wake, model and wake_late benches alone hold 281 CPU minutes, against the 160 that 8 cores give in 20 minutes. doc/datasheet.md gives each bench's CPU time in that run.
 
 ## Documents
 

@@ -74,7 +74,7 @@ The results are given at five corners of process, supply and temperature:
 
 ## Results
 
-Every figure below names the run that made it and its source. The runs are these:
+Every figure below names the run that made it, with its commit and what its benches simulate. The runs are these:
 
 {{runs_table}}
 
@@ -82,16 +82,15 @@ The sources are named as follows.
 
 | Source | Meaning |
 |---|---|
-| extracted layout | a transistor-level simulation in ngspice in which lna_core is the netlist that Magic extracted from the drawn layout, with capacitance only, and the blocks that are not drawn are their schematics |
-| schematic | a transistor-level simulation with every block as its schematic |
+| lna_core extracted | a transistor-level simulation in ngspice in which lna_core is the netlist that Magic extracted from the drawn layout, with capacitance only, and every other cell is its schematic: lna_cascbias, lna_pdswitch, lna_reference_detector, the kit's buffers and inverters and the sequencer's standard cells |
+| extracted layout | a transistor-level simulation in which every cell of the bench is extracted from its drawn layout |
+| schematic | a transistor-level simulation with every cell as its schematic |
 | drawn layout | a measure of the drawn shapes themselves |
 | model | the baseband envelope model, fitted to block simulations of the same run at the same corner, or its sequencer timing alone |
 | RTL and gate netlist | the sequencer's RTL and its synthesised netlist, simulated in Icarus |
 | routed layout | the sequencer after the stock OpenROAD flow |
 
-{{cells_note}}
-
-The status of each row is the sign-off's own verdict, from its report. The sign-off's table calls a row of a configuration of kind models met "on the schematic" whenever any block in it is a schematic, so the source column gives what each bench simulated instead. Benches that no process corner bears on (the sequencer's testbench, its flow and the layout rule script) give "no corner", and the flow's slack rows name the flow's own slow or fast corner.
+The rows' worst figures, where they were taken, their least and greatest figures and their status are the sign-off's own, as its spec/table.md gives them. That table writes "met on the schematic", and the netlist column of spec/values.csv writes "schematic", for every row whose bench simulates any cell from its schematic. In signoff/simmer_wake.toml, a configuration of kind models, only lna_core is given a layout, so every simulated row of that run carries the word although lna_core is extracted in each of its benches. The status below leaves the word out, and the source column gives what each bench simulated. Benches that no process corner bears on (the sequencer's testbench, its flow and the layout rule script) are filed under tt by the sign-off and give "no corner" here.
 
 The specification's rows, each held at every corner unless it names fewer:
 
@@ -105,23 +104,27 @@ The headroom rows, each a device's Vds over its Vdsat:
 
 {{headroom_table}}
 
-The headroom rows hold at the five corners, but the project's margins miss at two crossings of the ranges outside CI. That item stands open in signoff/pending, which gives:
+The headroom rows hold at the five corners, but the project's margins miss at two crossings of the ranges outside CI (crossing_headroom below). The items that stand open in signoff/pending, with the reasons that it gives:
 
-{{headroom_note}}
-
-{{other_pending}}
+{{pending_table}}
 
 The noise figure comes from .noise with the bias settled and fc low. The clock is stopped after ready, and ngspice has no periodic noise analysis, so the clock's effect on the noise is not simulated.
 
-{{sparameters_plot}}
+![S21 and S11 from 1 to 4 GHz at the corners](sparameters.png)
 
-{{noise_plot}}
+S21 and S11 from 1 to 4 GHz at the corners, from the sparam bench of {{whole_run}}. The band is shaded.
+
+![Noise figure from 1 to 4 GHz at the corners](noise_figure.png)
+
+Noise figure from 1 to 4 GHz at the corners, from the noise bench of {{whole_run}}.
 
 ## Area
 
 {{area_table}}
 
-{{layout_plot}}
+![The drawn core lna_core](lna_core_layout.png)
+
+The drawn core lna_core, whose area is given above.
 
 ## Wake-up
 
@@ -129,7 +132,11 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the referenc
 
 {{wake_table}}
 
-{{wake_plot}}
+The columns with fast charge on run with fc_cycles of {{default_fc_cycles}}, and those with it off with fc_cycles of 0. The wake bench of {{whole_run}} runs at every corner, and the wake and wake_off benches of {{compare_run}} at tt and ss_cold only. The model's columns come from the envelope bench of the first run at each corner.
+
+![Output envelope after en with fast charge on and off](wake_envelope.png)
+
+Output envelope after en with fast charge on (fc_cycles of {{default_fc_cycles}}) and off (0), from the wake and wake_off benches of {{compare_run}}.
 
 ## Sequencer
 
@@ -139,25 +146,37 @@ The reference is qualified from the gap between the two synchronised trips. A ga
 
 {{modes_table}}
 
+Computed by doc/datasheet.py with the envelope model's own sequencer timing (model), from the counts of rtl/wake_seq.sv above and a clock of 32 MHz, for a reference that arrives as a step, over {{phase_steps}} phases of en across one clock period, with the reference at en and {{late_reference}} after it. The edges count from E1 for a reference there at E1, and the model takes E1 as the first rising clock edge {{request_delay}} or more after en. The detector trips as the reference arrives, and its delay adds at most its own length to the upper end. That delay is {{detector_delays}} to the later trip over the corners, in the reference_detector bench of {{whole_run}}.
+
 A rise short enough is near its value at ready even when it is taken as a step, and a rise long enough spreads the two trips over a gap that sets a wait. Between the two lies a band that misses, since the gap is read in whole cycles and the second trip comes at only about 1.3 times the first:
 
 {{limits_table}}
+
+From the bias_reference bench over rises from en, in {{limits_runs}}, at sf_hot and ff_hot, with en placed so that the later trip just catches a clock edge. A rise holds where the gate and casc at ready, against the settled values of the run with the reference at en, lie within the bounds of the project's rows on the cases at the limits, at both corners. Each cell gives its rises and, among them, the figure nearest its bound for the span of the bounds.
 
 In the transistor runs the reference arrives at en, and en is placed at each corner so that the later detector trip lands just after a clock edge at clk and misses it, the latest phase:
 
 {{ready_table}}
 
+From the wake bench of {{whole_run}}, with fc_cycles of {{default_fc_cycles}} and the reference at en. The gate and casc errors are taken at fc's fall against the held copy's settled values.
+
 Wake-up and ready after en by fast-charge count, at the latest phase:
 
 {{counts_table}}
+
+From the wake bench of {{counts_run}}, with en placed as in the wake bench and the reference at en. Each row's run is a folder of that run, and the computed span is that of the table above (model), before the detector's delay.
 
 Wake-up and ready after en by the clock's phase at en, with the default count:
 
 {{phases_table}}
 
+From the wake bench of {{counts_run}}, with fc_cycles of {{default_fc_cycles}} and the reference at en. en and the clock are compared at the middle of their 1 ns edges.
+
 ## Reference detector
 
 {{detector_table}}
+
+From the reference_detector bench of {{whole_run}}. The trip levels come from 10 us ramps of the current into the iref port, in percent of the nominal Iref, and the trip ratio is the current at the second trip over that at the first. The hysteresis is the step of the detector's node at its trip, and each delay runs from the middle of a 1 ns step of the full reference to its output at vdd/2.
 
 ## Late reference
 
@@ -165,11 +184,15 @@ The wake bench's woken copy runs with its reference arriving late, against the s
 
 {{late_table}}
 
+The reference arrives {{late_delay}} after en, in the wake_late bench of {{whole_run}}, at the two corners above only, against the same held copy as the wake bench. The model's column comes from the envelope bench of the same run.
+
 ## Reference at ready
 
 The gate and casc at ready, against their settled values, in the bias bench with the sequencer co-simulated, for the reference arriving as a step, late, rising in either shape at its limit and slower, and low. en is placed at each corner so that the later detector trip just catches a clock edge, which qualifies the reference earliest and leaves the bias least settled at ready.
 
 {{bias_table}}
+
+The reference at en comes from the bias bench of {{whole_run}}, whose errors are against its own settled values. The other cases come from the bias_reference bench of the same run, against the settled values of its run with the reference at en, except the reference at 80%, which is held against its own. The project's rows above bound the gate and casc at ready.
 
 ## Supply current during wake-up
 
@@ -177,15 +200,21 @@ The supply current is averaged over each clock period from the end of the power-
 
 {{supply_table}}
 
+From the supply bench of {{whole_run}}, with the sequencer as its routed netlist of the kit's standard cells. A corner given with temp=85 is that corner at 85 C. The settled current is the power over vdd.
+
 ## Clock after ready
 
 The chip stops the clock at its source once clock_request falls, and the sequencer's own clock gate stops its flip-flops after ready whether the chip does or not. A chip that keeps the clock running pays the larger in-band line below.
 
 {{quiet_clock_table}}
 
-The settled power with the sequencer's flip-flops stopped after ready and with them clocked:
+From the supply bench of {{whole_run}}, with the chip's gate following clock_request from en on. The edges are counted at every flip-flop's clock pin of the routed sequencer, and the pulses at the IP's clk pin once the chip's gate has closed. The line is the sequencer's supply current at each clock harmonic in the band after ready, carried to rfout by the .ac transfer from the supply and referred to the input by the gain.
 
-{{clock_power}}
+At tt, the largest in-band line with the chip's gate closed by clock_request and with it held open after ready, and the settled power with the sequencer's flip-flops stopped after ready and with them clocked:
+
+{{clock_tt_table}}
+
+From the supply bench of the same run. The power with the flip-flops clocked is an estimate, in which the sequencer's supply current in its clocked periods between en and ready takes the place of its current in the settled window.
 
 ## Reference on in power-down
 
@@ -193,14 +222,26 @@ The reference may be on while en is low. The copy into the PMOS mirror and the d
 
 {{reference_on_table}}
 
+From the supply bench of {{whole_run}}, with en low and the clock running. The reference's own current is measured at the iref port, since the bench's mirror copies it with an error of 1 to 2.5 uA.
+
 ## Envelope model
 
 The envelope model carries the amplifier's gain, input match and noise, and the settling of the bias after en, at baseband. Its parameters are fitted at each corner to block simulations of the extracted core that the sign-off runs. It is compared with the transistors on the wake-up time.
 
 {{model_table}}
 
+Gain, NF and S11 come from the envelope bench, and the wake-up times, their difference and the speed from the model bench, both of {{whole_run}} with fc_cycles of {{default_fc_cycles}}. The model bench runs the model and the transistors at the same corner, and its speed is the ratio of their CPU times.
+
 The model's gain, NF and S11 are taken into the mixer load alone, as the receiver sees them, with no 50 Ohm port on rfout. The output then swings far more than in the S-parameter bench, and part of that swing returns to the input through the cascode, whose gate Cbyp holds to about 27 Ohm at 2.44 GHz. S11 therefore reads about 5 dB above the S-parameter bench's figure, and above -8 dB at every corner, while the specification's row is set with the 50 Ohm port in place and holds. The speed ratio counts the model's wake-up against the transistors' wake transients (the woken copy and the held copy, as the wake bench needs), and leaves out the block runs, which the model pays once at each corner.
 
 Long duty-cycled listen sequences run on the model alone, since they are far too long for the transistors. In each interval en rises at a random phase of the clock, and falls once the gain has been settled for the listen window.
 
 {{listen_table}}
+
+From run listen at commit {{listen_commit}}, with the interval, window, count and seed that its command gives, on the model's parameters from the envelope bench of {{whole_run}} at tt.
+
+## Simulation time
+
+Each bench's CPU time in the sign-off runs, summed over its runs at the corners, temperatures and mismatch samples, from the simulation_cpu_minutes line that each command bench prints for its ngspice runs. The deck benches print none, nor do the logic, flow and rules benches, which run no ngspice. The fault runs of the sign-off are not counted.
+
+{{cpu_table}}
