@@ -17,35 +17,30 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The table gives each row's worst figure over the corners, with where it was taken, from the CI run of a clean clone of commit 0314e68 with an empty HOME (`.ci/run`, build/signoff/simmer_wake/spec/values.csv), which ended in SIGNOFF PASS for signoff/simmer_wake.toml and signoff/lna_core.toml and 429 passed pytest cases. In every bench the core (lna_core) is the netlist that Magic extracted from the drawn layout, with capacitance only, and the other analog blocks (lna_cascbias, lna_pdswitch, lna_reference_detector), the kit's buffers and the sequencer's cells are schematics. The sequencer is its RTL in d_cosim, or its routed netlist in the supply bench. The five corners are tt (1.20 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C) and ff_hot and ff_cold (1.32 V, 85 and -40 C). doc/datasheet.md holds the rest, with the plots.
+The specification's rows with their worst figure and where it was taken, written by doc/datasheet.py from spec/table.md of the sign-off runs build/signoff/simmer_wake (SIGNOFF PASS) and build/signoff/lna_core (SIGNOFF PASS) at commit 0314e68; doc/datasheet.md holds the project's rows and the rest.
 
-| Row | Limit | Worst figure | Bench |
-|---|---|---|---|
-| S21 across 2.400 to 2.4835 GHz | at least 10 dB | 11.49 dB at ss_hot | sparam |
-| S11 across the band | at most -8 dB | -12.63 dB at ff_cold | sparam |
-| Rollett k, 0.1 to 10 GHz | above 1 | 2.95 at ss_hot | sparam |
-| NF at 2.44 GHz | at most 4.5 dB | 2.76 dB at ff_hot | noise |
-| Wake-up, sequencer co-simulated, en placed for the latest ready (and project row) | at most 1 us (project 0.1 us) | 0.051 us at ss_cold | wake |
-| Ready after en, the chip's gate opened by clock_request (project row) | at most 0.25 us | 0.164 us at ss_cold | wake |
-| Ready after the envelope's last entry into the window (project row) | at least 0 | 0.113 us at ss_cold | wake |
-| Wake-up from a reference 0.5 us after en (project row) | at most 0.1 us | 0.049 us at ss_cold | wake_late |
-| Gate and casc at ready, reference at en (project rows) | within 10 and 20 mV | 4.16 and 0.72 mV at ss_cold | bias |
-| Gate and casc at ready, linear rise over 0.15 us (project rows) | within 10 and 20 mV | -1.35 mV at ss_hot, 1.14 mV at ss_cold | bias_reference |
-| Gate and casc at ready, first-order rise of 40 ns (project rows) | within 10 and 20 mV | -3.72 and -13.27 mV at ff_hot | bias_reference |
-| Gate and casc at ready, linear rise over 1 us (project rows) | within 10 and 20 mV | -0.90 mV at ss_cold, 1.62 mV at ss_hot | bias_reference |
-| Gate and casc at ready, reference at 80% (project rows, ss_cold) | within 10 and 20 mV | 7.52 and -0.74 mV | bias_reference |
-| Detector's later trip on a step (project row) | at most 10 ns | 6.34 ns at ss_cold | reference_detector |
-| Detector's second trip (project row) | at most 80% | 66.2% at ff_cold | reference_detector |
-| Power-down current at 85 C, clock running | at most 2 uA | 1.978 uA at ff_hot | supply |
-| Power-down current with the reference on, over the iref port's (project row) | at most 2 uA | 1.998 uA at ff_hot | supply |
-| In-band clock line after ready, the chip gating its clock (project row) | at most -130 dBm | -230.6 dBm at tt (the run resolves -202.0 dBm); -109.1 dBm with the clock kept running | supply |
-| Clock pulses at clk after clock_request falls, flip-flop clock edges after ready (project rows) | none | 0 and 0 | supply |
-| Power, reference included | at most 8 mW | 3.76 mW at tt | supply |
-| Envelope model against the transistors, wake-up difference | at most 0.15 us | 0.0096 us at ss_cold | model |
-| Sequencer testbench failures and reset test unknown outputs, RTL and routed netlist | none | 0 and 0 | logic |
-| Sequencer setup and hold slack, 5% derate | at least 0 ns | 0.455 ns (slow), 0.120 ns (fast) | flow |
-
-The power-down current at ff and 85 C is the thinnest margin: of its 1.98 uA, the routed sequencer's 242 cells draw 1.63 uA (supply bench at ff_hot, `signoff sim signoff/simmer_wake.toml supply --corner ff_hot`). Two items stand open in signoff/pending with their reasons. The project's own headroom margins miss at two crossings of the ranges outside CI (doc/crossings.md). The fast-charge branch's cost in NF (0.38 dB at tt on the extracted core) has no row yet, and its fix, the charge resistor on S1's diode side with a narrower S1, is not built. The reference must rise within 0.15 us (linear) or with a time constant of at most 40 ns, or slowly enough that its two trips come two or more cycles apart; rises between the two read as a step and leave the bias short at ready (doc/notes/reference_ramp.md).
+| Row | Limit | Worst | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| S21, least across 2.400 to 2.4835 GHz | at least 10 dB | 11.489 dB | ss_hot | lna_core extracted | met |
+| S21 across the band, 20 mismatch samples at typical | at least 10 dB | 11.919 dB | tt sample 15 | lna_core extracted | met |
+| Noise figure at 2.44 GHz, coil losses included | at most 4.5 dB | 2.7624 dB | ff_hot | lna_core extracted | met |
+| S11, greatest across 2.400 to 2.4835 GHz | at most -8 dB | -12.63 dB | ff_cold | lna_core extracted | met |
+| Rollett k, least from 0.1 to 10 GHz | at least 1 | 2.9505 | ss_hot | lna_core extracted | met |
+| \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.90678 | ss_cold | lna_core extracted | met |
+| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.051402 us | ss_cold | lna_core extracted | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 30.832 dB | ff_hot | lna_core extracted | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.615 dB | tt | lna_core extracted | met |
+| Power-down supply current at 85 C, clock running | at most 2 uA | 1.9777 uA | ff_hot temp=85 | lna_core extracted | met |
+| Power, reference included, typical 1.2 V 27 C | at most 8 mW | 3.7636 mW | tt | lna_core extracted | met |
+| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.0095657 us | ss_cold | model against lna_core extracted | met |
+| Sequencer self-checking bench, failed checks | at most 0 | 0 | no corner | RTL and gate netlist | met |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | no corner | RTL and gate netlist | met |
+| Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 | no corner | routed layout | met |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.45484 ns | no corner | routed layout | met |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.11951 ns | no corner | routed layout | met |
+| Noise figure at 2.44 GHz, stretch | at most 3 dB | 2.367 dB | tt | lna_core extracted | met (stretch) |
+| Input third-order intercept, two tones near 2.44 GHz, stretch | at least -10 dBm | -5.2283 dBm | tt | lna_core extracted | met (stretch) |
+| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.489 dB | ss_hot | extracted layout | met |
 
 ## Use
 
