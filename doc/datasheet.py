@@ -348,10 +348,10 @@ def row_tables(runs):
 def readme_results(runs):
     rows = [row_cells(run, row) for run in runs for row in run.rows if row_group(row) == "specification"]
     folders = listing(f"{run.shown_folder()} (SIGNOFF {run.report.get('verdict')})" for run in runs)
-    return (f"The specification's rows with their worst figure and where it was taken, written by doc/datasheet.py "
-            f"from spec/table.md of the sign-off runs {folders} at commit "
-            f"{listing(dict.fromkeys(run.commit for run in runs))}; doc/datasheet.md holds the project's rows and the "
-            f"rest.\n\n" + table(["Row", "Limit", "Worst", "Worst at", "Source", "Status"],
+    return (f"The generator doc/datasheet.py writes this table of the specification's rows, each with its worst figure "
+            f"and where it was taken, from spec/table.md of the sign-off runs {folders} at commit "
+            f"{listing(dict.fromkeys(run.commit for run in runs))}, and doc/datasheet.md holds the project's rows and "
+            f"the rest.\n\n" + table(["Row", "Limit", "Worst", "Worst at", "Source", "Status"],
                                  [cells[:4] + cells[5:] for cells in rows]) + "\n")
 
 

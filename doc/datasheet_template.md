@@ -90,7 +90,7 @@ The sources are named as follows.
 | RTL and gate netlist | the sequencer's RTL and its synthesised netlist, simulated in Icarus |
 | routed layout | the sequencer after the stock OpenROAD flow |
 
-The rows' worst figures, where they were taken, their least and greatest figures and their status are the sign-off's own, as its spec/table.md gives them. That table writes "met on the schematic", and the netlist column of spec/values.csv writes "schematic", for every row whose bench simulates any cell from its schematic. In signoff/simmer_wake.toml, a configuration of kind models, only lna_core is given a layout, so every simulated row of that run carries the word although lna_core is extracted in each of its benches. The status below leaves the word out, and the source column gives what each bench simulated. Benches that no process corner bears on (the sequencer's testbench, its flow and the layout rule script) are filed under tt by the sign-off and give "no corner" here.
+The rows' worst figures, where they were taken, their least and greatest figures and their status are the sign-off's own, as its spec/table.md gives them. That table writes "met on the schematic", and the netlist column of spec/values.csv writes "schematic", for every row whose bench simulates any cell from its schematic. In signoff/simmer_wake.toml, a configuration of kind models, only lna_core is given a layout, so every simulated row of that run is marked schematic although lna_core is extracted in each of its benches. The status below leaves out "on the schematic", and the source column gives what each bench simulated. Benches that no process corner bears on (the sequencer's testbench, its flow and the layout rule script) are filed under tt by the sign-off and give "no corner" here.
 
 The specification's rows, each held at every corner unless it names fewer:
 
@@ -132,7 +132,7 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the referenc
 
 {{wake_table}}
 
-The columns with fast charge on run with fc_cycles of {{default_fc_cycles}}, and those with it off with fc_cycles of 0. The wake bench of {{whole_run}} runs at every corner, and the wake and wake_off benches of {{compare_run}} at tt and ss_cold only. The model's columns come from the envelope bench of the first run at each corner.
+The columns with fast charge on run with fc_cycles of {{default_fc_cycles}}, and those with it off with fc_cycles of 0. The wake bench of {{whole_run}} runs at every corner, and the wake and wake_off benches of {{compare_run}} at tt and ss_cold only. The model's columns come from the envelope bench of the sign-off run at each corner.
 
 ![Output envelope after en with fast charge on and off](wake_envelope.png)
 
