@@ -17,7 +17,7 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The specification's rows with their worst figure and where it was taken, written by doc/datasheet.py from spec/table.md of the sign-off runs build/signoff/simmer_wake (SIGNOFF PASS) and build/signoff/lna_core (SIGNOFF PASS) at commit 0314e68; doc/datasheet.md holds the project's rows and the rest.
+The generator doc/datasheet.py writes this table of the specification's rows, each with its worst figure and where it was taken, from spec/table.md of the sign-off runs build/signoff/simmer_wake (SIGNOFF PASS) and build/signoff/lna_core (SIGNOFF PASS) at commit 0314e68, and doc/datasheet.md holds the project's rows and the rest.
 
 | Row | Limit | Worst | Worst at | Source | Status |
 |---|---|---|---|---|---|

@@ -92,7 +92,7 @@ Every figure below names the run that made it, with its commit and what its benc
 | wake-counts | `make wake-counts` | build/runs/wake_counts | 0314e68 | no verdict |
 | reference-limits linear | `make reference-limits` | build/runs/reference_limits/linear | d20fc49 | no verdict |
 | reference-limits first_order | `make reference-limits` | build/runs/reference_limits/first_order | d20fc49 | no verdict |
-| listen | `python3 -m simmer.model listen build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | e0840ed | no verdict |
+| listen | `python3 -m simmer.model listen build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | c3c5d41 | no verdict |
 
 The sources are named as follows.
 
@@ -106,7 +106,7 @@ The sources are named as follows.
 | RTL and gate netlist | the sequencer's RTL and its synthesised netlist, simulated in Icarus |
 | routed layout | the sequencer after the stock OpenROAD flow |
 
-The rows' worst figures, where they were taken, their least and greatest figures and their status are the sign-off's own, as its spec/table.md gives them. That table writes "met on the schematic", and the netlist column of spec/values.csv writes "schematic", for every row whose bench simulates any cell from its schematic. In signoff/simmer_wake.toml, a configuration of kind models, only lna_core is given a layout, so every simulated row of that run carries the word although lna_core is extracted in each of its benches. The status below leaves the word out, and the source column gives what each bench simulated. Benches that no process corner bears on (the sequencer's testbench, its flow and the layout rule script) are filed under tt by the sign-off and give "no corner" here.
+The rows' worst figures, where they were taken, their least and greatest figures and their status are the sign-off's own, as its spec/table.md gives them. That table writes "met on the schematic", and the netlist column of spec/values.csv writes "schematic", for every row whose bench simulates any cell from its schematic. In signoff/simmer_wake.toml, a configuration of kind models, only lna_core is given a layout, so every simulated row of that run is marked schematic although lna_core is extracted in each of its benches. The status below leaves out "on the schematic", and the source column gives what each bench simulated. Benches that no process corner bears on (the sequencer's testbench, its flow and the layout rule script) are filed under tt by the sign-off and give "no corner" here.
 
 The specification's rows, each held at every corner unless it names fewer:
 
@@ -226,7 +226,7 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the referenc
 | ff_hot | 0.032602 us | not run | not run | 0.032415 us | 0.57888 us |
 | ff_cold | 0.035856 us | not run | not run | 0.035335 us | 0.65543 us |
 
-The columns with fast charge on run with fc_cycles of 2, and those with it off with fc_cycles of 0. The wake bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) runs at every corner, and the wake and wake_off benches of run wake-compare at commit 0314e68 (lna_core extracted) at tt and ss_cold only. The model's columns come from the envelope bench of the first run at each corner.
+The columns with fast charge on run with fc_cycles of 2, and those with it off with fc_cycles of 0. The wake bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) runs at every corner, and the wake and wake_off benches of run wake-compare at commit 0314e68 (lna_core extracted) at tt and ss_cold only. The model's columns come from the envelope bench of the sign-off run at each corner.
 
 ![Output envelope after en with fast charge on and off](wake_envelope.png)
 
@@ -453,7 +453,7 @@ Long duty-cycled listen sequences run on the model alone, since they are far too
 | Mean wake-up | 0.040953 us | 0.84098 us |
 | Longest wake-up | 0.040954 us | 0.84098 us |
 
-From run listen at commit e0840ed, with the interval, window, count and seed that its command gives, on the model's parameters from the envelope bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) at tt.
+From run listen at commit c3c5d41, with the interval, window, count and seed that its command gives, on the model's parameters from the envelope bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) at tt.
 
 ## Simulation time
 
