@@ -80,6 +80,9 @@ CLOCK_COLUMNS = [("In-band line, chip's gate closed", "inband_line", "dBm"),
                  ("In-band line, chip's gate open", "supply.inband_line_running_dbm", "dBm"),
                  ("Settled power, flip-flops stopped", "power", "mW"),
                  ("Settled power, flip-flops clocked", "supply.power_clock_running_mw", "mW")]
+BRANCH_COLUMNS = [("NF as drawn", "branch_noise.nf_drawn_db", "dB"),
+                  ("NF without the branch", "branch_noise.nf_without_branch_db", "dB"),
+                  ("Cost of the branch", "fast_charge_branch_noise", "dB")]
 MODEL_COLUMNS = [("Gain at 2.44 GHz", "envelope_gain", "dB"), ("NF", "envelope_nf", "dB"),
                  ("S11, greatest in the band", "envelope.s11_max_db", "dB"),
                  ("Wake-up, model", "model.model_wake_us", "us"), ("Difference", "model_agreement", "us"),
@@ -766,6 +769,7 @@ def build(arguments):
         "clock_tt_table": figure_table(whole, ["tt"], CLOCK_COLUMNS),
         "reference_on_table": figure_table(whole, [where for where in supply if "=" in where], REFERENCE_ON_COLUMNS),
         "model_table": figure_table(whole, corners(whole), MODEL_COLUMNS),
+        "branch_table": figure_table(whole, corners(whole), BRANCH_COLUMNS),
         "listen_table": listen_text,
         "cpu_table": cpu_table([whole, core]),
     }

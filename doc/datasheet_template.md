@@ -110,6 +110,12 @@ The headroom rows hold at the five corners, but the project's margins miss at tw
 
 The noise figure comes from .noise with the bias settled and fc low. The clock is stopped after ready, and ngspice has no periodic noise analysis, so the clock's effect on the noise is not simulated.
 
+S1 sits on the gate with its 5 kOhm on the diode side, so once fc is low the gate sees only S1's off junctions. The cost of the fast-charge branch is NF as drawn less NF with the branch removed from the same extracted netlist (S1, xrcharge, every capacitance of the charge node and the gate's coupling to fc and fc_b), the project row fast_charge_branch_noise:
+
+{{branch_table}}
+
+From the branch_noise bench of {{whole_run}}.
+
 ![S21 and S11 from 1 to 4 GHz at the corners](sparameters.png)
 
 S21 and S11 from 1 to 4 GHz at the corners, from the sparam bench of {{whole_run}}. The band is shaded.
