@@ -101,8 +101,8 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - The supply bench's row with the reference on in power-down.
    * - The fast-charge branch costs 0.38 dB of NF at tt on the extracted core (2.367 dB as drawn, 1.984 dB with the branch cut from the gate, 2.104 dB with the 5 kOhm on S1's diode side), because the charge node hangs S1's junctions, its dummies and their wiring on the gate. The worst corner reads 2.76 dB at ff_hot.
      - medium
-     - The resistor moves to S1's diode side, S1 narrows again and the charge node's wiring keeps away from the diode net. Not built yet: fast charge from en, which lets S1 narrow, comes first.
-     - Open in signoff/pending as fast_charge_branch_noise, with a row planned on the difference of two .noise runs on the extracted core.
+     - S1 sits on the gate with xrcharge on its diode side, S1 is 4 um with the gate on its inner diffusion, and the gate's track starts past the end of the diode line. The note on the fast-charge branch's noise has the figures.
+     - Row fast_charge_branch_noise at every corner (bench branch_noise, extracted core).
    * - A 0.3 us linear reference ramp at the sf_hot crossing, with ref_ok just ahead of a clock edge, reads casc -21.35 mV at ready against 20 mV. The datasheet's 0.3 us limit was never taken at the worst phase and the lowest-trip crossing.
      - medium
      - The datasheet's rise limits, linear and first-order, come from sweeps at sf_hot and ff_hot with en placed so that the later trip just catches an edge (make reference-limits): 0.15 us and a 40 ns time constant. The band of rises that reads as a step is stated with them.
@@ -133,8 +133,8 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - Row ready_after at every corner.
    * - A per-device noise share of the fast-charge network would read about 0%, since off junctions make no thermal noise, while the branch costs NF by loading the gate.
      - medium
-     - The row is the difference of two .noise runs, the extracted netlist as drawn and with the branch removed by net name. Not built yet.
-     - Open in signoff/pending as fast_charge_branch_noise.
+     - The row is the difference of two .noise runs, the extracted netlist as drawn and with the branch removed by net name.
+     - Row fast_charge_branch_noise; pytest cases of the cut by net name, which fails where the net is missing.
    * - A chip-side gate closed by clock_request in power-down would take the power-down row under another condition than the specification's clock running.
      - low
      - The bench holds the chip's gate open in the power-down windows.
