@@ -1,6 +1,6 @@
 # simmer-wake
 
-simmer-wake is a 2.4 GHz low-noise amplifier IP in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It is an inductively degenerated cascode whose input gate is biased through a 130 kOhm rppd resistor behind the coupling capacitor, so the resistor adds almost no noise. It wakes from power-down to within 1 dB of its gain in well under 1 us. From en until a counted number of 32 MHz cycles after the reference is seen, a fast-charge transmission gate ties the input gate to the replica's diode node through 5 kOhm, and a second one shorts the cascode bias filter, while four more copies of the cascode bias leg at half its scale run, so casc leads and both nodes follow the reference as it arrives. Both switches then open, and the settled nodes need no current through the resistor or the filter.
+simmer-wake is a 2.4 GHz low-noise amplifier IP in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It is an inductively degenerated cascode whose input gate is biased through a 130 kOhm rppd resistor behind the coupling capacitor, so the resistor adds almost no noise. It wakes from power-down to within 1 dB of its gain in well under 1 us. From en until a counted number of 32 MHz cycles after the reference is seen, a fast-charge transmission gate (S1) ties the input gate to the replica's diode node, with 5 kOhm on its diode side, and a second one shorts the cascode bias filter, while four more copies of the cascode bias leg at half its scale run, so casc leads and both nodes follow the reference as it arrives. Both switches then open, and the settled nodes need no current through the resistor or the filter.
 
 The reference current may arrive after enable and may still be rising. A reference detector trips twice, at ref_ok (39 to 51% of the reference over the corners) and at ref_high (1.27 to 1.33 times that current). The sequencer wake_seq raises bias_en and fc with en, without the clock, and counts fast charge out once the reference is qualified: at once when the two synchronised trips come within one cycle, and otherwise after 16 cycles for each cycle between them. It raises ready one cycle after fast charge ends, within 0.25 us of en for a reference at en. Its output clock_request is high from en until ready, so the chip can stop the clock at its source while the receiver listens. The datasheet (doc/datasheet.md) is the reference for a user of the IP.
 
@@ -8,7 +8,7 @@ The reference current may arrive after enable and may still be rising. A referen
  50 ohm ─ Lg ─ pad ─ rfin ─ Cc ─ gate ─ M1 ─ src ─ Ls ─ vss
                                   │      │
                    diode ── Rb ───┤      M2 (gate: casc) ─ rfout ─┬─ Ld ∥ Rload ─ vdd
-        diode ── S1 ── 5 kOhm ────┘                                └─ 150 fF mixer
+        diode ── 5 kOhm ── S1 ────┘                                └─ 150 fF mixer
  iref ─ NMOS diode ─ cut ─ PMOS mirror ─┬─ Iref ─ M3, M4 replica ─ diode
             │                           └─ Iref/2.5 (x3 during fc) ─ cascode bias leg ─ Rf ─ casc ─ Cbyp
             └─ copy/10 ─ cut (en) ─ tapped rppd load ─ two comparators ─ ref_ok, ref_high      S2 shorts Rf during fc
