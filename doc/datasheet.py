@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from simmer import MeasurementError, bias_reference, model, noise, raw, wake  # noqa: E402
+from simmer import MeasurementError, bias_reference, deck, model, noise, raw, wake  # noqa: E402
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["label", "limit", "worst", "unit", "where", "least", "greatest", "status"]
@@ -46,7 +46,6 @@ SEQUENCER_COUNTS = ("FAST_CHARGE_MINIMUM", "SETTLE_CYCLES", "RESISTOR_WAIT_CYCLE
                     "RAMP_TIMEOUT_CYCLES")
 PHASE_STEPS = 64
 NUMBER = r"(?i)[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?"
-SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # benches whose figures are no ngspice run of the cells that signoff gives them
 NOT_SIMULATED = {"envelope": "model", "rules": "drawn layout", "logic": "RTL and gate netlist",
@@ -168,19 +167,12 @@ def single(settings, what):
     return settings.pop()
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.strip().lower())
-    if not match:
-        raise DatasheetError(f"'{text}' is not a SPICE value")
-    return float(match.group(1)) * SPICE_SCALES[match.group(2)]
-
-
 def deck_parameter(path, name):
     found = [value for line in require_file(path).read_text().splitlines() if re.match(r"\s*\.param\s", line, re.I)
              for value in re.findall(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S+)", line.split(None, 1)[1])]
     if len(found) != 1:
         raise DatasheetError(f"{path} sets {name} {len(found)} times, not once")
-    return spice_number(found[0])
+    return deck.number(found[0])
 
 
 def read_values(path):
@@ -512,8 +504,8 @@ def clock_phase(path):
     edges = re.findall(r"(?im)^venable\s.*\{enable_time\+([^}]+)\}", text)
     if len(pulses) != 1 or len(edges) != 1:
         raise DatasheetError(f"{path} holds {len(pulses)} clock pulses and {len(edges)} edges of en, not one each")
-    delay, rise, fall, width, period = (spice_number(value) for value in pulses[0])
-    since = (deck_parameter(path, "enable_time") + spice_number(edges[0]) / 2 - delay - rise / 2) % period
+    delay, rise, fall, width, period = (deck.number(value) for value in pulses[0])
+    since = (deck_parameter(path, "enable_time") + deck.number(edges[0]) / 2 - delay - rise / 2) % period
     return since if since <= period / 2 else since - period, since < rise / 2 + width + fall / 2
 
 
@@ -524,7 +516,7 @@ def phases_table(runs):
             offset, high = single([clock_phase(bench_folder(run, "wake_phase", corner) / "wake.sp")
                                    for corner in WAKE_COUNT_CORNERS], f"the phases of {run.folder}")
             side = "before" if offset < 0 else "after"
-            rows.append([f"{round(spice_number(name) * 1e9, 3):g} ns",
+            rows.append([f"{round(deck.number(name) * 1e9, 3):g} ns",
                          f"{number(round(abs(offset) * 1e9, 3), 3, strip=False)} ns {side}", "high" if high else "low",
                          *count_cells(run, "wake_phase", ["wake_us", "ready_after_us"]), run.name])
     return table(["en starts at", "en against the nearest rising clock edge", "Clock at en",
@@ -557,7 +549,7 @@ def rise_sweep(run, shape):
     for corner in REFERENCE_LIMIT_CORNERS:
         for name, value in read_printed(bench_folder(run, "reference_sweep", corner) / "command.log").items():
             if match := re.fullmatch(rf"{shape}_(\w+?)_(ready_ns|gate_mv|casc_mv)", name):
-                length = spice_number(re.sub(r"(?<=\d)p(?=\d)", ".", match[1]))
+                length = deck.number(re.sub(r"(?<=\d)p(?=\d)", ".", match[1]))
                 found.setdefault(length, {}).setdefault(corner, {})[match[2]] = value
     if not found:
         raise DatasheetError(f"{run.folder} holds no {shape} rise")

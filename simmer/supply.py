@@ -238,17 +238,6 @@ def resolution(time, supply_current, ground_current, transfers, tolerances, peri
     return result
 
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE number such as 1e-4, 10p or 2.5meg."""
-    match = re.fullmatch(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip())
-    if not match:
-        raise MeasurementError(f"{text!r} is not a number")
-    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
-
-
 def option_lines(path, seen=None):
     """The .option lines of a deck in order, its included files read in where they stand."""
     path = Path(path)
@@ -274,7 +263,7 @@ def tolerances(lines):
     for line in lines:
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
             if name.lower() in result:
-                result[name.lower()] = spice_number(value)
+                result[name.lower()] = deck.number(value)
     return result
 
 

@@ -166,11 +166,6 @@ def test_figure_not_printed_fails(tmp_path):
         datasheet.read_printed(tmp_path / "command.log", ["wake_us"])
 
 
-@pytest.mark.parametrize("text, expected", [("0.5u", 5e-7), ("108.375n", 108.375e-9), ("1", 1.0), ("2meg", 2e6)])
-def test_spice_numbers(text, expected):
-    assert datasheet.spice_number(text) == pytest.approx(expected, rel=1e-12)
-
-
 def test_deck_parameter_set_twice_fails(tmp_path):
     deck = tmp_path / "bias.sp"
     deck.write_text("title\n.param reference_delay=0 reference_ramp=1n\n.param reference_delay=0.5u\n")

@@ -406,9 +406,7 @@ def test_tolerances_follow_the_deck_in_order(tmp_path):
     (tmp_path / "deck.sp").write_text('title\n.options abstol=10p\n.include "header.spice"\n.option reltol=2e-4\n')
     assert supply.tolerances(supply.option_lines(tmp_path / "deck.sp")) == {"reltol": 2e-4, "abstol": 1e-11}
     assert supply.tolerances([]) == {"reltol": 1e-3, "abstol": 1e-12}
-    assert supply.spice_number("2.5meg") == 2.5e6
-    assert supply.spice_number("3m") == 3e-3
-    with pytest.raises(MeasurementError, match="not a number"):
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
         supply.tolerances([".option reltol=tight"])
     (tmp_path / "header.spice").unlink()
     with pytest.raises(MeasurementError, match="header.spice is missing"):

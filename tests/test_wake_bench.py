@@ -76,6 +76,12 @@ def test_composed_deck(tmp_path):
     assert (folder / "image.vvp").resolve() == (tmp_path / "Image.vvp").resolve()
 
 
+@pytest.mark.parametrize("text, expected", [("0.5u", 5e-7), ("108.375n", 108.375e-9), ("1", 1.0), ("2meg", 2e6),
+                                            ("2.5MEG", 2.5e6), ("3m", 3e-3), ("1e-4", 1e-4), ("20ps", 20e-12)])
+def test_spice_numbers(text, expected):
+    assert deck.number(text) == pytest.approx(expected, rel=1e-12)
+
+
 def test_merged_fingers_keep_the_circuit():
     netlist = ("* core\n.subckt core a b vss\n"
                "X0 a b vss vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u\n"
