@@ -802,7 +802,7 @@ def main(argv=None):
                         "specification's rows, or '' for none")
     try:
         print(f"wrote {build(parser.parse_args(argv))}")
-    except (DatasheetError, OSError) as error:
+    except (DatasheetError, MeasurementError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
