@@ -22,7 +22,7 @@ The reference current need not arrive with enable, and may still be rising. A re
 
 | Block | Contents | View in the results |
 |---|---|---|
-| lna_core | M1 and M2 (160 um at 0.13 um, 40 fingers), the replica mirror M3 and M4 at the centre of M1's and M2's finger arrays, Cc, Rb, the fast-charge switches S1 (a transmission gate of 8 um devices) and S2 | drawn, extracted by Magic with capacitance only |
+| lna_core | M1 and M2 (160 um at 0.13 um, 40 fingers), the replica mirror M3 and M4 at the centre of M1's and M2's finger arrays, Cc, Rb, the fast-charge switches S1 (a transmission gate of 4 um devices on the gate, with xrcharge on its diode side) and S2 | drawn, extracted by Magic with capacitance only |
 | lna_cascbias | Iref input and its copy, cut by bias_en in power-down, PMOS mirror, cascode bias leg and the four legs that fc switches in, Rf 20 kOhm, Cbyp 2.4 pF | schematic |
 | lna_pdswitch | pull-downs on gate, diode and casc, pull-up of the PMOS mirror gate | schematic |
 | lna_reference_detector | a 1/10 copy of Iref, cut by en, into an rppd load with a tap, a PMOS comparator on the load's drop for ref_ok and a second on the tap for ref_high, hysteresis by shorting part of the load once ref_ok is high | schematic |

@@ -7,7 +7,7 @@ The core of simmer-wake is drawn by layout/lna_core.py, which writes build/layou
 | MAIN_FINGER_WIDTH, MAIN_FINGERS | M1 and M2, an even count |
 | INPUT_REPLICA_FINGER_WIDTH, INPUT_REPLICA_FINGERS | M3 |
 | CASCODE_REPLICA_FINGER_WIDTH, CASCODE_REPLICA_FINGERS | M4, the same count as M3 |
-| CHARGE_SWITCH_WIDTH, _FINGERS, CHARGE_DUMMY_WIDTH, _FINGERS, FILTER_SWITCH_WIDTH | S1 and its dummies (finger width and count), S2 |
+| CHARGE_SWITCH_WIDTH, _FINGERS, FILTER_SWITCH_WIDTH | S1 (finger width and count), S2 |
 | COUPLING_SIDE | Cc |
 | BIAS_RESISTOR_WIDTH, _LENGTH, _SEGMENTS | Rb |
 | CHARGE_RESISTOR_WIDTH, _LENGTH, _SEGMENTS | the series resistor of S1 |
