@@ -34,7 +34,8 @@ xload_alone_high ref_high_alone high_alone bench_supply 0 sg13g2_buf_1
 
 .control
 save v(ref_ok) v(ref_high) v(xdut.xdetector.sense) i(vport) i(vdetector)
-tran 2n 25.5u 0 2n
+* steps of at most 1 ns, since at 2 ns the run at ff_hot stopped with 'timestep too small' at ref_high's trip
+tran 1n 25.5u 0 1n
 let half_supply = @v.xboard.vsupply[dc]/2
 
 * detector current, off then on
