@@ -24,9 +24,12 @@ xinvert_bias_en bias_en_b bias_en vdd vss sg13g2_inv_1
 * fc and fc_b both come from a sharpened copy, since an inverter on the slow fc switched only at its
 * middle, so S1's and S2's NMOS let go 0.4 ns before their PMOS and the unbalanced charge
 * kicked rfout by +1.1 dB for one period at ff_cold
+* fc_b drives the 64 um of switched-leg PMOS, so a nand3_1 with its inputs tied pulls it up three
+* times as hard as an inv_1, with which it rose 92 ps after fc fell and S1, with its channel on the
+* gate, kicked rfout by -1.3 dB at tt; its stacked pull-down leaks less than an inv_1 in power-down
 xsharpen_fc fc_sharp fc_logic vdd vss sg13g2_buf_1
 xbuffer_fc fc fc_sharp vdd vss sg13g2_buf_1
-xinvert_fc fc_b fc_sharp vdd vss sg13g2_inv_1
+xinvert_fc fc_b fc_sharp fc_sharp fc_sharp vdd vss sg13g2_nand3_1
 
 * 750 Ohm load across Ld
 xrload rfout vdd vss rppd w=2u l=5.8u

@@ -27,8 +27,6 @@ CASES = {
 }
 # the low reference settles elsewhere, so it is held against its own run's end
 OWN_SETTLING = ("low",)
-# its rows stand at ss_cold alone, the slowest bias chain, so it runs nowhere else
-ONLY_AT = {"low": ("ss_cold",)}
 NAMES = ["ready_ns", "gate_at_ready", "casc_at_ready", "gate_final", "casc_final"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -145,9 +143,7 @@ def main(argv=None):
             runs, _ = simulate(root, arguments.folder, header, netlist, vdd, cases)
             return errors(runs)
         # reference cases
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        cases = {case: settings for case, settings in CASES.items() if corner in ONLY_AT.get(case, (corner,))}
-        runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, cases)
+        runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, CASES)
         return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}
 
     return report("simmer.bias_reference", lambda: figures() | {"simulation_cpu_minutes": simulation_cpu_minutes()})
