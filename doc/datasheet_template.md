@@ -2,7 +2,7 @@
 
 simmer-wake is a 2.4 GHz low-noise amplifier in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It wakes from power-down to within 1 dB of its settled gain in well under 1 us, so a receiver that listens for a few microseconds in every interval spends little of its energy waiting for the amplifier.
 
-The amplifier is an inductively degenerated cascode of 1.2 V (sg13_lv) devices. Its input gate is biased from a replica of the input device through a 130 kOhm rppd resistor behind the 2 pF coupling capacitor, so the resistor adds almost no noise. Through the resistor alone the gate would take close to a microsecond to settle, as the results with fast charge off show. From en until a counted number of 32 MHz clock cycles after the reference is qualified, a fast-charge switch ties the input gate to the replica's diode node through 5 kOhm, a second one shorts the cascode bias filter, and four more copies of the cascode bias leg run at half its scale, so both nodes follow the reference as it arrives. Both switches then open, and the settled nodes draw no current through the resistor or the filter.
+The amplifier is an inductively degenerated cascode of 1.2 V (sg13_lv) devices. Its input gate is biased from a replica of the input device through a 130 kOhm rppd resistor behind the 2 pF coupling capacitor, so the resistor adds almost no noise. Through the resistor alone the gate would take close to a microsecond to settle, as the results with fast charge off show. From en until a counted number of 32 MHz clock cycles after the reference is qualified, a fast-charge switch (S1) ties the input gate to the replica's diode node, with 5 kOhm on its diode side, a second one shorts the cascode bias filter, and four more copies of the cascode bias leg run at half its scale, so both nodes follow the reference as it arrives. Both switches then open, and the settled nodes draw no current through the resistor or the filter.
 
 The reference current need not arrive with enable, and may still be rising. A reference detector copies Iref into a tapped rppd load and trips twice, at ref_ok near half of Iref and at ref_high at about 1.3 times that current. The sequencer wake_seq raises bias_en and fc with en, without the clock, qualifies the reference from the time between the two trips, counts fast charge out and raises ready. Its output clock_request asks the chip for the clock from en until ready, so the chip can stop the clock at its source while the receiver listens.
 
@@ -10,7 +10,7 @@ The reference current need not arrive with enable, and may still be rising. A re
  50 ohm ─ Lg ─ pad ─ rfin ─ Cc ─ gate ─ M1 ─ src ─ Ls ─ vss
                                   │      │
                    diode ── Rb ───┤      M2 (gate: casc) ─ rfout ─┬─ Ld ∥ Rload ─ vdd
-        diode ── S1 ── 5 kOhm ────┘                                └─ 150 fF mixer
+        diode ── 5 kOhm ── S1 ────┘                                └─ 150 fF mixer
  iref ─ NMOS diode ─ copy ─ cut ─ PMOS mirror ─┬─ M3, M4 replica ─ diode
                                                └─ cascode bias leg (five legs during fc) ─ Rf ─ casc ─ Cbyp
                                                                                 S2 shorts Rf during fc
