@@ -17,30 +17,30 @@ The reference current may arrive after enable and may still be rising. A referen
 
 ## Results
 
-The generator doc/datasheet.py writes this table of the specification's rows, each with its worst figure and where it was taken, from spec/table.md of the sign-off runs build/signoff/simmer_wake (SIGNOFF PASS) and build/signoff/lna_core (SIGNOFF PASS) at commit 0314e68, and doc/datasheet.md holds the project's rows and the rest.
+The generator doc/datasheet.py writes this table of the specification's rows, each with its worst figure and where it was taken, from spec/table.md of the sign-off runs build/signoff/simmer_wake (SIGNOFF PASS) and build/signoff/lna_core (SIGNOFF PASS) at commit a91903c, and doc/datasheet.md holds the project's rows and the rest.
 
 | Row | Limit | Worst | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| S21, least across 2.400 to 2.4835 GHz | at least 10 dB | 11.489 dB | ss_hot | lna_core extracted | met |
-| S21 across the band, 20 mismatch samples at typical | at least 10 dB | 11.919 dB | tt sample 15 | lna_core extracted | met |
-| Noise figure at 2.44 GHz, coil losses included | at most 4.5 dB | 2.7624 dB | ff_hot | lna_core extracted | met |
-| S11, greatest across 2.400 to 2.4835 GHz | at most -8 dB | -12.63 dB | ff_cold | lna_core extracted | met |
-| Rollett k, least from 0.1 to 10 GHz | at least 1 | 2.9505 | ss_hot | lna_core extracted | met |
-| \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.90678 | ss_cold | lna_core extracted | met |
-| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.051402 us | ss_cold | lna_core extracted | met |
-| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 30.832 dB | ff_hot | lna_core extracted | met |
-| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.615 dB | tt | lna_core extracted | met |
-| Power-down supply current at 85 C, clock running | at most 2 uA | 1.9777 uA | ff_hot temp=85 | lna_core extracted | met |
-| Power, reference included, typical 1.2 V 27 C | at most 8 mW | 3.7636 mW | tt | lna_core extracted | met |
-| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.0095657 us | ss_cold | model against lna_core extracted | met |
+| S21, least across 2.400 to 2.4835 GHz | at least 10 dB | 11.747 dB | ss_hot | lna_core extracted | met |
+| S21 across the band, 20 mismatch samples at typical | at least 10 dB | 12.201 dB | tt sample 19 | lna_core extracted | met |
+| Noise figure at 2.44 GHz, coil losses included | at most 4.5 dB | 2.3683 dB | ss_hot | lna_core extracted | met |
+| S11, greatest across 2.400 to 2.4835 GHz | at most -8 dB | -11.169 dB | ff_cold | lna_core extracted | met |
+| Rollett k, least from 0.1 to 10 GHz | at least 1 | 2.4304 | ss_hot | lna_core extracted | met |
+| \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.90768 | ss_cold | lna_core extracted | met |
+| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.050021 us | ss_cold | lna_core extracted | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 31.018 dB | ff_hot | lna_core extracted | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.753 dB | tt | lna_core extracted | met |
+| Power-down supply current at 85 C, clock running | at most 2 uA | 1.9753 uA | ff_hot temp=85 | lna_core extracted | met |
+| Power, reference included, typical 1.2 V 27 C | at most 8 mW | 3.7653 mW | tt | lna_core extracted | met |
+| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.0071334 us | ss_cold | model against lna_core extracted | met |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | no corner | RTL and gate netlist | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | no corner | RTL and gate netlist | met |
 | Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 | no corner | routed layout | met |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.45484 ns | no corner | routed layout | met |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.11951 ns | no corner | routed layout | met |
-| Noise figure at 2.44 GHz, stretch | at most 3 dB | 2.367 dB | tt | lna_core extracted | met (stretch) |
-| Input third-order intercept, two tones near 2.44 GHz, stretch | at least -10 dBm | -5.2283 dBm | tt | lna_core extracted | met (stretch) |
-| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.489 dB | ss_hot | extracted layout | met |
+| Noise figure at 2.44 GHz, stretch | at most 3 dB | 2.0216 dB | tt | lna_core extracted | met (stretch) |
+| Input third-order intercept, two tones near 2.44 GHz, stretch | at least -10 dBm | -5.4403 dBm | tt | lna_core extracted | met (stretch) |
+| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.747 dB | ss_hot | extracted layout | met |
 
 ## Use
 
@@ -68,7 +68,7 @@ Longer runs stay outside CI, and their results are recorded in the documents bel
 
 The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. Items still open stand in signoff/pending with their reasons, and CI prints that list. .ci/run installs what the distribution carries (make, patch, python3, python3-venv, python3-pip) with apt-get where it is missing, then stops unless the tools that only the machine image carries are present: signoff, ngspice 45, Icarus Verilog with its vvp, Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT with its KLayout DRC deck. It then builds with `make -j 4 all`, so that the sequencer's flow runs beside the Python environment and the layout, and runs `make test`. The klayout and psutil packages come from PyPI into build/venv, for the layout script and the kit's PCells, and scikit-rf writes the Touchstone files. simmer/README.md says why the raw files are read by the project's own reader rather than spicelib.
 
-The time of .ci/run is bound by CPU. On the 8-core machine it took 3137 s of wall time and 362 CPU minutes on a clean clone of commit 0314e68 with an empty HOME: about 4 minutes to build, 2661 s for the spec check of signoff/simmer_wake.toml, and 250 s for its faults. CI is past the 20 minutes it aims at, since the supply, bias_reference, wake, model and wake_late benches alone hold 281 CPU minutes, against the 160 that 8 cores give in 20 minutes. doc/datasheet.md gives each bench's CPU time in that run.
+The time of .ci/run is bound by CPU. On the 8-core machine it took 3056 s of wall time and 352 CPU minutes on a clean clone of commit a91903c with an empty HOME: about 4 minutes to build, 2638 s for the spec check of signoff/simmer_wake.toml, and 184 s for its faults. CI is past the 20 minutes it aims at. The supply, bias_reference, wake, model, bias and wake_late benches alone hold 297 CPU minutes, against the 160 that 8 cores give in 20 minutes, and a transistor run takes about half as long again when eight run side by side (the wake bench read 5.7 CPU minutes at tt alone and 8.8 to 9.5 at each corner in that run). The command benches merge the extracted core's identical parallel fingers into one device with m, outside mismatch samples, which cuts the bias bench's run by a quarter with the same figures. doc/datasheet.md gives each bench's CPU time in that run.
 
 ## Documents
 

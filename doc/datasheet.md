@@ -4,7 +4,7 @@
 
 simmer-wake is a 2.4 GHz low-noise amplifier in IHP SG13G2 for the duty-cycled IEEE 802.15.4 receiver of a wireless sensor chip. It wakes from power-down to within 1 dB of its settled gain in well under 1 us, so a receiver that listens for a few microseconds in every interval spends little of its energy waiting for the amplifier.
 
-The amplifier is an inductively degenerated cascode of 1.2 V (sg13_lv) devices. Its input gate is biased from a replica of the input device through a 130 kOhm rppd resistor behind the 2 pF coupling capacitor, so the resistor adds almost no noise. Through the resistor alone the gate would take close to a microsecond to settle, as the results with fast charge off show. From en until a counted number of 32 MHz clock cycles after the reference is qualified, a fast-charge switch ties the input gate to the replica's diode node through 5 kOhm, a second one shorts the cascode bias filter, and four more copies of the cascode bias leg run at half its scale, so both nodes follow the reference as it arrives. Both switches then open, and the settled nodes draw no current through the resistor or the filter.
+The amplifier is an inductively degenerated cascode of 1.2 V (sg13_lv) devices. Its input gate is biased from a replica of the input device through a 130 kOhm rppd resistor behind the 2 pF coupling capacitor, so the resistor adds almost no noise. Through the resistor alone the gate would take close to a microsecond to settle, as the results with fast charge off show. From en until a counted number of 32 MHz clock cycles after the reference is qualified, a fast-charge switch (S1) ties the input gate to the replica's diode node, with 5 kOhm on its diode side, a second one shorts the cascode bias filter, and four more copies of the cascode bias leg run at half its scale, so both nodes follow the reference as it arrives. Both switches then open, and the settled nodes draw no current through the resistor or the filter.
 
 The reference current need not arrive with enable, and may still be rising. A reference detector copies Iref into a tapped rppd load and trips twice, at ref_ok near half of Iref and at ref_high at about 1.3 times that current. The sequencer wake_seq raises bias_en and fc with en, without the clock, qualifies the reference from the time between the two trips, counts fast charge out and raises ready. Its output clock_request asks the chip for the clock from en until ready, so the chip can stop the clock at its source while the receiver listens.
 
@@ -12,7 +12,7 @@ The reference current need not arrive with enable, and may still be rising. A re
  50 ohm ─ Lg ─ pad ─ rfin ─ Cc ─ gate ─ M1 ─ src ─ Ls ─ vss
                                   │      │
                    diode ── Rb ───┤      M2 (gate: casc) ─ rfout ─┬─ Ld ∥ Rload ─ vdd
-        diode ── S1 ── 5 kOhm ────┘                                └─ 150 fF mixer
+        diode ── 5 kOhm ── S1 ────┘                                └─ 150 fF mixer
  iref ─ NMOS diode ─ copy ─ cut ─ PMOS mirror ─┬─ M3, M4 replica ─ diode
                                                └─ cascode bias leg (five legs during fc) ─ Rf ─ casc ─ Cbyp
                                                                                 S2 shorts Rf during fc
@@ -24,7 +24,7 @@ The reference current need not arrive with enable, and may still be rising. A re
 
 | Block | Contents | View in the results |
 |---|---|---|
-| lna_core | M1 and M2 (160 um at 0.13 um, 40 fingers), the replica mirror M3 and M4 at the centre of M1's and M2's finger arrays, Cc, Rb, the fast-charge switches S1 (a transmission gate of 8 um devices) and S2 | drawn, extracted by Magic with capacitance only |
+| lna_core | M1 and M2 (160 um at 0.13 um, 40 fingers), the replica mirror M3 and M4 at the centre of M1's and M2's finger arrays, Cc, Rb, the fast-charge switches S1 (a transmission gate of 4 um devices on the gate, with xrcharge on its diode side) and S2 | drawn, extracted by Magic with capacitance only |
 | lna_cascbias | Iref input and its copy, cut by bias_en in power-down, PMOS mirror, cascode bias leg and the four legs that fc switches in, Rf 20 kOhm, Cbyp 2.4 pF | schematic |
 | lna_pdswitch | pull-downs on gate, diode and casc, pull-up of the PMOS mirror gate | schematic |
 | lna_reference_detector | a 1/10 copy of Iref, cut by en, into an rppd load with a tap, a PMOS comparator on the load's drop for ref_ok and a second on the tap for ref_high, hysteresis by shorting part of the load once ref_ok is high | schematic |
@@ -86,13 +86,13 @@ Every figure below names the run that made it, with its commit and what its benc
 
 | Run | Command | Folder | Commit | Verdict |
 |---|---|---|---|---|
-| simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | build/signoff/simmer_wake | 0314e68 | SIGNOFF PASS |
-| lna_core sign-off | `signoff run signoff/lna_core.toml` | build/signoff/lna_core | 0314e68 | SIGNOFF PASS |
+| simmer_wake sign-off | `signoff run signoff/simmer_wake.toml` | build/signoff/simmer_wake | a91903c | SIGNOFF PASS |
+| lna_core sign-off | `signoff run signoff/lna_core.toml` | build/signoff/lna_core | a91903c | SIGNOFF PASS |
 | wake-compare | `make wake-compare` | build/runs/wake_compare | 0314e68 | no verdict |
 | wake-counts | `make wake-counts` | build/runs/wake_counts | 0314e68 | no verdict |
 | reference-limits linear | `make reference-limits` | build/runs/reference_limits/linear | d20fc49 | no verdict |
 | reference-limits first_order | `make reference-limits` | build/runs/reference_limits/first_order | d20fc49 | no verdict |
-| listen | `python3 -m simmer.model listen build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | c3c5d41 | no verdict |
+| listen | `python3 -m simmer.model listen build/signoff/simmer_wake/spec/envelope/tt/model_parameters.json --interval 1e-3 --window 16e-6 --count 10000 --seed 1` | none, printed to doc/datasheet.py | d701059 | no verdict |
 
 The sources are named as follows.
 
@@ -112,63 +112,64 @@ The specification's rows, each held at every corner unless it names fewer:
 
 | Row | Limit | Worst | Worst at | Least to greatest | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least across 2.400 to 2.4835 GHz | at least 10 dB | 11.489 dB | ss_hot | 11.489 to 12.691 dB | lna_core extracted | simmer_wake sign-off | met |
-| S21 across the band, 20 mismatch samples at typical | at least 10 dB | 11.919 dB | tt sample 15 | 11.919 to 12.572 dB | lna_core extracted | simmer_wake sign-off | met |
-| Noise figure at 2.44 GHz, coil losses included | at most 4.5 dB | 2.7624 dB | ff_hot | 1.9018 to 2.7624 dB | lna_core extracted | simmer_wake sign-off | met |
-| S11, greatest across 2.400 to 2.4835 GHz | at most -8 dB | -12.63 dB | ff_cold | -14.791 to -12.63 dB | lna_core extracted | simmer_wake sign-off | met |
-| Rollett k, least from 0.1 to 10 GHz | at least 1 | 2.9505 | ss_hot | 2.9505 to 3.1966 | lna_core extracted | simmer_wake sign-off | met |
-| \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.90678 | ss_cold | 0.88395 to 0.90678 | lna_core extracted | simmer_wake sign-off | met |
-| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.051402 us | ss_cold | 0.032602 to 0.051402 us | lna_core extracted | simmer_wake sign-off | met |
-| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 30.832 dB | ff_hot | 30.832 to 32.495 dB | lna_core extracted | simmer_wake sign-off | met |
-| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.615 dB | tt | 31.615 to 31.615 dB | lna_core extracted | simmer_wake sign-off | met |
-| Power-down supply current at 85 C, clock running | at most 2 uA | 1.9777 uA | ff_hot temp=85 | 0.04221 to 1.9777 uA | lna_core extracted | simmer_wake sign-off | met |
-| Power, reference included, typical 1.2 V 27 C | at most 8 mW | 3.7636 mW | tt | 3.7636 to 3.7636 mW | lna_core extracted | simmer_wake sign-off | met |
-| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.0095657 us | ss_cold | 0.00018684 to 0.0095657 us | model against lna_core extracted | simmer_wake sign-off | met |
+| S21, least across 2.400 to 2.4835 GHz | at least 10 dB | 11.747 dB | ss_hot | 11.747 to 12.992 dB | lna_core extracted | simmer_wake sign-off | met |
+| S21 across the band, 20 mismatch samples at typical | at least 10 dB | 12.201 dB | tt sample 19 | 12.201 to 12.725 dB | lna_core extracted | simmer_wake sign-off | met |
+| Noise figure at 2.44 GHz, coil losses included | at most 4.5 dB | 2.3683 dB | ss_hot | 1.6117 to 2.3683 dB | lna_core extracted | simmer_wake sign-off | met |
+| S11, greatest across 2.400 to 2.4835 GHz | at most -8 dB | -11.169 dB | ff_cold | -12.425 to -11.169 dB | lna_core extracted | simmer_wake sign-off | met |
+| Rollett k, least from 0.1 to 10 GHz | at least 1 | 2.4304 | ss_hot | 2.4304 to 2.6184 | lna_core extracted | simmer_wake sign-off | met |
+| \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.90768 | ss_cold | 0.88493 to 0.90768 | lna_core extracted | simmer_wake sign-off | met |
+| Wake-up to within 1 dB of the settled output envelope, sequencer co-simulated | at most 1 us | 0.050021 us | ss_cold | 0.038959 to 0.050021 us | lna_core extracted | simmer_wake sign-off | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, every corner | at least 10 dB | 31.018 dB | ff_hot | 31.018 to 32.595 dB | lna_core extracted | simmer_wake sign-off | met |
+| Whole circuit: settled 2.44 GHz gain into the mixer load, typical | at least 10 dB | 31.753 dB | tt | 31.753 to 31.753 dB | lna_core extracted | simmer_wake sign-off | met |
+| Power-down supply current at 85 C, clock running | at most 2 uA | 1.9753 uA | ff_hot temp=85 | 0.042091 to 1.9753 uA | lna_core extracted | simmer_wake sign-off | met |
+| Power, reference included, typical 1.2 V 27 C | at most 8 mW | 3.7653 mW | tt | 3.7653 to 3.7653 mW | lna_core extracted | simmer_wake sign-off | met |
+| Envelope model against transistors: wake-up time difference | at most 0.15 us | 0.0071334 us | ss_cold | 0.0024376 to 0.0071334 us | model against lna_core extracted | simmer_wake sign-off | met |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 | no corner | 0 to 0 | RTL and gate netlist | simmer_wake sign-off | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 | no corner | 0 to 0 | RTL and gate netlist | simmer_wake sign-off | met |
 | Sequencer after the stock flow: routing and DRC violations | at most 0 | 0 | no corner | 0 to 0 | routed layout | simmer_wake sign-off | met |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.45484 ns | no corner | 0.45484 to 0.45484 ns | routed layout | simmer_wake sign-off | met |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.11951 ns | no corner | 0.11951 to 0.11951 ns | routed layout | simmer_wake sign-off | met |
-| Noise figure at 2.44 GHz, stretch | at most 3 dB | 2.367 dB | tt | 2.367 to 2.367 dB | lna_core extracted | simmer_wake sign-off | met (stretch) |
-| Input third-order intercept, two tones near 2.44 GHz, stretch | at least -10 dBm | -5.2283 dBm | tt | -5.2283 to -5.2283 dBm | lna_core extracted | simmer_wake sign-off | met (stretch) |
-| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.489 dB | ss_hot | 11.489 to 12.691 dB | extracted layout | lna_core sign-off | met |
+| Noise figure at 2.44 GHz, stretch | at most 3 dB | 2.0216 dB | tt | 2.0216 to 2.0216 dB | lna_core extracted | simmer_wake sign-off | met (stretch) |
+| Input third-order intercept, two tones near 2.44 GHz, stretch | at least -10 dBm | -5.4403 dBm | tt | -5.4403 to -5.4403 dBm | lna_core extracted | simmer_wake sign-off | met (stretch) |
+| S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.747 dB | ss_hot | 11.747 to 12.992 dB | extracted layout | lna_core sign-off | met |
 
 The project's own rows, design margins held beside the specification:
 
 | Row | Limit | Worst | Worst at | Least to greatest | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Gate at ready against the reference-at-en run's settled value, reference a step 0.5 us after en, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | 3.8025 mV | ss_cold | -0.6047 to 3.8025 mV | lna_core extracted | simmer_wake sign-off | met |
-| Casc at ready against the reference-at-en run's settled value, reference a step 0.5 us after en, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | 0.8079 mV | ss_cold | -0.6321 to 0.8079 mV | lna_core extracted | simmer_wake sign-off | met |
-| Gate at ready against the reference-at-en run's settled value, the reference rising linearly from en over the datasheet's limit, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | -1.3502 mV | ss_hot | -1.3502 to -0.3198 mV | lna_core extracted | simmer_wake sign-off | met |
-| Casc at ready against the reference-at-en run's settled value, the reference rising linearly from en over the datasheet's limit, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | 1.1389 mV | ss_cold | -1.0568 to 1.1389 mV | lna_core extracted | simmer_wake sign-off | met |
-| Gate at ready against the reference-at-en run's settled value, the reference rising as a first order from en with the datasheet's time constant, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | -3.7207 mV | ff_hot | -3.7207 to -0.5831 mV | lna_core extracted | simmer_wake sign-off | met |
-| Casc at ready against the reference-at-en run's settled value, the reference rising as a first order from en with the datasheet's time constant, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -13.272 mV | ff_hot | -13.272 to -6.5978 mV | lna_core extracted | simmer_wake sign-off | met |
-| Gate at ready against the reference-at-en run's settled value, the reference rising linearly from en over 1 us, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | -0.9032 mV | ss_cold | -0.9032 to -0.4333 mV | lna_core extracted | simmer_wake sign-off | met |
-| Casc at ready against the reference-at-en run's settled value, the reference rising linearly from en over 1 us, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | 1.6162 mV | ss_hot | -0.6258 to 1.6162 mV | lna_core extracted | simmer_wake sign-off | met |
-| Gate at ready against its own run's settled value, the reference a step at en to 80% of its value, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | 7.5212 mV | ss_cold | 7.5212 to 7.5212 mV | lna_core extracted | simmer_wake sign-off | met |
-| Casc at ready against its own run's settled value, the reference a step at en to 80% of its value, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -0.7358 mV | ss_cold | -0.7358 to -0.7358 mV | lna_core extracted | simmer_wake sign-off | met |
-| Ready after en with the reference a step at en to 80% of its value, which the second trip qualifies without the timeout, a project row | at most 1000 ns | 137.21 ns | ss_cold | 137.21 to 137.21 ns | lna_core extracted | simmer_wake sign-off | met |
-| Wake-up counted from a reference arriving 0.5 us after en, a project row | at most 0.1 us | 0.049059 us | ss_cold | 0.029475 to 0.049059 us | lna_core extracted | simmer_wake sign-off | met |
-| Ready after the envelope's last entry, reference 0.5 us after en, en placed so that the later trip just catches a clock edge (the earliest ready), a project row | at least 0 us | 0.084362 us | ss_cold | 0.084362 to 0.10238 us | lna_core extracted | simmer_wake sign-off | met |
-| Gate at ready against its settled value, reference at en, en placed so that the later trip just catches a clock edge (the earliest ready), a project row | at least -10, at most 10 mV | 4.1555 mV | ss_cold | -0.609 to 4.1555 mV | lna_core extracted | simmer_wake sign-off | met |
-| Casc at ready against its settled value, reference at en, en placed so that the later trip just catches a clock edge (the earliest ready), a project row | at least -20, at most 20 mV | 0.7201 mV | ss_cold | -0.6334 to 0.7201 mV | lna_core extracted | simmer_wake sign-off | met |
-| Settled M1 current over twenty times the replica's, the finger ratio, 20 mismatch samples, a project row | at least 0.85, at most 1.15 | 0.91319 | tt sample 17 | 0.91319 to 1.063 | lna_core extracted | simmer_wake sign-off | met |
-| Gate within 2 mV of its settled value after en, 20 mismatch samples, a project row | at most 250 ns | 77.65 ns | tt sample 3 | 69.182 to 77.65 ns | lna_core extracted | simmer_wake sign-off | met |
-| Wake-up with fast charge from en, the reference at en, en placed so that ready comes latest, a project row | at most 0.1 us | 0.051402 us | ss_cold | 0.032602 to 0.051402 us | lna_core extracted | simmer_wake sign-off | met |
-| Ready after en, the reference at en, the chip's clock gate opened by clock_request, en placed so that the later detector trip just misses a clock edge, a project row | at most 0.25 us | 0.16444 us | ss_cold | 0.16315 to 0.16444 us | lna_core extracted | simmer_wake sign-off | met |
-| Ready after the envelope's last entry into the 1 dB window, at the phase of ready_after, a project row | at least 0 us | 0.11303 us | ss_cold | 0.11303 to 0.13055 us | lna_core extracted | simmer_wake sign-off | met |
+| Gate at ready against the reference-at-en run's settled value, reference a step 0.5 us after en, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | 1.9603 mV | ss_cold | -0.7199 to 1.9603 mV | lna_core extracted | simmer_wake sign-off | met |
+| Casc at ready against the reference-at-en run's settled value, reference a step 0.5 us after en, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -1.4921 mV | ff_hot | -1.4921 to -0.5513 mV | lna_core extracted | simmer_wake sign-off | met |
+| Gate at ready against the reference-at-en run's settled value, the reference rising linearly from en over the datasheet's limit, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | -2.8811 mV | ss_hot | -2.8811 to 0.3672 mV | lna_core extracted | simmer_wake sign-off | met |
+| Casc at ready against the reference-at-en run's settled value, the reference rising linearly from en over the datasheet's limit, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -2.4911 mV | ss_hot | -2.4911 to -0.191 mV | lna_core extracted | simmer_wake sign-off | met |
+| Gate at ready against the reference-at-en run's settled value, the reference rising as a first order from en with the datasheet's time constant, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | -4.9522 mV | ss_hot | -4.9522 to 0.2678 mV | lna_core extracted | simmer_wake sign-off | met |
+| Casc at ready against the reference-at-en run's settled value, the reference rising as a first order from en with the datasheet's time constant, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -14.677 mV | ss_hot | -14.677 to -7.9049 mV | lna_core extracted | simmer_wake sign-off | met |
+| Gate at ready against the reference-at-en run's settled value, the reference rising linearly from en over 1 us, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | -0.6791 mV | ff_hot | -0.6791 to -0.4604 mV | lna_core extracted | simmer_wake sign-off | met |
+| Casc at ready against the reference-at-en run's settled value, the reference rising linearly from en over 1 us, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -1.4856 mV | ff_hot | -1.4856 to -0.0231 mV | lna_core extracted | simmer_wake sign-off | met |
+| Gate at ready against its own run's settled value, the reference a step at en to 80% of its value, en placed so that the later trip just catches a clock edge, a project row | at least -10, at most 10 mV | 7.1437 mV | ss_cold | 7.1437 to 7.1437 mV | lna_core extracted | simmer_wake sign-off | met |
+| Casc at ready against its own run's settled value, the reference a step at en to 80% of its value, en placed so that the later trip just catches a clock edge, a project row | at least -20, at most 20 mV | -1.8445 mV | ss_cold | -1.8445 to -1.8445 mV | lna_core extracted | simmer_wake sign-off | met |
+| Ready after en with the reference a step at en to 80% of its value, which the second trip qualifies without the timeout, a project row | at most 1000 ns | 137.2 ns | ss_cold | 137.2 to 137.2 ns | lna_core extracted | simmer_wake sign-off | met |
+| Wake-up counted from a reference arriving 0.5 us after en, a project row | at most 0.1 us | 0.047674 us | ss_cold | 0.035843 to 0.047674 us | lna_core extracted | simmer_wake sign-off | met |
+| Ready after the envelope's last entry, reference 0.5 us after en, en placed so that the later trip just catches a clock edge (the earliest ready), a project row | at least 0 us | 0.085746 us | ss_cold | 0.085746 to 0.095998 us | lna_core extracted | simmer_wake sign-off | met |
+| Gate at ready against its settled value, reference at en, en placed so that the later trip just catches a clock edge (the earliest ready), a project row | at least -10, at most 10 mV | 2.12 mV | ss_cold | -0.7285 to 2.12 mV | lna_core extracted | simmer_wake sign-off | met |
+| Casc at ready against its settled value, reference at en, en placed so that the later trip just catches a clock edge (the earliest ready), a project row | at least -20, at most 20 mV | -1.4936 mV | ff_hot | -1.4936 to -0.5662 mV | lna_core extracted | simmer_wake sign-off | met |
+| Settled M1 current over twenty times the replica's, the finger ratio, 20 mismatch samples, a project row | at least 0.85, at most 1.15 | 0.87016 | tt sample 1 | 0.87016 to 1.0752 | lna_core extracted | simmer_wake sign-off | met |
+| Gate within 2 mV of its settled value after en, 20 mismatch samples, a project row | at most 250 ns | 81.595 ns | tt sample 16 | 68.329 to 81.595 ns | lna_core extracted | simmer_wake sign-off | met |
+| Wake-up with fast charge from en, the reference at en, en placed so that ready comes latest, a project row | at most 0.1 us | 0.050021 us | ss_cold | 0.038959 to 0.050021 us | lna_core extracted | simmer_wake sign-off | met |
+| Ready after en, the reference at en, the chip's clock gate opened by clock_request, en placed so that the later detector trip just misses a clock edge, a project row | at most 0.25 us | 0.16443 us | ss_cold | 0.16315 to 0.16443 us | lna_core extracted | simmer_wake sign-off | met |
+| Ready after the envelope's last entry into the 1 dB window, at the phase of ready_after, a project row | at least 0 us | 0.11441 us | ss_cold | 0.11441 to 0.12419 us | lna_core extracted | simmer_wake sign-off | met |
 | Rising edges at the sequencer's flip-flop clock pins from ready to the end of the run, in the supply runs of the 85 C rows, a project row | at most 0 | 0 | tt temp=85 | 0 to 0 | lna_core extracted | simmer_wake sign-off | met |
-| Power-down supply current with the reference on, less the current at the iref port, at 85 C, a project row | at most 2 uA | 1.9984 uA | ff_hot temp=85 | 0.041772 to 1.9984 uA | lna_core extracted | simmer_wake sign-off | met |
-| Largest clock line from 2.400 to 2.4835 GHz after ready with the chip's gate closed by clock_request, input-referred, from the sequencer's supply currents through the .ac transfer, a project row | at most -130 dBm | -230.56 dBm | tt | -230.56 to -230.56 dBm | lna_core extracted | simmer_wake sign-off | met |
+| Power-down supply current with the reference on, less the current at the iref port, at 85 C, a project row | at most 2 uA | 1.996 uA | ff_hot temp=85 | 0.041654 to 1.996 uA | lna_core extracted | simmer_wake sign-off | met |
+| Largest clock line from 2.400 to 2.4835 GHz after ready with the chip's gate closed by clock_request, input-referred, from the sequencer's supply currents through the .ac transfer, a project row | at most -130 dBm | -230.33 dBm | tt | -230.33 to -230.33 dBm | lna_core extracted | simmer_wake sign-off | met |
 | Clock pulses at the IP's clk pin after clock_request falls and the chip's gate has closed, to the end of the run, in the supply runs of the 85 C rows, a project row | at most 0 | 0 | tt temp=85 | 0 to 0 | lna_core extracted | simmer_wake sign-off | met |
-| A 125 uA reference step (1 ns edge) to the later of ref_ok and ref_high at vdd/2, a project row | at most 10 ns | 6.34 ns | ss_cold | 5.09 to 6.34 ns | lna_core extracted | simmer_wake sign-off | met |
-| Step of the detector's node at its trip, which noise on the node must pass to toggle ref_ok, a project row | at least 20 mV | 59.943 mV | ss_hot | 59.943 to 70.419 mV | lna_core extracted | simmer_wake sign-off | met |
-| The second trip (ref_high) on a 10 us rising ramp, in percent of the nominal 125 uA reference, so that a reference at 80% qualifies without the timeout, a project row | at most 80 % | 66.17 % | ff_cold | 50.42 to 66.17 % | lna_core extracted | simmer_wake sign-off | met |
-| Reference current at the second trip over that at the first, on the same rising ramp, a project row | at least 1.2, at most 1.4 | 1.2793 | ss_cold | 1.2793 to 1.3155 | lna_core extracted | simmer_wake sign-off | met |
+| A 125 uA reference step (1 ns edge) to the later of ref_ok and ref_high at vdd/2, a project row | at most 10 ns | 6.33 ns | ss_cold | 5.09 to 6.33 ns | lna_core extracted | simmer_wake sign-off | met |
+| Step of the detector's node at its trip, which noise on the node must pass to toggle ref_ok, a project row | at least 20 mV | 54.163 mV | ss_hot | 54.163 to 70.365 mV | lna_core extracted | simmer_wake sign-off | met |
+| The second trip (ref_high) on a 10 us rising ramp, in percent of the nominal 125 uA reference, so that a reference at 80% qualifies without the timeout, a project row | at most 80 % | 66.186 % | ff_cold | 50.421 to 66.186 % | lna_core extracted | simmer_wake sign-off | met |
+| Reference current at the second trip over that at the first, on the same rising ramp, a project row | at least 1.2, at most 1.4 | 1.2793 | ss_cold | 1.2793 to 1.3159 | lna_core extracted | simmer_wake sign-off | met |
 | The detector's supply current with en low and the reference on, a project row | at most 100 nA | 25.13 nA | ff_hot temp=85 | 0.38554 to 25.13 nA | lna_core extracted | simmer_wake sign-off | met |
-| The envelope model's own wake-up from its block runs, fc_cycles of 2, at the specification's limit | at most 1 us | 0.041836 us | ss_cold | 0.032415 to 0.041836 us | model | simmer_wake sign-off | met |
-| The envelope model's settled 2.44 GHz gain into the mixer load, at the specification's limit | at least 10 dB | 31.042 dB | ff_hot | 31.042 to 32.729 dB | model | simmer_wake sign-off | met |
-| The envelope model's noise figure into the mixer load, at the specification's limit | at most 4.5 dB | 2.7624 dB | ff_hot | 1.9018 to 2.7624 dB | model | simmer_wake sign-off | met |
+| The envelope model's own wake-up from its block runs, fc_cycles of 2, at the specification's limit | at most 1 us | 0.044368 us | ss_hot | 0.031997 to 0.044368 us | model | simmer_wake sign-off | met |
+| The envelope model's settled 2.44 GHz gain into the mixer load, at the specification's limit | at least 10 dB | 31.243 dB | ff_hot | 31.243 to 32.852 dB | model | simmer_wake sign-off | met |
+| The envelope model's noise figure into the mixer load, at the specification's limit | at most 4.5 dB | 2.3683 dB | ss_hot | 1.6117 to 2.3683 dB | model | simmer_wake sign-off | met |
+| NF of the extracted core as drawn less its NF with the fast-charge branch removed (S1, xrcharge, the charge node's wiring and the gate's coupling to fc and fc_b), a project row | at most 0.09 dB | 0.042554 dB | ff_hot | 0.032688 to 0.042554 dB | lna_core extracted | simmer_wake sign-off | met |
 | N+ areas outside NWell farther than 20 um from a substrate tie (LU.b), the project's own script | at most 0 | 0 | no corner | 0 to 0 | drawn layout | lna_core sign-off | met |
 | Spacing beside wide Metal1 to Metal5 and TopMetal2 lines, the project's own script | at most 0 | 0 | no corner | 0 to 0 | drawn layout | lna_core sign-off | met |
 
@@ -176,7 +177,7 @@ The headroom rows, each a device's Vds over its Vdsat:
 
 | Row | Limit | Worst | Worst at | Least to greatest | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| M1, Vds over Vdsat, a design margin of the project | at least 50 mV | 61.829 mV | ff_hot | 61.829 to 75.74 mV | lna_core extracted | simmer_wake sign-off | met |
+| M1, Vds over Vdsat, a design margin of the project | at least 50 mV | 61.846 mV | ff_hot | 61.846 to 75.74 mV | lna_core extracted | simmer_wake sign-off | met |
 | M2, Vds over Vdsat, a design margin of the project | at least 50 mV | 591.01 mV | ss_hot | 591.01 to 845.19 mV | lna_core extracted | simmer_wake sign-off | met |
 | Replica M3, Vds over Vdsat, a design margin of the project | at least 50 mV | 55.871 mV | ff_hot | 55.871 to 93.714 mV | lna_core extracted | simmer_wake sign-off | met |
 | Replica M4, Vds over Vdsat, a design margin of the project | at least 50 mV | 56.534 mV | ff_hot | 56.534 to 269.64 mV | lna_core extracted | simmer_wake sign-off | met |
@@ -189,17 +190,28 @@ The headroom rows hold at the five corners, but the project's margins miss at tw
 | Item | Reason |
 |---|---|
 | crossing_headroom | out of reach after analysis and three recorded attempts (the note on the cascode bias headroom at 1.08 V); outside CI, at the crossing ff, 1.08 V, 85 C with bcs passives, M1's Vds over Vdsat is 38.5 mV and M3's 42.5 mV, and at ss, -40 C with bcs M1's is 44.9 mV, against the project's 50 mV (make crossings, extracted core, recorded in the crossings record); the margins of M3 and M4 share the diode node, so raising one lowers the other; every device stays saturated |
-| fast_charge_branch_noise | not built yet: the fast-charge branch costs 0.38 dB of NF at tt on the extracted core (2.367 dB as drawn against 1.984 dB with the branch cut from the gate, two .noise runs), because the 5 kOhm rppd and S1's 8 um of junctions hang on the gate; the resistor on S1's diode side, a narrow S1 and the row on the difference of two .noise runs (at most 0.09 dB at every corner) come next |
 
 The noise figure comes from .noise with the bias settled and fc low. The clock is stopped after ready, and ngspice has no periodic noise analysis, so the clock's effect on the noise is not simulated.
 
+S1 sits on the gate with its 5 kOhm on the diode side, so once fc is low the gate sees only S1's off junctions. The cost of the fast-charge branch is NF as drawn less NF with the branch removed from the same extracted netlist (S1, xrcharge, every capacitance of the charge node and the gate's coupling to fc and fc_b), the project row fast_charge_branch_noise:
+
+| Corner | NF as drawn | NF without the branch | Cost of the branch |
+|---|---|---|---|
+| tt | 2.0216 dB | 1.9834 dB | 0.038195 dB |
+| ss_cold | 1.6253 dB | 1.5925 dB | 0.032877 dB |
+| ss_hot | 2.3683 dB | 2.3262 dB | 0.042124 dB |
+| ff_hot | 2.3568 dB | 2.3143 dB | 0.042554 dB |
+| ff_cold | 1.6117 dB | 1.579 dB | 0.032688 dB |
+
+From the branch_noise bench of run simmer_wake sign-off at commit a91903c (lna_core extracted).
+
 ![S21 and S11 from 1 to 4 GHz at the corners](sparameters.png)
 
-S21 and S11 from 1 to 4 GHz at the corners, from the sparam bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted). The band is shaded.
+S21 and S11 from 1 to 4 GHz at the corners, from the sparam bench of run simmer_wake sign-off at commit a91903c (lna_core extracted). The band is shaded.
 
 ![Noise figure from 1 to 4 GHz at the corners](noise_figure.png)
 
-Noise figure from 1 to 4 GHz at the corners, from the noise bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted).
+Noise figure from 1 to 4 GHz at the corners, from the noise bench of run simmer_wake sign-off at commit a91903c (lna_core extracted).
 
 ## Area
 
@@ -220,13 +232,13 @@ A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the referenc
 
 | Corner | On (simmer_wake sign-off) | On (wake-compare) | Off (wake-compare) | On, model (simmer_wake sign-off) | Off, model (simmer_wake sign-off) |
 |---|---|---|---|---|---|
-| tt | 0.041164 us | 0.041164 us | 0.83687 us | 0.040954 us | 0.84098 us |
-| ss_cold | 0.051402 us | 0.051402 us | 1.114 us | 0.041836 us | 1.1109 us |
-| ss_hot | 0.043684 us | not run | not run | 0.040419 us | 1.0429 us |
-| ff_hot | 0.032602 us | not run | not run | 0.032415 us | 0.57888 us |
-| ff_cold | 0.035856 us | not run | not run | 0.035335 us | 0.65543 us |
+| tt | 0.045692 us | 0.041164 us | 0.83687 us | 0.040249 us | 0.81415 us |
+| ss_cold | 0.050021 us | 0.051402 us | 1.114 us | 0.042888 us | 1.0942 us |
+| ss_hot | 0.046841 us | not run | not run | 0.044368 us | 1.0107 us |
+| ff_hot | 0.038959 us | not run | not run | 0.031997 us | 0.55804 us |
+| ff_cold | 0.041635 us | not run | not run | 0.034826 us | 0.6421 us |
 
-The columns with fast charge on run with fc_cycles of 2, and those with it off with fc_cycles of 0. The wake bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) runs at every corner, and the wake and wake_off benches of run wake-compare at commit 0314e68 (lna_core extracted) at tt and ss_cold only. The model's columns come from the envelope bench of the sign-off run at each corner.
+The columns with fast charge on run with fc_cycles of 2, and those with it off with fc_cycles of 0. The wake bench of run simmer_wake sign-off at commit a91903c (lna_core extracted) runs at every corner, and the wake and wake_off benches of run wake-compare at commit 0314e68 (lna_core extracted) at tt and ss_cold only. The model's columns come from the envelope bench of the sign-off run at each corner.
 
 ![Output envelope after en with fast charge on and off](wake_envelope.png)
 
@@ -257,7 +269,7 @@ The reference is qualified from the gap between the two synchronised trips. A ga
 | 14 | E16 | E17 | 0.5 to 0.53325 us |
 | 15 | E17 | E18 | 0.53125 to 0.5645 us |
 
-Computed by doc/datasheet.py with the envelope model's own sequencer timing (model), from the counts of rtl/wake_seq.sv above and a clock of 32 MHz, for a reference that arrives as a step, over 64 phases of en across one clock period, with the reference at en and 0.5 us after it. The edges count from E1 for a reference there at E1, and the model takes E1 as the first rising clock edge 2 ns or more after en. The detector trips as the reference arrives, and its delay adds at most its own length to the upper end. That delay is 5.09 to 6.34 ns to the later trip over the corners, in the reference_detector bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted).
+Computed by doc/datasheet.py with the envelope model's own sequencer timing (model), from the counts of rtl/wake_seq.sv above and a clock of 32 MHz, for a reference that arrives as a step, over 64 phases of en across one clock period, with the reference at en and 0.5 us after it. The edges count from E1 for a reference there at E1, and the model takes E1 as the first rising clock edge 2 ns or more after en. The detector trips as the reference arrives, and its delay adds at most its own length to the upper end. That delay is 5.09 to 6.33 ns to the later trip over the corners, in the reference_detector bench of run simmer_wake sign-off at commit a91903c (lna_core extracted).
 
 A rise short enough is near its value at ready even when it is taken as a step, and a rise long enough spreads the two trips over a gap that sets a wait. Between the two lies a band that misses, since the gap is read in whole cycles and the second trip comes at only about 1.3 times the first:
 
@@ -272,13 +284,13 @@ In the transistor runs the reference arrives at en, and en is placed at each cor
 
 | Corner | Later trip after its clock edge | Wake-up | Ready after en | Ready after the envelope's last entry | Gate at fc's fall | Casc at fc's fall |
 |---|---|---|---|---|---|---|
-| tt | 0.49916 ns | 0.041164 us | 0.16368 us | 0.12251 us | -0.43023 mV | -0.066663 mV |
-| ss_cold | 0.49918 ns | 0.051402 us | 0.16444 us | 0.11303 us | 1.0491 mV | -0.40973 mV |
-| ss_hot | 0.50192 ns | 0.043684 us | 0.16378 us | 0.12009 us | 0.020618 mV | -0.11607 mV |
-| ff_hot | 0.50077 ns | 0.032602 us | 0.16315 us | 0.13055 us | -0.45039 mV | -0.58877 mV |
-| ff_cold | 0.49948 ns | 0.035856 us | 0.16364 us | 0.12778 us | -0.33968 mV | -0.44344 mV |
+| tt | 0.50145 ns | 0.045692 us | 0.16368 us | 0.11798 us | -0.24035 mV | 0.35082 mV |
+| ss_cold | 0.50027 ns | 0.050021 us | 0.16443 us | 0.11441 us | 0.74897 mV | 0.21158 mV |
+| ss_hot | 0.49868 ns | 0.046841 us | 0.16379 us | 0.11694 us | -0.091487 mV | 0.22331 mV |
+| ff_hot | 0.50027 ns | 0.038959 us | 0.16315 us | 0.12419 us | -0.23663 mV | -0.59751 mV |
+| ff_cold | 0.50047 ns | 0.041635 us | 0.16364 us | 0.122 us | -0.12635 mV | -0.43658 mV |
 
-From the wake bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted), with fc_cycles of 2 and the reference at en. The gate and casc errors are taken at fc's fall against the held copy's settled values.
+From the wake bench of run simmer_wake sign-off at commit a91903c (lna_core extracted), with fc_cycles of 2 and the reference at en. The gate and casc errors are taken at fc's fall against the held copy's settled values.
 
 Wake-up and ready after en by fast-charge count, at the latest phase:
 
@@ -317,13 +329,13 @@ From the wake bench of run wake-counts at commit 0314e68 (lna_core extracted), w
 
 | Corner | ref_ok rises at | ref_ok falls at | ref_high rises at | Trip ratio | Hysteresis | Delay to ref_ok | Delay to ref_high | Current, en high | Current, en low and the reference on, 85 C |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 44.67 % | 38.593 % | 58.071 % | 1.3 | 66.728 mV | 3.6 ns | 5.54 ns | 8.7129 uA | 3.3393 nA |
-| ss_cold | 51.264 % | 44.801 % | 65.584 % | 1.2793 | 67.835 mV | 3.87 ns | 6.34 ns | 7.334 uA | 0.38554 nA |
-| ss_hot | 39.316 % | 34.037 % | 50.42 % | 1.2824 | 59.943 mV | 3.91 ns | 5.75 ns | 7.1166 uA | 0.38554 nA |
-| ff_hot | 39.332 % | 33.654 % | 51.064 % | 1.2983 | 62.46 mV | 3.46 ns | 5.09 ns | 10.413 uA | 25.13 nA |
-| ff_cold | 50.302 % | 43.285 % | 66.17 % | 1.3155 | 70.419 mV | 3.35 ns | 5.48 ns | 10.208 uA | 25.13 nA |
+| tt | 44.674 % | 38.591 % | 58.069 % | 1.2998 | 66.667 mV | 3.61 ns | 5.55 ns | 8.7129 uA | 3.3393 nA |
+| ss_cold | 51.267 % | 44.805 % | 65.584 % | 1.2793 | 68.707 mV | 3.87 ns | 6.33 ns | 7.334 uA | 0.38554 nA |
+| ss_hot | 39.316 % | 34.024 % | 50.421 % | 1.2825 | 54.163 mV | 3.92 ns | 5.75 ns | 7.1165 uA | 0.38554 nA |
+| ff_hot | 39.33 % | 33.654 % | 51.072 % | 1.2986 | 62.377 mV | 3.45 ns | 5.09 ns | 10.413 uA | 25.13 nA |
+| ff_cold | 50.296 % | 43.274 % | 66.186 % | 1.3159 | 70.365 mV | 3.36 ns | 5.5 ns | 10.208 uA | 25.13 nA |
 
-From the reference_detector bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted). The trip levels come from 10 us ramps of the current into the iref port, in percent of the nominal Iref, and the trip ratio is the current at the second trip over that at the first. The hysteresis is the step of the detector's node at its trip, and each delay runs from the middle of a 1 ns step of the full reference to its output at vdd/2.
+From the reference_detector bench of run simmer_wake sign-off at commit a91903c (lna_core extracted). The trip levels come from 10 us ramps of the current into the iref port, in percent of the nominal Iref, and the trip ratio is the current at the second trip over that at the first. The hysteresis is the step of the detector's node at its trip, and each delay runs from the middle of a 1 ns step of the full reference to its output at vdd/2.
 
 ## Late reference
 
@@ -331,10 +343,10 @@ The wake bench's woken copy runs with its reference arriving late, against the s
 
 | Corner | Wake-up from the reference | Wake-up from the reference, model | Ready after en | Wake-up from en | Ready after the envelope's last entry |
 |---|---|---|---|---|---|
-| ss_cold | 0.049059 us | 0.041836 us | 0.63427 us | 0.54991 us | 0.084362 us |
-| ff_hot | 0.029475 us | 0.032415 us | 0.63302 us | 0.53064 us | 0.10238 us |
+| ss_cold | 0.047674 us | 0.042888 us | 0.63427 us | 0.54853 us | 0.085746 us |
+| ff_hot | 0.035843 us | 0.031997 us | 0.63301 us | 0.53701 us | 0.095998 us |
 
-The reference arrives 0.5 us after en, in the wake_late bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted), at the two corners above only, against the same held copy as the wake bench. The model's column comes from the envelope bench of the same run.
+The reference arrives 0.5 us after en, in the wake_late bench of run simmer_wake sign-off at commit a91903c (lna_core extracted), at the two corners above only, against the same held copy as the wake bench. The model's column comes from the envelope bench of the same run.
 
 ## Reference at ready
 
@@ -342,38 +354,38 @@ The gate and casc at ready, against their settled values, in the bias bench with
 
 | Reference | Corner | Ready after en | Gate at ready | Casc at ready | Later trip before its clock edge |
 |---|---|---|---|---|---|
-| a step at en | tt | 133.41 ns | -0.5827 mV | 0.6382 mV | -0.50094 ns |
-| a step at en | ss_cold | 134.17 ns | 4.1555 mV | 0.7201 mV | -0.50093 ns |
-| a step at en | ss_hot | 133.53 ns | 1.2859 mV | 0.7165 mV | -0.50042 ns |
-| a step at en | ff_hot | 132.9 ns | -0.4713 mV | -0.6334 mV | -0.50034 ns |
-| a step at en | ff_cold | 133.38 ns | -0.609 mV | -0.1565 mV | -0.50073 ns |
-| a step 0.5 us after en | tt | 633.52 ns | -0.5763 mV | 0.653 mV | -0.50068 ns |
-| a step 0.5 us after en | ss_cold | 634.26 ns | 3.8025 mV | 0.8079 mV | -0.5001 ns |
-| a step 0.5 us after en | ss_hot | 633.63 ns | 1.1836 mV | 0.806 mV | -0.50201 ns |
-| a step 0.5 us after en | ff_hot | 633.01 ns | -0.4642 mV | -0.6321 mV | -0.50013 ns |
-| a step 0.5 us after en | ff_cold | 633.48 ns | -0.6047 mV | -0.155 mV | -0.50069 ns |
-| a linear rise over 0.15 us from en | tt | 220.94 ns | -0.5136 mV | 0.3184 mV | -0.504 ns |
-| a linear rise over 0.15 us from en | ss_cold | 234.82 ns | -0.3198 mV | 1.1389 mV | -0.51277 ns |
-| a linear rise over 0.15 us from en | ss_hot | 211.58 ns | -1.3502 mV | -0.8261 mV | -0.50519 ns |
-| a linear rise over 0.15 us from en | ff_hot | 209.19 ns | -0.5002 mV | -1.0568 mV | -0.50133 ns |
-| a linear rise over 0.15 us from en | ff_cold | 231.08 ns | -0.5688 mV | -0.1769 mV | -0.49404 ns |
-| a first-order rise of time constant 40 ns from en | tt | 168.66 ns | -3.2549 mV | -10.578 mV | -0.51074 ns |
-| a first-order rise of time constant 40 ns from en | ss_cold | 178.75 ns | -0.5831 mV | -6.5978 mV | -0.50147 ns |
-| a first-order rise of time constant 40 ns from en | ss_hot | 163.64 ns | -3.4565 mV | -13.061 mV | -0.50741 ns |
-| a first-order rise of time constant 40 ns from en | ff_hot | 161.84 ns | -3.7207 mV | -13.272 mV | -0.50316 ns |
-| a first-order rise of time constant 40 ns from en | ff_cold | 175.49 ns | -2.6536 mV | -8.4055 mV | -0.5015 ns |
-| a linear rise over 1 us from en | tt | 2713.5 ns | -0.5176 mV | 0.784 mV | -0.5073 ns |
-| a linear rise over 1 us from en | ss_cold | 2800.6 ns | -0.9032 mV | 1.3089 mV | -0.50161 ns |
-| a linear rise over 1 us from en | ss_hot | 2144 ns | -0.6156 mV | 1.6162 mV | -0.50136 ns |
-| a linear rise over 1 us from en | ff_hot | 2136.7 ns | -0.4333 mV | -0.6258 mV | -0.50009 ns |
-| a linear rise over 1 us from en | ff_cold | 3286.3 ns | -0.5731 mV | -0.1455 mV | -0.51459 ns |
-| a step at en to 80% of its value | tt | 135.22 ns | -0.6376 mV | -0.1052 mV | -0.50045 ns |
-| a step at en to 80% of its value | ss_cold | 137.21 ns | 7.5212 mV | -0.7358 mV | -0.50168 ns |
-| a step at en to 80% of its value | ss_hot | 135.04 ns | 1.7749 mV | -1.0002 mV | -0.49934 ns |
-| a step at en to 80% of its value | ff_hot | 134.19 ns | -0.5201 mV | -1.1602 mV | -0.50083 ns |
-| a step at en to 80% of its value | ff_cold | 135.69 ns | -0.6708 mV | -0.5863 mV | -0.50076 ns |
+| a step at en | tt | 133.41 ns | -0.5912 mV | -0.5662 mV | -0.50042 ns |
+| a step at en | ss_cold | 134.17 ns | 2.12 mV | -0.72 mV | -0.50069 ns |
+| a step at en | ss_hot | 133.53 ns | 0.3211 mV | -0.9784 mV | -0.50032 ns |
+| a step at en | ff_hot | 132.9 ns | -0.7285 mV | -1.4936 mV | -0.50023 ns |
+| a step at en | ff_cold | 133.38 ns | -0.6335 mV | -0.9796 mV | -0.50022 ns |
+| a step 0.5 us after en | tt | 633.52 ns | -0.5812 mV | -0.5513 mV | -0.50077 ns |
+| a step 0.5 us after en | ss_cold | 634.26 ns | 1.9603 mV | -0.625 mV | -0.49994 ns |
+| a step 0.5 us after en | ss_hot | 633.63 ns | 0.284 mV | -0.8865 mV | -0.50162 ns |
+| a step 0.5 us after en | ff_hot | 633.01 ns | -0.7199 mV | -1.4921 mV | -0.50035 ns |
+| a step 0.5 us after en | ff_cold | 633.48 ns | -0.6287 mV | -0.9782 mV | -0.5007 ns |
+| a linear rise over 0.15 us from en | tt | 220.93 ns | -0.5812 mV | -0.888 mV | -0.50206 ns |
+| a linear rise over 0.15 us from en | ss_cold | 234.81 ns | 0.3672 mV | -0.191 mV | -0.50777 ns |
+| a linear rise over 0.15 us from en | ss_hot | 211.58 ns | -2.8811 mV | -2.4911 mV | -0.50477 ns |
+| a linear rise over 0.15 us from en | ff_hot | 209.19 ns | -0.7932 mV | -1.9163 mV | -0.50094 ns |
+| a linear rise over 0.15 us from en | ff_cold | 231.09 ns | -0.589 mV | -0.9999 mV | -0.50211 ns |
+| a first-order rise of time constant 40 ns from en | tt | 168.66 ns | -3.3915 mV | -11.72 mV | -0.50823 ns |
+| a first-order rise of time constant 40 ns from en | ss_cold | 178.75 ns | 0.2678 mV | -7.9049 mV | -0.50157 ns |
+| a first-order rise of time constant 40 ns from en | ss_hot | 163.64 ns | -4.9522 mV | -14.677 mV | -0.50552 ns |
+| a first-order rise of time constant 40 ns from en | ff_hot | 161.84 ns | -4.0333 mV | -14.062 mV | -0.50035 ns |
+| a first-order rise of time constant 40 ns from en | ff_cold | 175.49 ns | -2.7137 mV | -9.191 mV | -0.49972 ns |
+| a linear rise over 1 us from en | tt | 2713.5 ns | -0.4604 mV | -0.4186 mV | -0.50482 ns |
+| a linear rise over 1 us from en | ss_cold | 2800.6 ns | -0.6626 mV | -0.0231 mV | -0.5016 ns |
+| a linear rise over 1 us from en | ss_hot | 2144 ns | -0.5102 mV | -0.0253 mV | -0.50196 ns |
+| a linear rise over 1 us from en | ff_hot | 2136.7 ns | -0.6791 mV | -1.4856 mV | -0.49633 ns |
+| a linear rise over 1 us from en | ff_cold | 3286.3 ns | -0.5853 mV | -0.9681 mV | -0.51611 ns |
+| a step at en to 80% of its value | tt | 135.22 ns | -0.629 mV | -0.9775 mV | -0.50064 ns |
+| a step at en to 80% of its value | ss_cold | 137.2 ns | 7.1437 mV | -1.8445 mV | -0.50095 ns |
+| a step at en to 80% of its value | ss_hot | 135.04 ns | 0.7765 mV | -2.3153 mV | -0.49949 ns |
+| a step at en to 80% of its value | ff_hot | 134.19 ns | -0.8077 mV | -1.7393 mV | -0.50043 ns |
+| a step at en to 80% of its value | ff_cold | 135.69 ns | -0.7115 mV | -1.1887 mV | -0.50076 ns |
 
-The reference at en comes from the bias bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted), whose errors are against its own settled values. The other cases come from the bias_reference bench of the same run, against the settled values of its run with the reference at en, except the reference at 80%, which is held against its own. The project's rows above bound the gate and casc at ready.
+The reference at en comes from the bias bench of run simmer_wake sign-off at commit a91903c (lna_core extracted), whose errors are against its own settled values. The other cases come from the bias_reference bench of the same run, against the settled values of its run with the reference at en, except the reference at 80%, which is held against its own. The project's rows above bound the gate and casc at ready.
 
 ## Supply current during wake-up
 
@@ -381,14 +393,14 @@ The supply current is averaged over each clock period from the end of the power-
 
 | Corner | Peak | Settled | Peak over settled |
 |---|---|---|---|
-| tt | 3.274 mA | 3.1364 mA | 1.04 |
-| tt temp=85 | 3.3049 mA | 3.1659 mA | 1.04 |
-| ss_cold temp=85 | 3.1776 mA | 2.9195 mA | 1.09 |
-| ss_hot temp=85 | 3.1776 mA | 2.9195 mA | 1.09 |
-| ff_hot temp=85 | 3.5596 mA | 3.4074 mA | 1.04 |
-| ff_cold temp=85 | 3.5596 mA | 3.4074 mA | 1.04 |
+| tt | 3.2715 mA | 3.1378 mA | 1.04 |
+| tt temp=85 | 3.3032 mA | 3.1672 mA | 1.04 |
+| ss_cold temp=85 | 3.0548 mA | 2.9153 mA | 1.05 |
+| ss_hot temp=85 | 3.0548 mA | 2.9153 mA | 1.05 |
+| ff_hot temp=85 | 3.5591 mA | 3.4047 mA | 1.05 |
+| ff_cold temp=85 | 3.5591 mA | 3.4047 mA | 1.05 |
 
-From the supply bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted), with the sequencer as its routed netlist of the kit's standard cells. A corner given with temp=85 is that corner at 85 C. The settled current is the power over vdd.
+From the supply bench of run simmer_wake sign-off at commit a91903c (lna_core extracted), with the sequencer as its routed netlist of the kit's standard cells. A corner given with temp=85 is that corner at 85 C. The settled current is the power over vdd.
 
 ## Clock after ready
 
@@ -396,20 +408,20 @@ The chip stops the clock at its source once clock_request falls, and the sequenc
 
 | Corner | Flip-flop clock edges after ready | Clock pulses at clk after clock_request falls | Largest in-band line, input-referred |
 |---|---|---|---|
-| tt | 0 | 0 | -230.56 dBm |
-| tt temp=85 | 0 | 0 | -226.03 dBm |
-| ss_cold temp=85 | 0 | 0 | -222.3 dBm |
-| ss_hot temp=85 | 0 | 0 | -222.3 dBm |
-| ff_hot temp=85 | 0 | 0 | -230.31 dBm |
-| ff_cold temp=85 | 0 | 0 | -230.31 dBm |
+| tt | 0 | 0 | -230.33 dBm |
+| tt temp=85 | 0 | 0 | -225.81 dBm |
+| ss_cold temp=85 | 0 | 0 | -222.04 dBm |
+| ss_hot temp=85 | 0 | 0 | -222.04 dBm |
+| ff_hot temp=85 | 0 | 0 | -230.13 dBm |
+| ff_cold temp=85 | 0 | 0 | -230.13 dBm |
 
-From the supply bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted), with the chip's gate following clock_request from en on. The edges are counted at every flip-flop's clock pin of the routed sequencer, and the pulses at the IP's clk pin once the chip's gate has closed. The line is the sequencer's supply current at each clock harmonic in the band after ready, carried to rfout by the .ac transfer from the supply and referred to the input by the gain.
+From the supply bench of run simmer_wake sign-off at commit a91903c (lna_core extracted), with the chip's gate following clock_request from en on. The edges are counted at every flip-flop's clock pin of the routed sequencer, and the pulses at the IP's clk pin once the chip's gate has closed. The line is the sequencer's supply current at each clock harmonic in the band after ready, carried to rfout by the .ac transfer from the supply and referred to the input by the gain.
 
 At tt, the largest in-band line with the chip's gate closed by clock_request and with it held open after ready, and the settled power with the sequencer's flip-flops stopped after ready and with them clocked:
 
 | Corner | In-band line, chip's gate closed | In-band line, chip's gate open | Settled power, flip-flops stopped | Settled power, flip-flops clocked |
 |---|---|---|---|---|
-| tt | -230.56 dBm | -109.09 dBm | 3.7636 mW | 3.8022 mW |
+| tt | -230.33 dBm | -108.86 dBm | 3.7653 mW | 3.8039 mW |
 
 From the supply bench of the same run. The power with the flip-flops clocked is an estimate, in which the sequencer's supply current in its clocked periods between en and ready takes the place of its current in the settled window.
 
@@ -419,13 +431,13 @@ The reference may be on while en is low. The copy into the PMOS mirror and the d
 
 | Corner | Supply, reference off | Current at iref | Supply, reference on | Supply over the iref current |
 |---|---|---|---|---|
-| tt temp=85 | 0.32286 uA | 124.58 uA | 124.91 uA | 0.32543 uA |
-| ss_cold temp=85 | 0.04221 uA | 122.71 uA | 122.75 uA | 0.041772 uA |
-| ss_hot temp=85 | 0.04221 uA | 122.71 uA | 122.75 uA | 0.041772 uA |
-| ff_hot temp=85 | 1.9777 uA | 125.87 uA | 127.87 uA | 1.9984 uA |
-| ff_cold temp=85 | 1.9777 uA | 125.87 uA | 127.87 uA | 1.9984 uA |
+| tt temp=85 | 0.3224 uA | 124.58 uA | 124.91 uA | 0.32497 uA |
+| ss_cold temp=85 | 0.042091 uA | 122.71 uA | 122.75 uA | 0.041654 uA |
+| ss_hot temp=85 | 0.042091 uA | 122.71 uA | 122.75 uA | 0.041654 uA |
+| ff_hot temp=85 | 1.9753 uA | 125.87 uA | 127.87 uA | 1.996 uA |
+| ff_cold temp=85 | 1.9753 uA | 125.87 uA | 127.87 uA | 1.996 uA |
 
-From the supply bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted), with en low and the clock running. The reference's own current is measured at the iref port, since the bench's mirror copies it with an error of 1 to 2.5 uA.
+From the supply bench of run simmer_wake sign-off at commit a91903c (lna_core extracted), with en low and the clock running. The reference's own current is measured at the iref port, since the bench's mirror copies it with an error of 1 to 2.5 uA.
 
 ## Envelope model
 
@@ -433,13 +445,13 @@ The envelope model carries the amplifier's gain, input match and noise, and the 
 
 | Corner | Gain at 2.44 GHz | NF | S11, greatest in the band | Wake-up, model | Difference | Wake-up, transistors | Speed over transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 31.84 dB | 2.367 dB | -7.7596 dB | 0.040952 us | 0.00021171 us | 0.041164 us | 231141 |
-| ss_cold | 32.729 dB | 1.9018 dB | -7.6761 dB | 0.041836 us | 0.0095657 us | 0.051402 us | 234488 |
-| ss_hot | 31.678 dB | 2.7278 dB | -8.2879 dB | 0.040419 us | 0.0032655 us | 0.043684 us | 249058 |
-| ff_hot | 31.042 dB | 2.7624 dB | -8.066 dB | 0.032415 us | 0.00018684 us | 0.032602 us | 176117 |
-| ff_cold | 32.033 dB | 1.9238 dB | -7.3476 dB | 0.035336 us | 0.00052055 us | 0.035856 us | 342287 |
+| tt | 31.996 dB | 2.0216 dB | -7.1713 dB | 0.04025 us | 0.0054427 us | 0.045692 us | 221768 |
+| ss_cold | 32.852 dB | 1.6253 dB | -7.0779 dB | 0.042887 us | 0.0071334 us | 0.050021 us | 247548 |
+| ss_hot | 31.812 dB | 2.3683 dB | -7.6289 dB | 0.044403 us | 0.0024376 us | 0.046841 us | 221241 |
+| ff_hot | 31.243 dB | 2.3568 dB | -7.4413 dB | 0.031997 us | 0.0069626 us | 0.038959 us | 372965 |
+| ff_cold | 32.215 dB | 1.6117 dB | -6.823 dB | 0.034825 us | 0.0068101 us | 0.041635 us | 267399 |
 
-Gain, NF and S11 come from the envelope bench, and the wake-up times, their difference and the speed from the model bench, both of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) with fc_cycles of 2. The model bench runs the model and the transistors at the same corner, and its speed is the ratio of their CPU times.
+Gain, NF and S11 come from the envelope bench, and the wake-up times, their difference and the speed from the model bench, both of run simmer_wake sign-off at commit a91903c (lna_core extracted) with fc_cycles of 2. The model bench runs the model and the transistors at the same corner, and its speed is the ratio of their CPU times.
 
 The model's gain, NF and S11 are taken into the mixer load alone, as the receiver sees them, with no 50 Ohm port on rfout. The output then swings far more than in the S-parameter bench, and part of that swing returns to the input through the cascode, whose gate Cbyp holds to about 27 Ohm at 2.44 GHz. S11 therefore reads about 5 dB above the S-parameter bench's figure, and above -8 dB at every corner, while the specification's row is set with the 50 Ohm port in place and holds. The speed ratio counts the model's wake-up against the transistors' wake transients (the woken copy and the held copy, as the wake bench needs), and leaves out the block runs, which the model pays once at each corner.
 
@@ -447,13 +459,13 @@ Long duty-cycled listen sequences run on the model alone, since they are far too
 
 | Figure | Fast charge on | Fast charge off |
 |---|---|---|
-| Energy a window | 60.387 nJ | 61.5 nJ |
-| Mean supply current | 50.322 uA | 51.25 uA |
-| Share of the on-time spent waking | 0.002553 | 0.049937 |
-| Mean wake-up | 0.040953 us | 0.84098 us |
-| Longest wake-up | 0.040954 us | 0.84098 us |
+| Energy a window | 60.387 nJ | 61.435 nJ |
+| Mean supply current | 50.322 uA | 51.196 uA |
+| Share of the on-time spent waking | 0.0025093 | 0.04842 |
+| Mean wake-up | 0.040249 us | 0.81415 us |
+| Longest wake-up | 0.04025 us | 0.81415 us |
 
-From run listen at commit c3c5d41, with the interval, window, count and seed that its command gives, on the model's parameters from the envelope bench of run simmer_wake sign-off at commit 0314e68 (lna_core extracted) at tt.
+From run listen at commit d701059, with the interval, window, count and seed that its command gives, on the model's parameters from the envelope bench of run simmer_wake sign-off at commit a91903c (lna_core extracted) at tt.
 
 ## Simulation time
 
@@ -461,13 +473,14 @@ Each bench's CPU time in the sign-off runs, summed over its runs at the corners,
 
 | Bench | Run | Runs | CPU minutes |
 |---|---|---|---|
-| supply | simmer_wake sign-off | 6 | 82.7 |
-| bias_reference | simmer_wake sign-off | 5 | 77.9 |
-| wake | simmer_wake sign-off | 5 | 46.8 |
-| model | simmer_wake sign-off | 5 | 40.2 |
-| wake_late | simmer_wake sign-off | 2 | 33.8 |
-| bias | simmer_wake sign-off | 25 | 33.3 |
-| envelope | simmer_wake sign-off | 5 | 6.5 |
+| supply | simmer_wake sign-off | 6 | 106.2 |
+| bias_reference | simmer_wake sign-off | 5 | 56.2 |
+| wake | simmer_wake sign-off | 5 | 45.3 |
+| model | simmer_wake sign-off | 5 | 34.8 |
+| bias | simmer_wake sign-off | 25 | 32.6 |
+| wake_late | simmer_wake sign-off | 2 | 22.1 |
+| envelope | simmer_wake sign-off | 5 | 4.4 |
+| branch_noise | simmer_wake sign-off | 5 | 0.2 |
 | core | lna_core sign-off | 5 | none printed |
 | flow | simmer_wake sign-off | 1 | none printed |
 | headroom | simmer_wake sign-off | 5 | none printed |

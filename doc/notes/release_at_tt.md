@@ -14,3 +14,5 @@ Fix: fc_b comes from a nand3_1 with its three inputs tied (blocks/simmer_wake.sp
 | nand2_2, inputs tied | -0.34 | +0.21 | -0.96 | -0.47 | -0.43 |
 
 Each cell is the larger excursion of the envelope, in dB, at the release. The stronger the pull-up, the earlier fc_b leads fc (by 72 ps at tt with the nand2_2 and with an inv_4), which helps at tt and hurts at ss_hot. The nand3_1 leaves the most margin over the corners, and its stacked pull-down leaks less than an inv_1 (the supply bench at ff_hot and 85 C read idd_off 1.976 uA with the nand2_2, against 1.981 uA with an inv_4).
+
+The CI run of commit a91903c (extracted core) reads the wake-up at 0.039 to 0.050 us over the corners, 0.046 us at tt. The wake bench's own runs at tt and ss_hot, with the nand3_1, read the release against the held copy at -0.45 and -0.64 dB.
