@@ -142,6 +142,7 @@ def main(argv=None):
                     "stop_time": f"{span:.4g}", "settled_from": f"{span - 50e-9:.4g}"}
             runs, _ = simulate(root, arguments.folder, header, netlist, vdd, cases)
             return errors(runs)
+
         # reference cases
         runs, offsets = simulate(root, arguments.folder, header, netlist, vdd, CASES)
         return errors(runs) | {f"{case}_trip_to_edge_ns": offset * 1e9 for case, offset in offsets.items()}

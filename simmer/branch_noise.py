@@ -4,8 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import MeasurementError, deck, raw, report, simulation_cpu_minutes
-from .noise import noise_figure_db
+from . import MeasurementError, deck, noise, report, simulation_cpu_minutes
 
 CORE = "lna_core"
 GATE = "gate"
@@ -81,7 +80,8 @@ def cut_branch(text):
                if branch_nets & set(nets) or (kind == "capacitor" and set(nets) in coupled)]
     if not any(elements[k][0] == "mos" for k in removed):
         raise MeasurementError(f"no transistor of {CORE} lies on {CHARGE}")
-    kept = [line for k, line in enumerate(lines) if k not in set(removed)]
+    cut = set(removed)
+    kept = [line for k, line in enumerate(lines) if k not in cut]
     return "\n".join(kept) + "\n", [lines[k].split()[0] for k in removed]
 
 
@@ -89,8 +89,7 @@ def noise_run(root, folder, header, netlist):
     folder.mkdir(exist_ok=True)
     text = deck.compose(root / "benches" / "noise.sp", header, netlist, folder, root)
     deck.run(text, folder, "noise")
-    vectors = raw.load(folder / "noise.raw", ["frequency", "inoise_spectrum"])
-    return noise_figure_db(vectors["frequency"], vectors["inoise_spectrum"])
+    return noise.measure(folder)["nf_db"]
 
 
 def measure(folder):
