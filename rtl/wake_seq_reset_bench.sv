@@ -16,7 +16,13 @@ module wake_seq_reset_bench;
     localparam int COUNT_SETTINGS = 14;
     localparam int STARTS = LEVELS * LEVELS * LEVELS * COUNT_SETTINGS * 2 * 4;
 
-    localparam int PHASES = 4;
+    // inputs held from time zero
+    // the detector holds ref_ok and ref_high low in power-down, so the clears
+    // are low before any process starts and an edge of rst_n moves none of them.
+    // en is 0 from time zero, or x until 1 ns and then 0.
+    localparam int HELD_STARTS = 2;
+
+    localparam int PHASES = 5;
 
     function automatic logic level(input int index);
         case (index)
@@ -48,14 +54,15 @@ module wake_seq_reset_bench;
             0: return "rst_n asserted";
             1: return "rst_n asserted, clock running";
             2: return "rst_n held, inputs known";
-            default: return "rst_n released";
+            3: return "rst_n released";
+            default: return "en raised after the release";
         endcase
     endfunction
 
     int checks = 0;
     int unknown_outputs = 0;
     int finished = 0;
-    bit seen [STARTS][PHASES][4];
+    bit seen [STARTS + HELD_STARTS][PHASES][4];
 
     // unknown outputs, once a phase
     task automatic look(input int index, input string start, input int phase, input logic [3:0] outputs);
@@ -165,14 +172,76 @@ module wake_seq_reset_bench;
         end
     end
 
+    for (genvar held_index = 0; held_index < HELD_STARTS; held_index++) begin : held
+        localparam int INDEX = STARTS + held_index;
+
+        logic clk = 1'b0;
+        logic en = held_index ? 1'bx : 1'b0;
+        logic rst_n;
+        logic ref_ok = 1'b0;
+        logic ref_high = 1'b0;
+        logic [3:0] fc_cycles = 4'd2;
+        wire bias_en;
+        wire fc;
+        wire ready;
+        wire clock_request;
+        string name;
+
+        wake_seq dut (
+            .clk(clk),
+            .en(en),
+            .rst_n(rst_n),
+            .ref_ok(ref_ok),
+            .ref_high(ref_high),
+            .fc_cycles(fc_cycles),
+            .bias_en(bias_en),
+            .fc(fc),
+            .ready(ready),
+            .clock_request(clock_request)
+        );
+
+        // clock from time zero
+        always #(PERIOD / 2) clk = ~clk;
+
+        // outputs every 5 ns
+        task automatic watch(input int phase, input int samples);
+            repeat (samples) begin
+                #5;
+                look(INDEX, name, phase, {bias_en, fc, ready, clock_request});
+            end
+        endtask
+
+        initial begin
+            name = held_index ? "en x until 1 ns" : "en 0 from time zero";
+            name = {name, ", ref_ok and ref_high 0 from time zero, fc_cycles 0010, rst_n asserted by an edge"};
+
+            // rst_n known, en known
+            #1;
+            rst_n = 1'b1;
+            en = 1'b0;
+
+            // assert at 11 ns, release at 111 ns, en at 161 ns
+            #10;
+            rst_n = 1'b0;
+            watch(0, 20);
+            rst_n = 1'b1;
+            watch(3, 10);
+            en = 1'b1;
+            watch(4, 2 * RUN_CYCLES);
+
+            finished++;
+        end
+    end
+
     initial begin
         #(LIMIT);
-        $display("the reset test ran past its time limit with %0d of %0d starts finished", finished, STARTS);
+        $display("the reset test ran past its time limit with %0d of %0d starts finished", finished,
+                 STARTS + HELD_STARTS);
         $fatal(1);
     end
 
     initial begin
-        wait (finished == STARTS);
+        wait (finished == STARTS + HELD_STARTS);
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
