@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms. The signed-off IP was then reviewed with one input of the wake and supply decks changed at a time, and the plan that followed was reviewed before it was built. The landing of the reference detector was reviewed from a clean-clone CI run, its extracted netlists and reruns of its decks with one input changed at a time, and the plan that closes the chip's terms was reviewed before it was built, which gave the last ten rows. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
+The plan was reviewed before any circuit existed, and again from a second reading of the plan and the specification. The whole circuit as first built was reviewed from its netlists, its operating points and the CI run's waveforms. The signed-off IP was then reviewed with one input of the wake and supply decks changed at a time, and the plan that followed was reviewed before it was built. The landing of the reference detector was reviewed from a clean-clone CI run, its extracted netlists and reruns of its decks with one input changed at a time, and the plan that closes the chip's terms was reviewed before it was built, which gave the ten rows before the last. The last row comes from a case of the sequencer's reset test in Icarus. Each row below is a failing case that the review showed, with the change made and the run or test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - low
      - The bench holds the chip's gate open in the power-down windows.
      - Row idd_off at every corner at 85 C.
+   * - With ref_ok low from time zero, the RTL's clear had its only edge then, so ready, fc and clock_request read unknown.
+     - low
+     - The clears are always_comb.
+     - Row logic_reset, with inputs low from time zero.

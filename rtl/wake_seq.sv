@@ -69,8 +69,12 @@ module wake_seq #(
         .GATE(~ready)
     );
 
-    assign clear_n = en & rst_n;
-    assign reference_clear_n = clear_n & ref_ok;
+    // clears
+    // always_comb runs once at time zero after every process has started, so a
+    // clear that an input holds low from time zero still reaches the flip-flops
+    // in simulation, where a continuous assignment may change it before they wait.
+    always_comb clear_n = en & rst_n;
+    always_comb reference_clear_n = clear_n & ref_ok;
 
     // outputs without the clock
     // each ands inputs that change one at a time, since a clear reaches released
