@@ -47,6 +47,11 @@ SEQUENCER_COUNTS = ("FAST_CHARGE_MINIMUM", "SETTLE_CYCLES", "RESISTOR_WAIT_CYCLE
 PHASE_STEPS = 64
 NUMBER = r"(?i)[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?"
 
+# the wake bench's phase of en, in the datasheet and the README
+WAKE_PHASE = ("These wake-up figures are taken with en placed for the latest ready. At other phases of en the release "
+              "of fast charge can take the envelope briefly outside 1 dB (at ff_cold with the later trip just caught by a "
+              "clock edge), and the wake-up then ends just after fc falls.")
+
 # benches whose figures are no ngspice run of the cells that signoff gives them
 NOT_SIMULATED = {"envelope": "model", "rules": "drawn layout", "logic": "RTL and gate netlist",
                  "flow": "routed layout"}
@@ -347,7 +352,7 @@ def readme_results(runs):
             f"and where it was taken, from spec/table.md of the sign-off runs {folders} at commit "
             f"{listing(dict.fromkeys(run.commit for run in runs))}, and doc/datasheet.md holds the project's rows and "
             f"the rest.\n\n" + table(["Row", "Limit", "Worst", "Worst at", "Source", "Status"],
-                                 [cells[:4] + cells[5:] for cells in rows]) + "\n")
+                                 [cells[:4] + cells[5:] for cells in rows]) + "\n\n" + WAKE_PHASE + "\n")
 
 
 def cpu_table(runs):
@@ -731,7 +736,7 @@ def build(arguments):
     fields = row_tables([whole, core]) | {name.lower(): str(value) for name, value in counts.items()} | {
         "whole_run": whole.text(), "compare_run": compare.text(), "counts_run": counts_run.text(),
         "limits_runs": listing(run.text() for run in limit_runs.values()), "listen_commit": checkout,
-        "default_fc_cycles": str(cycles), "phase_steps": str(PHASE_STEPS),
+        "default_fc_cycles": str(cycles), "phase_steps": str(PHASE_STEPS), "wake_phase": WAKE_PHASE,
         "late_reference": short_time(model.LATE_REFERENCE),
         "request_delay": short_time(model.REQUEST_DELAY), "linear_limit": short_time(limits["linear"]),
         "first_order_limit": short_time(limits["first_order"]),

@@ -42,6 +42,8 @@ The generator doc/datasheet.py writes this table of the specification's rows, ea
 | Input third-order intercept, two tones near 2.44 GHz, stretch | at least -10 dBm | -5.4403 dBm | tt | lna_core extracted | met (stretch) |
 | S21 across 2.400 to 2.4835 GHz with the drawn core extracted | at least 10 dB | 11.747 dB | ss_hot | extracted layout | met |
 
+These wake-up figures are taken with en placed for the latest ready. At other phases of en the release of fast charge can take the envelope briefly outside 1 dB (at ff_cold with the later trip just caught by a clock edge), and the wake-up then ends just after fc falls.
+
 ## Use
 
 Two commands do all set-up (a Python environment in build/venv with the packages in requirements.txt, the Icarus image of the sequencer, its pass through the stock flow in build/flow with the routed netlist in SPICE, and the core's GDS in build/layout):

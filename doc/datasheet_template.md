@@ -59,7 +59,8 @@ Lg, Ls and Ld are not part of the IP. The results use lumped coils of 12.5 nH, 0
 |---|---|
 | Band | 2.400 to 2.4835 GHz |
 | Source | 50 Ohm, through Lg |
-| Load | the mixer, modelled as 150 fF on rfout, with a 50 Ohm port in parallel for S-parameters |
+| Input level | results are taken at -40 dBm (wake-up) and at the IIP3 bench's tones; the largest input at which every device stays within its voltage rating is not characterised |
+| Load | the mixer, modelled as 150 fF on rfout, with a 50 Ohm port in parallel for S-parameters and the IIP3 figure |
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | Clock | 32 MHz; the chip may stop it while clock_request is low, and its first full pulse at clk follows clock_request's rise by at most L: one cycle and the delay of the chip's gate and clock path, 31.93 ns for a latch gate like the benches' at ss_cold (schematic, `signoff sim benches/supply_line.toml chip_clock_latency`, 31.56 to 31.93 ns over the corners); ready's figures below are taken through that gate |
@@ -95,6 +96,8 @@ The rows' worst figures, where they were taken, their least and greatest figures
 The specification's rows, each held at every corner unless it names fewer:
 
 {{specification_table}}
+
+IIP3 is taken with the 50 Ohm port on rfout beside the mixer load, and is lower into the mixer alone. S-parameters, k and |delta| are taken with vdd and vss stiff at the IP's pins. Behind bond wires like the supply bench's (1 nH on each rail, 100 pF across the rails) k falls below 1 and |delta| rises above 1 out of band, so the stability rows hold only with the IP's rails held stiff.
 
 The project's own rows, design margins held beside the specification:
 
@@ -134,7 +137,7 @@ The drawn core lna_core, whose area is given above.
 
 ## Wake-up
 
-A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the reference. en is placed at each corner so that the detector's later trip just misses a clock edge at clk, which gives the latest ready. The wake-up time runs from en crossing vdd/2 to the last entry of the output envelope into 1 dB of its settled value in a copy of the circuit whose en is held high. The envelope is the amplitude of rfout in each period of the tone. With fast charge off (fc_cycles of 0), the input gate charges through Rb alone, as in the usual design.
+A -40 dBm tone at 2.44 GHz enters through 50 Ohm, and en rises with the reference. en is placed at each corner so that the detector's later trip just misses a clock edge at clk, which gives the latest ready. {{wake_phase}} The wake-up time runs from en crossing vdd/2 to the last entry of the output envelope into 1 dB of its settled value in a copy of the circuit whose en is held high. The envelope is the amplitude of rfout in each period of the tone. With fast charge off (fc_cycles of 0), the input gate charges through Rb alone, as in the usual design.
 
 {{wake_table}}
 
