@@ -101,18 +101,7 @@ module wake_seq_reset_bench;
         wire clock_request;
         string name;
 
-        wake_seq dut (
-            .clk(clk),
-            .en(en),
-            .rst_n(rst_n),
-            .ref_ok(ref_ok),
-            .ref_high(ref_high),
-            .fc_cycles(fc_cycles),
-            .bias_en(bias_en),
-            .fc(fc),
-            .ready(ready),
-            .clock_request(clock_request)
-        );
+        wake_seq dut (.*);
 
         task automatic half_period(input int phase);
             #(PERIOD / 2 - 5);
@@ -187,18 +176,7 @@ module wake_seq_reset_bench;
         wire clock_request;
         string name;
 
-        wake_seq dut (
-            .clk(clk),
-            .en(en),
-            .rst_n(rst_n),
-            .ref_ok(ref_ok),
-            .ref_high(ref_high),
-            .fc_cycles(fc_cycles),
-            .bias_en(bias_en),
-            .fc(fc),
-            .ready(ready),
-            .clock_request(clock_request)
-        );
+        wake_seq dut (.*);
 
         // clock from time zero
         always #(PERIOD / 2) clk = ~clk;
